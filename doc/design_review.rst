@@ -1,0 +1,165 @@
+.. ------------------------------------------------------------------
+.. design_review.rst: findings of the design review and their cover
+.. ------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Their findings R1 to R14
+are those of the design review of the architecture, section 2. Cases C1 and C2
+came from a second reading of the plan and the specification, in which nothing
+was simulated. Findings D1 and D2 were found while building the DC method and
+the surrogate, by the runs and tests named in the last column.
+
+The following table gives each failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. A row marked "comes with"
+names the part of the plan that is not built yet; its rule is written in that
+part's pending row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - A ramp from exactly -VDD to 2 VDD never crosses its end rows, so
+       ``find ... when`` fails there.
+     - serious
+     - The ramp runs 2 % past both ends. Comes with the slow-ramp method.
+     - Not built yet (pending ``ibis:method:slow_ramp``).
+   * - R2
+     - A real DC and ramp difference keeps an interval marked until the point
+       budget is spent, so no table is written.
+     - serious
+     - A departure bracketed by DC points closer than 10 mV becomes a
+       finding. Comes with the ramp guidance.
+     - Not built yet (pending ``ibis:method:slow_ramp``).
+   * - R3
+     - Rows missing from the lock leave benches unrun and faults aimed at
+       nothing.
+     - serious
+     - Every bench is added with its row; each fault names an existing row.
+     - ``signoff run`` prints iv_unseen at every corner; both faults name
+       ``spec:iv_unseen``.
+   * - R4
+     - Swapped rising and falling data can pass the t50 check.
+     - serious
+     - Playback starts from the settled level and measures t50 in its
+       expected direction. Comes with the playback bench.
+     - Not built yet (pending ``ibis:bench:playback``).
+   * - R5
+     - A driven analog inout loads the pad through 150 ohm or less.
+     - serious
+     - Pins are driven, tied or open; ``PAD_A_*`` and ``AMUXBUS_*`` are
+       refused when driven, and a tie needs a written reason.
+     - ``buffer::tests::driven_analog_inout_is_refused``,
+       ``analog_tie_needs_reason``; the xres4v2 hand calculation comes with
+       that buffer.
+   * - R6
+     - Doubling L of ovtv2's pull-down unit leaves the model bins, so ngspice
+       stops.
+     - moderate
+     - The fault targets gpiov2's ``com_pddrvr_unit_2_5`` (0.6 to 1.2 um).
+     - Not built yet (pending ``ibis:fault:driver_length_doubled``).
+   * - R7
+     - A clean clamp knee at -40 C (nVt about 24 mV) needed 7 rounds of
+       halving, so [GND Clamp] was lost at max.
+     - serious
+     - Intervals with a large indicator get up to 7 new points per round;
+       budgets of 80 points and 8 rounds. The ramp-curvature round 0 comes
+       with the slow ramp.
+     - ``surrogate::tests`` two-diode case (68 points, 5 rounds); the run
+       report gives points and rounds per curve at every corner.
+   * - R8
+     - The playback bound counted the copied shift D.
+     - moderate
+     - Bound on t50_pad - t_trigger. Comes with the playback bench.
+     - Not built yet (pending ``ibis:bench:playback``).
+   * - R9
+     - The input-only model was never played back.
+     - moderate
+     - Playback of xres4v2 through 50 ohm. Comes with that buffer.
+     - Not built yet (pending ``ibis:xres4v2/*``).
+   * - R10
+     - A sign slip in the shared conversion flips tables and fresh points
+       alike, and every bench passes.
+     - moderate
+     - Polarity is checked at typ against a deck written out by hand, with
+       its own sign convention.
+     - ``tests/ngspice.rs`` ``gpiov2_typ_polarity_by_hand`` on
+       ``samples/gpiov2_typ.ibs``.
+   * - R11
+     - ``reltol = 1e-6`` stopped gpio_ovtv2 and slowed gpiov2 sixteenfold.
+     - serious
+     - ``reltol = 1e-4`` in every run and in ``[spice] options``; a test
+       keeps them equal.
+     - ``gpiov2_typ_pullup_difference_at_minus_3v_within_one_percent``;
+       ``kit::tests::spice_options_match_signoff_configuration``.
+   * - R12
+     - DC points priced as a seeded sweep put CI over 60 minutes.
+     - serious
+     - One sweep through the chosen points, three states a process, cached
+       by the expanded deck. CI prints each stage's time.
+     - ``.ci/run`` stage times; the README's figure table.
+   * - R13
+     - gpiov2 into 50 ohm settles with a 21 to 38 ns tail, so no realistic
+       frequency holds every waveform uncut.
+     - serious
+     - Settling to 2 % of the DC level, the tail as a finding, the stated
+       frequency from measured settling. Comes with the V-t waveforms.
+     - Not built yet (pending ``ibis:vt:waveforms``).
+   * - R14
+     - A characteriser that refuses to write on its own checks turns a
+       planted writer fault into a crash.
+     - moderate
+     - The characteriser stops only on failed runs or spent budgets; its
+       findings are reported and the benches gate.
+     - Both planted faults fail iv_unseen on value in ``signoff run``.
+   * - C1
+     - No row checks the V-t tables' length, start or settled end, so a
+       table 145 ns long, or one cut at 10 ns, is written and passes.
+     - serious
+     - A gated V-t bench reads each written file and checks the duration
+       against half the period, the first departure at or after t = 0, the
+       last value within 2 % of a fresh DC level and one common shift. Comes
+       with the V-t waveforms.
+     - Not built yet (pending ``ibis:bench:vt``).
+   * - C2
+     - A wide DC and ramp disagreement marks every interval in its range, so
+       the point budget is spent before the 10 mV rule can end it.
+     - serious
+     - Where ramp and DC already disagree at both DC points bounding an
+       interval, the finding is recorded and only the DC indicator refines
+       it. Comes with the ramp guidance.
+     - Not built yet (pending ``ibis:surrogate:wide_disagreement``).
+   * - D1
+     - Under ngspice's HSPICE compatibility (``ngbehavior=hsa``, as signoff
+       and the kit run it) every ``.dc`` point is a fresh operating point, so
+       the up and down sweeps agree by construction and cannot show two
+       stable states. The same mode makes each DC point cost a full gmin
+       ladder at -40 C.
+     - serious
+     - No fix within the DC method, because the mode is the kit's and
+       signoff's. The DC decks go straight to coarse gmin steps
+       (``noopiter``, ``gminfactor = 1000``), which cuts the cost of a point
+       at -40 C by three quarters and leaves the solution. The up and down
+       slow ramp is to carry the check.
+     - ``tests/misses.rs`` ``bistable_load_shows_in_direction_check``, a
+       listed miss (pending ``ibis:dc:direction_check``).
+   * - D2
+     - A step of 6 mA and 31 mV width between two starting points is not
+       marked, because the cubic and the local quadratic agree around it.
+     - moderate
+     - None in the DC indicator alone; the ramp guidance is to place points
+       there.
+     - ``tests/misses.rs`` ``narrow_step_between_starting_points``, a listed
+       miss (pending ``ibis:surrogate:narrow_step``).

@@ -1,0 +1,356 @@
+// ------------------------------------------------------------------
+// buffer.rs: buffer descriptions and their pin connections
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, bail, Context, Result};
+use nom::branch::alt;
+use nom::character::complete::{alpha1, alphanumeric0, char, multispace0};
+use nom::combinator::{all_consuming, map, recognize};
+use nom::multi::many0;
+use nom::number::complete::double;
+use nom::sequence::{delimited, pair};
+use nom::IResult;
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::kit::Corner;
+
+pub const STATES: [State; 3] = [State::High, State::Low, State::Z];
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum State {
+    High,
+    Low,
+    Z,
+}
+
+impl State {
+    pub fn name(self) -> &'static str {
+        match self {
+            State::High => "high",
+            State::Low => "low",
+            State::Z => "z",
+        }
+    }
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(untagged)]
+pub enum Connection {
+    Expression(String),
+    Tie { tie: String, #[serde(default)] reason: String },
+    PerState { high: String, low: String, z: String },
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Buffer {
+    pub cell: String,
+    pub short: String,
+    pub model_type: String,
+    pub source: String,
+    pub pad: String,
+    pub data: String,
+    pub corners: Vec<String>,
+    pub supplies: BTreeMap<String, String>,
+    pub pins: BTreeMap<String, Connection>,
+    #[serde(default)]
+    pub ramp_stop: Option<f64>,
+}
+
+// Pin levels
+#[derive(Debug, Clone, PartialEq)]
+pub enum Node {
+    Driven(f64),
+    Net(String),
+    Open,
+    Pad,
+}
+
+impl Buffer {
+    pub fn load(path: &Path) -> Result<Buffer> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+        let buffer: Buffer = toml::from_str(&text).with_context(|| path.display().to_string())?;
+        buffer.check_rules().with_context(|| path.display().to_string())?;
+        Ok(buffer)
+    }
+
+    pub fn load_all(root: &Path) -> Result<Vec<Buffer>> {
+        let mut paths: Vec<_> = std::fs::read_dir(root.join("buffers"))
+            .context("reading buffers/")?
+            .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+            .filter(|path| path.extension().is_some_and(|ext| ext == "toml"))
+            .collect();
+        paths.sort();
+        if paths.is_empty() {
+            bail!("buffers/ holds no description");
+        }
+        paths.iter().map(|path| Buffer::load(path)).collect()
+    }
+
+    pub fn is_io(&self) -> bool {
+        self.model_type == "I/O"
+    }
+
+    pub fn is_analog_inout(pin: &str) -> bool {
+        pin.starts_with("PAD_A_") || pin.starts_with("AMUXBUS_")
+    }
+
+    fn check_rules(&self) -> Result<()> {
+        if !["I/O", "Input"].contains(&self.model_type.as_str()) {
+            bail!("model_type {} is neither I/O nor Input", self.model_type);
+        }
+        if !self.short.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+            bail!("short name {} must be lowercase letters, digits and _", self.short);
+        }
+        if self.source.split_whitespace().count() < 3 {
+            bail!("the source of the pin connections must be named");
+        }
+        for (pin, connection) in &self.pins {
+            if pin == &self.pad {
+                continue;
+            }
+            match connection {
+                Connection::Expression(text) if text == "open" => {}
+                Connection::Tie { tie, reason } => {
+                    if !self.pins.contains_key(tie) && !self.supplies.contains_key(tie) {
+                        bail!("pin {pin} is tied to {tie}, which is no pin of the cell");
+                    }
+                    if Self::is_analog_inout(pin) && reason.split_whitespace().count() < 3 {
+                        bail!("analog inout {pin} is tied without a written reason");
+                    }
+                }
+                _ if Self::is_analog_inout(pin) => {
+                    bail!("analog inout {pin} is driven; it reaches the pad through 150 ohm or less, so leave it open or tie it with a reason")
+                }
+                Connection::Expression(text) => self.check_level(pin, text)?,
+                Connection::PerState { high, low, z } => {
+                    for text in [high, low, z] {
+                        self.check_level(pin, text)?;
+                    }
+                }
+            }
+        }
+        if self.pins.get(&self.pad) != Some(&Connection::Expression("pad".into())) {
+            bail!("the pad pin {} must be given as \"pad\"", self.pad);
+        }
+        if self.is_io() {
+            let data = self.pins.get(&self.data).ok_or_else(|| anyhow!("data pin {} has no connection", self.data))?;
+            if !matches!(data, Connection::PerState { .. }) {
+                bail!("data pin {} must differ between the states", self.data);
+            }
+            for (pin, connection) in &self.pins {
+                if let Connection::PerState { high, low, .. } = connection {
+                    if pin != &self.data && high != low {
+                        bail!("pin {pin} differs between high and low; only the data pin {} may", self.data);
+                    }
+                }
+            }
+        }
+        for (supply, text) in &self.supplies {
+            evaluate(text, 1.0, 1.0).with_context(|| format!("supply {supply}"))?;
+        }
+        Ok(())
+    }
+
+    // Control inputs with the _H (or _H_N) suffix sit at VDDIO level, the others at VCCD level.
+    fn check_level(&self, pin: &str, text: &str) -> Result<()> {
+        let high_voltage = evaluate(text, 3.3, 1.8).with_context(|| format!("pin {pin}"))?;
+        let high_side = pin.ends_with("_H") || pin.ends_with("_H_N");
+        let wanted = if high_side { 3.3 } else { 1.8 };
+        if high_voltage != 0.0 && (high_voltage - wanted).abs() > 1e-9 {
+            bail!("pin {pin} = {text} is not at its level ({})", if high_side { "vdd" } else { "vccd" });
+        }
+        Ok(())
+    }
+
+    pub fn check_ports(&self, ports: &[String]) -> Result<()> {
+        for port in ports {
+            if !self.pins.contains_key(port) && !self.supplies.contains_key(port) {
+                bail!("{}: port {port} of {} has no connection", self.short, self.cell);
+            }
+        }
+        for name in self.pins.keys().chain(self.supplies.keys()) {
+            if !ports.contains(name) {
+                bail!("{}: {name} is no port of {}", self.short, self.cell);
+            }
+        }
+        Ok(())
+    }
+
+    pub fn node(&self, port: &str, state: State, corner: &Corner) -> Result<Node> {
+        if let Some(text) = self.supplies.get(port) {
+            return Ok(Node::Driven(evaluate(text, corner.vdd, corner.vccd)?));
+        }
+        let connection = self.pins.get(port).ok_or_else(|| anyhow!("port {port} has no connection"))?;
+        Ok(match connection {
+            Connection::Expression(text) if text == "pad" => Node::Pad,
+            Connection::Expression(text) if text == "open" => Node::Open,
+            Connection::Tie { tie, .. } => Node::Net(tie.clone()),
+            Connection::Expression(text) => Node::Driven(evaluate(text, corner.vdd, corner.vccd)?),
+            Connection::PerState { high, low, z } => {
+                let text = match state {
+                    State::High => high,
+                    State::Low => low,
+                    State::Z => z,
+                };
+                Node::Driven(evaluate(text, corner.vdd, corner.vccd)?)
+            }
+        })
+    }
+
+    pub fn data_levels(&self, corner: &Corner) -> Result<(f64, f64)> {
+        match (self.node(&self.data, State::Low, corner)?, self.node(&self.data, State::High, corner)?) {
+            (Node::Driven(low), Node::Driven(high)) => Ok((low, high)),
+            _ => bail!("data pin {} is not driven", self.data),
+        }
+    }
+}
+
+// ------------------------------------------------------------------
+// Supply expressions
+// ------------------------------------------------------------------
+
+fn expression<'a>(vdd: f64, vccd: f64) -> impl FnMut(&'a str) -> IResult<&'a str, f64> {
+    move |input| {
+        let (input, first) = term(vdd, vccd)(input)?;
+        let (input, rest) = many0(pair(delimited(multispace0, alt((char('+'), char('-'))), multispace0), term(vdd, vccd)))(input)?;
+        Ok((input, rest.into_iter().fold(first, |sum, (sign, value)| if sign == '+' { sum + value } else { sum - value })))
+    }
+}
+
+fn term<'a>(vdd: f64, vccd: f64) -> impl FnMut(&'a str) -> IResult<&'a str, f64> {
+    move |input| {
+        let (input, first) = factor(vdd, vccd)(input)?;
+        let (input, rest) = many0(pair(delimited(multispace0, alt((char('*'), char('/'))), multispace0), factor(vdd, vccd)))(input)?;
+        Ok((input, rest.into_iter().fold(first, |product, (sign, value)| if sign == '*' { product * value } else { product / value })))
+    }
+}
+
+fn factor<'a>(vdd: f64, vccd: f64) -> impl FnMut(&'a str) -> IResult<&'a str, f64> {
+    move |input| {
+        alt((
+            double,
+            delimited(char('('), delimited(multispace0, expression(vdd, vccd), multispace0), char(')')),
+            map(recognize(pair(alpha1, alphanumeric0)), |name: &str| match name {
+                "vdd" => vdd,
+                "vccd" => vccd,
+                _ => f64::NAN,
+            }),
+        ))(input)
+    }
+}
+
+pub fn evaluate(text: &str, vdd: f64, vccd: f64) -> Result<f64> {
+    let parsed = all_consuming(delimited(multispace0, expression(vdd, vccd), multispace0))(text);
+    match parsed {
+        Ok((_, value)) if value.is_finite() => Ok(value),
+        Ok(_) => bail!("'{text}' names something other than vdd and vccd"),
+        Err(_) => bail!("'{text}' is not a supply expression"),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn typ() -> Corner {
+        Corner { name: "typ".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, vccd: 1.8 }
+    }
+
+    const DESCRIPTION: &str = r#"
+cell = "top"
+short = "top"
+model_type = "I/O"
+source = "the kit's behavioural Verilog model"
+pad = "PAD"
+data = "OUT"
+corners = ["typ"]
+[supplies]
+VDDIO = "vdd"
+VSSIO = "0"
+[pins]
+PAD = "pad"
+OUT = { high = "vccd", low = "0", z = "0" }
+OE_N = { high = "0", low = "0", z = "vccd" }
+ENABLE_H = "vdd"
+INP_DIS = { tie = "VSSIO" }
+AMUXBUS_A = "open"
+"#;
+
+    fn parse(text: &str) -> Result<Buffer> {
+        let buffer: Buffer = toml::from_str(text)?;
+        buffer.check_rules()?;
+        Ok(buffer)
+    }
+
+    #[test]
+    fn expressions() {
+        assert_eq!(evaluate("vdd", 3.3, 1.8).unwrap(), 3.3);
+        assert_eq!(evaluate("vdd / 2", 3.3, 1.8).unwrap(), 1.65);
+        assert!((evaluate("(vdd - vccd) * 2", 3.3, 1.8).unwrap() - 3.0).abs() < 1e-12);
+        assert_eq!(evaluate("0", 3.3, 1.8).unwrap(), 0.0);
+        assert!(evaluate("vddx", 3.3, 1.8).is_err());
+        assert!(evaluate("vdd +", 3.3, 1.8).is_err());
+        assert!(evaluate("", 3.3, 1.8).is_err());
+    }
+
+    #[test]
+    fn nodes_per_state() {
+        let buffer = parse(DESCRIPTION).unwrap();
+        assert_eq!(buffer.node("OUT", State::High, &typ()).unwrap(), Node::Driven(1.8));
+        assert_eq!(buffer.node("OE_N", State::Z, &typ()).unwrap(), Node::Driven(1.8));
+        assert_eq!(buffer.node("INP_DIS", State::Low, &typ()).unwrap(), Node::Net("VSSIO".into()));
+        assert_eq!(buffer.node("AMUXBUS_A", State::Low, &typ()).unwrap(), Node::Open);
+        assert_eq!(buffer.node("PAD", State::Low, &typ()).unwrap(), Node::Pad);
+        assert_eq!(buffer.node("VDDIO", State::Low, &typ()).unwrap(), Node::Driven(3.3));
+        assert_eq!(buffer.data_levels(&typ()).unwrap(), (0.0, 1.8));
+    }
+
+    #[test]
+    fn driven_analog_inout_is_refused() {
+        let text = DESCRIPTION.replace("AMUXBUS_A = \"open\"", "AMUXBUS_A = \"vdd\"");
+        let error = parse(&text).unwrap_err().to_string();
+        assert!(error.contains("analog inout AMUXBUS_A is driven"), "{error}");
+        let text = DESCRIPTION.replace("AMUXBUS_A = \"open\"", "PAD_A_ESD_0_H = \"vdd\"");
+        assert!(parse(&text).is_err());
+    }
+
+    #[test]
+    fn analog_tie_needs_reason() {
+        let text = DESCRIPTION.replace("AMUXBUS_A = \"open\"", "AMUXBUS_A = { tie = \"VSSIO\" }");
+        assert!(parse(&text).is_err());
+        let text = DESCRIPTION.replace("AMUXBUS_A = \"open\"", "AMUXBUS_A = { tie = \"VSSIO\", reason = \"the cell is used so\" }");
+        assert!(parse(&text).is_ok());
+    }
+
+    #[test]
+    fn wrong_level_is_refused() {
+        assert!(parse(&DESCRIPTION.replace("ENABLE_H = \"vdd\"", "ENABLE_H = \"vccd\"")).is_err());
+        assert!(parse(&DESCRIPTION.replace("low = \"0\", z = \"0\" }", "low = \"0\", z = \"vdd\" }")).is_err());
+    }
+
+    #[test]
+    fn only_data_pin_differs_between_high_and_low() {
+        let text = DESCRIPTION.replace("OE_N = { high = \"0\", low = \"0\"", "OE_N = { high = \"vccd\", low = \"0\"");
+        assert!(parse(&text).is_err());
+    }
+
+    #[test]
+    fn ports_must_match() {
+        let buffer = parse(DESCRIPTION).unwrap();
+        let mut ports: Vec<String> = ["VDDIO", "VSSIO", "PAD", "OUT", "OE_N", "ENABLE_H", "INP_DIS", "AMUXBUS_A"].map(String::from).to_vec();
+        buffer.check_ports(&ports).unwrap();
+        ports.push("SLOW".into());
+        assert!(buffer.check_ports(&ports).is_err());
+        ports.retain(|port| port != "SLOW" && port != "OUT");
+        assert!(buffer.check_ports(&ports).is_err());
+    }
+
+    #[test]
+    fn garbled_description_fails() {
+        assert!(parse("cell = \"top\"\n").is_err());
+        assert!(parse(&DESCRIPTION.replace("pad = \"PAD\"", "pad = \"PAD\"\ncolour = \"red\"")).is_err());
+    }
+}

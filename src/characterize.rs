@@ -1,0 +1,230 @@
+// ------------------------------------------------------------------
+// characterize.rs: every declared model, from netlist to .ibs
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, Context as _, Result};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use crate::buffer::{Buffer, State};
+use crate::deck::{include_line, Context};
+use crate::dut::Dut;
+use crate::ibis::{self, FileSpec, ModelSpec, ModelType};
+use crate::iv::{self, Extraction};
+use crate::kit::{self, Corner, Kit};
+use crate::netlist;
+use crate::report;
+use crate::spice::Runner;
+use crate::vt::{self, Edge, Fixture};
+use crate::{ccomp, verify};
+
+pub struct Options {
+    pub root: PathBuf,
+    pub kit: String,
+    pub jobs: usize,
+    pub buffers: Vec<String>,
+    pub corners: Vec<String>,
+}
+
+enum Task {
+    Dc,
+    Ccomp,
+    Rising,
+    Falling,
+}
+
+enum Outcome {
+    Dc(Box<Extraction>),
+    Ccomp(f64, usize),
+    Edge(Edge, usize),
+}
+
+struct Unit {
+    buffer: Buffer,
+    corner: Corner,
+    dut: Dut,
+}
+
+pub fn run(options: &Options) -> Result<()> {
+    let started = Instant::now();
+    let root = &options.root;
+    let kit = Kit::open(&options.kit)?;
+    let applied = netlist::prepare(root, &kit.io_netlist())?;
+    eprintln!("netlist: {} edits applied", applied.len());
+    let prepared = root.join(netlist::PREPARED);
+    let netlist_text = std::fs::read_to_string(&prepared)?;
+    let corners = kit::load_corners(root)?;
+
+    // units of work
+    let mut units = Vec::new();
+    for buffer in Buffer::load_all(root)? {
+        if !options.buffers.is_empty() && !options.buffers.contains(&buffer.short) {
+            continue;
+        }
+        let ports = netlist::ports(&netlist_text, &buffer.cell)?;
+        for name in &buffer.corners {
+            if !options.corners.is_empty() && !options.corners.contains(name) {
+                continue;
+            }
+            let corner = kit::find_corner(&corners, name)?.clone();
+            let dut = Dut::from_buffer(&buffer, &ports, &corner)?;
+            units.push(Unit { buffer: buffer.clone(), corner, dut });
+        }
+    }
+    if units.is_empty() {
+        return Err(anyhow!("no buffer and corner matches the selection"));
+    }
+
+    let runner = Runner::new(root.join("build/runs"), root.join("build/cache"), kit.root.clone(), options.jobs)?;
+    let contexts: Vec<Context> = units
+        .iter()
+        .map(|unit| Context {
+            runner: &runner,
+            root: root.clone(),
+            header: kit.header(&unit.corner),
+            netlist: include_line(&prepared),
+            label: format!("{}_{}", unit.buffer.short, unit.corner.name),
+        })
+        .collect();
+
+    // long DC chains first, then the single runs
+    let mut tasks: Vec<(usize, Task)> = (0..units.len()).map(|index| (index, Task::Dc)).collect();
+    for (index, unit) in units.iter().enumerate() {
+        tasks.push((index, Task::Ccomp));
+        if unit.buffer.is_io() {
+            tasks.push((index, Task::Rising));
+            tasks.push((index, Task::Falling));
+        }
+    }
+    let outcomes: Vec<Result<Outcome>> = runner.install(|| {
+        tasks
+            .par_iter()
+            .map(|(index, task)| {
+                let (unit, context) = (&units[*index], &contexts[*index]);
+                let vdd = unit.corner.vdd;
+                let stop = unit.buffer.ramp_stop.unwrap_or(30e-9);
+                Ok(match task {
+                    Task::Dc => Outcome::Dc(Box::new(iv::extract(context, &unit.dut, vdd, unit.buffer.is_io())?)),
+                    Task::Ccomp => {
+                        let (farads, simulated) = ccomp::measure(context, &unit.dut, vdd)?;
+                        Outcome::Ccomp(farads, usize::from(simulated))
+                    }
+                    Task::Rising => {
+                        let (edge, processes) = vt::measure_edge(context, &unit.dut, Fixture { resistance: vt::R_LOAD, voltage: 0.0 }, State::High, stop, "rising")?;
+                        Outcome::Edge(edge, processes)
+                    }
+                    Task::Falling => {
+                        let (edge, processes) = vt::measure_edge(context, &unit.dut, Fixture { resistance: vt::R_LOAD, voltage: vdd }, State::Low, stop, "falling")?;
+                        Outcome::Edge(edge, processes)
+                    }
+                })
+            })
+            .collect()
+    });
+
+    // assemble per buffer and corner
+    let mut results: Vec<report::Unit> = units
+        .iter()
+        .map(|unit| report::Unit { short: unit.buffer.short.clone(), corner: unit.corner.clone(), ..Default::default() })
+        .collect();
+    let mut failures = Vec::new();
+    for ((index, _), outcome) in tasks.iter().zip(outcomes) {
+        let result = &mut results[*index];
+        match outcome {
+            Ok(Outcome::Dc(extraction)) => {
+                result.processes += extraction.processes;
+                result.extraction = Some(*extraction);
+            }
+            Ok(Outcome::Ccomp(farads, processes)) => {
+                result.processes += processes;
+                result.ccomp = Some(farads);
+            }
+            Ok(Outcome::Edge(edge, processes)) => {
+                result.processes += processes;
+                if edge.to == State::High { result.rising = Some(edge) } else { result.falling = Some(edge) }
+            }
+            Err(error) => failures.push(format!("{error:#}")),
+        }
+    }
+    if !failures.is_empty() {
+        return Err(anyhow!("characterisation failed:\n  {}", failures.join("\n  ")));
+    }
+
+    let edits = netlist::describe(&applied);
+    for (unit, result) in units.iter().zip(&results) {
+        let spec = file_spec(unit, result, &kit)?;
+        let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, ibis::write(&spec)).with_context(|| format!("writing {}", path.display()))?;
+        report::write(root, result, &edits)?;
+        eprintln!("wrote {}", path.display());
+    }
+    report::write_summary(root, &results, started.elapsed().as_secs_f64(), runner.processes(), runner.cached())?;
+    Ok(())
+}
+
+fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> {
+    let extraction = result.extraction.as_ref().ok_or_else(|| anyhow!("no I-V extraction"))?;
+    let ccomp = result.ccomp.ok_or_else(|| anyhow!("no C_comp"))?;
+    let corner = &unit.corner;
+    let ramp = match (&result.rising, &result.falling) {
+        (Some(rising), Some(falling)) => Some(vt::ramp(rising, falling)?),
+        _ => None,
+    };
+    let mut notes = vec![
+        format!("Generated by anvil characterize from {}, with {}.", unit.buffer.cell, crate::spice::ngspice_version()?),
+        format!("Corner {}: process {}, VDDIO {} V, VCCD {} V, {} C, kit {}.", corner.name, corner.process, corner.vdd, corner.vccd, corner.temp, kit.name),
+        "The model is of the die alone, because the kit defines no package.".to_string(),
+        "I-V rows marked sim were simulated at that voltage; pred rows come from".to_string(),
+        "the surrogate and are proved against fresh ngspice points by the iv bench.".to_string(),
+        format!("The clamp current is split at V(pad) = {:.4} V.", extraction.split),
+        "Vinl and Vinh are not measured yet, so the IBIS defaults apply.".to_string(),
+    ];
+    if extraction.findings.is_empty() {
+        notes.push("Upward and downward DC sweeps agree at every simulated point.".to_string());
+    }
+    for finding in &extraction.findings {
+        notes.push(format!(
+            "Finding: state {} at {:.4} V, DC up {:.6e} A, DC down {:.6e} A.",
+            finding.state.name(),
+            finding.voltage,
+            finding.up,
+            finding.down
+        ));
+    }
+    Ok(FileSpec {
+        file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
+        file_rev: "0.1".to_string(),
+        source: format!("ngspice transistor-level simulation of {} (sky130_fd_io)", unit.buffer.cell),
+        notes,
+        component: unit.buffer.cell.clone(),
+        manufacturer: "SkyWater SKY130 open PDK".to_string(),
+        pin_name: unit.buffer.pad.clone(),
+        signal_name: unit.buffer.pad.clone(),
+        model: ModelSpec {
+            name: format!("{}_{}", unit.buffer.short, corner.name),
+            model_type: if unit.buffer.is_io() { ModelType::Io } else { ModelType::Input },
+            polarity_non_inverting: true,
+            enable_active_low: true,
+            c_comp: ccomp,
+            voltage_range: corner.vdd,
+            temperature: corner.temp,
+            vinl: None,
+            vinh: None,
+            pulldown: extraction.pulldown.clone(),
+            pullup: extraction.pullup.clone(),
+            gnd_clamp: extraction.gnd_clamp.clone(),
+            power_clamp: extraction.power_clamp.clone(),
+            ramp,
+        },
+    })
+}
+
+pub fn project_root() -> Result<PathBuf> {
+    let here = std::env::current_dir()?;
+    if here.join(kit::LIMITS_FILE).is_file() && here.join("buffers").is_dir() {
+        return Ok(here);
+    }
+    Err(anyhow!("run anvil from the project's root (no {} here)", Path::new(kit::LIMITS_FILE).display()))
+}

@@ -1,0 +1,191 @@
+// ------------------------------------------------------------------
+// dut.rs: the buffer instance and its sources in a deck
+// ------------------------------------------------------------------
+
+use anyhow::{bail, Result};
+use std::collections::BTreeMap;
+
+use crate::buffer::{Buffer, Node, State, STATES};
+use crate::kit::Corner;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Source {
+    pub name: String,
+    pub node: String,
+    pub high: f64,
+    pub low: f64,
+    pub z: f64,
+}
+
+impl Source {
+    pub fn value(&self, state: State) -> f64 {
+        match state {
+            State::High => self.high,
+            State::Low => self.low,
+            State::Z => self.z,
+        }
+    }
+
+    pub fn varies(&self) -> bool {
+        self.high != self.low || self.low != self.z
+    }
+}
+
+#[derive(Debug, Clone)]
+pub struct Dut {
+    pub sources: Vec<Source>,
+    pub instance: String,
+    pub data_source: Option<String>,
+}
+
+pub fn node_name(port: &str) -> String {
+    port.to_ascii_lowercase().chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect::<String>().trim_end_matches('_').to_string()
+}
+
+impl Dut {
+    pub fn from_buffer(buffer: &Buffer, ports: &[String], corner: &Corner) -> Result<Dut> {
+        buffer.check_ports(ports)?;
+        let mut nodes = Vec::new();
+        let mut sources: Vec<Source> = Vec::new();
+        let mut ties = BTreeMap::new();
+        for port in ports {
+            let levels: Vec<Node> = STATES.iter().map(|&state| buffer.node(port, state, corner)).collect::<Result<_>>()?;
+            let node = match &levels[0] {
+                Node::Pad => "pad".to_string(),
+                Node::Open => format!("open_{}", node_name(port)),
+                Node::Net(other) => {
+                    ties.insert(port.clone(), other.clone());
+                    String::new()
+                }
+                Node::Driven(_) => {
+                    let values: Vec<f64> = levels
+                        .iter()
+                        .map(|level| match level {
+                            Node::Driven(value) => Ok(*value),
+                            _ => bail!("port {port} changes kind between states"),
+                        })
+                        .collect::<Result<_>>()?;
+                    let node = format!("n_{}", node_name(port));
+                    sources.push(Source { name: format!("v_{}", node_name(port)), node: node.clone(), high: values[0], low: values[1], z: values[2] });
+                    node
+                }
+            };
+            nodes.push(node);
+        }
+
+        // tied ports share the node of their target
+        for (index, port) in ports.iter().enumerate() {
+            if let Some(target) = ties.get(port) {
+                if ties.contains_key(target) {
+                    bail!("port {port} is tied to {target}, which is itself tied");
+                }
+                let at = ports.iter().position(|other| other == target).expect("tie targets are ports");
+                nodes[index] = nodes[at].clone();
+            }
+        }
+
+        let mut instance = String::from("Xdut");
+        let mut width = instance.len();
+        for node in nodes.iter().chain(std::iter::once(&buffer.cell)) {
+            if width + node.len() + 1 > 78 {
+                instance += "\n+";
+                width = 1;
+            }
+            instance += " ";
+            instance += node;
+            width += node.len() + 1;
+        }
+        let data_source = buffer.is_io().then(|| format!("v_{}", node_name(&buffer.data)));
+        Ok(Dut { sources, instance, data_source })
+    }
+
+    pub fn source_lines(&self, state: State) -> String {
+        self.sources.iter().map(|source| format!("{} {} 0 dc {}\n", source.name, source.node, source.value(state))).collect()
+    }
+
+    pub fn alter_lines(&self, state: State) -> String {
+        self.sources
+            .iter()
+            .filter(|source| source.varies())
+            .map(|source| format!("alter {} dc = {}\n", source.name, source.value(state)))
+            .collect()
+    }
+
+    // Sources for an edge from one driven state to the other, with the data pin as a ramp.
+    pub fn edge_lines(&self, to: State, t_in: f64, edge: f64) -> Result<String> {
+        let data = self.data_source.as_ref().ok_or_else(|| anyhow::anyhow!("an input buffer has no edge"))?;
+        let from = if to == State::High { State::Low } else { State::High };
+        let mut text = String::new();
+        for source in &self.sources {
+            if &source.name == data {
+                text += &format!(
+                    "{} {} 0 pwl(0 {from_value} {t_in:e} {from_value} {end:e} {to_value})\n",
+                    source.name,
+                    source.node,
+                    from_value = source.value(from),
+                    end = t_in + edge,
+                    to_value = source.value(to)
+                );
+            } else {
+                if source.value(from) != source.value(to) {
+                    bail!("source {} differs between the driven states", source.name);
+                }
+                text += &format!("{} {} 0 dc {}\n", source.name, source.node, source.value(to));
+            }
+        }
+        Ok(text)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn buffer() -> Buffer {
+        toml::from_str(
+            r#"
+cell = "top"
+short = "top"
+model_type = "I/O"
+source = "the kit's behavioural Verilog model"
+pad = "PAD"
+data = "OUT"
+corners = ["typ"]
+[supplies]
+VDDIO = "vdd"
+[pins]
+PAD = "pad"
+OUT = { high = "vccd", low = "0", z = "0" }
+OE_N = { high = "0", low = "0", z = "vccd" }
+"DM[2]" = "vccd"
+INP = { tie = "TIE_LO" }
+TIE_LO = "open"
+"#,
+        )
+        .unwrap()
+    }
+
+    fn typ() -> Corner {
+        Corner { name: "typ".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, vccd: 1.8 }
+    }
+
+    #[test]
+    fn instance_in_port_order() {
+        let ports: Vec<String> = ["DM[2]", "INP", "OE_N", "OUT", "PAD", "TIE_LO", "VDDIO"].map(String::from).to_vec();
+        let dut = Dut::from_buffer(&buffer(), &ports, &typ()).unwrap();
+        assert_eq!(dut.instance, "Xdut n_dm_2 open_tie_lo n_oe_n n_out pad open_tie_lo n_vddio top");
+        assert_eq!(dut.data_source.as_deref(), Some("v_out"));
+        assert!(dut.source_lines(State::Z).contains("v_oe_n n_oe_n 0 dc 1.8\n"));
+        assert_eq!(dut.alter_lines(State::Low), "alter v_oe_n dc = 0\nalter v_out dc = 0\n");
+    }
+
+    #[test]
+    fn edge_switches_only_data() {
+        let ports: Vec<String> = ["DM[2]", "INP", "OE_N", "OUT", "PAD", "TIE_LO", "VDDIO"].map(String::from).to_vec();
+        let dut = Dut::from_buffer(&buffer(), &ports, &typ()).unwrap();
+        let text = dut.edge_lines(State::High, 1e-9, 1e-11).unwrap();
+        assert!(text.contains("v_out n_out 0 pwl(0 0 1e-9 0 1.01e-9 1.8)"), "{text}");
+        let text = dut.edge_lines(State::Low, 1e-9, 1e-11).unwrap();
+        assert!(text.contains("v_out n_out 0 pwl(0 1.8 1e-9 1.8 1.01e-9 0)"), "{text}");
+    }
+}

@@ -1,0 +1,242 @@
+// ------------------------------------------------------------------
+// model.rs: buffer model and IBIS file data types
+// ------------------------------------------------------------------
+
+use std::fmt;
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct IvRow {
+    pub voltage: f64,
+    pub typ: f64,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+    pub simulated: bool,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum ModelType {
+    Io,
+    Input,
+    Output,
+}
+
+impl ModelType {
+    pub fn text(self) -> &'static str {
+        match self {
+            ModelType::Io => "I/O",
+            ModelType::Input => "Input",
+            ModelType::Output => "Output",
+        }
+    }
+
+    pub fn from_text(text: &str) -> Option<ModelType> {
+        match text.to_ascii_lowercase().as_str() {
+            "i/o" => Some(ModelType::Io),
+            "input" => Some(ModelType::Input),
+            "output" => Some(ModelType::Output),
+            _ => None,
+        }
+    }
+
+    pub fn drives(self) -> bool {
+        matches!(self, ModelType::Io | ModelType::Output)
+    }
+}
+
+impl fmt::Display for ModelType {
+    fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
+        formatter.write_str(self.text())
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ramp {
+    pub dv_r: f64,
+    pub dt_r: f64,
+    pub dv_f: f64,
+    pub dt_f: f64,
+    pub r_load: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ModelSpec {
+    pub name: String,
+    pub model_type: ModelType,
+    pub polarity_non_inverting: bool,
+    pub enable_active_low: bool,
+    pub c_comp: f64,
+    pub voltage_range: f64,
+    pub temperature: f64,
+    pub vinl: Option<f64>,
+    pub vinh: Option<f64>,
+    pub pulldown: Vec<IvRow>,
+    pub pullup: Vec<IvRow>,
+    pub gnd_clamp: Vec<IvRow>,
+    pub power_clamp: Vec<IvRow>,
+    pub ramp: Option<Ramp>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct FileSpec {
+    pub file_name: String,
+    pub file_rev: String,
+    pub source: String,
+    pub notes: Vec<String>,
+    pub component: String,
+    pub manufacturer: String,
+    pub pin_name: String,
+    pub signal_name: String,
+    pub model: ModelSpec,
+}
+
+// Polarity, Enable and temperature are None when the file leaves
+// them out, so a caller can tell an IBIS default from a written value.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ParsedModel {
+    pub name: String,
+    pub model_type: ModelType,
+    pub polarity_non_inverting: Option<bool>,
+    pub enable_active_low: Option<bool>,
+    pub c_comp: f64,
+    pub voltage_range: f64,
+    pub temperature: Option<f64>,
+    pub pulldown: Vec<IvRow>,
+    pub pullup: Vec<IvRow>,
+    pub gnd_clamp: Vec<IvRow>,
+    pub power_clamp: Vec<IvRow>,
+    pub ramp: Option<Ramp>,
+    pub vinl: Option<f64>,
+    pub vinh: Option<f64>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Table {
+    Pulldown,
+    Pullup,
+    GndClamp,
+    PowerClamp,
+}
+
+impl Table {
+    pub const ALL: [Table; 4] = [
+        Table::Pulldown,
+        Table::Pullup,
+        Table::GndClamp,
+        Table::PowerClamp,
+    ];
+
+    pub fn keyword(self) -> &'static str {
+        match self {
+            Table::Pulldown => "[Pulldown]",
+            Table::Pullup => "[Pullup]",
+            Table::GndClamp => "[GND Clamp]",
+            Table::PowerClamp => "[POWER Clamp]",
+        }
+    }
+
+    pub fn short_name(self) -> &'static str {
+        match self {
+            Table::Pulldown => "pulldown",
+            Table::Pullup => "pullup",
+            Table::GndClamp => "gnd_clamp",
+            Table::PowerClamp => "power_clamp",
+        }
+    }
+
+    pub fn rows(self, model: &ParsedModel) -> &[IvRow] {
+        match self {
+            Table::Pulldown => &model.pulldown,
+            Table::Pullup => &model.pullup,
+            Table::GndClamp => &model.gnd_clamp,
+            Table::PowerClamp => &model.power_clamp,
+        }
+    }
+}
+
+#[cfg(test)]
+pub(crate) fn sample_spec() -> FileSpec {
+    let row = |voltage: f64, typ: f64, simulated: bool| IvRow {
+        voltage,
+        typ,
+        min: None,
+        max: None,
+        simulated,
+    };
+    FileSpec {
+        file_name: "gpiov2_typ.ibs".to_string(),
+        file_rev: "0.1".to_string(),
+        source: "ANVIL from ngspice runs of sky130_fd_io__top_gpiov2".to_string(),
+        notes: vec!["Corner tt at 27 C.".to_string(), "VDDIO 3.3 V.".to_string()],
+        component: "sky130_fd_io__top_gpiov2".to_string(),
+        manufacturer: "SkyWater".to_string(),
+        pin_name: "1".to_string(),
+        signal_name: "PAD".to_string(),
+        model: ModelSpec {
+            name: "gpiov2_typ".to_string(),
+            model_type: ModelType::Io,
+            polarity_non_inverting: true,
+            enable_active_low: true,
+            c_comp: 2.53718e-12,
+            voltage_range: 3.3,
+            temperature: 27.0,
+            vinl: Some(0.8),
+            vinh: Some(2.0),
+            pulldown: vec![
+                row(-3.3, -36.5912e-3, true),
+                IvRow {
+                    voltage: 0.0,
+                    typ: 0.0,
+                    min: Some(-1.2e-9),
+                    max: Some(3.4e-9),
+                    simulated: true,
+                },
+                row(3.3, 41.0173e-3, false),
+            ],
+            pullup: vec![
+                row(-3.3, 52.2911e-3, true),
+                row(0.0, 1.93604, true),
+                row(6.6, -612.345e-9, false),
+            ],
+            gnd_clamp: vec![
+                row(-3.3, -1.48213, true),
+                row(-0.5, -3.7e-6, true),
+                row(3.3, 0.0, false),
+            ],
+            power_clamp: vec![
+                row(-3.3, 2.75661, true),
+                row(-0.4, 8.125e-6, true),
+                row(3.3, -4.2e-12, false),
+            ],
+            ramp: Some(Ramp {
+                dv_r: 0.912,
+                dt_r: 0.38e-9,
+                dv_f: 0.9015,
+                dt_f: 0.41237e-9,
+                r_load: 50.0,
+            }),
+        },
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn model_type_text_round_trips() {
+        for model_type in [ModelType::Io, ModelType::Input, ModelType::Output] {
+            assert_eq!(ModelType::from_text(model_type.text()), Some(model_type));
+        }
+        assert_eq!(ModelType::from_text("i/o"), Some(ModelType::Io));
+        assert_eq!(ModelType::from_text("3-state"), None);
+    }
+
+    #[test]
+    fn table_keywords() {
+        let keywords: Vec<&str> = Table::ALL.iter().map(|table| table.keyword()).collect();
+        assert_eq!(
+            keywords,
+            ["[Pulldown]", "[Pullup]", "[GND Clamp]", "[POWER Clamp]"]
+        );
+    }
+}

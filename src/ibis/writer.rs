@@ -1,0 +1,337 @@
+// ------------------------------------------------------------------
+// writer.rs: IBIS 4.2 text from a model description
+// ------------------------------------------------------------------
+
+use super::model::{FileSpec, IvRow, ModelSpec, Ramp, Table};
+use super::number::{
+    format_capacitance, format_current, format_resistance, format_significant, format_time,
+    format_voltage,
+};
+
+const LINE_WIDTH: usize = 80;
+const LABEL_WIDTH: usize = 20;
+const VALUE_WIDTH: usize = 13;
+const VOLTAGE_WIDTH: usize = 12;
+const FRACTION_WIDTH: usize = 25;
+
+const DISCLAIMER: &str = "This model describes the die alone and was derived from \
+                          transistor-level simulation.";
+const PACKAGE_NOTE: &str = "| The model is of the die alone, because the kit defines no package.";
+
+pub fn write(spec: &FileSpec) -> String {
+    let model = &spec.model;
+    let mut text = String::new();
+
+    // header
+    text += &aligned(&["[IBIS Ver]", "4.2"], &[LABEL_WIDTH]);
+    text += &aligned(&["[Comment Char]", "|_char"], &[LABEL_WIDTH]);
+    text += &aligned(&["[File Name]", &spec.file_name], &[LABEL_WIDTH]);
+    text += &aligned(&["[File Rev]", &spec.file_rev], &[LABEL_WIDTH]);
+    text += "[Source]\n";
+    text += &paragraph(&spec.source);
+    text += "[Notes]\n";
+    for note in &spec.notes {
+        text += &paragraph(note);
+    }
+    text += "[Disclaimer]\n";
+    text += &paragraph(DISCLAIMER);
+    text += "|\n";
+
+    // component
+    text += &aligned(&["[Component]", &spec.component], &[LABEL_WIDTH]);
+    text += &aligned(&["[Manufacturer]", &spec.manufacturer], &[LABEL_WIDTH]);
+    text += "[Package]\n";
+    text += &typ_min_max_header();
+    for parameter in ["R_pkg", "L_pkg", "C_pkg"] {
+        text += &typ_only(parameter, "0");
+    }
+    text += PACKAGE_NOTE;
+    text += "\n|\n";
+    text += &aligned(
+        &["[Pin]", "signal_name", "model_name"],
+        &[LABEL_WIDTH, VALUE_WIDTH],
+    );
+    text += &aligned(
+        &[&spec.pin_name, &spec.signal_name, &model.name],
+        &[LABEL_WIDTH, VALUE_WIDTH],
+    );
+    text += "|\n";
+
+    // model
+    text += &model_header(model);
+    text += &iv_table(Table::Pulldown.keyword(), &model.pulldown);
+    text += &iv_table(Table::Pullup.keyword(), &model.pullup);
+    text += &iv_table(Table::GndClamp.keyword(), &model.gnd_clamp);
+    text += &iv_table(Table::PowerClamp.keyword(), &model.power_clamp);
+    if let Some(ramp) = &model.ramp {
+        text += &ramp_block(ramp);
+    }
+
+    text += "[End]\n";
+    text
+}
+
+fn model_header(model: &ModelSpec) -> String {
+    let mut text = aligned(&["[Model]", &model.name], &[LABEL_WIDTH]);
+    text += &aligned(&["Model_type", model.model_type.text()], &[LABEL_WIDTH]);
+    if model.model_type.drives() {
+        let polarity = if model.polarity_non_inverting {
+            "Non-Inverting"
+        } else {
+            "Inverting"
+        };
+        let enable = if model.enable_active_low {
+            "Active-Low"
+        } else {
+            "Active-High"
+        };
+        text += &aligned(&["Polarity", polarity], &[LABEL_WIDTH]);
+        text += &aligned(&["Enable", enable], &[LABEL_WIDTH]);
+    }
+    if let Some(vinl) = model.vinl {
+        text += &format!("Vinl = {}\n", format_voltage(vinl));
+    }
+    if let Some(vinh) = model.vinh {
+        text += &format!("Vinh = {}\n", format_voltage(vinh));
+    }
+    text += &typ_min_max_header();
+    text += &typ_only("C_comp", &format_capacitance(model.c_comp));
+    text += &typ_only(
+        "[Temperature Range]",
+        &format_significant(model.temperature),
+    );
+    text += &typ_only("[Voltage Range]", &format_voltage(model.voltage_range));
+    text += "|\n";
+    text
+}
+
+fn iv_table(keyword: &str, rows: &[IvRow]) -> String {
+    const WIDTHS: [usize; 4] = [VOLTAGE_WIDTH, VALUE_WIDTH, VALUE_WIDTH, VALUE_WIDTH];
+
+    if rows.is_empty() {
+        return String::new();
+    }
+    let mut text = format!("{}\n", keyword);
+    text += &aligned(&["| Voltage", "I(typ)", "I(min)", "I(max)"], &WIDTHS[..3]);
+    for row in rows {
+        let min = row.min.map_or("NA".to_string(), format_current);
+        let max = row.max.map_or("NA".to_string(), format_current);
+        let origin = if row.simulated { "| sim" } else { "| pred" };
+        text += &aligned(
+            &[
+                &format_voltage(row.voltage),
+                &format_current(row.typ),
+                &min,
+                &max,
+                origin,
+            ],
+            &WIDTHS,
+        );
+    }
+    text += "|\n";
+    text
+}
+
+fn ramp_block(ramp: &Ramp) -> String {
+    const WIDTHS: [usize; 3] = [LABEL_WIDTH, FRACTION_WIDTH, VALUE_WIDTH];
+
+    let rise = format!(
+        "{}/{}",
+        format_significant(ramp.dv_r),
+        format_time(ramp.dt_r)
+    );
+    let fall = format!(
+        "{}/{}",
+        format_significant(ramp.dv_f),
+        format_time(ramp.dt_f)
+    );
+    let mut text = "[Ramp]\n".to_string();
+    text += &aligned(&["|", "typ", "min", "max"], &WIDTHS);
+    text += &aligned(&["dV/dt_r", &rise, "NA", "NA"], &WIDTHS);
+    text += &aligned(&["dV/dt_f", &fall, "NA", "NA"], &WIDTHS);
+    text += &format!("R_load = {}\n", format_resistance(ramp.r_load));
+    text += "|\n";
+    text
+}
+
+// ------------------------------------------------------------------
+// Layout helpers
+// ------------------------------------------------------------------
+
+fn typ_min_max_header() -> String {
+    aligned(
+        &["|", "typ", "min", "max"],
+        &[LABEL_WIDTH, VALUE_WIDTH, VALUE_WIDTH],
+    )
+}
+
+fn typ_only(label: &str, typ: &str) -> String {
+    aligned(
+        &[label, typ, "NA", "NA"],
+        &[LABEL_WIDTH, VALUE_WIDTH, VALUE_WIDTH],
+    )
+}
+
+// Pads each cell to its width, keeping at least one space between cells.
+// Cells past the end of `widths` are separated by a single space.
+fn aligned(cells: &[&str], widths: &[usize]) -> String {
+    let mut line = String::new();
+    for (index, cell) in cells.iter().enumerate() {
+        line += cell;
+        if index + 1 < cells.len() {
+            let width = widths.get(index).copied().unwrap_or(0);
+            let padding = width.saturating_sub(cell.chars().count()).max(1);
+            line.push_str(&" ".repeat(padding));
+        }
+    }
+    line.truncate(line.trim_end().len());
+    line.push('\n');
+    line
+}
+
+// Free text is wrapped at word boundaries, since IBIS lines may not exceed
+// 80 characters. A single word longer than that stays on its own line.
+fn paragraph(text: &str) -> String {
+    let mut output = String::new();
+    for source_line in text.lines() {
+        let mut line = String::new();
+        for word in source_line.split_whitespace() {
+            if !line.is_empty() && line.chars().count() + 1 + word.chars().count() > LINE_WIDTH {
+                output += &line;
+                output.push('\n');
+                line.clear();
+            }
+            if !line.is_empty() {
+                line.push(' ');
+            }
+            line += word;
+        }
+        output += &line;
+        output.push('\n');
+    }
+    output
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::model::{sample_spec as spec, ModelType};
+
+    fn row(voltage: f64, typ: f64, simulated: bool) -> IvRow {
+        IvRow {
+            voltage,
+            typ,
+            min: None,
+            max: None,
+            simulated,
+        }
+    }
+
+    #[test]
+    fn ends_with_end_keyword() {
+        assert!(write(&spec()).ends_with("\n[End]\n"));
+    }
+
+    #[test]
+    fn lines_fit_eighty_columns() {
+        let mut long = spec();
+        long.source = "word ".repeat(60);
+        long.notes
+            .push("another note that is long enough to need wrapping ".repeat(4));
+        let text = write(&long);
+        assert!(text.lines().all(|line| line.chars().count() <= LINE_WIDTH));
+        assert!(!text.contains('\r'));
+    }
+
+    #[test]
+    fn vinh_left_out_when_absent() {
+        let mut without = spec();
+        without.model.vinh = None;
+        assert!(!write(&without).contains("Vinh"));
+    }
+
+    #[test]
+    fn keyword_order() {
+        let text = write(&spec());
+        let keywords: Vec<&str> = text.lines().filter(|line| line.starts_with('[')).collect();
+        let names: Vec<&str> = keywords
+            .iter()
+            .map(|line| &line[..line.find(']').unwrap() + 1])
+            .collect();
+        assert_eq!(
+            names,
+            [
+                "[IBIS Ver]",
+                "[Comment Char]",
+                "[File Name]",
+                "[File Rev]",
+                "[Source]",
+                "[Notes]",
+                "[Disclaimer]",
+                "[Component]",
+                "[Manufacturer]",
+                "[Package]",
+                "[Pin]",
+                "[Model]",
+                "[Temperature Range]",
+                "[Voltage Range]",
+                "[Pulldown]",
+                "[Pullup]",
+                "[GND Clamp]",
+                "[POWER Clamp]",
+                "[Ramp]",
+                "[End]",
+            ]
+        );
+    }
+
+    #[test]
+    fn iv_rows_carry_origin() {
+        let text = iv_table(
+            "[Pulldown]",
+            &[row(-3.3, -36.5912e-3, true), row(0.0, 0.0, false)],
+        );
+        let lines: Vec<&str> = text.lines().collect();
+        assert_eq!(lines[0], "[Pulldown]");
+        assert_eq!(lines[1], "| Voltage   I(typ)       I(min)       I(max)");
+        assert_eq!(
+            lines[2],
+            "-3.3000     -36.5912m    NA           NA           | sim"
+        );
+        assert_eq!(
+            lines[3],
+            "0.0000      0.0          NA           NA           | pred"
+        );
+    }
+
+    #[test]
+    fn empty_table_is_left_out() {
+        assert_eq!(iv_table("[GND Clamp]", &[]), "");
+    }
+
+    #[test]
+    fn ramp_as_fractions() {
+        let text = write(&spec());
+        assert!(text.contains("dV/dt_r             0.912000/0.380000n       NA           NA\n"));
+        assert!(text.contains("dV/dt_f             0.901500/0.412370n       NA           NA\n"));
+        assert!(text.contains("\nR_load = 50\n"));
+    }
+
+    #[test]
+    fn input_model_has_no_polarity() {
+        let mut input = spec();
+        input.model.model_type = ModelType::Input;
+        let text = write(&input);
+        assert!(text.contains("Model_type          Input\n"));
+        assert!(!text.contains("Polarity"));
+        assert!(!text.contains("Enable"));
+    }
+
+    #[test]
+    fn package_is_zero() {
+        let text = write(&spec());
+        assert!(text.contains("R_pkg               0            NA           NA\n"));
+        assert!(text.contains("C_comp              2.53718p     NA           NA\n"));
+        assert!(text.contains("Vinl = 0.8000\n"));
+    }
+}

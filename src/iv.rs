@@ -1,0 +1,262 @@
+// ------------------------------------------------------------------
+// iv.rs: DC extraction of the I-V tables
+// ------------------------------------------------------------------
+
+use anyhow::{bail, Context as _, Result};
+use std::collections::BTreeMap;
+
+use crate::buffer::State;
+use crate::deck::{pwl_pairs, Context};
+use crate::dut::Dut;
+use crate::ibis::IvRow;
+use crate::surrogate::{self, Budget, Pchip};
+
+pub const MAX_ROWS: usize = 100;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Direction {
+    Up,
+    Down,
+}
+
+impl Direction {
+    fn word(self) -> &'static str {
+        match self {
+            Direction::Up => "up",
+            Direction::Down => "down",
+        }
+    }
+}
+
+// Currents into the pad, per state and direction, at the swept voltages
+#[derive(Debug, Clone, Default)]
+pub struct Sweep {
+    pub voltages: Vec<f64>,
+    pub currents: BTreeMap<(State, &'static str), Vec<f64>>,
+}
+
+impl Sweep {
+    pub fn get(&self, state: State, direction: Direction) -> Result<&Vec<f64>> {
+        self.currents
+            .get(&(state, direction.word()))
+            .ok_or_else(|| anyhow::anyhow!("the sweep has no {} {} currents", state.name(), direction.word()))
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Finding {
+    pub state: State,
+    pub voltage: f64,
+    pub up: f64,
+    pub down: f64,
+}
+
+pub fn measure_name(state: State, direction: Direction, index: usize) -> String {
+    format!("{}_{}_{index}", state.name(), direction.word())
+}
+
+// One ngspice process: every state, each swept through exactly these points.
+pub fn dc_deck(context: &Context, dut: &Dut, title: &str, voltages: &[f64], states: &[State], directions: &[Direction]) -> Result<(String, Vec<String>)> {
+    if voltages.is_empty() || states.is_empty() || directions.is_empty() {
+        bail!("a DC sweep needs points, states and directions");
+    }
+    let last = voltages.len().max(2) - 1;
+    let mut sweeps = String::new();
+    let mut expect = Vec::new();
+    for &state in states {
+        sweeps += &format!("* state {}\n", state.name());
+        sweeps += &dut.alter_lines(state);
+        for &direction in directions {
+            sweeps += &match direction {
+                Direction::Up => format!("dc vidx 0 {last} 1\n"),
+                Direction::Down => format!("dc vidx {last} 0 -1\n"),
+            };
+            for index in 0..voltages.len() {
+                let name = measure_name(state, direction, index);
+                sweeps += &format!("meas dc {name} find i(vmeas) at={index}\n");
+                expect.push(name);
+            }
+        }
+    }
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.source_lines(states[0]));
+    values.insert("points", pwl_pairs(voltages));
+    values.insert("dut", dut.instance.clone());
+    values.insert("sweeps", sweeps);
+    Ok((context.render("iv_dc.sp", title, values)?, expect))
+}
+
+pub fn run_sweep(context: &Context, dut: &Dut, step: &str, voltages: &[f64], states: &[State], directions: &[Direction]) -> Result<(Sweep, bool)> {
+    let (deck, expect) = dc_deck(context, dut, &format!("DC sweep {step}"), voltages, states, directions)?;
+    let job = crate::spice::Job { label: context.job_label(step), deck, expect };
+    let (measures, simulated) = context.runner.run_counted(&job)?;
+    let mut sweep = Sweep { voltages: voltages.to_vec(), currents: BTreeMap::new() };
+    for &state in states {
+        for &direction in directions {
+            let values = (0..voltages.len()).map(|index| measures[&measure_name(state, direction, index)]).collect();
+            sweep.currents.insert((state, direction.word()), values);
+        }
+    }
+    Ok((sweep, simulated))
+}
+
+pub fn direction_findings(sweep: &Sweep, states: &[State]) -> Result<Vec<Finding>> {
+    let mut findings = Vec::new();
+    for &state in states {
+        let up = sweep.get(state, Direction::Up)?;
+        let down = sweep.get(state, Direction::Down)?;
+        for (index, &voltage) in sweep.voltages.iter().enumerate() {
+            if (up[index] - down[index]).abs() > surrogate::tolerance(up[index]) {
+                findings.push(Finding { state, voltage, up: up[index], down: down[index] });
+            }
+        }
+    }
+    Ok(findings)
+}
+
+// ------------------------------------------------------------------
+// Curves and tables
+// ------------------------------------------------------------------
+
+pub const IO_CURVES: [&str; 3] = ["pulldown", "pullup", "clamp"];
+pub const INPUT_CURVES: [&str; 1] = ["clamp"];
+
+pub fn initial_points(vdd: f64) -> Vec<f64> {
+    let mut points: Vec<f64> = (0..=24).map(|step| -vdd + vdd * step as f64 / 8.0).collect();
+    points.extend([-vdd, 0.0, vdd, 2.0 * vdd]);
+    points.sort_by(f64::total_cmp);
+    points.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    points
+}
+
+#[derive(Debug, Clone)]
+pub struct Extraction {
+    pub run: surrogate::SurrogateRun,
+    pub findings: Vec<Finding>,
+    pub split: f64,
+    pub pulldown: Vec<IvRow>,
+    pub pullup: Vec<IvRow>,
+    pub gnd_clamp: Vec<IvRow>,
+    pub power_clamp: Vec<IvRow>,
+    pub processes: usize,
+    pub sweeps: usize,
+}
+
+pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool) -> Result<Extraction> {
+    let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
+    let names: Vec<&str> = if io { IO_CURVES.to_vec() } else { INPUT_CURVES.to_vec() };
+    let mut findings = Vec::new();
+    let mut round = 0;
+    let mut processes = 0;
+    let run = surrogate::run(&names, initial_points(vdd), &Budget::default(), |voltages| {
+        let step = format!("dc_round{round}");
+        eprintln!("[{}] DC round {round}: {} points", context.label, voltages.len());
+        round += 1;
+        let (sweep, simulated) = run_sweep(context, dut, &step, voltages, &states, &[Direction::Up, Direction::Down])?;
+        processes += usize::from(simulated);
+        findings.extend(direction_findings(&sweep, &states)?);
+        let z = sweep.get(State::Z, Direction::Up)?;
+        if !io {
+            return Ok(vec![z.clone()]);
+        }
+        let high = sweep.get(State::High, Direction::Up)?;
+        let low = sweep.get(State::Low, Direction::Up)?;
+        let pulldown = low.iter().zip(z).map(|(l, z)| l - z).collect();
+        let pullup = high.iter().zip(z).map(|(h, z)| h - z).collect();
+        Ok(vec![pulldown, pullup, z.clone()])
+    })
+    .with_context(|| format!("{}: the I-V surrogate did not finish", context.label))?;
+    let sweeps = round;
+
+    let clamp = run.interpolants.last().expect("the clamp curve is always present").clone();
+    let z_values = run.values.last().expect("clamp values");
+    let split = surrogate::argmin_abs_between(&run.voltages, z_values, 0.0, vdd).context("clamp split")?;
+    let (pulldown, pullup, gnd_clamp, power_clamp) = tables(&run, &clamp, split, vdd, io)?;
+    findings.sort_by(|a, b| a.voltage.total_cmp(&b.voltage));
+    Ok(Extraction { run, findings, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps })
+}
+
+// The clamp current below the split belongs to [GND Clamp], above it to [POWER Clamp].
+pub fn split_clamp(z: f64, voltage: f64, split: f64) -> (f64, f64) {
+    if voltage <= split { (z, 0.0) } else { (0.0, z) }
+}
+
+type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>);
+
+fn tables(run: &surrogate::SurrogateRun, clamp: &Pchip, split: f64, vdd: f64, io: bool) -> Result<Tables> {
+    let value = |curve: &Pchip, voltage: f64| curve.eval(voltage).expect("rows lie inside the simulated range");
+    let gnd = |voltage: f64| split_clamp(value(clamp, voltage), voltage, split).0;
+    let power = |voltage: f64| split_clamp(value(clamp, voltage), voltage, split).1;
+    let mut curves: Vec<Box<dyn Fn(f64) -> f64 + '_>> = vec![Box::new(gnd), Box::new(power)];
+    if io {
+        let pulldown = &run.interpolants[0];
+        let pullup = &run.interpolants[1];
+        curves.push(Box::new(move |voltage| value(pulldown, voltage)));
+        curves.push(Box::new(move |voltage| value(pullup, voltage)));
+    }
+    let references: Vec<&dyn Fn(f64) -> f64> = curves.iter().map(|curve| curve.as_ref()).collect();
+
+    // the split is always a row, so each clamp table is zero exactly beyond it
+    let below = surrogate::select_rows(&references, &run.voltages, -vdd, split, MAX_ROWS)?;
+    let above = surrogate::select_rows(&references, &run.voltages, split, 2.0 * vdd, MAX_ROWS + 1 - below.len())?;
+    let snapped = |voltage: f64| surrogate::to_grid(voltage, surrogate::RESOLUTION);
+    let grid: Vec<(f64, bool)> = below
+        .into_iter()
+        .chain(above.into_iter().skip(1))
+        .map(|(voltage, _)| (snapped(voltage), run.voltages.iter().any(|&simulated| (simulated - snapped(voltage)).abs() < 1e-9)))
+        .collect();
+    if grid.len() > MAX_ROWS {
+        bail!("the tables need {} rows, more than {MAX_ROWS}", grid.len());
+    }
+
+    let row = |voltage: f64, current: f64, simulated: bool| IvRow { voltage, typ: current, min: None, max: None, simulated };
+    let pad_axis = |curve: &dyn Fn(f64) -> f64| grid.iter().map(|&(voltage, simulated)| row(voltage, curve(voltage), simulated)).collect::<Vec<_>>();
+    let supply_axis = |curve: &dyn Fn(f64) -> f64| grid.iter().rev().map(|&(voltage, simulated)| row(vdd - voltage, curve(voltage), simulated)).collect::<Vec<_>>();
+    let gnd_clamp = pad_axis(references[0]);
+    let power_clamp = supply_axis(references[1]);
+    if !io {
+        return Ok((Vec::new(), Vec::new(), gnd_clamp, power_clamp));
+    }
+    Ok((pad_axis(references[2]), supply_axis(references[3]), gnd_clamp, power_clamp))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn initial_points_cover_the_range() {
+        let points = initial_points(3.3);
+        assert_eq!(points.len(), 25);
+        assert_eq!(points[0], -3.3);
+        assert!((points[24] - 6.6).abs() < 1e-12);
+        assert!(points.iter().any(|&v| v == 0.0) && points.iter().any(|&v| (v - 3.3).abs() < 1e-12));
+    }
+
+    #[test]
+    fn split_assigns_each_side() {
+        assert_eq!(split_clamp(-2.0, -3.0, 1.5), (-2.0, 0.0));
+        assert_eq!(split_clamp(1e-9, 1.5, 1.5), (1e-9, 0.0));
+        assert_eq!(split_clamp(0.5, 5.0, 1.5), (0.0, 0.5));
+    }
+
+    #[test]
+    fn direction_difference_just_past_tolerance() {
+        let mut sweep = Sweep { voltages: vec![0.0, 1.0], currents: BTreeMap::new() };
+        sweep.currents.insert((State::Z, "up"), vec![1.0e-3, 10.0e-3]);
+        sweep.currents.insert((State::Z, "down"), vec![1.19e-3, 10.49e-3]);
+        assert!(direction_findings(&sweep, &[State::Z]).unwrap().is_empty());
+        sweep.currents.insert((State::Z, "down"), vec![1.21e-3, 10.0e-3]);
+        let findings = direction_findings(&sweep, &[State::Z]).unwrap();
+        assert_eq!(findings, vec![Finding { state: State::Z, voltage: 0.0, up: 1.0e-3, down: 1.21e-3 }]);
+        sweep.currents.insert((State::Z, "down"), vec![1.0e-3, 10.51e-3]);
+        assert_eq!(direction_findings(&sweep, &[State::Z]).unwrap().len(), 1);
+    }
+
+    #[test]
+    fn missing_direction_fails() {
+        let mut sweep = Sweep { voltages: vec![0.0], currents: BTreeMap::new() };
+        sweep.currents.insert((State::Z, "up"), vec![1.0e-3]);
+        assert!(direction_findings(&sweep, &[State::Z]).is_err());
+    }
+}

@@ -1,0 +1,20 @@
+// ------------------------------------------------------------------
+// lib.rs: IBIS models of sky130_fd_io pads from ngspice
+// ------------------------------------------------------------------
+
+pub mod buffer;
+pub mod cache;
+pub mod ccomp;
+pub mod characterize;
+pub mod deck;
+pub mod dut;
+pub mod ibis;
+pub mod iv;
+pub mod kit;
+pub mod netlist;
+pub mod report;
+pub mod spice;
+pub mod interp;
+pub mod surrogate;
+pub mod verify;
+pub mod vt;

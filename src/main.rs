@@ -1,0 +1,141 @@
+// ------------------------------------------------------------------
+// main.rs: anvil command line
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, bail, Context as _, Result};
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+use anvil::characterize::{self, project_root};
+use anvil::kit::{self, Kit};
+use anvil::verify::{self, Setting};
+use anvil::{ibis, netlist};
+
+#[derive(Parser)]
+#[command(name = "anvil", version, about = "IBIS models of sky130_fd_io pad buffers from ngspice")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Write build/netlist/sky130_fd_io.spice from the kit netlist and the edit list
+    Netlist {
+        #[arg(long, default_value = kit::DEFAULT_KIT)]
+        kit: String,
+    },
+    /// Characterise every declared buffer and corner and write build/ibis/*.ibs
+    Characterize {
+        #[arg(long, default_value = kit::DEFAULT_KIT)]
+        kit: String,
+        /// ngspice processes at once
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        /// only these buffers (short names)
+        #[arg(long = "buffer")]
+        buffers: Vec<String>,
+        /// only these corners
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+    },
+    /// Run one bench under signoff ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
+    Bench {
+        name: String,
+        #[arg(long, default_value_t = 1)]
+        jobs: usize,
+    },
+    /// Run the benches without signoff, with the kit's header, at the given corners
+    Verify {
+        #[arg(long, default_value = kit::DEFAULT_KIT)]
+        kit: String,
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
+    /// Read an .ibs file, check that it writes back to the same bytes, and list its tables
+    Parse { file: PathBuf },
+}
+
+fn environment(name: &str) -> Result<String> {
+    std::env::var(name).map_err(|_| anyhow!("{name} is not set; anvil bench runs under signoff (or use anvil verify)"))
+}
+
+fn print_figures(figures: &[verify::iv::Figure]) {
+    for figure in figures {
+        println!("{} = {:.6}", figure.name, figure.value);
+    }
+}
+
+fn run_bench(name: &str, setting: &Setting) -> Result<()> {
+    match name {
+        "iv" => print_figures(&verify::iv::bench(setting)?),
+        other => bail!("there is no bench {other}; the benches are: iv"),
+    }
+    Ok(())
+}
+
+fn main() -> Result<()> {
+    let cli = Cli::parse();
+    match cli.command {
+        Command::Netlist { kit } => {
+            let root = project_root()?;
+            let kit = Kit::open(&kit)?;
+            for line in netlist::describe(&netlist::prepare(&root, &kit.io_netlist())?) {
+                eprintln!("edit {line}");
+            }
+        }
+        Command::Characterize { kit, jobs, buffers, corners } => {
+            characterize::run(&characterize::Options { root: project_root()?, kit, jobs, buffers, corners })?;
+        }
+        Command::Bench { name, jobs } => {
+            let root = project_root()?;
+            let setting = Setting::new(
+                &root,
+                &environment("SIGNOFF_CORNER")?,
+                PathBuf::from(environment("SIGNOFF_HEADER")?),
+                PathBuf::from(environment("SIGNOFF_NETLIST")?),
+                PathBuf::from(environment("SIGNOFF_DIR")?),
+                jobs,
+            )?;
+            let told: f64 = environment("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
+            if (told - setting.corner.vdd).abs() > 1e-9 {
+                bail!("signoff gives VDD {told} V at {}, the limits file {} V", setting.corner.name, setting.corner.vdd);
+            }
+            run_bench(&name, &setting)?;
+        }
+        Command::Verify { kit, corners, jobs } => {
+            let root = project_root()?;
+            let kit = Kit::open(&kit)?;
+            let all = kit::load_corners(&root)?;
+            let chosen: Vec<_> = all.iter().filter(|corner| corners.is_empty() || corners.contains(&corner.name)).collect();
+            if chosen.is_empty() {
+                bail!("no corner matches the selection");
+            }
+            for corner in chosen {
+                let folder = root.join("build/verify").join(&corner.name);
+                std::fs::create_dir_all(&folder)?;
+                let header = folder.join("header.spice");
+                std::fs::write(&header, kit.header(corner))?;
+                let cells = folder.join("cells.spice");
+                std::fs::write(&cells, format!("{}\n", anvil::deck::include_line(&root.join(netlist::PREPARED))))?;
+                println!("# corner {}", corner.name);
+                run_bench("iv", &Setting::new(&root, &corner.name, header, cells, folder, jobs)?)?;
+            }
+        }
+        Command::Parse { file } => {
+            let text = std::fs::read_to_string(&file).with_context(|| format!("reading {}", file.display()))?;
+            let parsed = ibis::parse(&text).map_err(|error| anyhow!("{}: {error}", file.display()))?;
+            if parsed.to_text() != text {
+                bail!("{}: writing what was read does not give the same bytes", file.display());
+            }
+            for model in parsed.models() {
+                let tables: Vec<String> =
+                    ibis::Table::ALL.iter().map(|table| format!("{} {} rows", table.keyword(), table.rows(&model).len())).collect();
+                println!("{}: {}", model.name, tables.join(", "));
+            }
+        }
+    }
+    Ok(())
+}

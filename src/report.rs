@@ -1,0 +1,95 @@
+// ------------------------------------------------------------------
+// report.rs: run reports of the characteriser
+// ------------------------------------------------------------------
+
+use anyhow::Result;
+use std::fmt::Write as _;
+use std::path::Path;
+
+use crate::iv::Extraction;
+use crate::kit::Corner;
+use crate::vt::Edge;
+
+#[derive(Default)]
+pub struct Unit {
+    pub short: String,
+    pub corner: Corner,
+    pub extraction: Option<Extraction>,
+    pub ccomp: Option<f64>,
+    pub rising: Option<Edge>,
+    pub falling: Option<Edge>,
+    pub processes: usize,
+}
+
+fn edge_line(name: &str, edge: &Option<Edge>) -> String {
+    match edge {
+        Some(edge) => format!(
+            "{name:<9} {:>8.4} V -> {:>8.4} V   t20 {:>8.4} ns   t80 {:>8.4} ns   dV/dt {:.4} V/ns",
+            edge.start,
+            edge.end,
+            edge.t20 * 1e9,
+            edge.t80 * 1e9,
+            edge.dv() / edge.dt() * 1e-9
+        ),
+        None => format!("{name:<9} not measured (input buffer)"),
+    }
+}
+
+pub fn text(unit: &Unit, edits: &[String]) -> String {
+    let corner = &unit.corner;
+    let mut text = String::new();
+    let _ = writeln!(text, "{} at {} (process {}, VDDIO {} V, VCCD {} V, {} C)\n", unit.short, corner.name, corner.process, corner.vdd, corner.vccd, corner.temp);
+    let _ = writeln!(text, "Netlist edits applied");
+    for edit in edits {
+        let _ = writeln!(text, "  {edit}");
+    }
+    if let Some(extraction) = &unit.extraction {
+        let run = &extraction.run;
+        let _ = writeln!(text, "\nDC method");
+        let _ = writeln!(text, "  simulated voltages  {} in {} rounds ({} sweeps, up and down, every state)", run.voltages.len(), run.rounds, extraction.sweeps);
+        let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", "curve", "points", "rounds", "unresolved");
+        for curve in &run.curves {
+            let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", curve.name, curve.points, curve.rounds, curve.unresolved.len());
+        }
+        let _ = writeln!(text, "  clamp split         {:.4} V", extraction.split);
+        let simulated = extraction.gnd_clamp.iter().filter(|row| row.simulated).count();
+        let _ = writeln!(text, "  rows per table      {} ({} sim, {} pred)", extraction.gnd_clamp.len(), simulated, extraction.gnd_clamp.len() - simulated);
+        let _ = writeln!(text, "\nFindings (DC up against DC down)");
+        if extraction.findings.is_empty() {
+            let _ = writeln!(text, "  none");
+        }
+        for finding in &extraction.findings {
+            let _ = writeln!(text, "  state {:<4} at {:>8.4} V   up {:>13.6e} A   down {:>13.6e} A", finding.state.name(), finding.voltage, finding.up, finding.down);
+        }
+    }
+    if let Some(farads) = unit.ccomp {
+        let _ = writeln!(text, "\nC_comp (AC admittance at 10 MHz, V(pad) = VDD / 2)  {:.4} pF", farads * 1e12);
+    }
+    let _ = writeln!(text, "\n[Ramp] edges into 50 ohm");
+    let _ = writeln!(text, "  {}", edge_line("rising", &unit.rising));
+    let _ = writeln!(text, "  {}", edge_line("falling", &unit.falling));
+    let _ = writeln!(text, "\nngspice processes   {}", unit.processes);
+    text
+}
+
+pub fn write(root: &Path, unit: &Unit, edits: &[String]) -> Result<()> {
+    let folder = root.join("build/report");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join(format!("{}_{}.txt", unit.short, unit.corner.name)), text(unit, edits))?;
+    Ok(())
+}
+
+pub fn write_summary(root: &Path, units: &[Unit], seconds: f64, processes: usize, cached: usize) -> Result<()> {
+    let mut text = String::new();
+    let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}", "buffer", "corner", "points", "rounds", "rows", "C_comp_pF", "processes");
+    for unit in units {
+        let (points, rounds, rows) = unit.extraction.as_ref().map_or((0, 0, 0), |extraction| (extraction.run.voltages.len(), extraction.run.rounds, extraction.gnd_clamp.len()));
+        let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9.4} {:>10}", unit.short, unit.corner.name, points, rounds, rows, unit.ccomp.unwrap_or(0.0) * 1e12, unit.processes);
+    }
+    let _ = writeln!(text, "\nngspice processes started {processes}, results taken from the cache {cached}, wall time {seconds:.0} s");
+    let folder = root.join("build/report");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join("summary.txt"), &text)?;
+    eprint!("{text}");
+    Ok(())
+}

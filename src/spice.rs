@@ -1,0 +1,306 @@
+// ------------------------------------------------------------------
+// spice.rs: deck templates, ngspice runs and measure results
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, bail, Context, Result};
+use nom::bytes::complete::{take_while, take_while1};
+use nom::character::complete::{char, space0, space1};
+use nom::combinator::all_consuming;
+use nom::multi::many0;
+use nom::number::complete::double;
+use nom::sequence::{pair, preceded, terminated, tuple};
+use nom::IResult;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::OnceLock;
+use std::time::Instant;
+
+use crate::cache::{self, Cache, Measures};
+use crate::kit;
+
+// ------------------------------------------------------------------
+// Templates
+// ------------------------------------------------------------------
+
+pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
+    let mut text = String::new();
+    let mut rest = template;
+    let mut used = Vec::new();
+    while let Some(start) = rest.find("{{") {
+        text += &rest[..start];
+        let end = rest[start..].find("}}").ok_or_else(|| anyhow!("template has an unclosed {{{{"))? + start;
+        let name = rest[start + 2..end].trim();
+        let value = values.get(name).ok_or_else(|| anyhow!("template needs {{{{{name}}}}}, which was not given"))?;
+        text += value;
+        used.push(name.to_string());
+        rest = &rest[end + 2..];
+    }
+    text += rest;
+    if let Some(unused) = values.keys().find(|key| !used.iter().any(|name| name == *key)) {
+        bail!("the template has no place for {unused}");
+    }
+    Ok(text)
+}
+
+pub fn template(root: &Path, name: &str) -> Result<String> {
+    let path = root.join("decks").join(name);
+    std::fs::read_to_string(&path).with_context(|| format!("reading template {}", path.display()))
+}
+
+// ------------------------------------------------------------------
+// Measure lines
+// ------------------------------------------------------------------
+
+fn name(input: &str) -> IResult<&str, &str> {
+    let (rest, first) = take_while1(|c: char| c.is_ascii_alphabetic() || c == '_')(input)?;
+    let (rest, tail) = take_while(|c: char| c.is_ascii_alphanumeric() || c == '_')(rest)?;
+    Ok((rest, &input[..first.len() + tail.len()]))
+}
+
+fn assignment(input: &str) -> IResult<&str, (&str, f64)> {
+    tuple((name, preceded(tuple((space0, char('='), space0)), double)))(input).map(|(rest, (key, value))| (rest, (key, value)))
+}
+
+// `name = value`, optionally followed by ngspice's `at= t` style pairs
+fn measure_line(input: &str) -> IResult<&str, (&str, f64)> {
+    all_consuming(terminated(
+        preceded(space0, assignment),
+        pair(many0(preceded(space1, assignment)), space0),
+    ))(input)
+}
+
+fn looks_like_result(line: &str) -> bool {
+    let trimmed = line.trim_start();
+    match trimmed.find('=') {
+        Some(at) => {
+            let left = trimmed[..at].trim_end();
+            !left.is_empty() && left.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') && !trimmed[at + 1..].trim().is_empty()
+        }
+        None => false,
+    }
+}
+
+const FAILURES: &[&str] = &[
+    "simulation(s) aborted",
+    "iteration limit reached",
+    "timestep too small",
+    "singular matrix",
+    "could not find a valid modelname",
+    "no such vector",
+    "out of interval",
+    "failed!",
+    "unable to open",
+    "not found",
+    "transient op started",
+    "fatal",
+];
+
+pub fn parse_output(stdout: &str, stderr: &str, expected: &[String]) -> Result<Measures> {
+    let mut problems = Vec::new();
+    for line in stdout.lines().chain(stderr.lines()) {
+        let lower = line.trim().to_ascii_lowercase();
+        if lower.starts_with("error") || FAILURES.iter().any(|pattern| lower.contains(pattern)) {
+            problems.push(line.trim().to_string());
+        }
+    }
+    let mut measures = Measures::new();
+    for line in stdout.lines() {
+        if !looks_like_result(line) {
+            continue;
+        }
+        match measure_line(line) {
+            Ok((_, (key, value))) if value.is_finite() => {
+                measures.insert(key.to_ascii_lowercase(), value);
+            }
+            _ => problems.push(format!("unparsed result line '{}'", line.trim())),
+        }
+    }
+    if let Some(problem) = problems.first() {
+        bail!("ngspice reported: {problem}{}", if problems.len() > 1 { format!(" (and {} more)", problems.len() - 1) } else { String::new() });
+    }
+    let missing: Vec<&String> = expected.iter().filter(|name| !measures.contains_key(&name.to_ascii_lowercase())).collect();
+    if !missing.is_empty() {
+        bail!("{} of {} measures missing, first {}", missing.len(), expected.len(), missing[0]);
+    }
+    Ok(expected.iter().map(|name| (name.to_ascii_lowercase(), measures[&name.to_ascii_lowercase()])).collect())
+}
+
+// ------------------------------------------------------------------
+// Runner
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub label: String,
+    pub deck: String,
+    pub expect: Vec<String>,
+}
+
+pub struct Runner {
+    pub runs: PathBuf,
+    pub cache: Cache,
+    pub kit_root: PathBuf,
+    pub workers: usize,
+    pool: rayon::ThreadPool,
+    pub processes: AtomicUsize,
+    pub cached: AtomicUsize,
+}
+
+pub fn ngspice_version() -> Result<String> {
+    static VERSION: OnceLock<std::result::Result<String, String>> = OnceLock::new();
+    VERSION
+        .get_or_init(|| {
+            let output = Command::new("ngspice").arg("-v").output().map_err(|error| format!("ngspice cannot be started: {error}"))?;
+            let text = String::from_utf8_lossy(&output.stdout).to_string();
+            text.lines()
+                .find(|line| line.contains("ngspice-"))
+                .map(|line| line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+                .ok_or_else(|| "ngspice -v printed no version line".to_string())
+        })
+        .clone()
+        .map_err(|message| anyhow!(message))
+}
+
+impl Runner {
+    pub fn new(runs: PathBuf, cache_folder: PathBuf, kit_root: PathBuf, workers: usize) -> Result<Runner> {
+        ngspice_version()?;
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(workers.max(1)).build()?;
+        Ok(Runner {
+            runs,
+            cache: Cache::new(cache_folder),
+            kit_root,
+            workers: workers.max(1),
+            pool,
+            processes: AtomicUsize::new(0),
+            cached: AtomicUsize::new(0),
+        })
+    }
+
+    pub fn run(&self, job: &Job) -> Result<Measures> {
+        Ok(self.run_counted(job)?.0)
+    }
+
+    // Measures, and whether ngspice was started for them
+    pub fn run_counted(&self, job: &Job) -> Result<(Measures, bool)> {
+        let spiceinit = kit::spiceinit_text();
+        let expanded = cache::expand(&job.deck, &self.kit_root, 0).with_context(|| job.label.clone())?;
+        let key = cache::key(&expanded, &spiceinit, &ngspice_version()?);
+        if let Some(measures) = self.cache.get(&key) {
+            if job.expect.iter().all(|name| measures.contains_key(&name.to_ascii_lowercase())) {
+                self.cached.fetch_add(1, Ordering::Relaxed);
+                return Ok((measures, false));
+            }
+        }
+        let folder = self.runs.join(&job.label);
+        std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
+        std::fs::write(folder.join("deck.sp"), &job.deck)?;
+        std::fs::write(folder.join(".spiceinit"), &spiceinit)?;
+        let started = Instant::now();
+        eprintln!("  ngspice {} started", job.label);
+        let output = Command::new("ngspice")
+            .args(["-b", "deck.sp"])
+            .current_dir(&folder)
+            .env("SPICE_USERINIT_DIR", &folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .with_context(|| format!("{}: ngspice cannot be started", job.label))?;
+        self.processes.fetch_add(1, Ordering::Relaxed);
+        let stdout = String::from_utf8_lossy(&output.stdout);
+        let stderr = String::from_utf8_lossy(&output.stderr);
+        std::fs::write(folder.join("run.log"), format!("{stdout}\n{stderr}"))?;
+        let seconds = started.elapsed().as_secs_f64();
+        if !output.status.success() {
+            bail!("{}: ngspice exited with {} after {seconds:.1} s; see {}", job.label, output.status, folder.join("run.log").display());
+        }
+        let measures = parse_output(&stdout, &stderr, &job.expect)
+            .with_context(|| format!("{}: see {}", job.label, folder.join("run.log").display()))?;
+        self.cache.put(&key, &measures)?;
+        eprintln!("  ngspice {} done in {seconds:.1} s", job.label);
+        Ok((measures, true))
+    }
+
+    pub fn install<R: Send>(&self, work: impl FnOnce() -> R + Send) -> R {
+        self.pool.install(work)
+    }
+
+    pub fn processes(&self) -> usize {
+        self.processes.load(Ordering::Relaxed)
+    }
+
+    pub fn cached(&self) -> usize {
+        self.cached.load(Ordering::Relaxed)
+    }
+
+    pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Measures>> {
+        use rayon::prelude::*;
+        self.pool.install(|| jobs.par_iter().map(|job| self.run(job)).collect())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn render_fills_every_place() {
+        let mut values = BTreeMap::new();
+        values.insert("title", "deck".to_string());
+        values.insert("stop", "1n".to_string());
+        assert_eq!(render("* {{title}}\n.tran 1p {{ stop }}\n", &values).unwrap(), "* deck\n.tran 1p 1n\n");
+        assert!(render("* {{title}} {{other}}\n", &values).is_err());
+        assert!(render("* {{title}}\n", &values).is_err());
+        assert!(render("* {{title\n", &values).is_err());
+    }
+
+    #[test]
+    fn measures_are_read() {
+        let stdout = "Note: something\nhigh_up_0           =  -3.329214e+00\nt50 =   3.65019e-09 at= 1.0e-09\n";
+        let measures = parse_output(stdout, "", &names(&["high_up_0", "t50"])).unwrap();
+        assert_eq!(measures["high_up_0"], -3.329214);
+        assert_eq!(measures["t50"], 3.65019e-9);
+    }
+
+    #[test]
+    fn empty_output_fails() {
+        assert!(parse_output("", "", &names(&["high_up_0"])).is_err());
+    }
+
+    #[test]
+    fn missing_measure_fails() {
+        assert!(parse_output("a = 1\n", "", &names(&["a", "b"])).is_err());
+    }
+
+    #[test]
+    fn failed_measure_fails() {
+        let stdout = "a = 1\n meas dc b find i(vmeas) at=3 failed!\n";
+        assert!(parse_output(stdout, "", &names(&["a"])).is_err());
+        assert!(parse_output("a = 1\n", "Error: measure  b  find(AT) : out of interval\n", &names(&["a"])).is_err());
+    }
+
+    #[test]
+    fn unparsed_result_line_fails() {
+        assert!(parse_output("a = 1.2.3\n", "", &names(&["a"])).is_err());
+        assert!(parse_output("a = nan\n", "", &names(&["a"])).is_err());
+        assert!(parse_output("a = 1 and more\n", "", &names(&["a"])).is_err());
+    }
+
+    #[test]
+    fn non_convergence_fails() {
+        for line in ["doAnalyses: iteration limit reached", "run simulation(s) aborted", "Error: Timestep too small"] {
+            assert!(parse_output("a = 1\n", line, &names(&["a"])).is_err(), "{line}");
+        }
+    }
+
+    #[test]
+    fn tolerated_notes_pass() {
+        let stderr = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n";
+        let stdout = "Total analysis time (seconds) = 7.5\na = 1\n";
+        assert_eq!(parse_output(stdout, stderr, &names(&["a"])).unwrap()["a"], 1.0);
+    }
+}

@@ -1,0 +1,264 @@
+// ------------------------------------------------------------------
+// iv.rs: I-V tables against fresh DC points
+// ------------------------------------------------------------------
+
+use anyhow::{bail, Result};
+
+use crate::buffer::State;
+use crate::deck::Context;
+use crate::dut::Dut;
+use crate::ibis::{IvRow, ParsedModel, Table};
+use crate::iv::{self, Direction};
+use crate::surrogate::{interp_linear, tolerance};
+use crate::verify::Draw;
+
+pub const DRAWS_PER_CURVE: usize = 20;
+pub const SEED: u64 = 20_261_219;
+
+// A table on the pad-voltage axis: [Pullup] and [POWER Clamp] are VDD-relative.
+pub fn pad_axis(table: Table) -> bool {
+    matches!(table, Table::Pulldown | Table::GndClamp)
+}
+
+pub fn to_pad(table: Table, voltage: f64, vdd: f64) -> f64 {
+    if pad_axis(table) { voltage } else { vdd - voltage }
+}
+
+pub fn tables(model: &ParsedModel) -> Vec<(Table, &[IvRow])> {
+    [Table::Pulldown, Table::Pullup, Table::GndClamp, Table::PowerClamp]
+        .into_iter()
+        .map(|table| (table, table.rows(model)))
+        .filter(|(_, rows)| !rows.is_empty())
+        .collect()
+}
+
+// Voltages never simulated by the characteriser, on the pad axis
+pub fn fresh_voltages(model: &ParsedModel, vdd: f64) -> Result<Vec<f64>> {
+    let mut voltages = Vec::new();
+    for (index, (table, rows)) in tables(model).into_iter().enumerate() {
+        if rows.len() < 2 {
+            bail!("{} of {} has fewer than two rows", table.keyword(), model.name);
+        }
+        for row in rows.iter().filter(|row| !row.simulated) {
+            voltages.push(to_pad(table, row.voltage, vdd));
+        }
+        for pair in rows.windows(2) {
+            voltages.push(to_pad(table, 0.5 * (pair[0].voltage + pair[1].voltage), vdd));
+        }
+        let last = &rows[rows.len() - 2..];
+        voltages.push(to_pad(table, last[0].voltage + 0.75 * (last[1].voltage - last[0].voltage), vdd));
+        let (low, high) = (rows[0].voltage, rows[rows.len() - 1].voltage);
+        let mut draw = Draw::new(SEED + index as u64);
+        for _ in 0..DRAWS_PER_CURVE {
+            voltages.push(to_pad(table, low + (high - low) * draw.next_unit(), vdd));
+        }
+    }
+    if voltages.is_empty() {
+        bail!("{} has no I-V table to judge", model.name);
+    }
+    voltages.sort_by(f64::total_cmp);
+    voltages.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    Ok(voltages)
+}
+
+// The clamp split read back from [GND Clamp]: its last row that carries current.
+pub fn split_of(model: &ParsedModel) -> Result<f64> {
+    let rows = &model.gnd_clamp;
+    rows.iter().rev().find(|row| row.typ != 0.0).map(|row| row.voltage).ok_or_else(|| anyhow::anyhow!("[GND Clamp] of {} carries no current", model.name))
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Worst {
+    pub table: Table,
+    pub voltage: f64,
+    pub table_value: f64,
+    pub fresh: f64,
+    pub ratio: f64,
+}
+
+pub fn ratio(table_value: f64, fresh: f64) -> f64 {
+    (table_value - fresh).abs() / tolerance(fresh)
+}
+
+// Fresh currents per state on the pad axis -> the worst ratio of each table
+pub fn judge(model: &ParsedModel, vdd: f64, voltages: &[f64], high: &[f64], low: &[f64], z: &[f64]) -> Result<Vec<Worst>> {
+    let split = split_of(model)?;
+    let mut worst = Vec::new();
+    for (table, rows) in tables(model) {
+        let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+        let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+        let mut found: Option<Worst> = None;
+        for (index, &voltage) in voltages.iter().enumerate() {
+            let (gnd, power) = iv::split_clamp(z[index], voltage, split);
+            let fresh = match table {
+                Table::Pulldown => low[index] - z[index],
+                Table::Pullup => high[index] - z[index],
+                Table::GndClamp => gnd,
+                Table::PowerClamp => power,
+            };
+            let table_value = interp_linear(&x, &y, to_pad(table, voltage, vdd))?;
+            let ratio = ratio(table_value, fresh);
+            if found.as_ref().is_none_or(|current| ratio > current.ratio) {
+                found = Some(Worst { table, voltage, table_value, fresh, ratio });
+            }
+        }
+        worst.push(found.expect("fresh voltages are never empty"));
+    }
+    Ok(worst)
+}
+
+pub fn worst_of(worst: &[Worst]) -> Option<&Worst> {
+    worst.iter().fold(None, |best: Option<&Worst>, item| if best.is_none_or(|best| item.ratio > best.ratio) { Some(item) } else { best })
+}
+
+pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
+    let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
+    let (sweep, _) = iv::run_sweep(context, dut, "iv_fresh", voltages, &states, &[Direction::Up])?;
+    let z = sweep.get(State::Z, Direction::Up)?.clone();
+    if !io {
+        return Ok((vec![0.0; z.len()], vec![0.0; z.len()], z));
+    }
+    Ok((sweep.get(State::High, Direction::Up)?.clone(), sweep.get(State::Low, Direction::Up)?.clone(), z))
+}
+
+// ------------------------------------------------------------------
+// Bench
+// ------------------------------------------------------------------
+
+pub struct Figure {
+    pub name: String,
+    pub value: f64,
+}
+
+pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
+    let models = crate::verify::declared_models(&setting.root, &setting.corner.name)?;
+    let mut figures = Vec::new();
+    let mut overall: Option<f64> = None;
+    for (buffer, model) in &models {
+        let vdd = setting.corner.vdd;
+        let voltages = fresh_voltages(model, vdd)?;
+        let context = setting.context(&buffer.short);
+        let dut = setting.dut(buffer)?;
+        eprintln!("[iv] {} at {}: {} fresh voltages", buffer.short, setting.corner.name, voltages.len());
+        let (high, low, z) = simulate(&context, &dut, &voltages, buffer.is_io())?;
+        let worst = judge(model, vdd, &voltages, &high, &low, &z)?;
+        let mut lines = String::from("table,v_pad,table_a,fresh_a,ratio\n");
+        for item in &worst {
+            lines += &format!("{},{},{:e},{:e},{}\n", item.table.keyword(), item.voltage, item.table_value, item.fresh, item.ratio);
+            figures.push(Figure { name: format!("{}_{}_ratio", buffer.short, item.table.short_name()), value: item.ratio });
+        }
+        std::fs::write(setting.folder.join(format!("iv_{}_worst.csv", buffer.short)), lines)?;
+        let model_worst = worst_of(&worst).expect("a model has tables").ratio;
+        figures.push(Figure { name: format!("{}_worst_ratio", buffer.short), value: model_worst });
+        overall = Some(overall.map_or(model_worst, |current: f64| current.max(model_worst)));
+    }
+    let Some(overall) = overall else { bail!("no model was judged") };
+    figures.push(Figure { name: "worst_ratio".into(), value: overall });
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::ibis::ModelType;
+
+    fn row(voltage: f64, typ: f64, simulated: bool) -> IvRow {
+        IvRow { voltage, typ, min: None, max: None, simulated }
+    }
+
+    // Tables whose values all differ; VDD = 3 V, split at 1 V.
+    fn model() -> ParsedModel {
+        ParsedModel {
+            name: "test".into(),
+            model_type: ModelType::Io,
+            polarity_non_inverting: Some(true),
+            enable_active_low: Some(true),
+            c_comp: 1e-12,
+            voltage_range: 3.0,
+            temperature: Some(25.0),
+            pulldown: vec![row(-3.0, -0.30, true), row(0.0, 0.001, false), row(3.0, 0.05, true), row(6.0, 0.40, true)],
+            pullup: vec![row(-3.0, 0.20, true), row(0.0, -0.002, true), row(3.0, -0.04, false), row(6.0, -0.35, true)],
+            gnd_clamp: vec![row(-3.0, -2.0, true), row(0.0, -1e-6, true), row(1.0, -1e-9, true), row(3.0, 0.0, true), row(6.0, 0.0, true)],
+            power_clamp: vec![row(-3.0, 1.5, true), row(0.0, 2e-6, true), row(2.0, 0.0, true), row(6.0, 0.0, true)],
+            ramp: None,
+            vinl: None,
+            vinh: None,
+        }
+    }
+
+    #[test]
+    fn ratio_just_past_the_knee() {
+        assert!((ratio(3.9e-3 + 0.2e-3, 3.9e-3) - 1.0).abs() < 1e-9);
+        assert!(ratio(3.9e-3 + 0.201e-3, 3.9e-3) > 1.0);
+        assert!((ratio(4.1e-3 - 0.205e-3, 4.1e-3) - 1.0).abs() < 1e-9);
+        assert!(ratio(4.1e-3 - 0.206e-3, 4.1e-3) > 1.0);
+        assert!(ratio(-4.1e-3 + 0.204e-3, -4.1e-3) < 1.0);
+    }
+
+    #[test]
+    fn worst_is_taken_in_both_orders() {
+        let small = Worst { table: Table::Pulldown, voltage: 0.0, table_value: 0.0, fresh: 0.0, ratio: 0.3 };
+        let large = Worst { table: Table::Pullup, voltage: 1.0, table_value: 0.0, fresh: 0.0, ratio: 0.7 };
+        assert_eq!(worst_of(&[small.clone(), large.clone()]).unwrap().ratio, 0.7);
+        assert_eq!(worst_of(&[large, small]).unwrap().ratio, 0.7);
+        assert!(worst_of(&[]).is_none());
+    }
+
+    #[test]
+    fn axes_of_each_table() {
+        assert_eq!(to_pad(Table::Pulldown, 1.0, 3.0), 1.0);
+        assert_eq!(to_pad(Table::GndClamp, 1.0, 3.0), 1.0);
+        assert_eq!(to_pad(Table::Pullup, 1.0, 3.0), 2.0);
+        assert_eq!(to_pad(Table::PowerClamp, -3.0, 3.0), 6.0);
+    }
+
+    #[test]
+    fn fresh_voltages_cover_pred_rows_midpoints_and_last_intervals() {
+        let voltages = fresh_voltages(&model(), 3.0).unwrap();
+        for expected in [0.0, 1.5, 4.5, -1.5, 0.5, 5.25, -2.0, -2.25] {
+            assert!(voltages.iter().any(|&v| (v - expected).abs() < 1e-9), "{expected} missing from {voltages:?}");
+        }
+        assert!(voltages.windows(2).all(|pair| pair[0] < pair[1]));
+        assert!(voltages.iter().all(|&v| (-3.0..=6.0).contains(&v)));
+        assert_eq!(voltages, fresh_voltages(&model(), 3.0).unwrap());
+    }
+
+    #[test]
+    fn split_is_the_last_current_of_gnd_clamp() {
+        assert_eq!(split_of(&model()).unwrap(), 1.0);
+        let mut empty = model();
+        empty.gnd_clamp.iter_mut().for_each(|row| row.typ = 0.0);
+        assert!(split_of(&empty).is_err());
+    }
+
+    // Fresh currents equal to the tables give 0; a pullup 10 % off at one point
+    // is found on [Pullup] alone, at that pad voltage.
+    #[test]
+    fn judge_finds_the_table_that_is_off() {
+        let model = model();
+        let voltages = [-1.5, 0.0, 2.25];
+        let at = |table: Table, pad: f64| {
+            let rows = table.rows(&model);
+            let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+            let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+            interp_linear(&x, &y, to_pad(table, pad, 3.0)).unwrap()
+        };
+        let z: Vec<f64> = voltages.iter().map(|&v| at(Table::GndClamp, v) + at(Table::PowerClamp, v)).collect();
+        let low: Vec<f64> = voltages.iter().zip(&z).map(|(&v, z)| at(Table::Pulldown, v) + z).collect();
+        let mut high: Vec<f64> = voltages.iter().zip(&z).map(|(&v, z)| at(Table::Pullup, v) + z).collect();
+        let worst = judge(&model, 3.0, &voltages, &high, &low, &z).unwrap();
+        assert!(worst.iter().all(|item| item.ratio < 1e-4), "{worst:?}");
+        high[1] += 0.1 * (high[1] - z[1]);
+        let worst = judge(&model, 3.0, &voltages, &high, &low, &z).unwrap();
+        let off = worst_of(&worst).unwrap();
+        assert_eq!((off.table, off.voltage), (Table::Pullup, 0.0));
+        assert!(off.ratio > 1.0);
+    }
+
+    #[test]
+    fn table_of_one_row_fails() {
+        let mut short = model();
+        short.pulldown.truncate(1);
+        assert!(fresh_voltages(&short, 3.0).is_err());
+    }
+}

@@ -1,0 +1,117 @@
+// ------------------------------------------------------------------
+// mod.rs: benches that prove the written models
+// ------------------------------------------------------------------
+
+pub mod iv;
+
+use anyhow::{anyhow, bail, Context as _, Result};
+use std::path::{Path, PathBuf};
+
+use crate::buffer::Buffer;
+use crate::deck::{include_line, Context};
+use crate::dut::Dut;
+use crate::ibis::{self, ParsedModel};
+use crate::kit::{self, Corner};
+use crate::spice::Runner;
+
+// What a bench is given: under signoff, its header and netlist; alone, the kit's.
+pub struct Setting {
+    pub root: PathBuf,
+    pub corner: Corner,
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub folder: PathBuf,
+    pub runner: Runner,
+    netlist_text: String,
+}
+
+impl Setting {
+    pub fn new(root: &Path, corner_name: &str, header: PathBuf, netlist: PathBuf, folder: PathBuf, jobs: usize) -> Result<Setting> {
+        let corners = kit::load_corners(root)?;
+        let corner = kit::find_corner(&corners, corner_name)?.clone();
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
+        for path in [&header, &netlist] {
+            if !path.is_file() {
+                bail!("{} is missing", path.display());
+            }
+        }
+        let netlist_text = crate::cache::expand(&include_line(&netlist), &pdk_root, 0)?;
+        std::fs::create_dir_all(&folder)?;
+        let runner = Runner::new(folder.join("runs"), root.join("build/cache"), pdk_root, jobs)?;
+        Ok(Setting { root: root.to_path_buf(), corner, header, netlist, folder, runner, netlist_text })
+    }
+
+    pub fn context(&self, short: &str) -> Context<'_> {
+        Context {
+            runner: &self.runner,
+            root: self.root.clone(),
+            header: include_line(&self.header),
+            netlist: include_line(&self.netlist),
+            label: format!("{short}_{}", self.corner.name),
+        }
+    }
+
+    pub fn dut(&self, buffer: &Buffer) -> Result<Dut> {
+        let ports = crate::netlist::ports(&self.netlist_text, &buffer.cell)?;
+        Dut::from_buffer(buffer, &ports, &self.corner)
+    }
+}
+
+pub fn ibis_path(root: &Path, short: &str, corner: &str) -> PathBuf {
+    root.join("build/ibis").join(format!("{short}_{corner}.ibs"))
+}
+
+// Every model that a buffer description declares at this corner, read back from its file.
+pub fn declared_models(root: &Path, corner: &str) -> Result<Vec<(Buffer, ParsedModel)>> {
+    let mut found = Vec::new();
+    for buffer in Buffer::load_all(root)? {
+        if !buffer.corners.iter().any(|name| name == corner) {
+            continue;
+        }
+        let path = ibis_path(root, &buffer.short, corner);
+        let text = std::fs::read_to_string(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
+        let file = ibis::parse(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
+        let mut models = file.models();
+        if models.len() != 1 {
+            bail!("{} holds {} models, not one", path.display(), models.len());
+        }
+        found.push((buffer, models.remove(0)));
+    }
+    if found.is_empty() {
+        bail!("no model is declared at corner {corner}, so nothing was judged");
+    }
+    Ok(found)
+}
+
+// Fixed-seed draws (splitmix64), so every run judges the same points.
+pub struct Draw(u64);
+
+impl Draw {
+    pub fn new(seed: u64) -> Draw {
+        Draw(seed)
+    }
+
+    pub fn next_unit(&mut self) -> f64 {
+        self.0 = self.0.wrapping_add(0x9e37_79b9_7f4a_7c15);
+        let mut z = self.0;
+        z = (z ^ (z >> 30)).wrapping_mul(0xbf58_476d_1ce4_e5b9);
+        z = (z ^ (z >> 27)).wrapping_mul(0x94d0_49bb_1331_11eb);
+        z ^= z >> 31;
+        (z >> 11) as f64 / (1u64 << 53) as f64
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn draws_repeat_and_stay_in_range() {
+        let first: Vec<f64> = { let mut draw = Draw::new(7); (0..100).map(|_| draw.next_unit()).collect() };
+        let second: Vec<f64> = { let mut draw = Draw::new(7); (0..100).map(|_| draw.next_unit()).collect() };
+        assert_eq!(first, second);
+        assert!(first.iter().all(|&value| (0.0..1.0).contains(&value)));
+        let mut other = Draw::new(8);
+        assert_ne!(other.next_unit(), first[0]);
+    }
+}

@@ -1,0 +1,197 @@
+// ------------------------------------------------------------------
+// ngspice.rs: measurements against hand calculations and plain decks
+// ------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use anvil::buffer::State;
+use anvil::deck::Context;
+use anvil::dut::{Dut, Source};
+use anvil::iv::{self, Direction};
+use anvil::kit::Kit;
+use anvil::spice::Runner;
+use anvil::vt::{self, Fixture};
+use anvil::{ccomp, ibis, netlist};
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("anvil-ngspice-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn runner(folder: &Path) -> Runner {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
+    Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 1).expect("ngspice is installed")
+}
+
+fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
+    Context { runner, root: root(), header: "* no device models\n.option reltol=1e-4".into(), netlist: String::new(), label: label.into() }
+}
+
+fn plain_dut(instance: &str, data: Option<(f64, f64)>) -> Dut {
+    let sources = data.map(|(low, high)| vec![Source { name: "v_out".into(), node: "n_out".into(), high, low, z: low }]).unwrap_or_default();
+    Dut { sources, instance: instance.into(), data_source: data.map(|_| "v_out".into()) }
+}
+
+// Plain decks
+#[test]
+fn dc_sweep_of_resistor_reads_current_into_pad() {
+    let folder = scratch("resistor");
+    let runner = runner(&folder);
+    let context = context(&runner, "resistor");
+    let dut = plain_dut("R1 pad 0 1k", None);
+    let voltages = [-1.0, 0.5, 2.0];
+    let (sweep, simulated) = iv::run_sweep(&context, &dut, "dc", &voltages, &[State::Z], &[Direction::Up, Direction::Down]).unwrap();
+    assert!(simulated);
+    for direction in [Direction::Up, Direction::Down] {
+        let currents = sweep.get(State::Z, direction).unwrap();
+        for (voltage, current) in voltages.iter().zip(currents) {
+            assert!((current - voltage / 1e3).abs() < 1e-9, "{voltage} V gave {current} A");
+        }
+    }
+    let (_, simulated) = iv::run_sweep(&context, &dut, "dc", &voltages, &[State::Z], &[Direction::Up, Direction::Down]).unwrap();
+    assert!(!simulated, "the second run comes from the cache");
+}
+
+#[test]
+fn failed_run_is_not_cached_and_fails() {
+    let folder = scratch("failed");
+    let runner = runner(&folder);
+    let context = context(&runner, "failed");
+    let dut = plain_dut("X1 pad 0 no_such_subcircuit", None);
+    assert!(iv::run_sweep(&context, &dut, "dc", &[0.0, 1.0], &[State::Z], &[Direction::Up]).is_err());
+    assert!(std::fs::read_dir(folder.join("cache")).map_or(true, |mut entries| entries.next().is_none()));
+}
+
+#[test]
+fn ccomp_of_plain_capacitor() {
+    let folder = scratch("capacitor");
+    let runner = runner(&folder);
+    let context = context(&runner, "capacitor");
+    let (farads, _) = ccomp::measure(&context, &plain_dut("C1 pad 0 4.7p", None), 3.3).unwrap();
+    assert!((farads - 4.7e-12).abs() < 0.005 * 4.7e-12, "{farads}");
+}
+
+// 50 ohm source into 100 pF and the 50 ohm fixture: tau = 25 ohm * 100 pF, swing 0.9 V
+#[test]
+fn ramp_of_rc_step_matches_hand_calculation() {
+    let folder = scratch("rc");
+    let runner = runner(&folder);
+    let context = context(&runner, "rc");
+    let dut = plain_dut("Rdrv n_out pad 50\nCpad pad 0 100p", Some((0.0, 1.8)));
+    let tau = 25.0 * 100e-12;
+    let rising = vt::measure_edge(&context, &dut, Fixture { resistance: 50.0, voltage: 0.0 }, State::High, 30e-9, "rising").unwrap().0;
+    let falling = vt::measure_edge(&context, &dut, Fixture { resistance: 50.0, voltage: 1.8 }, State::Low, 30e-9, "falling").unwrap().0;
+    assert!((rising.start - 0.0).abs() < 1e-6 && (rising.end - 0.9).abs() < 1e-6);
+    assert!((falling.start - 1.8).abs() < 1e-6 && (falling.end - 0.9).abs() < 1e-6);
+    let ramp = vt::ramp(&rising, &falling).unwrap();
+    let hand = 0.6 * 0.9 / (tau * 4f64.ln());
+    assert!((ramp.dv_r / ramp.dt_r - hand).abs() < 0.01 * hand, "rising {} V/s against {hand}", ramp.dv_r / ramp.dt_r);
+    assert!((ramp.dv_f / ramp.dt_f - hand).abs() < 0.01 * hand, "falling {} V/s against {hand}", ramp.dv_f / ramp.dt_f);
+    assert!(rising.t20 > vt::T_IN && (rising.t20 - vt::T_IN - tau * (1.0f64 / 0.8).ln()).abs() < 0.02 * tau);
+}
+
+// ------------------------------------------------------------------
+// gpiov2 at typ, by hand
+// ------------------------------------------------------------------
+
+const GPIOV2_PORTS: &str = "open_amux_a open_amux_b 0 0 0 vccd vccd 0 vddio tie_lo vddio vccd 0 vddio 0 0 open_in open_in_h 0 oe_n out pad open_esd_0 open_esd_1 open_noesd 0 open_tie_hi tie_lo vccd vccd vddio vddio vddio 0 0 0 0 vddio 0";
+
+fn prepared_netlist(folder: &Path) -> PathBuf {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
+    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits).unwrap();
+    let path = folder.join("sky130_fd_io.spice");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+// Written out by hand, so a sign slip in the shared conversion cannot hide here:
+// ngspice's i(vpad) flows from the pad into the source, so the current into the pad is -i(vpad).
+fn hand_deck(netlist: &Path, reltol: &str, lines: &str) -> String {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    format!(
+        "* gpiov2 hand check\n.lib \"{}\" tt\n.option reltol={reltol}\n.temp 25\n.include \"{}\"\n\
+         vvddio vddio 0 3.3\nvvccd vccd 0 1.8\nvout out 0 1.8\nvoe oe_n 0 0\nvpad pad 0 0\n\
+         xdut {GPIOV2_PORTS} sky130_fd_io__top_gpiov2\n.control\n{lines}.endc\n.end\n",
+        kit.model_library().display(),
+        netlist.display()
+    )
+}
+
+fn run_hand_deck(folder: &Path, name: &str, deck: &str, expect: &[&str]) -> std::collections::BTreeMap<String, f64> {
+    let runner = runner(folder);
+    let job = anvil::spice::Job { label: name.into(), deck: deck.into(), expect: expect.iter().map(|name| name.to_string()).collect() };
+    runner.run(&job).unwrap()
+}
+
+fn sample(table: ibis::Table) -> Vec<ibis::IvRow> {
+    let text = std::fs::read_to_string(root().join("samples/gpiov2_typ.ibs")).expect("samples/gpiov2_typ.ibs is committed");
+    let file = ibis::parse(&text).unwrap();
+    table.rows(&file.models()[0]).to_vec()
+}
+
+fn sample_at(table: ibis::Table, voltage: f64) -> f64 {
+    let rows = sample(table);
+    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+    anvil::surrogate::interp_linear(&x, &y, voltage).unwrap()
+}
+
+#[test]
+fn gpiov2_typ_polarity_by_hand() {
+    let folder = scratch("polarity");
+    let netlist = prepared_netlist(&folder);
+    let lines = "\
+dc vpad 0 0.1 0.1\nmeas dc high_0 find i(vpad) at=0\n\
+alter vout dc = 0\nalter vpad dc = 3.3\ndc vpad 3.3 3.4 0.1\nmeas dc low_3v3 find i(vpad) at=3.3\n\
+alter voe dc = 1.8\ndc vpad 3.3 3.4 0.1\nmeas dc z_3v3 find i(vpad) at=3.3\n\
+dc vpad 6.1 6.2 0.1\nmeas dc z_6v1 find i(vpad) at=6.1\n\
+dc vpad -3.3 -3.2 0.1\nmeas dc z_minus_3v3 find i(vpad) at=-3.3\n\
+alter voe dc = 0\nalter vout dc = 1.8\ndc vpad 0 0.1 0.1\nmeas dc high_z_check find i(vpad) at=0\n";
+    let measures = run_hand_deck(&folder, "polarity", &hand_deck(&netlist, "1e-4", lines), &["high_0", "low_3v3", "z_3v3", "z_6v1", "z_minus_3v3"]);
+
+    // pad at 0 V, driver high: sourcing, about -36 mA
+    let pullup_at_vdd = -measures["high_0"];
+    assert!((-40e-3..-32e-3).contains(&pullup_at_vdd), "pullup at pad 0 V: {pullup_at_vdd}");
+    let written = sample_at(ibis::Table::Pullup, 3.3);
+    assert!((written - pullup_at_vdd).abs() < anvil::surrogate::tolerance(pullup_at_vdd), "[Pullup] at 3.3 V: {written}");
+
+    // pad at VDD, driver low: sinking
+    let pulldown = -measures["low_3v3"] + measures["z_3v3"];
+    assert!(pulldown > 10e-3, "pulldown at VDD: {pulldown}");
+    assert!((sample_at(ibis::Table::Pulldown, 3.3) - pulldown).abs() < anvil::surrogate::tolerance(pulldown));
+
+    // pad at 6.1 V in high impedance: into the supply clamp, of the order of an ampere
+    let power = -measures["z_6v1"];
+    assert!(power > 0.1 && power < 10.0, "power clamp at -2.8 V: {power}");
+    assert!((sample_at(ibis::Table::PowerClamp, -2.8) - power).abs() < anvil::surrogate::tolerance(power));
+
+    // pad at -VDD in high impedance: out of the ground clamp, of the order of amperes
+    let gnd = -measures["z_minus_3v3"];
+    assert!(gnd < -0.5 && gnd > -20.0, "ground clamp at -VDD: {gnd}");
+    assert!((sample_at(ibis::Table::GndClamp, -3.3) - gnd).abs() < anvil::surrogate::tolerance(gnd));
+}
+
+// The -3 V pullup difference of two ampere-level currents, at reltol 1e-4 and 1e-6
+#[test]
+fn gpiov2_typ_pullup_difference_at_minus_3v_within_one_percent() {
+    let folder = scratch("reltol");
+    let netlist = prepared_netlist(&folder);
+    let lines = "\
+alter vpad dc = 6.3\ndc vpad 6.3 6.4 0.1\nmeas dc high_6v3 find i(vpad) at=6.3\n\
+alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.3 6.4 0.1\nmeas dc z_6v3 find i(vpad) at=6.3\n";
+    let difference = |reltol: &str| {
+        let measures = run_hand_deck(&folder.join(reltol), "reltol", &hand_deck(&netlist, reltol, lines), &["high_6v3", "z_6v3"]);
+        -(measures["high_6v3"] - measures["z_6v3"])
+    };
+    let coarse = difference("1e-4");
+    let fine = difference("1e-6");
+    let allowed = 0.01 * anvil::surrogate::tolerance(fine);
+    assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
+}
