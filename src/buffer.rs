@@ -259,25 +259,7 @@ mod tests {
         Corner { name: "typ".into(), process: "tt".into(), vdd: 3.3, temp: 25.0, vccd: 1.8 }
     }
 
-    const DESCRIPTION: &str = r#"
-cell = "top"
-short = "top"
-model_type = "I/O"
-source = "the kit's behavioural Verilog model"
-pad = "PAD"
-data = "OUT"
-corners = ["typ"]
-[supplies]
-VDDIO = "vdd"
-VSSIO = "0"
-[pins]
-PAD = "pad"
-OUT = { high = "vccd", low = "0", z = "0" }
-OE_N = { high = "0", low = "0", z = "vccd" }
-ENABLE_H = "vdd"
-INP_DIS = { tie = "VSSIO" }
-AMUXBUS_A = "open"
-"#;
+    const DESCRIPTION: &str = include_str!("../tests/cases/buffer/small.toml");
 
     fn parse(text: &str) -> Result<Buffer> {
         let buffer: Buffer = toml::from_str(text)?;
@@ -327,20 +309,21 @@ AMUXBUS_A = "open"
 
     #[test]
     fn wrong_level_is_refused() {
-        assert!(parse(&DESCRIPTION.replace("ENABLE_H = \"vdd\"", "ENABLE_H = \"vccd\"")).is_err());
+        assert!(parse(&DESCRIPTION.replace("ENABLE_H  = \"vdd\"", "ENABLE_H  = \"vccd\"")).is_err());
         assert!(parse(&DESCRIPTION.replace("low = \"0\", z = \"0\" }", "low = \"0\", z = \"vdd\" }")).is_err());
     }
 
     #[test]
     fn only_data_pin_differs_between_high_and_low() {
-        let text = DESCRIPTION.replace("OE_N = { high = \"0\", low = \"0\"", "OE_N = { high = \"vccd\", low = \"0\"");
+        let text = DESCRIPTION.replace("OE_N      = { high = \"0\", low = \"0\"", "OE_N      = { high = \"vccd\", low = \"0\"");
         assert!(parse(&text).is_err());
     }
 
     #[test]
     fn ports_must_match() {
         let buffer = parse(DESCRIPTION).unwrap();
-        let mut ports: Vec<String> = ["VDDIO", "VSSIO", "PAD", "OUT", "OE_N", "ENABLE_H", "INP_DIS", "AMUXBUS_A"].map(String::from).to_vec();
+        let mut ports: Vec<String> =
+            ["VDDIO", "VSSIO", "PAD", "OUT", "OE_N", "DM[2]", "ENABLE_H", "INP_DIS", "INP", "TIE_LO", "AMUXBUS_A"].map(String::from).to_vec();
         buffer.check_ports(&ports).unwrap();
         ports.push("SLOW".into());
         assert!(buffer.check_ports(&ports).is_err());
@@ -351,6 +334,6 @@ AMUXBUS_A = "open"
     #[test]
     fn garbled_description_fails() {
         assert!(parse("cell = \"top\"\n").is_err());
-        assert!(parse(&DESCRIPTION.replace("pad = \"PAD\"", "pad = \"PAD\"\ncolour = \"red\"")).is_err());
+        assert!(parse(&DESCRIPTION.replace("pad        = \"PAD\"", "pad        = \"PAD\"\ncolour = \"red\"")).is_err());
     }
 }

@@ -142,27 +142,11 @@ mod tests {
     use super::*;
 
     fn buffer() -> Buffer {
-        toml::from_str(
-            r#"
-cell = "top"
-short = "top"
-model_type = "I/O"
-source = "the kit's behavioural Verilog model"
-pad = "PAD"
-data = "OUT"
-corners = ["typ"]
-[supplies]
-VDDIO = "vdd"
-[pins]
-PAD = "pad"
-OUT = { high = "vccd", low = "0", z = "0" }
-OE_N = { high = "0", low = "0", z = "vccd" }
-"DM[2]" = "vccd"
-INP = { tie = "TIE_LO" }
-TIE_LO = "open"
-"#,
-        )
-        .unwrap()
+        toml::from_str(include_str!("../tests/cases/buffer/small.toml")).unwrap()
+    }
+
+    fn ports() -> Vec<String> {
+        ["DM[2]", "INP", "OE_N", "OUT", "PAD", "TIE_LO", "VDDIO", "ENABLE_H", "INP_DIS", "VSSIO", "AMUXBUS_A"].map(String::from).to_vec()
     }
 
     fn typ() -> Corner {
@@ -171,9 +155,8 @@ TIE_LO = "open"
 
     #[test]
     fn instance_in_port_order() {
-        let ports: Vec<String> = ["DM[2]", "INP", "OE_N", "OUT", "PAD", "TIE_LO", "VDDIO"].map(String::from).to_vec();
-        let dut = Dut::from_buffer(&buffer(), &ports, &typ()).unwrap();
-        assert_eq!(dut.instance, "Xdut n_dm_2 open_tie_lo n_oe_n n_out pad open_tie_lo n_vddio top");
+        let dut = Dut::from_buffer(&buffer(), &ports(), &typ()).unwrap();
+        assert_eq!(dut.instance, "Xdut n_dm_2 open_tie_lo n_oe_n n_out pad open_tie_lo n_vddio n_enable_h\n+ n_vssio n_vssio open_amuxbus_a top");
         assert_eq!(dut.data_source.as_deref(), Some("v_out"));
         assert!(dut.source_lines(State::Z).contains("v_oe_n n_oe_n 0 dc 1.8\n"));
         assert_eq!(dut.alter_lines(State::Low), "alter v_oe_n dc = 0\nalter v_out dc = 0\n");
@@ -181,8 +164,7 @@ TIE_LO = "open"
 
     #[test]
     fn edge_switches_only_data() {
-        let ports: Vec<String> = ["DM[2]", "INP", "OE_N", "OUT", "PAD", "TIE_LO", "VDDIO"].map(String::from).to_vec();
-        let dut = Dut::from_buffer(&buffer(), &ports, &typ()).unwrap();
+        let dut = Dut::from_buffer(&buffer(), &ports(), &typ()).unwrap();
         let text = dut.edge_lines(State::High, 1e-9, 1e-11).unwrap();
         assert!(text.contains("v_out n_out 0 pwl(0 0 1e-9 0 1.01e-9 1.8)"), "{text}");
         let text = dut.edge_lines(State::Low, 1e-9, 1e-11).unwrap();

@@ -148,12 +148,11 @@ fn gpiov2_typ_polarity_by_hand() {
     let folder = scratch("polarity");
     let netlist = prepared_netlist(&folder);
     let lines = "\
-dc vpad 0 0.1 0.1\nmeas dc high_0 find i(vpad) at=0\n\
-alter vout dc = 0\nalter vpad dc = 3.3\ndc vpad 3.3 3.4 0.1\nmeas dc low_3v3 find i(vpad) at=3.3\n\
-alter voe dc = 1.8\ndc vpad 3.3 3.4 0.1\nmeas dc z_3v3 find i(vpad) at=3.3\n\
-dc vpad 6.1 6.2 0.1\nmeas dc z_6v1 find i(vpad) at=6.1\n\
-dc vpad -3.3 -3.2 0.1\nmeas dc z_minus_3v3 find i(vpad) at=-3.3\n\
-alter voe dc = 0\nalter vout dc = 1.8\ndc vpad 0 0.1 0.1\nmeas dc high_z_check find i(vpad) at=0\n";
+dc vpad -0.1 0.1 0.1\nmeas dc high_0 find i(vpad) at=0\n\
+alter vout dc = 0\ndc vpad 3.2 3.4 0.1\nmeas dc low_3v3 find i(vpad) at=3.3\n\
+alter voe dc = 1.8\ndc vpad 3.2 3.4 0.1\nmeas dc z_3v3 find i(vpad) at=3.3\n\
+dc vpad 6.0 6.2 0.1\nmeas dc z_6v1 find i(vpad) at=6.1\n\
+dc vpad -3.4 -3.2 0.1\nmeas dc z_minus_3v3 find i(vpad) at=-3.3\n";
     let measures = run_hand_deck(&folder, "polarity", &hand_deck(&netlist, "1e-4", lines), &["high_0", "low_3v3", "z_3v3", "z_6v1", "z_minus_3v3"]);
 
     // pad at 0 V, driver high: sourcing, about -36 mA
@@ -174,6 +173,7 @@ alter voe dc = 0\nalter vout dc = 1.8\ndc vpad 0 0.1 0.1\nmeas dc high_z_check f
 
     // pad at -VDD in high impedance: out of the ground clamp, of the order of amperes
     let gnd = -measures["z_minus_3v3"];
+    println!("by hand at typ: pullup {pullup_at_vdd:.5e} A, pulldown {pulldown:.5e} A, power clamp {power:.5e} A, gnd clamp {gnd:.5e} A");
     assert!(gnd < -0.5 && gnd > -20.0, "ground clamp at -VDD: {gnd}");
     assert!((sample_at(ibis::Table::GndClamp, -3.3) - gnd).abs() < anvil::surrogate::tolerance(gnd));
 }
@@ -184,8 +184,8 @@ fn gpiov2_typ_pullup_difference_at_minus_3v_within_one_percent() {
     let folder = scratch("reltol");
     let netlist = prepared_netlist(&folder);
     let lines = "\
-alter vpad dc = 6.3\ndc vpad 6.3 6.4 0.1\nmeas dc high_6v3 find i(vpad) at=6.3\n\
-alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.3 6.4 0.1\nmeas dc z_6v3 find i(vpad) at=6.3\n";
+dc vpad 6.2 6.4 0.1\nmeas dc high_6v3 find i(vpad) at=6.3\n\
+alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i(vpad) at=6.3\n";
     let difference = |reltol: &str| {
         let measures = run_hand_deck(&folder.join(reltol), "reltol", &hand_deck(&netlist, reltol, lines), &["high_6v3", "z_6v3"]);
         -(measures["high_6v3"] - measures["z_6v3"])
@@ -193,5 +193,6 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.3 6.4 0.1\nmeas dc z_6v3 find i
     let coarse = difference("1e-4");
     let fine = difference("1e-6");
     let allowed = 0.01 * anvil::surrogate::tolerance(fine);
+    println!("pullup at -3 V: {coarse:.6e} A at reltol 1e-4, {fine:.6e} A at 1e-6, allowed difference {allowed:.3e} A");
     assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
 }
