@@ -88,8 +88,11 @@ pub fn run(options: &Options) -> Result<()> {
         })
         .collect();
 
-    // long DC chains first, then the single runs
-    let mut tasks: Vec<(usize, Task)> = (0..units.len()).map(|index| (index, Task::Dc)).collect();
+    // Long DC chains first, coldest corner first: every DC point is a fresh
+    // operating point, and at -40 C each one takes a gmin ladder.
+    let mut chains: Vec<usize> = (0..units.len()).collect();
+    chains.sort_by(|a, b| units[*a].corner.temp.total_cmp(&units[*b].corner.temp));
+    let mut tasks: Vec<(usize, Task)> = chains.into_iter().map(|index| (index, Task::Dc)).collect();
     for (index, unit) in units.iter().enumerate() {
         tasks.push((index, Task::Ccomp));
         if unit.buffer.is_io() {
@@ -97,31 +100,17 @@ pub fn run(options: &Options) -> Result<()> {
             tasks.push((index, Task::Falling));
         }
     }
-    let outcomes: Vec<Result<Outcome>> = runner.install(|| {
+
+    // par_bridge hands out the tasks in order as workers come free
+    let mut outcomes: Vec<(usize, Result<Outcome>)> = runner.install(|| {
         tasks
-            .par_iter()
-            .map(|(index, task)| {
-                let (unit, context) = (&units[*index], &contexts[*index]);
-                let vdd = unit.corner.vdd;
-                let stop = unit.buffer.ramp_stop.unwrap_or(30e-9);
-                Ok(match task {
-                    Task::Dc => Outcome::Dc(Box::new(iv::extract(context, &unit.dut, vdd, unit.buffer.is_io())?)),
-                    Task::Ccomp => {
-                        let (farads, simulated) = ccomp::measure(context, &unit.dut, vdd)?;
-                        Outcome::Ccomp(farads, usize::from(simulated))
-                    }
-                    Task::Rising => {
-                        let (edge, processes) = vt::measure_edge(context, &unit.dut, Fixture { resistance: vt::R_LOAD, voltage: 0.0 }, State::High, stop, "rising")?;
-                        Outcome::Edge(edge, processes)
-                    }
-                    Task::Falling => {
-                        let (edge, processes) = vt::measure_edge(context, &unit.dut, Fixture { resistance: vt::R_LOAD, voltage: vdd }, State::Low, stop, "falling")?;
-                        Outcome::Edge(edge, processes)
-                    }
-                })
-            })
+            .iter()
+            .enumerate()
+            .par_bridge()
+            .map(|(position, (index, task))| (position, perform(&units[*index], &contexts[*index], task)))
             .collect()
     });
+    outcomes.sort_by_key(|(position, _)| *position);
 
     // assemble per buffer and corner
     let mut results: Vec<report::Unit> = units
@@ -129,7 +118,7 @@ pub fn run(options: &Options) -> Result<()> {
         .map(|unit| report::Unit { short: unit.buffer.short.clone(), corner: unit.corner.clone(), ..Default::default() })
         .collect();
     let mut failures = Vec::new();
-    for ((index, _), outcome) in tasks.iter().zip(outcomes) {
+    for ((index, _), (_, outcome)) in tasks.iter().zip(outcomes) {
         let result = &mut results[*index];
         match outcome {
             Ok(Outcome::Dc(extraction)) => {
@@ -162,6 +151,28 @@ pub fn run(options: &Options) -> Result<()> {
     }
     report::write_summary(root, &results, started.elapsed().as_secs_f64(), runner.processes(), runner.cached())?;
     Ok(())
+}
+
+fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
+    let vdd = unit.corner.vdd;
+    let stop = unit.buffer.ramp_stop.unwrap_or(30e-9);
+    Ok(match task {
+        Task::Dc => Outcome::Dc(Box::new(iv::extract(context, &unit.dut, vdd, unit.buffer.is_io())?)),
+        Task::Ccomp => {
+            let (farads, simulated) = ccomp::measure(context, &unit.dut, vdd)?;
+            Outcome::Ccomp(farads, usize::from(simulated))
+        }
+        Task::Rising => {
+            let fixture = Fixture { resistance: vt::R_LOAD, voltage: 0.0 };
+            let (edge, processes) = vt::measure_edge(context, &unit.dut, fixture, State::High, stop, "rising")?;
+            Outcome::Edge(edge, processes)
+        }
+        Task::Falling => {
+            let fixture = Fixture { resistance: vt::R_LOAD, voltage: vdd };
+            let (edge, processes) = vt::measure_edge(context, &unit.dut, fixture, State::Low, stop, "falling")?;
+            Outcome::Edge(edge, processes)
+        }
+    })
 }
 
 fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> {
