@@ -9,9 +9,8 @@ Design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it
-and were given only the requirements and the plan. Their findings R1 to R14
-are those of the design review of the architecture, section 2. Cases C1 and C2
+Findings R1 to R14 are those of the design review of the architecture,
+section 2, which was held before any design work. Cases C1 and C2
 came from a second reading of the plan and the specification, in which nothing
 was simulated. Findings D1 and D2 were found while building the DC method and
 the surrogate, by the runs and tests named in the last column.
@@ -93,9 +92,9 @@ part's pending row in ``signoff/pending``.
      - A sign slip in the shared conversion flips tables and fresh points
        alike, and every bench passes.
      - moderate
-     - Polarity is checked at typ against a deck written out by hand, with
-       its own sign convention.
-     - ``tests/ngspice.rs`` ``gpiov2_typ_polarity_by_hand`` on
+     - Polarity is checked at typ against a deck spelled out in the test,
+       with its own sign convention.
+     - ``tests/ngspice.rs`` ``gpiov2_typ_polarity_from_plain_deck`` on
        ``samples/gpiov2_typ.ibs``.
    * - R11
      - ``reltol = 1e-6`` stopped gpio_ovtv2 and slowed gpiov2 sixteenfold.

@@ -245,7 +245,7 @@ mod tests {
         }
     }
 
-    // Slopes by hand: secants 1, 2, 1; interior (2*1 + 1*2)/3 = 4/3 at both
+    // Hand calculation of the slopes: secants 1, 2, 1; interior (2*1 + 1*2)/3 = 4/3 at both
     // inner knots; ends ((2+2)*1 - 2)/3 = 2/3; no limiting.
     #[test]
     fn pchip_matches_hand_hermite() {

@@ -97,7 +97,7 @@ fn ramp_of_rc_step_matches_hand_calculation() {
 }
 
 // ------------------------------------------------------------------
-// gpiov2 at typ, by hand
+// gpiov2 at typ against a spelled-out deck
 // ------------------------------------------------------------------
 
 const GPIOV2_PORTS: &str = "open_amux_a open_amux_b 0 0 0 vccd vccd 0 vddio tie_lo vddio vccd 0 vddio 0 0 open_in open_in_h 0 oe_n out pad open_esd_0 open_esd_1 open_noesd 0 open_tie_hi tie_lo vccd vccd vddio vddio vddio 0 0 0 0 vddio 0";
@@ -111,8 +111,9 @@ fn prepared_netlist(folder: &Path) -> PathBuf {
     path
 }
 
-// Written out by hand, so a sign slip in the shared conversion cannot hide here:
-// ngspice's i(vpad) flows from the pad into the source, so the current into the pad is -i(vpad).
+// Spelled out here, apart from the shared deck code, so that a sign slip in the
+// shared conversion cannot hide. ngspice's i(vpad) flows from the pad into the
+// source, so the current into the pad is -i(vpad).
 fn hand_deck(netlist: &Path, reltol: &str, lines: &str) -> String {
     let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
     format!(
@@ -144,7 +145,7 @@ fn sample_at(table: ibis::Table, voltage: f64) -> f64 {
 }
 
 #[test]
-fn gpiov2_typ_polarity_by_hand() {
+fn gpiov2_typ_polarity_from_plain_deck() {
     let folder = scratch("polarity");
     let netlist = prepared_netlist(&folder);
     let lines = "\
@@ -173,7 +174,7 @@ dc vpad -3.4 -3.2 0.1\nmeas dc z_minus_3v3 find i(vpad) at=-3.3\n";
 
     // pad at -VDD in high impedance: out of the ground clamp, of the order of amperes
     let gnd = -measures["z_minus_3v3"];
-    println!("by hand at typ: pullup {pullup_at_vdd:.5e} A, pulldown {pulldown:.5e} A, power clamp {power:.5e} A, gnd clamp {gnd:.5e} A");
+    println!("spelled-out deck at typ: pullup {pullup_at_vdd:.5e} A, pulldown {pulldown:.5e} A, power clamp {power:.5e} A, gnd clamp {gnd:.5e} A");
     assert!(gnd < -0.5 && gnd > -20.0, "ground clamp at -VDD: {gnd}");
     assert!((sample_at(ibis::Table::GndClamp, -3.3) - gnd).abs() < anvil::surrogate::tolerance(gnd));
 }

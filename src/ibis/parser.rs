@@ -736,7 +736,7 @@ mod tests {
     use crate::ibis::writer::write;
 
     const GOOD: &str = include_str!("../../tests/cases/ibis/good.ibs");
-    const HAND_EDITED: &str = include_str!("../../tests/cases/ibis/hand_edited.ibs");
+    const ODD_LAYOUT: &str = include_str!("../../tests/cases/ibis/odd_layout.ibs");
     const TRUNCATED: &str = include_str!("../../tests/cases/ibis/truncated.ibs");
     const UNIT_X: &str = include_str!("../../tests/cases/ibis/unit_x.ibs");
 
@@ -873,8 +873,8 @@ mod tests {
     }
 
     #[test]
-    fn hand_edited_text_is_kept_byte_for_byte() {
-        assert_eq!(parse(HAND_EDITED).unwrap().to_text(), HAND_EDITED);
+    fn odd_layout_is_kept_byte_for_byte() {
+        assert_eq!(parse(ODD_LAYOUT).unwrap().to_text(), ODD_LAYOUT);
     }
 
     #[test]
@@ -886,8 +886,8 @@ mod tests {
     }
 
     #[test]
-    fn hand_edited_values() {
-        let model = only_model(HAND_EDITED);
+    fn odd_layout_values() {
+        let model = only_model(ODD_LAYOUT);
         assert_eq!(model.model_type, ModelType::Io);
         assert_eq!(model.voltage_range, 3.6);
         assert_eq!(model.temperature, Some(-40.0));

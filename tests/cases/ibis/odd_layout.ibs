@@ -1,5 +1,5 @@
 |*******************************************************************
-| Edited by hand: mixed case keywords, tabs and extra comments.
+| Odd layout on purpose: mixed case keywords, tabs and extra comments.
 |*******************************************************************
 
 [ibis ver]   4.2   | version line

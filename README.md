@@ -93,4 +93,34 @@ The repository is laid out as follows.
 
 ## 6 Figures
 
-FIGURES
+The figures below come from one run of `.ci/run` on a clean clone (commit
+"Characterise the coldest DC chain first", 2026-12-19, on this project's
+8-core machine with `--jobs 2`): the characterisation reports in
+`build/report/` and the iv bench under `signoff run`. The unseen-point ratio is
+abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and the sign-off bound
+is 1.0.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| simulated DC voltages (rounds) | 71 (6) | 66 (5) | 72 (4) |
+| points asked by pulldown, pullup, clamp curves | 29, 29, 67 | 29, 28, 63 | 28, 32, 63 |
+| rounds of pulldown, pullup, clamp curves | 4, 3, 6 | 3, 4, 5 | 4, 4, 4 |
+| table rows (sim, pred) | 79 (52, 27) | 76 (51, 25) | 76 (53, 23) |
+| clamp split, V(pad) | 0.8250 V | 0.1875 V | 1.8000 V |
+| C_comp, AC at 10 MHz | 0.6064 pF | 0.6026 pF | 0.6128 pF |
+| [Ramp] dV/dt rising, falling | 0.476, 0.276 V/ns | 0.311, 0.108 V/ns | 0.221, 0.530 V/ns |
+| ngspice processes of the characteriser | 11 | 10 | 9 |
+| ngspice time of the characteriser | 371 s | 346 s | 566 s |
+| fresh voltages of the iv bench | 187 | 182 | 180 |
+| iv worst ratio (table) | 0.285 ([Pullup]) | 0.334 ([Pullup]) | 0.720 ([GND Clamp]) |
+
+The same run took 27 s to build, 29 s for the tests, 643 s to characterise the
+three corners and 397 s for `signoff run`, 1096 s in all. Both planted faults
+were caught on value by iv_unseen (pulldown sign flipped: 40.2 at min; currents
+in mA written as A: 20700 at max).
+
+Each DC point costs a full operating point, because ngspice's HSPICE
+compatibility (`ngbehavior=hsa`, as the kit and signoff run it) solves every
+`.dc` point afresh. At -40 C that takes a gmin ladder, so the max corner costs
+about one and a half times the others. The DC decks go straight to coarse gmin
+steps, which leaves the solution as it was.
