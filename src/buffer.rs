@@ -199,13 +199,6 @@ impl Buffer {
             }
         })
     }
-
-    pub fn data_levels(&self, corner: &Corner) -> Result<(f64, f64)> {
-        match (self.node(&self.data, State::Low, corner)?, self.node(&self.data, State::High, corner)?) {
-            (Node::Driven(low), Node::Driven(high)) => Ok((low, high)),
-            _ => bail!("data pin {} is not driven", self.data),
-        }
-    }
 }
 
 // ------------------------------------------------------------------
@@ -287,7 +280,6 @@ mod tests {
         assert_eq!(buffer.node("AMUXBUS_A", State::Low, &typ()).unwrap(), Node::Open);
         assert_eq!(buffer.node("PAD", State::Low, &typ()).unwrap(), Node::Pad);
         assert_eq!(buffer.node("VDDIO", State::Low, &typ()).unwrap(), Node::Driven(3.3));
-        assert_eq!(buffer.data_levels(&typ()).unwrap(), (0.0, 1.8));
     }
 
     #[test]

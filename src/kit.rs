@@ -117,10 +117,6 @@ impl Kit {
         self.root.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice")
     }
 
-    pub fn io_verilog(&self) -> PathBuf {
-        self.root.join("libs.ref/sky130_fd_io/verilog/sky130_fd_io.v")
-    }
-
     // Model header
     pub fn header(&self, corner: &Corner) -> String {
         format!(

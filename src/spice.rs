@@ -232,11 +232,6 @@ impl Runner {
     pub fn cached(&self) -> usize {
         self.cached.load(Ordering::Relaxed)
     }
-
-    pub fn run_all(&self, jobs: &[Job]) -> Result<Vec<Measures>> {
-        use rayon::prelude::*;
-        self.pool.install(|| jobs.par_iter().map(|job| self.run(job)).collect())
-    }
 }
 
 #[cfg(test)]
