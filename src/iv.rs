@@ -55,12 +55,17 @@ pub fn measure_name(state: State, direction: Direction, index: usize) -> String 
     format!("{}_{}_{index}", state.name(), direction.word())
 }
 
-// One ngspice process: every state, each swept through exactly these points.
-pub fn dc_deck(context: &Context, dut: &Dut, title: &str, voltages: &[f64], states: &[State], directions: &[Direction]) -> Result<(String, Vec<String>)> {
-    if voltages.is_empty() || states.is_empty() || directions.is_empty() {
+// Under ngspice's HSPICE compatibility every DC point is solved from its
+// own operating point, so a downward sweep repeats the upward one point for
+// point. The characteriser and the iv bench therefore sweep once.
+pub const DC_SWEEP: [Direction; 1] = [Direction::Up];
+
+// Control lines: every state, each swept through `count` indexed points.
+pub fn sweep_lines(dut: &Dut, count: usize, states: &[State], directions: &[Direction]) -> Result<(String, Vec<String>)> {
+    if count == 0 || states.is_empty() || directions.is_empty() {
         bail!("a DC sweep needs points, states and directions");
     }
-    let last = voltages.len().max(2) - 1;
+    let last = count.max(2) - 1;
     let mut sweeps = String::new();
     let mut expect = Vec::new();
     for &state in states {
@@ -71,13 +76,19 @@ pub fn dc_deck(context: &Context, dut: &Dut, title: &str, voltages: &[f64], stat
                 Direction::Up => format!("dc vidx 0 {last} 1\n"),
                 Direction::Down => format!("dc vidx {last} 0 -1\n"),
             };
-            for index in 0..voltages.len() {
+            for index in 0..count {
                 let name = measure_name(state, direction, index);
                 sweeps += &format!("meas dc {name} find i(vmeas) at={index}\n");
                 expect.push(name);
             }
         }
     }
+    Ok((sweeps, expect))
+}
+
+// One ngspice process: every state, each swept through exactly these points.
+pub fn dc_deck(context: &Context, dut: &Dut, title: &str, voltages: &[f64], states: &[State], directions: &[Direction]) -> Result<(String, Vec<String>)> {
+    let (sweeps, expect) = sweep_lines(dut, voltages.len(), states, directions)?;
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(states[0]));
     values.insert("points", pwl_pairs(voltages));
@@ -132,7 +143,6 @@ pub fn initial_points(vdd: f64) -> Vec<f64> {
 #[derive(Debug, Clone)]
 pub struct Extraction {
     pub run: surrogate::SurrogateRun,
-    pub findings: Vec<Finding>,
     pub split: f64,
     pub pulldown: Vec<IvRow>,
     pub pullup: Vec<IvRow>,
@@ -145,16 +155,14 @@ pub struct Extraction {
 pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool) -> Result<Extraction> {
     let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
     let names: Vec<&str> = if io { IO_CURVES.to_vec() } else { INPUT_CURVES.to_vec() };
-    let mut findings = Vec::new();
     let mut round = 0;
     let mut processes = 0;
     let run = surrogate::run(&names, initial_points(vdd), &Budget::default(), |voltages| {
         let step = format!("dc_round{round}");
         eprintln!("[{}] DC round {round}: {} points", context.label, voltages.len());
         round += 1;
-        let (sweep, simulated) = run_sweep(context, dut, &step, voltages, &states, &[Direction::Up, Direction::Down])?;
+        let (sweep, simulated) = run_sweep(context, dut, &step, voltages, &states, &DC_SWEEP)?;
         processes += usize::from(simulated);
-        findings.extend(direction_findings(&sweep, &states)?);
         let z = sweep.get(State::Z, Direction::Up)?;
         if !io {
             return Ok(vec![z.clone()]);
@@ -172,8 +180,7 @@ pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool) -> Result<Extra
     let z_values = run.values.last().expect("clamp values");
     let split = surrogate::argmin_abs_between(&run.voltages, z_values, 0.0, vdd).context("clamp split")?;
     let (pulldown, pullup, gnd_clamp, power_clamp) = tables(&run, &clamp, split, vdd, io)?;
-    findings.sort_by(|a, b| a.voltage.total_cmp(&b.voltage));
-    Ok(Extraction { run, findings, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps })
+    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps })
 }
 
 // The clamp current below the split belongs to [GND Clamp], above it to [POWER Clamp].
@@ -251,6 +258,31 @@ mod tests {
         assert_eq!(findings, vec![Finding { state: State::Z, voltage: 0.0, up: 1.0e-3, down: 1.21e-3 }]);
         sweep.currents.insert((State::Z, "down"), vec![1.0e-3, 10.51e-3]);
         assert_eq!(direction_findings(&sweep, &[State::Z]).unwrap().len(), 1);
+    }
+
+    fn three_state_dut() -> Dut {
+        let source = |name: &str, high: f64, low: f64, z: f64| crate::dut::Source { name: name.into(), node: format!("n_{name}"), high, low, z };
+        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()) }
+    }
+
+    // Finding D1: one sweep per state, each reading every point once
+    #[test]
+    fn dc_deck_holds_one_sweep_per_state() {
+        let states = [State::High, State::Low, State::Z];
+        let (lines, expect) = sweep_lines(&three_state_dut(), 5, &states, &DC_SWEEP).unwrap();
+        let sweeps: Vec<&str> = lines.lines().filter(|line| line.starts_with("dc ")).collect();
+        assert_eq!(sweeps, ["dc vidx 0 4 1"; 3]);
+        assert_eq!(lines.lines().filter(|line| line.starts_with("meas dc ")).count(), 15);
+        assert_eq!(expect.len(), 15);
+        let alters: Vec<usize> = lines.lines().enumerate().filter(|(_, line)| line.starts_with("alter v_out")).map(|(index, _)| index).collect();
+        assert_eq!(alters.len(), 3);
+        assert!(lines.contains("alter v_out dc = 0\nalter v_oe_n dc = 1.8\ndc vidx"));
+    }
+
+    #[test]
+    fn sweep_without_points_fails() {
+        assert!(sweep_lines(&three_state_dut(), 0, &[State::Z], &DC_SWEEP).is_err());
+        assert!(sweep_lines(&three_state_dut(), 3, &[], &DC_SWEEP).is_err());
     }
 
     #[test]

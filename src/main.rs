@@ -5,6 +5,7 @@
 use anyhow::{anyhow, bail, Context as _, Result};
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
+use std::process::ExitCode;
 
 use anvil::characterize::{self, project_root};
 use anvil::kit::{self, Kit};
@@ -56,6 +57,11 @@ enum Command {
     },
     /// Read an .ibs file, check that it writes back to the same bytes, and list its tables
     Parse { file: PathBuf },
+    /// Sum the ngspice time of the run logs below the given folders, per corner
+    Cost {
+        #[arg(required = true)]
+        folders: Vec<PathBuf>,
+    },
 }
 
 fn environment(name: &str) -> Result<String> {
@@ -76,8 +82,18 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     Ok(())
 }
 
-fn main() -> Result<()> {
-    let cli = Cli::parse();
+// Errors are printed once, with their whole chain, and give exit code 1.
+fn main() -> ExitCode {
+    match run(Cli::parse()) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("anvil: {error:#}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
     match cli.command {
         Command::Netlist { kit } => {
             let root = project_root()?;
@@ -109,10 +125,9 @@ fn main() -> Result<()> {
             let root = project_root()?;
             let kit = Kit::open(&kit)?;
             let all = kit::load_corners(&root)?;
+            let names: Vec<String> = all.iter().map(|corner| corner.name.clone()).collect();
+            characterize::check_names("corner", &corners, &names)?;
             let chosen: Vec<_> = all.iter().filter(|corner| corners.is_empty() || corners.contains(&corner.name)).collect();
-            if chosen.is_empty() {
-                bail!("no corner matches the selection");
-            }
             for corner in chosen {
                 let folder = root.join("build/verify").join(&corner.name);
                 std::fs::create_dir_all(&folder)?;
@@ -124,9 +139,20 @@ fn main() -> Result<()> {
                 run_bench("iv", &Setting::new(&root, &corner.name, header, cells, folder, jobs)?)?;
             }
         }
+        Command::Cost { folders } => {
+            let corners = kit::load_corners(&project_root()?)?;
+            let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
+            for folder in folders {
+                let runs = anvil::spice::run_logs(&folder)?;
+                println!("{}: ngspice time of {} runs", folder.display(), runs.len());
+                for (corner, runs, seconds) in anvil::spice::per_corner(&runs, &names) {
+                    println!("  {corner:<6} {runs:>4} runs {seconds:>9.1} s");
+                }
+            }
+        }
         Command::Parse { file } => {
+            let parsed = ibis::read(&file)?;
             let text = std::fs::read_to_string(&file).with_context(|| format!("reading {}", file.display()))?;
-            let parsed = ibis::parse(&text).map_err(|error| anyhow!("{}: {error}", file.display()))?;
             if parsed.to_text() != text {
                 bail!("{}: writing what was read does not give the same bytes", file.display());
             }

@@ -143,8 +143,12 @@ pub fn prepare(root: &Path, kit_netlist: &Path) -> Result<Vec<Applied>> {
     let target = root.join(PREPARED);
     std::fs::create_dir_all(target.parent().unwrap())?;
     let fresh = banner + &text;
+    // Written aside and renamed, because characterisations of several
+    // corners side by side prepare the same file.
     if std::fs::read_to_string(&target).ok().as_deref() != Some(fresh.as_str()) {
-        std::fs::write(&target, fresh)?;
+        let aside = target.with_extension(format!("spice.{}", std::process::id()));
+        std::fs::write(&aside, fresh)?;
+        std::fs::rename(&aside, &target)?;
     }
     Ok(applied)
 }

@@ -46,7 +46,7 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
     if let Some(extraction) = &unit.extraction {
         let run = &extraction.run;
         let _ = writeln!(text, "\nDC method");
-        let _ = writeln!(text, "  simulated voltages  {} in {} rounds ({} sweeps, up and down, every state)", run.voltages.len(), run.rounds, extraction.sweeps);
+        let _ = writeln!(text, "  simulated voltages  {} in {} rounds ({} sweeps, each state once)", run.voltages.len(), run.rounds, extraction.sweeps);
         let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", "curve", "points", "rounds", "unresolved");
         for curve in &run.curves {
             let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", curve.name, curve.points, curve.rounds, curve.unresolved.len());
@@ -54,13 +54,6 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
         let _ = writeln!(text, "  clamp split         {:.4} V", extraction.split);
         let simulated = extraction.gnd_clamp.iter().filter(|row| row.simulated).count();
         let _ = writeln!(text, "  rows per table      {} ({} sim, {} pred)", extraction.gnd_clamp.len(), simulated, extraction.gnd_clamp.len() - simulated);
-        let _ = writeln!(text, "\nFindings (DC up against DC down)");
-        if extraction.findings.is_empty() {
-            let _ = writeln!(text, "  none");
-        }
-        for finding in &extraction.findings {
-            let _ = writeln!(text, "  state {:<4} at {:>8.4} V   up {:>13.6e} A   down {:>13.6e} A", finding.state.name(), finding.voltage, finding.up, finding.down);
-        }
     }
     if let Some(farads) = unit.ccomp {
         let _ = writeln!(text, "\nC_comp (AC admittance at 10 MHz, V(pad) = VDD / 2)  {:.4} pF", farads * 1e12);
@@ -79,17 +72,46 @@ pub fn write(root: &Path, unit: &Unit, edits: &[String]) -> Result<()> {
     Ok(())
 }
 
-pub fn write_summary(root: &Path, units: &[Unit], seconds: f64, processes: usize, cached: usize) -> Result<()> {
+pub struct Totals {
+    pub wall_seconds: f64,
+    pub processes: usize,
+    pub ngspice_seconds: f64,
+    pub cached: usize,
+}
+
+// One summary per selection, so that runs side by side keep their own
+pub fn summary_name(buffers: &[String], corners: &[String]) -> String {
+    let parts: Vec<&str> = std::iter::once("summary").chain(buffers.iter().chain(corners).map(String::as_str)).collect();
+    format!("{}.txt", parts.join("_"))
+}
+
+pub fn write_summary(root: &Path, name: &str, units: &[Unit], totals: &Totals) -> Result<()> {
     let mut text = String::new();
     let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}", "buffer", "corner", "points", "rounds", "rows", "C_comp_pF", "processes");
     for unit in units {
         let (points, rounds, rows) = unit.extraction.as_ref().map_or((0, 0, 0), |extraction| (extraction.run.voltages.len(), extraction.run.rounds, extraction.gnd_clamp.len()));
         let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9.4} {:>10}", unit.short, unit.corner.name, points, rounds, rows, unit.ccomp.unwrap_or(0.0) * 1e12, unit.processes);
     }
-    let _ = writeln!(text, "\nngspice processes started {processes}, results taken from the cache {cached}, wall time {seconds:.0} s");
+    let _ = writeln!(
+        text,
+        "\nngspice processes started {}, their ngspice time {:.0} s, results taken from the cache {}, wall time {:.0} s",
+        totals.processes, totals.ngspice_seconds, totals.cached, totals.wall_seconds
+    );
     let folder = root.join("build/report");
     std::fs::create_dir_all(&folder)?;
-    std::fs::write(folder.join("summary.txt"), &text)?;
+    std::fs::write(folder.join(name), &text)?;
     eprint!("{text}");
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn summary_is_named_by_selection() {
+        assert_eq!(summary_name(&[], &[]), "summary.txt");
+        assert_eq!(summary_name(&[], &["typ".into()]), "summary_typ.txt");
+        assert_eq!(summary_name(&["gpiov2".into()], &["min".into(), "max".into()]), "summary_gpiov2_min_max.txt");
+    }
 }

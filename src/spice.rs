@@ -146,6 +146,7 @@ pub struct Runner {
     pool: rayon::ThreadPool,
     pub processes: AtomicUsize,
     pub cached: AtomicUsize,
+    milliseconds: AtomicUsize,
 }
 
 pub fn ngspice_version() -> Result<String> {
@@ -175,6 +176,7 @@ impl Runner {
             pool,
             processes: AtomicUsize::new(0),
             cached: AtomicUsize::new(0),
+            milliseconds: AtomicUsize::new(0),
         })
     }
 
@@ -207,15 +209,16 @@ impl Runner {
             .output()
             .with_context(|| format!("{}: ngspice cannot be started", job.label))?;
         self.processes.fetch_add(1, Ordering::Relaxed);
+        let seconds = started.elapsed().as_secs_f64();
         let stdout = String::from_utf8_lossy(&output.stdout);
         let stderr = String::from_utf8_lossy(&output.stderr);
-        std::fs::write(folder.join("run.log"), format!("{stdout}\n{stderr}"))?;
-        let seconds = started.elapsed().as_secs_f64();
+        std::fs::write(folder.join(RUN_LOG), format!("{stdout}\n{stderr}\n{TIME_TRAILER} {seconds:.3} s\n"))?;
+        self.milliseconds.fetch_add((seconds * 1e3).round() as usize, Ordering::Relaxed);
         if !output.status.success() {
-            bail!("{}: ngspice exited with {} after {seconds:.1} s; see {}", job.label, output.status, folder.join("run.log").display());
+            bail!("{}: ngspice exited with {} after {seconds:.1} s; see {}", job.label, output.status, folder.join(RUN_LOG).display());
         }
         let measures = parse_output(&stdout, &stderr, &job.expect)
-            .with_context(|| format!("{}: see {}", job.label, folder.join("run.log").display()))?;
+            .with_context(|| format!("{}: see {}", job.label, folder.join(RUN_LOG).display()))?;
         self.cache.put(&key, &measures)?;
         eprintln!("  ngspice {} done in {seconds:.1} s", job.label);
         Ok((measures, true))
@@ -232,6 +235,74 @@ impl Runner {
     pub fn cached(&self) -> usize {
         self.cached.load(Ordering::Relaxed)
     }
+
+    // Wall time of the ngspice processes started here, summed
+    pub fn ngspice_seconds(&self) -> f64 {
+        self.milliseconds.load(Ordering::Relaxed) as f64 * 1e-3
+    }
+}
+
+// ------------------------------------------------------------------
+// Run logs
+// ------------------------------------------------------------------
+
+// Each ngspice process runs on one thread, so its wall time bounds its
+// CPU time from above and is the figure of the CI budget.
+pub const RUN_LOG: &str = "run.log";
+pub const TIME_TRAILER: &str = "* anvil: ngspice wall time";
+
+pub fn logged_seconds(log: &str) -> Result<f64> {
+    let last = log.lines().last().unwrap_or("");
+    let value = last
+        .strip_prefix(TIME_TRAILER)
+        .and_then(|rest| rest.trim().strip_suffix(" s"))
+        .ok_or_else(|| anyhow!("the log does not end in '{TIME_TRAILER} N s'"))?;
+    let seconds: f64 = value.trim().parse().map_err(|_| anyhow!("unreadable time '{}'", value.trim()))?;
+    if !(seconds.is_finite() && seconds >= 0.0) {
+        bail!("time {seconds} is not a duration");
+    }
+    Ok(seconds)
+}
+
+// Every run log below a folder, as (run folder name, seconds)
+pub fn run_logs(folder: &Path) -> Result<Vec<(String, f64)>> {
+    let mut found = Vec::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(current) = pending.pop() {
+        let entries = std::fs::read_dir(&current).with_context(|| format!("reading {}", current.display()))?;
+        for entry in entries {
+            let path = entry?.path();
+            if path.is_dir() {
+                pending.push(path);
+            } else if path.file_name().is_some_and(|name| name == RUN_LOG) {
+                let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
+                let seconds = logged_seconds(&text).with_context(|| path.display().to_string())?;
+                let run = path.parent().and_then(|parent| parent.file_name()).and_then(|name| name.to_str()).unwrap_or_default();
+                found.push((run.to_string(), seconds));
+            }
+        }
+    }
+    if found.is_empty() {
+        bail!("no ngspice run log below {}", folder.display());
+    }
+    found.sort_by(|a, b| a.0.cmp(&b.0));
+    Ok(found)
+}
+
+// Runs are named SHORT_CORNER_STEP; one whose name holds no corner is "other".
+pub fn per_corner(runs: &[(String, f64)], corners: &[&str]) -> Vec<(String, usize, f64)> {
+    let mut groups: Vec<(String, usize, f64)> = corners.iter().map(|corner| (corner.to_string(), 0, 0.0)).collect();
+    groups.push(("other".to_string(), 0, 0.0));
+    for (run, seconds) in runs {
+        let words: Vec<&str> = run.split('_').collect();
+        let at = corners.iter().position(|corner| words.contains(corner)).unwrap_or(corners.len());
+        groups[at].1 += 1;
+        groups[at].2 += seconds;
+    }
+    let total = runs.iter().map(|(_, seconds)| seconds).sum();
+    groups.retain(|group| group.1 > 0);
+    groups.push(("total".to_string(), runs.len(), total));
+    groups
 }
 
 #[cfg(test)]
@@ -290,6 +361,48 @@ mod tests {
         for line in ["doAnalyses: iteration limit reached", "run simulation(s) aborted", "Error: Timestep too small"] {
             assert!(parse_output("a = 1\n", line, &names(&["a"])).is_err(), "{line}");
         }
+    }
+
+    #[test]
+    fn logged_time_is_read() {
+        let log = format!("x = 1\n\nNote: done\n{TIME_TRAILER} 12.345 s\n");
+        assert_eq!(logged_seconds(&log).unwrap(), 12.345);
+    }
+
+    #[test]
+    fn log_without_time_fails() {
+        assert!(logged_seconds("x = 1\n").is_err());
+        assert!(logged_seconds("").is_err());
+        assert!(logged_seconds(&format!("{TIME_TRAILER} 12.3 s\nmore\n")).is_err());
+        assert!(logged_seconds(&format!("{TIME_TRAILER} twelve s\n")).is_err());
+        assert!(logged_seconds(&format!("{TIME_TRAILER} -1 s\n")).is_err());
+        assert!(logged_seconds(&format!("{TIME_TRAILER} 12.3\n")).is_err());
+    }
+
+    #[test]
+    fn run_logs_are_found_below_a_folder() {
+        let folder = std::env::temp_dir().join(format!("anvil-run-logs-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        assert!(run_logs(&folder).is_err());
+        for (run, seconds) in [("a_typ_dc", "1.5"), ("runs/b_max_iv", "2.25")] {
+            std::fs::create_dir_all(folder.join(run)).unwrap();
+            std::fs::write(folder.join(run).join(RUN_LOG), format!("{TIME_TRAILER} {seconds} s\n")).unwrap();
+        }
+        assert_eq!(run_logs(&folder).unwrap(), [("a_typ_dc".to_string(), 1.5), ("b_max_iv".to_string(), 2.25)]);
+        std::fs::create_dir_all(folder.join("c_min_dc")).unwrap();
+        std::fs::write(folder.join("c_min_dc").join(RUN_LOG), "cut short\n").unwrap();
+        assert!(run_logs(&folder).is_err());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
+
+    #[test]
+    fn time_is_summed_per_corner() {
+        let runs = [("gpiov2_typ_dc_round0".to_string(), 10.0), ("gpiov2_max_iv_fresh".to_string(), 4.5), ("gpiov2_typ_ccomp".to_string(), 1.0), ("bistable_dc".to_string(), 0.5)];
+        let groups = per_corner(&runs, &["typ", "min", "max"]);
+        assert_eq!(
+            groups,
+            [("typ".to_string(), 2, 11.0), ("max".to_string(), 1, 4.5), ("other".to_string(), 1, 0.5), ("total".to_string(), 4, 16.0)]
+        );
     }
 
     #[test]

@@ -16,30 +16,180 @@ use super::number::parse_number;
 
 pub const IV_TABLE_ROW_LIMIT: usize = 100;
 
+// IBIS 4.2, section 3, item 4: at most 120 characters a line since
+// version 4.0, and 80 before it. The line ending is not counted.
+pub const LINE_LIMIT: usize = 120;
+const OLD_LINE_LIMIT: usize = 80;
+const VERSIONS: [&str; 6] = ["1.1", "2.1", "3.2", "4.0", "4.1", "4.2"];
+
 const DEFAULT_COMMENT_CHAR: char = '|';
 const COMMENT_CHARS: &str = "!\"#$%&'()*,:;<>?@\\^`{|}~";
 const DEFAULT_R_LOAD: f64 = 50.0;
+const RESERVED_MODELS: [&str; 3] = ["power", "gnd", "nc"];
 
-const FILE_KEYWORDS: [&str; 8] = [
-    "[IBIS Ver]",
-    "[File Name]",
-    "[File Rev]",
-    "[Component]",
-    "[Manufacturer]",
-    "[Package]",
-    "[Pin]",
-    "[Model]",
+// ------------------------------------------------------------------
+// Keywords
+// ------------------------------------------------------------------
+
+// Where a keyword may stand. A file runs through the scopes in this
+// order, and every model keyword follows its [Model].
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+enum Scope {
+    Header,
+    Component,
+    Model,
+    End,
+}
+
+// What a keyword holds on its own line and on the lines below
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum Shape {
+    Text,
+    Line,
+    Bare,
+    Package,
+    Pins,
+    Model,
+    Range,
+    Table,
+    Ramp,
+}
+
+const SUPPORTED: [(&str, Scope, Shape); 22] = [
+    ("ibis ver", Scope::Header, Shape::Line),
+    ("comment char", Scope::Header, Shape::Line),
+    ("file name", Scope::Header, Shape::Line),
+    ("file rev", Scope::Header, Shape::Line),
+    ("date", Scope::Header, Shape::Text),
+    ("source", Scope::Header, Shape::Text),
+    ("notes", Scope::Header, Shape::Text),
+    ("disclaimer", Scope::Header, Shape::Text),
+    ("copyright", Scope::Header, Shape::Text),
+    ("component", Scope::Component, Shape::Line),
+    ("manufacturer", Scope::Component, Shape::Line),
+    ("package", Scope::Component, Shape::Package),
+    ("pin", Scope::Component, Shape::Pins),
+    ("model", Scope::Model, Shape::Model),
+    ("temperature range", Scope::Model, Shape::Range),
+    ("voltage range", Scope::Model, Shape::Range),
+    ("pulldown", Scope::Model, Shape::Table),
+    ("pullup", Scope::Model, Shape::Table),
+    ("gnd clamp", Scope::Model, Shape::Table),
+    ("power clamp", Scope::Model, Shape::Table),
+    ("ramp", Scope::Model, Shape::Ramp),
+    ("end", Scope::End, Shape::Bare),
 ];
-const MODEL_CLOSERS: [&str; 4] = ["model", "end", "component", "model selector"];
-const SINGLE_KEYWORDS: [&str; 7] = [
-    "pulldown",
-    "pullup",
-    "gnd clamp",
-    "power clamp",
-    "temperature range",
-    "voltage range",
-    "ramp",
+
+// Keywords of IBIS 4.2 (sections 4 to 8) that this parser does not read.
+// A file that holds one is refused, so that a partial read is never taken
+// for a full one. A keyword missing here is refused as unknown.
+const UNSUPPORTED: [&str; 76] = [
+    "package model",
+    "alternate package models",
+    "end alternate package models",
+    "pin mapping",
+    "diff pin",
+    "series pin mapping",
+    "series switch groups",
+    "model selector",
+    "model spec",
+    "receiver thresholds",
+    "add submodel",
+    "driver schedule",
+    "pullup reference",
+    "pulldown reference",
+    "power clamp reference",
+    "gnd clamp reference",
+    "external reference",
+    "ttgnd",
+    "ttpower",
+    "rgnd",
+    "rpower",
+    "rac",
+    "cac",
+    "on",
+    "off",
+    "r series",
+    "l series",
+    "rl series",
+    "c series",
+    "lc series",
+    "rc series",
+    "series current",
+    "series mosfet",
+    "rising waveform",
+    "falling waveform",
+    "test data",
+    "rising waveform near",
+    "falling waveform near",
+    "rising waveform far",
+    "falling waveform far",
+    "diff rising waveform near",
+    "diff falling waveform near",
+    "diff rising waveform far",
+    "diff falling waveform far",
+    "test load",
+    "submodel",
+    "submodel spec",
+    "gnd pulse table",
+    "power pulse table",
+    "external model",
+    "end external model",
+    "external circuit",
+    "end external circuit",
+    "node declarations",
+    "end node declarations",
+    "circuit call",
+    "end circuit call",
+    "define package model",
+    "end package model",
+    "oem",
+    "description",
+    "number of sections",
+    "number of pins",
+    "pin numbers",
+    "model data",
+    "end model data",
+    "resistance matrix",
+    "inductance matrix",
+    "capacitance matrix",
+    "bandwidth",
+    "row",
+    "begin board description",
+    "end board description",
+    "path description",
+    "reference designator map",
+    "pin list",
 ];
+
+// Subparameters of [Model] that IBIS 4.2 defines and this parser does not read
+const UNSUPPORTED_MODEL_PARAMETERS: [&str; 18] = [
+    "vmeas",
+    "vref",
+    "cref",
+    "rref",
+    "cref_rising",
+    "cref_falling",
+    "rref_rising",
+    "rref_falling",
+    "vref_rising",
+    "vref_falling",
+    "vmeas_rising",
+    "vmeas_falling",
+    "rref_diff",
+    "cref_diff",
+    "c_comp_pullup",
+    "c_comp_pulldown",
+    "c_comp_power_clamp",
+    "c_comp_gnd_clamp",
+];
+
+fn rule(keyword: &str) -> Option<(Scope, Shape)> {
+    SUPPORTED
+        .iter()
+        .find(|(name, _, _)| *name == keyword)
+        .map(|&(_, scope, shape)| (scope, shape))
+}
 
 // ------------------------------------------------------------------
 // Lossless line structure
@@ -72,6 +222,12 @@ impl Line {
             output.push_str(comment);
         }
         output.push_str(&self.ending);
+    }
+
+    fn width(&self) -> usize {
+        let mut text = String::new();
+        self.write_to(&mut text);
+        text.chars().count() - self.ending.len()
     }
 
     /// Normalized keyword when the line opens with one in column 1.
@@ -250,6 +406,55 @@ fn required_at(token: &str, line: usize, what: &str) -> Result<f64, ParseError> 
 }
 
 // ------------------------------------------------------------------
+// Characters
+// ------------------------------------------------------------------
+
+// IBIS files are ASCII with tab, LF and CR LF (IBIS 4.2, section 3).
+// A byte-order mark or a lone CR is named as such, because both come
+// from editors and would otherwise show as a garbled first keyword or
+// as one long line.
+fn check_characters(text: &str) -> Result<(), ParseError> {
+    if text.starts_with('\u{feff}') {
+        return Err(ParseError::new(
+            1,
+            "the file starts with a UTF-8 byte-order mark; IBIS files are plain ASCII",
+        ));
+    }
+    let mut line = 1;
+    let mut characters = text.chars().peekable();
+    while let Some(character) = characters.next() {
+        match character {
+            '\n' => line += 1,
+            '\r' if characters.peek() == Some(&'\n') => {}
+            '\r' => {
+                return Err(ParseError::new(
+                    line,
+                    "the line ends in a lone carriage return (CR); IBIS lines end in LF or CR LF",
+                ))
+            }
+            '\t' | ' '..='~' => {}
+            other => {
+                return Err(ParseError::new(
+                    line,
+                    format!(
+                        "character U+{:04X} is not printable ASCII",
+                        u32::from(other)
+                    ),
+                ))
+            }
+        }
+    }
+    Ok(())
+}
+
+fn line_of_byte(bytes: &[u8], position: usize) -> usize {
+    1 + bytes[..position]
+        .iter()
+        .filter(|&&byte| byte == b'\n')
+        .count()
+}
+
+// ------------------------------------------------------------------
 // Sections
 // ------------------------------------------------------------------
 
@@ -257,6 +462,8 @@ fn required_at(token: &str, line: usize, what: &str) -> Result<f64, ParseError> 
 struct Section {
     keyword: String,
     title: String,
+    scope: Scope,
+    shape: Shape,
     start: usize,
     end: usize,
 }
@@ -267,39 +474,278 @@ impl Section {
             .map(move |index| (index + 1, &lines[index]))
             .filter(|(_, line)| !line.fields().is_empty())
     }
+
+    fn line_number(&self) -> usize {
+        self.start + 1
+    }
+
+    fn arguments<'a>(&self, lines: &'a [Line]) -> Vec<&'a str> {
+        lines[self.start].fields().into_iter().skip(1).collect()
+    }
+
+    fn refuse_arguments(&self, lines: &[Line]) -> Result<(), ParseError> {
+        match self.arguments(lines).first() {
+            Some(first) => Err(ParseError::new(
+                self.line_number(),
+                format!(
+                    "{} takes nothing on its own line (found '{}'); its data go on the lines below",
+                    self.title, first
+                ),
+            )),
+            None => Ok(()),
+        }
+    }
+
+    fn refuse_body(&self, lines: &[Line]) -> Result<(), ParseError> {
+        match self.body(lines).next() {
+            Some((number, line)) => Err(unread(number, line, &self.title)),
+            None => Ok(()),
+        }
+    }
 }
 
+fn unread(number: usize, line: &Line, title: &str) -> ParseError {
+    let text = line.fields().join(" ");
+    ParseError::new(number, format!("'{}' is not part of {}", text, title))
+}
+
+fn keyword_rule(keyword: &str, title: &str, line: usize) -> Result<(Scope, Shape), ParseError> {
+    if let Some(found) = rule(keyword) {
+        return Ok(found);
+    }
+    if UNSUPPORTED.contains(&keyword) {
+        return Err(ParseError::new(
+            line,
+            format!(
+                "{} is an IBIS 4.2 keyword that this parser does not read",
+                title
+            ),
+        ));
+    }
+    Err(ParseError::new(line, format!("unknown keyword {}", title)))
+}
+
+// Every keyword is known, stands in its scope, and a keyword of the
+// header or the component appears once.
 fn sections(lines: &[Line], end: usize) -> Result<Vec<Section>, ParseError> {
     let mut sections: Vec<Section> = Vec::new();
     for (index, line) in lines.iter().enumerate().take(end + 1) {
         let Some(keyword) = line.keyword() else {
             continue;
         };
+        let number = index + 1;
         let title = line.tokens[0].text.clone();
         if !title.ends_with(']') {
             return Err(ParseError::new(
-                index + 1,
+                number,
                 format!("unterminated keyword '{}'", title),
+            ));
+        }
+        let (scope, shape) = keyword_rule(&keyword, &title, number)?;
+
+        if scope < Scope::Model {
+            if let Some(earlier) = sections.iter().find(|section| section.keyword == keyword) {
+                return Err(ParseError::new(
+                    number,
+                    format!(
+                        "{} appears twice (first on line {})",
+                        title,
+                        earlier.line_number()
+                    ),
+                ));
+            }
+        }
+        if let Some(later) = sections.iter().find(|section| section.scope > scope) {
+            return Err(ParseError::new(
+                number,
+                format!(
+                    "{} must come before {} (line {})",
+                    title,
+                    later.title,
+                    later.line_number()
+                ),
+            ));
+        }
+        if scope == Scope::Model
+            && keyword != "model"
+            && !sections.iter().any(|section| section.keyword == "model")
+        {
+            return Err(ParseError::new(
+                number,
+                format!("{} stands outside a [Model]", title),
             ));
         }
         if keyword == "comment char" && line.declared_comment_char().is_none() {
             let argument = line.tokens.get(1).map_or("", |token| token.text.as_str());
             return Err(ParseError::new(
-                index + 1,
+                number,
                 format!("bad [Comment Char] argument '{}'", argument),
             ));
         }
+
         if let Some(previous) = sections.last_mut() {
             previous.end = index;
         }
         sections.push(Section {
             keyword,
             title,
+            scope,
+            shape,
             start: index,
             end: end + 1,
         });
     }
     Ok(sections)
+}
+
+// ------------------------------------------------------------------
+// Header and component
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Package {
+    pub r_pkg: f64,
+    pub l_pkg: f64,
+    pub c_pkg: f64,
+}
+
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub signal: String,
+    pub model: String,
+}
+
+fn read_line_keyword(lines: &[Line], section: &Section) -> Result<String, ParseError> {
+    section.refuse_body(lines)?;
+    let argument = lines[section.start].argument_text();
+    if argument.is_empty() {
+        return Err(ParseError::new(
+            section.line_number(),
+            format!("{} without a value", section.title),
+        ));
+    }
+    let single = ["ibis ver", "file name"].contains(&section.keyword.as_str());
+    if single && section.arguments(lines).len() > 1 {
+        return Err(ParseError::new(
+            section.line_number(),
+            format!("{} takes one value, found '{}'", section.title, argument),
+        ));
+    }
+    Ok(argument)
+}
+
+fn check_version(version: &str, line: usize) -> Result<usize, ParseError> {
+    if !VERSIONS.contains(&version) {
+        return Err(ParseError::new(
+            line,
+            format!(
+                "[IBIS Ver] '{}' is not a version up to 4.2 ({})",
+                version,
+                VERSIONS.join(", ")
+            ),
+        ));
+    }
+    Ok(if version < "4.0" {
+        OLD_LINE_LIMIT
+    } else {
+        LINE_LIMIT
+    })
+}
+
+// IBIS 4.2, section 3, item 3, and [File Name]: lower case, with the
+// extension .ibs.
+fn check_file_name(name: &str, line: usize) -> Result<(), ParseError> {
+    let lower = name.to_ascii_lowercase();
+    if name != lower || !lower.ends_with(".ibs") || name.len() <= 4 {
+        return Err(ParseError::new(
+            line,
+            format!("[File Name] '{}' must be lower case and end in .ibs", name),
+        ));
+    }
+    Ok(())
+}
+
+fn read_package(lines: &[Line], section: &Section) -> Result<Package, ParseError> {
+    section.refuse_arguments(lines)?;
+    let mut values: [Option<f64>; 3] = [None; 3];
+    let names = ["r_pkg", "l_pkg", "c_pkg"];
+    for (number, line) in section.body(lines) {
+        let fields = line.fields();
+        let name = fields[0].to_ascii_lowercase();
+        let Some(position) = names.iter().position(|wanted| *wanted == name) else {
+            return Err(unread(number, line, &section.title));
+        };
+        if values[position].is_some() {
+            return Err(ParseError::new(
+                number,
+                format!("{} appears twice", fields[0]),
+            ));
+        }
+        values[position] = Some(typ_of_three(&fields[1..], number, fields[0])?);
+    }
+    let missing =
+        |what: &str| ParseError::new(section.line_number(), format!("[Package] has no {}", what));
+    Ok(Package {
+        r_pkg: values[0].ok_or_else(|| missing("R_pkg"))?,
+        l_pkg: values[1].ok_or_else(|| missing("L_pkg"))?,
+        c_pkg: values[2].ok_or_else(|| missing("C_pkg"))?,
+    })
+}
+
+fn read_pins(lines: &[Line], section: &Section) -> Result<Vec<(usize, Pin)>, ParseError> {
+    let header: Vec<String> = section
+        .arguments(lines)
+        .iter()
+        .map(|text| text.to_ascii_lowercase())
+        .collect();
+    let columns =
+        match header.iter().map(String::as_str).collect::<Vec<_>>()[..] {
+            ["signal_name", "model_name"] => 3,
+            ["signal_name", "model_name", "r_pin", "l_pin", "c_pin"] => 6,
+            _ => return Err(ParseError::new(
+                section.line_number(),
+                "[Pin] needs the columns signal_name model_name, and optionally R_pin L_pin C_pin",
+            )),
+        };
+    let mut pins: Vec<(usize, Pin)> = Vec::new();
+    for (number, line) in section.body(lines) {
+        let fields = line.fields();
+        if fields.len() != columns {
+            return Err(ParseError::new(
+                number,
+                format!(
+                    "[Pin] row has {} columns, expected {}",
+                    fields.len(),
+                    columns
+                ),
+            ));
+        }
+        for field in &fields[3..] {
+            number_at(field, number)?;
+        }
+        if let Some((earlier, _)) = pins.iter().find(|(_, pin)| pin.name == fields[0]) {
+            return Err(ParseError::new(
+                number,
+                format!(
+                    "pin {} appears twice (first on line {})",
+                    fields[0], earlier
+                ),
+            ));
+        }
+        pins.push((
+            number,
+            Pin {
+                name: fields[0].to_string(),
+                signal: fields[1].to_string(),
+                model: fields[2].to_string(),
+            },
+        ));
+    }
+    if pins.is_empty() {
+        return Err(ParseError::new(section.line_number(), "[Pin] has no rows"));
+    }
+    Ok(pins)
 }
 
 // ------------------------------------------------------------------
@@ -330,6 +776,7 @@ fn read_table<'a>(
     section: &Section,
     shape: &TableShape,
 ) -> Result<Vec<TableRow<'a>>, ParseError> {
+    section.refuse_arguments(lines)?;
     let mut rows: Vec<TableRow> = Vec::new();
     for (number, line) in section.body(lines) {
         if rows.len() == shape.row_limit {
@@ -370,7 +817,7 @@ fn read_table<'a>(
     }
     if rows.is_empty() {
         return Err(ParseError::new(
-            section.start + 1,
+            section.line_number(),
             format!("{} has no rows", section.title),
         ));
     }
@@ -399,16 +846,39 @@ fn iv_rows(lines: &[Line], section: &Section) -> Result<Vec<IvRow>, ParseError> 
 // ------------------------------------------------------------------
 
 fn typ_of_three(fields: &[&str], line: usize, what: &str) -> Result<f64, ParseError> {
+    Ok(typ_min_max(fields, line, what)?[0].expect("typ is required"))
+}
+
+fn typ_min_max(fields: &[&str], line: usize, what: &str) -> Result<[Option<f64>; 3], ParseError> {
     if fields.len() != 3 {
         return Err(ParseError::new(
             line,
-            format!("{} needs typ, min and max values", what),
+            format!(
+                "{} needs typ, min and max values, found {}",
+                what,
+                fields.len()
+            ),
         ));
     }
-    for field in &fields[1..] {
-        number_at(field, line)?;
+    let typ = required_at(fields[0], line, &format!("typ {}", what))?;
+    Ok([
+        Some(typ),
+        number_at(fields[1], line)?,
+        number_at(fields[2], line)?,
+    ])
+}
+
+// Values are named as written, so the message shows the token at fault
+fn positive(tokens: &[&str], line: usize, what: &str) -> Result<(), ParseError> {
+    for token in tokens {
+        if number_at(token, line)?.is_some_and(|value| value <= 0.0) {
+            return Err(ParseError::new(
+                line,
+                format!("{} must be positive, found {}", what, token),
+            ));
+        }
     }
-    required_at(fields[0], line, &format!("typ {}", what))
+    Ok(())
 }
 
 fn fraction(field: &str, line: usize) -> Result<Option<(f64, f64)>, ParseError> {
@@ -421,20 +891,22 @@ fn fraction(field: &str, line: usize) -> Result<Option<(f64, f64)>, ParseError> 
             format!("expected a dV/dt fraction, found '{}'", field),
         )
     })?;
-    Ok(Some((
-        required_at(rise, line, "dV")?,
-        required_at(time, line, "dt")?,
-    )))
+    let dv = required_at(rise, line, "dV")?;
+    let dt = required_at(time, line, "dt")?;
+    positive(&[rise, time], line, "dV and dt")?;
+    Ok(Some((dv, dt)))
 }
 
 fn read_ramp(lines: &[Line], section: &Section) -> Result<Ramp, ParseError> {
+    section.refuse_arguments(lines)?;
     let mut rise = None;
     let mut fall = None;
-    let mut r_load = DEFAULT_R_LOAD;
+    let mut r_load = None;
 
     for (number, line) in section.body(lines) {
         let fields = line.fields();
         let name = fields[0].to_ascii_lowercase();
+        let twice = || ParseError::new(number, format!("{} appears twice", fields[0]));
         match name.as_str() {
             "dv/dt_r" | "dv/dt_f" => {
                 if fields.len() != 4 {
@@ -447,19 +919,26 @@ fn read_ramp(lines: &[Line], section: &Section) -> Result<Ramp, ParseError> {
                 fraction(fields[3], number)?;
                 let typ = fraction(fields[1], number)?
                     .ok_or_else(|| ParseError::new(number, format!("typ {} is NA", fields[0])))?;
-                if name == "dv/dt_r" {
-                    rise = Some(typ);
+                let slot = if name == "dv/dt_r" {
+                    &mut rise
                 } else {
-                    fall = Some(typ);
+                    &mut fall
+                };
+                if slot.replace(typ).is_some() {
+                    return Err(twice());
                 }
             }
             "r_load" => {
-                let value = fields
-                    .get(1)
-                    .ok_or_else(|| ParseError::new(number, "R_load without a value"))?;
-                r_load = required_at(value, number, "R_load")?;
+                if fields.len() != 2 {
+                    return Err(ParseError::new(number, "R_load takes one value"));
+                }
+                let value = required_at(fields[1], number, "R_load")?;
+                positive(&fields[1..], number, "R_load")?;
+                if r_load.replace(value).is_some() {
+                    return Err(twice());
+                }
             }
-            _ => {}
+            _ => return Err(unread(number, line, &section.title)),
         }
     }
 
@@ -471,21 +950,14 @@ fn read_ramp(lines: &[Line], section: &Section) -> Result<Ramp, ParseError> {
         dt_r,
         dv_f,
         dt_f,
-        r_load,
+        r_load: r_load.unwrap_or(DEFAULT_R_LOAD),
     })
 }
 
-fn switch(
-    value: Option<&str>,
-    line: usize,
-    name: &str,
-    on: &str,
-    off: &str,
-) -> Result<bool, ParseError> {
-    let text = value.unwrap_or("");
-    if text.eq_ignore_ascii_case(on) {
+fn switch(value: &str, line: usize, name: &str, on: &str, off: &str) -> Result<bool, ParseError> {
+    if value.eq_ignore_ascii_case(on) {
         Ok(true)
-    } else if text.eq_ignore_ascii_case(off) {
+    } else if value.eq_ignore_ascii_case(off) {
         Ok(false)
     } else {
         Err(ParseError::new(
@@ -503,10 +975,16 @@ fn read_model(
     closing_line: usize,
 ) -> Result<ParsedModel, ParseError> {
     let head = &sections[0];
-    let head_line = head.start + 1;
+    let head_line = head.line_number();
     let name = lines[head.start].argument_text();
     if name.is_empty() {
         return Err(ParseError::new(head_line, "[Model] without a name"));
+    }
+    if head.arguments(lines).len() > 1 {
+        return Err(ParseError::new(
+            head_line,
+            format!("[Model] name '{}' holds a space", name),
+        ));
     }
 
     let mut model_type = None;
@@ -521,15 +999,68 @@ fn read_model(
     let mut ramp = None;
 
     // subparameters
+    let mut seen: Vec<(String, usize)> = Vec::new();
     for (number, line) in head.body(lines) {
         let fields = line.fields();
-        let value = fields.get(1).copied();
-        let without_value = || ParseError::new(number, format!("{} without a value", fields[0]));
-        match fields[0].to_ascii_lowercase().as_str() {
+        let parameter = fields[0].to_ascii_lowercase();
+        if UNSUPPORTED_MODEL_PARAMETERS.contains(&parameter.as_str()) {
+            return Err(ParseError::new(
+                number,
+                format!(
+                    "{} is an IBIS 4.2 subparameter of [Model] that this parser does not read",
+                    fields[0]
+                ),
+            ));
+        }
+        let known = ["model_type", "polarity", "enable", "vinl", "vinh", "c_comp"];
+        if !known.contains(&parameter.as_str()) {
+            return Err(unread(number, line, &head.title));
+        }
+        if let Some((_, earlier)) = seen.iter().find(|(name, _)| *name == parameter) {
+            return Err(ParseError::new(
+                number,
+                format!(
+                    "{} appears twice in [Model] {} (first on line {})",
+                    fields[0], name, earlier
+                ),
+            ));
+        }
+        seen.push((parameter.clone(), number));
+
+        if parameter == "c_comp" {
+            let values = typ_min_max(&fields[1..], number, "C_comp")?;
+            if let Some(negative) = fields[1..]
+                .iter()
+                .zip(values)
+                .find(|(_, value)| value.is_some_and(|value| value < 0.0))
+            {
+                return Err(ParseError::new(
+                    number,
+                    format!("C_comp is negative ({})", negative.0),
+                ));
+            }
+            c_comp = values[0];
+            continue;
+        }
+        let value = match fields[1..] {
+            [value] => value,
+            [] => {
+                return Err(ParseError::new(
+                    number,
+                    format!("{} without a value", fields[0]),
+                ))
+            }
+            _ => {
+                return Err(ParseError::new(
+                    number,
+                    format!("{} takes one value", fields[0]),
+                ))
+            }
+        };
+        match parameter.as_str() {
             "model_type" => {
-                let text = value.ok_or_else(without_value)?;
-                let parsed = ModelType::from_text(text).ok_or_else(|| {
-                    ParseError::new(number, format!("unsupported Model_type '{}'", text))
+                let parsed = ModelType::from_text(value).ok_or_else(|| {
+                    ParseError::new(number, format!("unsupported Model_type '{}'", value))
                 })?;
                 model_type = Some(parsed);
             }
@@ -551,22 +1082,8 @@ fn read_model(
                     "Active-High",
                 )?);
             }
-            "vinl" => {
-                vinl = Some(required_at(
-                    value.ok_or_else(without_value)?,
-                    number,
-                    "Vinl",
-                )?)
-            }
-            "vinh" => {
-                vinh = Some(required_at(
-                    value.ok_or_else(without_value)?,
-                    number,
-                    "Vinh",
-                )?)
-            }
-            "c_comp" => c_comp = Some(typ_of_three(&fields[1..], number, "C_comp")?),
-            _ => {}
+            "vinl" => vinl = Some(required_at(value, number, "Vinl")?),
+            _ => vinh = Some(required_at(value, number, "Vinh")?),
         }
     }
     let model_type = model_type
@@ -575,33 +1092,46 @@ fn read_model(
         .ok_or_else(|| ParseError::new(head_line, format!("[Model] {} has no C_comp", name)))?;
 
     // keywords
-    let mut seen: Vec<&str> = Vec::new();
+    let mut seen: Vec<&Section> = Vec::new();
     for section in &sections[1..] {
-        let line_number = section.start + 1;
-        if SINGLE_KEYWORDS.contains(&section.keyword.as_str()) {
-            if seen.contains(&section.keyword.as_str()) {
-                return Err(ParseError::new(
-                    line_number,
-                    format!("{} appears twice", section.title),
-                ));
-            }
-            seen.push(&section.keyword);
+        let line_number = section.line_number();
+        if let Some(earlier) = seen
+            .iter()
+            .find(|earlier| earlier.keyword == section.keyword)
+        {
+            return Err(ParseError::new(
+                line_number,
+                format!(
+                    "{} appears twice in [Model] {} (first on line {})",
+                    section.title,
+                    name,
+                    earlier.line_number()
+                ),
+            ));
         }
+        seen.push(section);
 
         let fields = lines[section.start].fields();
-        let table = Table::ALL
-            .iter()
-            .position(|table| normalize_keyword(table.keyword()) == section.keyword);
-        match (table, section.keyword.as_str()) {
-            (Some(position), _) => tables[position] = iv_rows(lines, section)?,
-            (None, "temperature range") => {
-                temperature = Some(typ_of_three(&fields[1..], line_number, &section.title)?);
+        match section.shape {
+            Shape::Table => {
+                let position = Table::ALL
+                    .iter()
+                    .position(|table| normalize_keyword(table.keyword()) == section.keyword)
+                    .expect("every table keyword is a Table");
+                tables[position] = iv_rows(lines, section)?;
             }
-            (None, "voltage range") => {
-                voltage_range = Some(typ_of_three(&fields[1..], line_number, &section.title)?);
+            Shape::Range => {
+                section.refuse_body(lines)?;
+                let values = typ_min_max(&fields[1..], line_number, &section.title)?;
+                if section.keyword == "voltage range" {
+                    positive(&fields[1..], line_number, &section.title)?;
+                    voltage_range = values[0];
+                } else {
+                    temperature = values[0];
+                }
             }
-            (None, "ramp") => ramp = Some(read_ramp(lines, section)?),
-            _ => {}
+            Shape::Ramp => ramp = Some(read_ramp(lines, section)?),
+            _ => unreachable!("sections of a model hold model keywords only"),
         }
     }
 
@@ -646,8 +1176,13 @@ fn read_model(
 #[derive(Debug, Clone, PartialEq)]
 pub struct IbisFile {
     lines: Vec<Line>,
+    version: String,
+    file_name: String,
     component: String,
+    package: Package,
+    pins: Vec<Pin>,
     models: Vec<ParsedModel>,
+    file_name_line: usize,
 }
 
 impl IbisFile {
@@ -667,6 +1202,22 @@ impl IbisFile {
         &self.component
     }
 
+    pub fn version(&self) -> &str {
+        &self.version
+    }
+
+    pub fn file_name(&self) -> &str {
+        &self.file_name
+    }
+
+    pub fn package(&self) -> Package {
+        self.package
+    }
+
+    pub fn pins(&self) -> &[Pin] {
+        &self.pins
+    }
+
     pub fn lines(&self) -> &[Line] {
         &self.lines
     }
@@ -679,53 +1230,196 @@ impl IbisFile {
             .find(|line| line.keyword().as_deref() == Some(wanted.as_str()))
             .map(Line::argument_text)
     }
+
+    /// [File Name] must be the name of the file that holds it.
+    pub fn check_name(&self, actual: &str) -> Result<(), ParseError> {
+        if self.file_name != actual {
+            return Err(ParseError::new(
+                self.file_name_line,
+                format!(
+                    "[File Name] is {}, but the file is named {}",
+                    self.file_name, actual
+                ),
+            ));
+        }
+        Ok(())
+    }
+}
+
+/// Reads the bytes of a file: anything that is not ASCII is refused with its line.
+pub fn parse_bytes(bytes: &[u8]) -> Result<IbisFile, ParseError> {
+    match std::str::from_utf8(bytes) {
+        Ok(text) => parse(text),
+        Err(error) => Err(ParseError::new(
+            line_of_byte(bytes, error.valid_up_to()),
+            "a byte that is not UTF-8, so not ASCII either",
+        )),
+    }
 }
 
 pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
+    check_characters(text)?;
     let lines = split_lines(text);
     let last_line = lines.len().max(1);
+
+    // version first, because it sets the line limit
+    let first = lines.iter().position(|line| line.keyword().is_some());
+    let version_line = first.map_or(last_line, |index| index + 1);
+    if let Some(title) = first
+        .map(|index| &lines[index].tokens[0].text)
+        .filter(|title| !title.ends_with(']'))
+    {
+        return Err(ParseError::new(
+            version_line,
+            format!("unterminated keyword '{}'", title),
+        ));
+    }
+    if first.and_then(|index| lines[index].keyword()).as_deref() != Some("ibis ver") {
+        let found = first.map_or("no keyword".to_string(), |index| {
+            lines[index].tokens[0].text.clone()
+        });
+        return Err(ParseError::new(
+            version_line,
+            format!(
+                "{} comes before [IBIS Ver], which must be the first keyword",
+                found
+            ),
+        ));
+    }
+    let version = lines[version_line - 1].argument_text();
+    let limit = check_version(&version, version_line)?;
+    if let Some((index, line)) = lines
+        .iter()
+        .enumerate()
+        .find(|(_, line)| line.width() > limit)
+    {
+        return Err(ParseError::new(
+            index + 1,
+            format!(
+                "the line holds {} characters; IBIS {} allows {}",
+                line.width(),
+                version,
+                limit
+            ),
+        ));
+    }
 
     let end = lines
         .iter()
         .position(|line| line.keyword().as_deref() == Some("end"))
         .ok_or_else(|| ParseError::new(last_line, "missing [End], the file is truncated"))?;
+    if let Some((index, line)) = lines
+        .iter()
+        .enumerate()
+        .skip(end + 1)
+        .find(|(_, line)| !line.tokens.is_empty())
+    {
+        return Err(ParseError::new(
+            index + 1,
+            format!(
+                "'{}' stands after [End] (line {})",
+                line.fields().join(" "),
+                end + 1
+            ),
+        ));
+    }
     let sections = sections(&lines, end)?;
 
-    for keyword in FILE_KEYWORDS {
+    for keyword in [
+        "[File Name]",
+        "[File Rev]",
+        "[Component]",
+        "[Manufacturer]",
+        "[Package]",
+        "[Pin]",
+        "[Model]",
+    ] {
         let wanted = normalize_keyword(keyword);
         if !sections.iter().any(|section| section.keyword == wanted) {
             return Err(ParseError::new(end + 1, format!("missing {}", keyword)));
         }
     }
 
-    let component_section = sections
-        .iter()
-        .find(|section| section.keyword == "component");
-    let component = component_section.map_or(String::new(), |section| {
-        lines[section.start].argument_text()
-    });
-    if component.is_empty() {
-        let line = component_section.map_or(end + 1, |section| section.start + 1);
-        return Err(ParseError::new(line, "[Component] without a name"));
+    // header and component
+    let mut file_name = String::new();
+    let mut file_name_line = 0;
+    let mut component = String::new();
+    let mut package = None;
+    let mut pins = Vec::new();
+    for section in &sections {
+        match section.shape {
+            Shape::Line => {
+                let argument = read_line_keyword(&lines, section)?;
+                match section.keyword.as_str() {
+                    "file name" => {
+                        check_file_name(&argument, section.line_number())?;
+                        file_name = argument;
+                        file_name_line = section.line_number();
+                    }
+                    "component" => component = argument,
+                    _ => {}
+                }
+            }
+            Shape::Bare => section.refuse_arguments(&lines)?,
+            Shape::Package => package = Some(read_package(&lines, section)?),
+            Shape::Pins => pins = read_pins(&lines, section)?,
+            _ => {}
+        }
     }
 
-    let mut models = Vec::new();
+    // models
+    let mut models: Vec<ParsedModel> = Vec::new();
     for (index, section) in sections.iter().enumerate() {
         if section.keyword != "model" {
             continue;
         }
         let close = sections[index + 1..]
             .iter()
-            .position(|next| MODEL_CLOSERS.contains(&next.keyword.as_str()))
+            .position(|next| next.keyword == "model" || next.scope != Scope::Model)
             .map_or(sections.len(), |offset| index + 1 + offset);
-        let closing_line = sections.get(close).map_or(end + 1, |next| next.start + 1);
-        models.push(read_model(&lines, &sections[index..close], closing_line)?);
+        let closing_line = sections
+            .get(close)
+            .map_or(end + 1, |next| next.line_number());
+        let model = read_model(&lines, &sections[index..close], closing_line)?;
+        if let Some(earlier) = models
+            .iter()
+            .find(|earlier| earlier.name.eq_ignore_ascii_case(&model.name))
+        {
+            return Err(ParseError::new(
+                section.line_number(),
+                format!("[Model] {} appears twice", earlier.name),
+            ));
+        }
+        models.push(model);
+    }
+
+    // every pin names a model of the file
+    for (number, pin) in &pins {
+        let reserved = RESERVED_MODELS.contains(&pin.model.to_ascii_lowercase().as_str());
+        if !reserved
+            && !models
+                .iter()
+                .any(|model| model.name.eq_ignore_ascii_case(&pin.model))
+        {
+            return Err(ParseError::new(
+                *number,
+                format!(
+                    "pin {} names model {}, which the file does not hold",
+                    pin.name, pin.model
+                ),
+            ));
+        }
     }
 
     Ok(IbisFile {
         lines,
+        version,
+        file_name,
         component,
+        package: package.expect("[Package] is required"),
+        pins: pins.into_iter().map(|(_, pin)| pin).collect(),
         models,
+        file_name_line,
     })
 }
 
@@ -1073,6 +1767,269 @@ mod tests {
         let error = refusal(&text);
         assert_eq!(error.line, line_of(&text, "[End]"));
         assert_eq!(error.message, "missing [Package]");
+    }
+
+    // ------------------------------------------------------------------
+    // Refusals of a changed line
+    // ------------------------------------------------------------------
+
+    fn refused_with(text: &str, expected: usize, message: &str) {
+        let error = refusal(text);
+        assert_eq!(error.line, expected, "{}", error);
+        assert!(error.message.contains(message), "{}", error);
+    }
+
+    // The GOOD file with one line replaced must be refused on `expected`.
+    fn refused_at(number: usize, replacement: &str, expected: usize, message: &str) {
+        refused_with(&with_line(GOOD, number, replacement), expected, message);
+    }
+
+    #[test]
+    fn text_after_end() {
+        let text = format!("{GOOD}| a comment is kept\n[Pulldown]\n");
+        refused_with(&text, text.lines().count(), "stands after [End]");
+        assert_eq!(
+            parse(&format!("{GOOD}| a comment is kept\n"))
+                .unwrap()
+                .models()
+                .len(),
+            1
+        );
+    }
+
+    #[test]
+    fn model_keyword_outside_a_model() {
+        let number = line_of(GOOD, "[Pin]");
+        let text = GOOD.replacen("[Pin]", "[Voltage Range] 3.0 NA NA\n[Pin]", 1);
+        refused_with(&text, number, "outside a [Model]");
+    }
+
+    #[test]
+    fn header_keyword_after_the_component() {
+        let number = line_of(GOOD, "[Package]");
+        let text = GOOD.replacen("[Package]", "[Copyright] late\n[Package]", 1);
+        refused_with(&text, number, "[Copyright] must come before [Component]");
+    }
+
+    #[test]
+    fn second_component() {
+        let text = GOOD.replacen("[End]", "[Component] other\n[End]", 1);
+        refused_with(
+            &text,
+            line_of(&text, "[Component] other"),
+            "[Component] appears twice",
+        );
+    }
+
+    #[test]
+    fn second_table_of_a_model() {
+        let text = GOOD.replacen("[Ramp]", "[Pullup]\n0.0 1m NA NA\n[Ramp]", 1);
+        refused_with(
+            &text,
+            line_of(&text, "[Ramp]") - 2,
+            "[Pullup] appears twice",
+        );
+    }
+
+    #[test]
+    fn r_load_twice_or_negative() {
+        let number = line_of(GOOD, "R_load");
+        let text = GOOD.replacen("R_load = 50\n", "R_load = 50\nR_load = 75\n", 1);
+        assert_eq!(refusal(&text).line, number + 1);
+        refused_at(number, "R_load = -50", number, "R_load must be positive");
+        refused_at(number, "R_load = 50 60", number, "R_load takes one value");
+    }
+
+    #[test]
+    fn ramp_min_column_is_checked() {
+        let number = line_of(GOOD, "dV/dt_f");
+        refused_at(
+            number,
+            "dV/dt_f 0.835/0.498n -0.8/0.5n NA",
+            number,
+            "must be positive, found -0.8",
+        );
+        refused_at(
+            number,
+            "dV/dt_f 0.835/0.498n NA",
+            number,
+            "needs typ, min and max",
+        );
+    }
+
+    #[test]
+    fn pin_table_is_read() {
+        let number = line_of(GOOD, "[Pin]");
+        refused_at(
+            number,
+            "[Pin] signal_name",
+            number,
+            "[Pin] needs the columns",
+        );
+        refused_at(
+            number + 1,
+            "1 PAD",
+            number + 1,
+            "[Pin] row has 2 columns, expected 3",
+        );
+        let text = GOOD.replacen(
+            "1                   PAD          gpiov2_ss\n",
+            "1 PAD gpiov2_ss\n2 VDD POWER\n1 GND GND\n",
+            1,
+        );
+        refused_with(&text, number + 3, "pin 1 appears twice");
+        let wide = GOOD.replacen("[Pin]               signal_name  model_name\n1                   PAD          gpiov2_ss\n", "[Pin] signal_name model_name R_pin L_pin C_pin\n1 PAD gpiov2_ss 0.1 1n NA\n2 VDD power NA NA NA\n", 1);
+        let file = parse(&wide).unwrap();
+        assert_eq!(file.pins().len(), 2);
+        assert_eq!(file.pins()[1].model, "power");
+    }
+
+    #[test]
+    fn package_is_read() {
+        let number = line_of(GOOD, "L_pkg");
+        refused_at(
+            number,
+            "L_pk 0 NA NA",
+            number,
+            "'L_pk 0 NA NA' is not part of [Package]",
+        );
+        refused_at(number, "R_pkg 0 NA NA", number, "R_pkg appears twice");
+        refused_at(
+            number,
+            "|",
+            line_of(GOOD, "[Package]"),
+            "[Package] has no L_pkg",
+        );
+        refused_at(
+            line_of(GOOD, "[Package]"),
+            "[Package] 0",
+            line_of(GOOD, "[Package]"),
+            "takes nothing on its own line",
+        );
+        assert_eq!(
+            parse(GOOD).unwrap().package(),
+            Package {
+                r_pkg: 0.0,
+                l_pkg: 0.0,
+                c_pkg: 0.0
+            }
+        );
+    }
+
+    #[test]
+    fn model_subparameters_take_their_values() {
+        let number = line_of(GOOD, "Vinl");
+        refused_at(number, "Vinl = 0.75 0.7", number, "Vinl takes one value");
+        refused_at(number, "Vinl", number, "Vinl without a value");
+        refused_at(
+            number,
+            "Vmeas = 1.5",
+            number,
+            "Vmeas is an IBIS 4.2 subparameter of [Model] that this parser does not read",
+        );
+        refused_at(
+            line_of(GOOD, "C_comp"),
+            "C_comp 2.418p NA",
+            line_of(GOOD, "C_comp"),
+            "C_comp needs typ, min and max",
+        );
+        refused_at(
+            line_of(GOOD, "C_comp"),
+            "C_comp 2.418p -1p NA",
+            line_of(GOOD, "C_comp"),
+            "C_comp is negative (-1p)",
+        );
+        refused_at(
+            line_of(GOOD, "[Model]"),
+            "[Model] gpiov2 ss",
+            line_of(GOOD, "[Model]"),
+            "holds a space",
+        );
+    }
+
+    #[test]
+    fn header_values() {
+        refused_at(
+            1,
+            "[IBIS Ver] 4.2 4.1",
+            1,
+            "'4.2 4.1' is not a version up to 4.2",
+        );
+        refused_at(1, "[IBIS Ver] 5.0", 1, "is not a version up to 4.2");
+        refused_at(1, "[IBIS Ver]", 1, "is not a version up to 4.2");
+        refused_at(1, "[IBIS Ver 4.2", 1, "unterminated keyword '[IBIS'");
+        refused_at(
+            2,
+            "[Comment Char |_char",
+            2,
+            "unterminated keyword '[Comment'",
+        );
+        refused_at(
+            3,
+            "[File Name] Gpiov2_ss.ibs",
+            3,
+            "must be lower case and end in .ibs",
+        );
+        refused_at(
+            3,
+            "[File Name] gpiov2_ss.txt",
+            3,
+            "must be lower case and end in .ibs",
+        );
+        refused_at(3, "[File Name]", 3, "[File Name] without a value");
+        let text = GOOD.replacen(
+            "[File Rev]          0.3\n",
+            "[File Rev]          0.3\n0.4\n",
+            1,
+        );
+        refused_with(&text, 5, "'0.4' is not part of [File Rev]");
+    }
+
+    #[test]
+    fn file_name_is_compared() {
+        let file = parse(GOOD).unwrap();
+        assert!(file.check_name("good.ibs").is_ok());
+        let error = file.check_name("other.ibs").unwrap_err();
+        assert_eq!(error.line, 3);
+        assert_eq!(
+            error.message,
+            "[File Name] is good.ibs, but the file is named other.ibs"
+        );
+    }
+
+    #[test]
+    fn line_limit_follows_the_version() {
+        let note = |width: usize| {
+            GOOD.replacen("[Notes]\n", &format!("[Notes]\n{}\n", "n".repeat(width)), 1)
+        };
+        assert!(parse(&note(LINE_LIMIT)).is_ok());
+        assert_eq!(refusal(&note(LINE_LIMIT + 1)).line, 8);
+        let old = |width: usize| {
+            note(width).replacen("[IBIS Ver]          4.2", "[IBIS Ver]          3.2", 1)
+        };
+        assert!(parse(&old(80)).is_ok());
+        refused_with(&old(81), 8, "IBIS 3.2 allows 80");
+        let crlf = note(LINE_LIMIT).replace('\n', "\r\n");
+        assert!(parse(&crlf).is_ok(), "the line ending is not counted");
+    }
+
+    #[test]
+    fn characters_outside_ascii() {
+        let text = with_line(GOOD, 8, "Corner ss at 100 \u{b0}C");
+        refused_with(&text, 8, "U+00B0");
+        let error = refusal(&with_line(GOOD, 9, "a form feed \u{c}"));
+        assert_eq!(error.line, 9);
+        let mut bytes = GOOD.as_bytes().to_vec();
+        let at = GOOD.find("[Notes]").unwrap();
+        bytes[at + 1] = 0xff;
+        let error = parse_bytes(&bytes).unwrap_err();
+        assert_eq!(error.line, 7);
+        assert!(error.message.contains("not UTF-8"), "{}", error);
+    }
+
+    #[test]
+    fn whole_file_in_lone_cr() {
+        refused_with(&GOOD.replace('\n', "\r"), 1, "lone carriage return");
     }
 
     #[test]

@@ -113,7 +113,7 @@ pub fn worst_of(worst: &[Worst]) -> Option<&Worst> {
 
 pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
     let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
-    let (sweep, _) = iv::run_sweep(context, dut, "iv_fresh", voltages, &states, &[Direction::Up])?;
+    let (sweep, _) = iv::run_sweep(context, dut, "iv_fresh", voltages, &states, &iv::DC_SWEEP)?;
     let z = sweep.get(State::Z, Direction::Up)?.clone();
     if !io {
         return Ok((vec![0.0; z.len()], vec![0.0; z.len()], z));

@@ -69,8 +69,7 @@ pub fn declared_models(root: &Path, corner: &str) -> Result<Vec<(Buffer, ParsedM
             continue;
         }
         let path = ibis_path(root, &buffer.short, corner);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
-        let file = ibis::parse(&text).map_err(|error| anyhow!("{}: {error}", path.display()))?;
+        let file = ibis::read(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
         let mut models = file.models();
         if models.len() != 1 {
             bail!("{} holds {} models, not one", path.display(), models.len());

@@ -3,7 +3,7 @@
 |*******************************************************************
 
 [ibis ver]   4.2   | version line
-[file name]	gpiov2_ff.ibs
+[file name]	odd_layout.ibs
 [File Rev] 0.2
 [source]  Characterised in ngspice.
 [Component] sky130_fd_io__top_gpiov2  

@@ -1,6 +1,6 @@
 [IBIS Ver]          4.2
 [Comment Char]      |_char
-[File Name]         gpiov2_ss.ibs
+[File Name]         truncated.ibs
 [File Rev]          0.3
 [Source]
 ANVIL from ngspice runs of sky130_fd_io__top_gpiov2

@@ -1,0 +1,113 @@
+// ------------------------------------------------------------------
+// ibis_cases.rs: refusals of the IBIS parser on whole files
+// ------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use anvil::ibis;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ibis").join(name)
+}
+
+// Each case differs from small.ibs in one place, and must be refused on
+// the line of that place with a message that names the fault.
+const REFUSALS: &[(&str, usize, &str)] = &[
+    ("foo_in_pulldown.ibs", 36, "unknown keyword [Foo]"),
+    ("gnd_clmp.ibs", 47, "unknown keyword [GND Clmp]"),
+    ("r_lod.ibs", 64, "'R_lod 75' is not part of [Ramp]"),
+    ("c_cmp.ibs", 29, "'C_cmp 9p NA NA' is not part of [Model]"),
+    ("model_plain_words.ibs", 27, "'This line holds plain words' is not part of [Model]"),
+    ("c_comp_twice.ibs", 29, "C_comp appears twice in [Model] small_typ (first on line 28)"),
+    ("pin_unknown_model.ibs", 21, "pin PAD names model other_typ, which the file does not hold"),
+    ("model_twice.ibs", 66, "[Model] small_typ appears twice"),
+    ("ibis_ver_banana.ibs", 1, "[IBIS Ver] 'banana' is not a version up to 4.2"),
+    ("ibis_ver_not_first.ibs", 1, "[Comment Char] comes before [IBIS Ver]"),
+    ("row_on_keyword_line.ibs", 32, "[Pulldown] takes nothing on its own line (found '-9.0')"),
+    ("ramp_dt_zero.ibs", 62, "dV and dt must be positive, found 0.0n"),
+    ("c_comp_negative.ibs", 28, "C_comp is negative (-606.399f)"),
+    ("voltage_range_zero.ibs", 30, "[Voltage Range] must be positive, found 0.0"),
+    ("line_past_limit.ibs", 9, "the line holds 121 characters; IBIS 4.2 allows 120"),
+    ("file_name_differs.ibs", 3, "[File Name] is small.ibs, but the file is named file_name_differs.ibs"),
+    ("byte_order_mark.ibs", 1, "UTF-8 byte-order mark"),
+    ("lone_cr.ibs", 31, "lone carriage return (CR)"),
+    ("model_selector.ibs", 23, "[Model Selector] is an IBIS 4.2 keyword that this parser does not read"),
+];
+
+#[test]
+fn base_case_reads() {
+    let file = ibis::read(&case("small.ibs")).unwrap();
+    let models = file.models();
+    assert_eq!(models.len(), 1);
+    assert_eq!(models[0].pulldown.len(), 5);
+    assert_eq!(file.pins()[0].model, "small_typ");
+    assert_eq!(file.package().c_pkg, 0.0);
+}
+
+#[test]
+fn line_at_the_limit_reads() {
+    let file = ibis::read(&case("line_at_limit.ibs")).unwrap();
+    let longest = file.to_text().lines().map(str::len).max().unwrap();
+    assert_eq!(longest, ibis::LINE_LIMIT);
+}
+
+#[test]
+fn each_case_is_refused_on_its_line() {
+    let mut wrong = Vec::new();
+    for &(name, line, message) in REFUSALS {
+        let expected = format!("line {line}: ");
+        match ibis::read(&case(name)) {
+            Ok(_) => wrong.push(format!("{name}: read as good")),
+            Err(error) => {
+                let text = error.to_string();
+                if !text.contains(&expected) || !text.contains(message) {
+                    wrong.push(format!("{name}: {text}"));
+                }
+            }
+        }
+    }
+    assert!(wrong.is_empty(), "refused wrongly or not at all:\n{}", wrong.join("\n"));
+}
+
+// The cases differ from the base file in one place each, so the base file
+// shows that nothing else in them is refused.
+#[test]
+fn each_case_differs_from_the_base_in_one_place() {
+    let base = std::fs::read_to_string(case("small.ibs")).unwrap();
+    for &(name, _, _) in REFUSALS {
+        let bytes = std::fs::read(case(name)).unwrap();
+        let text = String::from_utf8_lossy(&bytes).replace('\u{feff}', "").replace('\r', "\n");
+        let named = text.replacen(&format!("[File Name]         {name}"), "[File Name]         small.ibs", 1);
+        let changed = named.lines().filter(|line| !base.lines().any(|other| other == *line)).count();
+        let dropped = base.lines().filter(|line| !named.lines().any(|other| other == *line)).count();
+        assert!(changed <= 3 && dropped <= 1, "{name}: {changed} lines new, {dropped} lines gone");
+    }
+}
+
+#[test]
+fn missing_file_fails() {
+    let error = ibis::read(&case("no_such_case.ibs")).unwrap_err();
+    assert!(format!("{error:#}").contains("no_such_case.ibs"));
+}
+
+fn parse_command(name: &str) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_anvil"))
+        .arg("parse")
+        .arg(case(name))
+        .current_dir(env!("CARGO_MANIFEST_DIR"))
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn parse_command_names_the_line() {
+    let output = parse_command("gnd_clmp.ibs");
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("gnd_clmp.ibs: line 47: unknown keyword [GND Clmp]"), "{stderr}");
+
+    let output = parse_command("small.ibs");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(String::from_utf8_lossy(&output.stdout).contains("small_typ: [Pulldown] 5 rows"));
+}
