@@ -13,7 +13,10 @@ Findings R1 to R14 are those of the design review of the architecture,
 section 2, which was held before any design work. Cases C1 and C2
 came from a second reading of the plan and the specification, in which nothing
 was simulated. Findings D1 and D2 were found while building the DC method and
-the surrogate, by the runs and tests named in the last column.
+the surrogate, by the runs and tests named in the last column. Findings P1 and
+P2 came from a probe of the landed tool, in which copies of
+``samples/gpiov2_typ.ibs`` were edited and read with ``anvil parse``, and
+selections were given names that do not exist.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -143,16 +146,18 @@ part's pending row in ``signoff/pending``.
    * - D1
      - Under ngspice's HSPICE compatibility (``ngbehavior=hsa``, as signoff
        and the kit run it) every ``.dc`` point is a fresh operating point, so
-       the up and down sweeps agree by construction and cannot show two
-       stable states. The same mode makes each DC point cost a full gmin
-       ladder at -40 C.
+       a downward sweep repeats the upward one point for point, doubles the
+       cost and cannot show two stable states. The same mode makes each DC
+       point cost a full gmin ladder at -40 C.
      - serious
-     - No fix within the DC method, because the mode is the kit's and
-       signoff's. The DC decks go straight to coarse gmin steps
-       (``noopiter``, ``gminfactor = 1000``), which cuts the cost of a point
-       at -40 C by three quarters and leaves the solution. The up and down
-       slow ramp is to carry the check.
-     - ``tests/misses.rs`` ``bistable_load_shows_in_direction_check``, a
+     - The characteriser and the iv bench sweep each chosen point once. The
+       DC decks go straight to coarse gmin steps (``noopiter``,
+       ``gminfactor = 1000``), which cuts the cost of a point at -40 C by
+       three quarters and leaves the solution. The check for two stable
+       states belongs to the two halves of the slow ramp, which follow one
+       solution in time, and comes with it.
+     - ``iv::tests::dc_deck_holds_one_sweep_per_state``;
+       ``tests/misses.rs`` ``bistable_load_shows_in_direction_check``, a
        listed miss (pending ``ibis:dc:direction_check``).
    * - D2
      - A step of 6 mA and 31 mV width between two starting points is not
@@ -162,3 +167,36 @@ part's pending row in ``signoff/pending``.
        there.
      - ``tests/misses.rs`` ``narrow_step_between_starting_points``, a listed
        miss (pending ``ibis:surrogate:narrow_step``).
+   * - P1
+     - The parser read edited files as good while it dropped data: a
+       keyword it did not know ended a table early (``[Foo]`` inside
+       [Pulldown], ``[GND Clmp]``), an unknown subparameter was skipped
+       (``R_lod`` in [Ramp], ``C_cmp`` and plain words in [Model]), a second
+       C_comp won, a [Pin] named a missing model, a [Model] stood twice,
+       [IBIS Ver] was ``banana`` or not first, rows on a keyword line were
+       dropped, dt = 0, a negative C_comp and a [Voltage Range] of 0 were
+       taken, a line past 120 characters and a [File Name] unlike the file's
+       name passed, and a byte-order mark or lone CR endings were refused
+       with a wrong line or message.
+     - serious
+     - Every keyword is known and stands in its scope; an IBIS 4.2 keyword
+       or subparameter that the parser does not read is refused as
+       unsupported. Every line below a keyword is read by that keyword or
+       refused. Values are held to their sign, the line to the limit of its
+       IBIS version, the file to ASCII with LF or CR LF, and [File Name] to
+       the file's own name. Every refusal names its line.
+     - ``tests/ibis_cases.rs`` ``each_case_is_refused_on_its_line`` on the
+       19 cases in ``tests/cases/ibis/`` (the 120-character line passes,
+       121 is refused); ``parser::tests`` for the refusals found beside the
+       probe (text after [End], scope, [Package], [Pin] columns, the
+       version's line limit, non-ASCII bytes); the earlier round trips.
+   * - P2
+     - ``anvil characterize --buffer gpiov2 --buffer nobuf`` characterised
+       gpiov2 and never named ``nobuf``; the same held for ``--corner`` and
+       ``anvil verify --corner``.
+     - moderate
+     - Every name of a selection must exist, and a selection that matches
+       no declared model names what was asked. Both are checked before the
+       netlist is prepared.
+     - ``characterize::tests`` (``nobuf``, ``nocorner``, an empty match);
+       ``tests/cli.rs``, which also checks that no ngspice run starts.

@@ -51,8 +51,10 @@ job on the default kit (sky130A) and writes `build/ibis/*.ibs` with reports in
     cargo build --release && target/release/anvil characterize
     cargo test --release
 
-`.ci/run` runs both, characterises every declared model afresh, and then runs
-the sign-off.
+`.ci/run` runs both, characterises every declared model afresh with the
+corners side by side (one process a corner, two workers each, a log each in
+`build/log/`), and then runs the sign-off. It prints each stage's time and the
+ngspice time that the characterisation and the benches used.
 
 ## 3 Sign-off
 
@@ -72,10 +74,18 @@ The commands of `anvil` are given in the following table.
 | command | what it does |
 |---|---|
 | `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
-| `anvil characterize` | characterises every declared buffer and corner (`--buffer`, `--corner`, `--jobs`, `--kit`) |
+| `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
 | `anvil bench iv` | the iv bench, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables |
+| `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
+
+The parser reads IBIS 4.2 files of one component. It refuses, with the line,
+every keyword or subparameter that it does not read (an IBIS 4.2 keyword such
+as [Model Selector] as unsupported, any other as unknown), every line below a
+keyword that the keyword does not hold, a line longer than the 120 characters
+that IBIS 4.2 allows, a byte that is not ASCII, a lone CR line ending, and a
+[File Name] other than the file's own name.
 
 ## 5 Files
 
@@ -121,6 +131,8 @@ in mA written as A: 20700 at max).
 
 Each DC point costs a full operating point, because ngspice's HSPICE
 compatibility (`ngbehavior=hsa`, as the kit and signoff run it) solves every
-`.dc` point afresh. At -40 C that takes a gmin ladder, so the max corner costs
-about one and a half times the others. The DC decks go straight to coarse gmin
-steps, which leaves the solution as it was.
+`.dc` point afresh. A downward sweep would repeat the upward one point for
+point, so each chosen point is simulated once, and the check for two stable
+states is left to the halves of the slow ramp. At -40 C a point takes a gmin
+ladder, so the max corner costs about one and a half times the others. The DC
+decks go straight to coarse gmin steps, which leaves the solution as it was.
