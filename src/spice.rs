@@ -248,7 +248,7 @@ impl Runner {
 
 // Each ngspice process runs on one thread, so its wall time bounds its
 // CPU time from above and is the figure of the CI budget.
-pub const RUN_LOG: &str = "run.log";
+pub const RUN_LOG: &str = "ngspice.log";
 pub const TIME_TRAILER: &str = "* anvil: ngspice wall time";
 
 pub fn logged_seconds(log: &str) -> Result<f64> {
