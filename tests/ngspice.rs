@@ -197,3 +197,27 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i
     println!("pullup at -3 V: {coarse:.6e} A at reltol 1e-4, {fine:.6e} A at 1e-6, allowed difference {allowed:.3e} A");
     assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
 }
+
+// The logged ngspice time against ngspice's own count of the same run
+#[test]
+fn logged_time_matches_ngspice_rusage() {
+    let folder = scratch("rusage");
+    let runner = runner(&folder);
+    let deck = "* logged time\nV1 in 0 pulse(0 1 0 1n 1n 50n 100n)\nR1 in out 1k\nC1 out 0 10p\n.control\ntran 10p 2u\nmeas tran vout find v(out) at=1.9u\nrusage time\n.endc\n.end\n";
+    let job = anvil::spice::Job { label: "rusage".into(), deck: deck.into(), expect: vec!["vout".into()] };
+    let (_, simulated) = runner.run_counted(&job).unwrap();
+    assert!(simulated);
+    let log = std::fs::read_to_string(folder.join("runs/rusage").join(anvil::spice::RUN_LOG)).unwrap();
+    let own: f64 = log
+        .lines()
+        .find_map(|line| line.strip_prefix("Total analysis time (seconds) ="))
+        .expect("ngspice prints its analysis time")
+        .trim()
+        .parse()
+        .unwrap();
+    let logged = anvil::spice::logged_seconds(&log).unwrap();
+    println!("logged {logged:.3} s, ngspice's own count {own:.3} s");
+    assert!(own > 0.2, "the run must be long enough to compare, {own} s");
+    assert!(own <= logged && logged <= 2.0 * own, "logged {logged} s, ngspice {own} s");
+    assert!((runner.ngspice_seconds() - logged).abs() < 2e-3);
+}
