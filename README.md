@@ -104,11 +104,12 @@ The repository is laid out as follows.
 ## 6 Figures
 
 The figures below come from one run of `.ci/run` on a clean clone (commit
-"Characterise the coldest DC chain first", 2026-12-19, on this project's
-8-core machine with `--jobs 2`): the characterisation reports in
-`build/report/` and the iv bench under `signoff run`. The unseen-point ratio is
-abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and the sign-off bound
-is 1.0.
+"Compare the logged ngspice time with ngspice's own analysis time",
+2026-12-20, on this project's 8-core machine, one characterisation process a
+corner with `--jobs 2` each): the characterisation reports in `build/report/`,
+the iv bench under `signoff run`, and `anvil cost` on the run logs. The
+unseen-point ratio is abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and
+the sign-off bound is 1.0.
 
 | figure | typ | min | max |
 |---|---|---|---|
@@ -120,14 +121,18 @@ is 1.0.
 | C_comp, AC at 10 MHz | 0.6064 pF | 0.6026 pF | 0.6128 pF |
 | [Ramp] dV/dt rising, falling | 0.476, 0.276 V/ns | 0.311, 0.108 V/ns | 0.221, 0.530 V/ns |
 | ngspice processes of the characteriser | 11 | 10 | 9 |
-| ngspice time of the characteriser | 371 s | 346 s | 566 s |
+| ngspice time of the characteriser (of it DC) | 535 s (312 s) | 496 s (288 s) | 727 s (464 s) |
 | fresh voltages of the iv bench | 187 | 182 | 180 |
+| ngspice time of the iv bench | 627 s | 642 s | 836 s |
 | iv worst ratio (table) | 0.285 ([Pullup]) | 0.334 ([Pullup]) | 0.720 ([GND Clamp]) |
 
-The same run took 27 s to build, 29 s for the tests, 643 s to characterise the
-three corners and 397 s for `signoff run`, 1096 s in all. Both planted faults
-were caught on value by iv_unseen (pulldown sign flipped: 40.2 at min; currents
-in mA written as A: 20700 at max).
+The same run took 56 s to build, 57 s for the tests, 463 s to characterise the
+three corners side by side and 864 s for `signoff run`, 1440 s in all. Its
+ngspice time was 1758 s for the characterisation and 2105 s for the benches,
+64 minutes against the budget of 100 CPU-minutes. Each ngspice process runs on
+one thread, so the wall time that its log records bounds its CPU time. Both planted faults were caught on
+value by iv_unseen (pulldown sign flipped: 40.2 at min; currents in mA written
+as A: 20700 at max), and neither simulated anything afresh.
 
 Each DC point costs a full operating point, because ngspice's HSPICE
 compatibility (`ngbehavior=hsa`, as the kit and signoff run it) solves every
