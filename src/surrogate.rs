@@ -13,6 +13,7 @@ pub const THRESHOLD: f64 = 0.25;
 pub const MAX_PARTS: usize = 8;
 pub const ROW_FRACTION: f64 = 0.25;
 pub const RESOLUTION: f64 = 1e-4;
+pub const BRACKET: f64 = 10e-3;
 
 const RELATIVE_TOLERANCE: f64 = 0.05;
 const ABSOLUTE_TOLERANCE: f64 = 2e-4;
@@ -142,24 +143,12 @@ where
 {
     ensure!(!names.is_empty(), "no curves to characterise");
     ensure!(budget.rounds >= 1, "round budget is zero");
-    if let Some(voltage) = initial.iter().find(|v| !v.is_finite()) {
-        bail!("initial voltage {} is not finite", voltage);
-    }
-    let initial = unique_sorted(initial);
-    ensure!(
-        initial.len() >= 3,
-        "at least 3 distinct initial voltages are needed, got {}",
-        initial.len()
-    );
-    ensure!(
-        initial.len() <= budget.points,
-        "{} initial voltages exceed the point budget of {}",
-        initial.len(),
-        budget.points
-    );
-
-    let mut voltages = initial;
-    let mut values = checked_values(names, &voltages, simulate(&voltages)?)?;
+    let mut voltages = checked_initial(initial, budget)?;
+    let mut values = checked_values(
+        names,
+        &vec![&voltages[..]; names.len()],
+        simulate(&voltages)?,
+    )?;
     let mut curves: Vec<CurveReport> = names
         .iter()
         .map(|name| CurveReport {
@@ -214,7 +203,7 @@ where
             pending
         );
 
-        let simulated = checked_values(names, &fresh, simulate(&fresh)?)?;
+        let simulated = checked_values(names, &vec![&fresh[..]; names.len()], simulate(&fresh)?)?;
         for &c in &marked {
             curves[c].points += requests[c].len();
             curves[c].rounds = rounds + 1;
@@ -251,9 +240,29 @@ fn contains(sorted: &[f64], voltage: f64) -> bool {
     above || below
 }
 
-fn checked_values(
-    names: &[&str],
-    voltages: &[f64],
+fn checked_initial(initial: Vec<f64>, budget: &Budget) -> Result<Vec<f64>> {
+    if let Some(voltage) = initial.iter().find(|v| !v.is_finite()) {
+        bail!("initial voltage {} is not finite", voltage);
+    }
+    let initial = unique_sorted(initial);
+    ensure!(
+        initial.len() >= 3,
+        "at least 3 distinct initial voltages are needed, got {}",
+        initial.len()
+    );
+    ensure!(
+        initial.len() <= budget.points,
+        "{} initial voltages exceed the point budget of {}",
+        initial.len(),
+        budget.points
+    );
+    Ok(initial)
+}
+
+// one voltage list per curve
+fn checked_values<S: AsRef<str>>(
+    names: &[S],
+    voltages: &[&[f64]],
     values: Vec<Vec<f64>>,
 ) -> Result<Vec<Vec<f64>>> {
     ensure!(
@@ -262,7 +271,8 @@ fn checked_values(
         values.len(),
         names.len()
     );
-    for (name, curve) in names.iter().zip(&values) {
+    for ((name, curve), voltages) in names.iter().zip(&values).zip(voltages) {
+        let name = name.as_ref();
         ensure!(
             curve.len() == voltages.len(),
             "simulation returned {} values of {} for {} voltages",
@@ -298,12 +308,454 @@ fn merge(voltages: &mut Vec<f64>, values: &mut [Vec<f64>], fresh: &[f64], simula
     *voltages = order.into_iter().map(|(v, _)| v).collect();
 }
 
-fn describe(names: &[&str], marked: &[usize], requests: &[Vec<f64>]) -> String {
+fn describe<S: AsRef<str>>(names: &[S], marked: &[usize], requests: &[Vec<f64>]) -> String {
     marked
         .iter()
-        .map(|&c| format!("{} ({} points)", names[c], requests[c].len()))
+        .map(|&c| format!("{} ({} points)", names[c].as_ref(), requests[c].len()))
         .collect::<Vec<_>>()
         .join(", ")
+}
+
+// ------------------------------------------------------------------
+// Ramp guide
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Guide {
+    pub voltages: Vec<f64>,
+    pub currents: Vec<f64>,
+}
+
+impl Guide {
+    pub fn new(voltages: Vec<f64>, currents: Vec<f64>) -> Result<Guide> {
+        let guide = Guide { voltages, currents };
+        guide.check()?;
+        Ok(guide)
+    }
+
+    pub fn at(&self, voltage: f64) -> Result<f64> {
+        interp_linear(&self.voltages, &self.currents, voltage)
+    }
+
+    fn check(&self) -> Result<()> {
+        ensure!(
+            self.voltages.len() == self.currents.len(),
+            "ramp curve has {} voltages but {} currents",
+            self.voltages.len(),
+            self.currents.len()
+        );
+        ensure!(
+            self.voltages.len() >= 2,
+            "ramp curve has {} samples, at least 2 are needed",
+            self.voltages.len()
+        );
+        if let Some(k) = (0..self.voltages.len())
+            .position(|k| !self.voltages[k].is_finite() || !self.currents[k].is_finite())
+        {
+            bail!(
+                "ramp sample {} is not finite ({} V, {} A)",
+                k,
+                self.voltages[k],
+                self.currents[k]
+            );
+        }
+        if let Some(k) = self.voltages.windows(2).position(|pair| pair[1] <= pair[0]) {
+            bail!(
+                "ramp voltages do not increase at sample {} ({} V then {} V)",
+                k + 1,
+                self.voltages[k],
+                self.voltages[k + 1]
+            );
+        }
+        Ok(())
+    }
+
+    // A sample within SAME_VOLTAGE of an end is the end itself, so a DC point
+    // snapped onto a sample does not see that sample as inside.
+    fn inside(&self, lo: f64, hi: f64) -> (usize, usize) {
+        let start = self.voltages.partition_point(|&v| v <= lo + SAME_VOLTAGE);
+        let end = self.voltages.partition_point(|&v| v < hi - SAME_VOLTAGE);
+        (start, end.max(start))
+    }
+
+    fn range(&self) -> (f64, f64) {
+        (self.voltages[0], self.voltages[self.voltages.len() - 1])
+    }
+}
+
+// worst guide sample against another curve
+struct Worst {
+    ratio: f64,
+    voltage: f64,
+    value: f64,
+    ramp: f64,
+}
+
+// Largest |g - other| / tolerance(g) over the guide samples inside (lo, hi),
+// or None when no sample lies inside.
+fn worst_sample<F>(guide: &Guide, lo: f64, hi: f64, other: F) -> Result<Option<Worst>>
+where
+    F: Fn(f64) -> Result<f64>,
+{
+    let (start, end) = guide.inside(lo, hi);
+    let mut worst: Option<Worst> = None;
+    for k in start..end {
+        let (voltage, ramp) = (guide.voltages[k], guide.currents[k]);
+        let value = other(voltage)?;
+        let ratio = (ramp - value).abs() / tolerance(ramp);
+        if worst.as_ref().is_none_or(|w| ratio > w.ratio) {
+            worst = Some(Worst {
+                ratio,
+                voltage,
+                value,
+                ramp,
+            });
+        }
+    }
+    Ok(worst)
+}
+
+fn chord(a: (f64, f64), b: (f64, f64)) -> impl Fn(f64) -> Result<f64> {
+    move |v| Ok(a.1 + (b.1 - a.1) * (v - a.0) / (b.0 - a.0))
+}
+
+pub fn round_zero(
+    guide: &Guide,
+    lo: f64,
+    hi: f64,
+    fixed: &[f64],
+    resolution: f64,
+) -> Result<Vec<f64>> {
+    guide.check()?;
+    ensure!(
+        lo.is_finite() && hi.is_finite() && lo < hi,
+        "round 0 range [{}, {}] is empty",
+        lo,
+        hi
+    );
+    if let Some(voltage) = fixed.iter().find(|v| !v.is_finite()) {
+        bail!("fixed voltage {} is not finite", voltage);
+    }
+
+    // fixed voltages split the range
+    let mut breaks = vec![lo, hi];
+    breaks.extend(fixed.iter().copied().filter(|&v| v > lo && v < hi));
+    let breaks = unique_sorted(breaks);
+    let mut points = fixed.to_vec();
+    for pair in breaks.windows(2) {
+        points.extend(cover(guide, pair[0], pair[1])?);
+    }
+    Ok(unique_sorted(
+        points.into_iter().map(|v| to_grid(v, resolution)).collect(),
+    ))
+}
+
+// Greedy reach from the left, then every point that its neighbours' chord
+// can spare is dropped, so no single interior point is redundant.
+fn cover(guide: &Guide, lo: f64, hi: f64) -> Result<Vec<f64>> {
+    let (start, end) = guide.inside(lo, hi);
+    let mut candidates = vec![(lo, guide.at(lo)?)];
+    candidates.extend((start..end).map(|k| (guide.voltages[k], guide.currents[k])));
+    candidates.push((hi, guide.at(hi)?));
+    let fits = |a: (f64, f64), b: (f64, f64)| -> Result<bool> {
+        Ok(worst_sample(guide, a.0, b.0, chord(a, b))?.is_none_or(|w| w.ratio <= ROW_FRACTION))
+    };
+
+    // greedy reach
+    let mut chosen = vec![candidates[0]];
+    let mut from = 0;
+    while from + 1 < candidates.len() {
+        let mut reach = from + 1;
+        while reach + 1 < candidates.len() && fits(candidates[from], candidates[reach + 1])? {
+            reach += 1;
+        }
+        chosen.push(candidates[reach]);
+        from = reach;
+    }
+
+    // prune
+    let mut k = 1;
+    while k + 1 < chosen.len() {
+        if fits(chosen[k - 1], chosen[k + 1])? {
+            chosen.remove(k);
+            k = (k - 1).max(1);
+        } else {
+            k += 1;
+        }
+    }
+    Ok(chosen.into_iter().map(|point| point.0).collect())
+}
+
+// ------------------------------------------------------------------
+// Guided refinement
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct CurveSpec {
+    pub name: String,
+    pub initial: Vec<f64>,
+    pub guide: Option<Guide>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Departure {
+    Bracketed,
+    Wide,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Finding {
+    pub curve: String,
+    pub lo: f64,
+    pub hi: f64,
+    pub voltage: f64,
+    pub dc: f64,
+    pub ramp: f64,
+    pub kind: Departure,
+}
+
+#[derive(Debug, Clone)]
+pub struct GuidedCurve {
+    pub name: String,
+    pub voltages: Vec<f64>,
+    pub values: Vec<f64>,
+    pub interpolant: Pchip,
+    pub initial: usize,
+    pub rounds: usize,
+    pub findings: Vec<Finding>,
+    pub unresolved: Vec<Unresolved>,
+}
+
+#[derive(Debug, Clone)]
+pub struct GuidedRun {
+    pub curves: Vec<GuidedCurve>,
+    pub rounds: usize,
+}
+
+struct Assessment {
+    points: Vec<f64>,
+    findings: Vec<Finding>,
+    unresolved: Vec<Unresolved>,
+    interpolant: Pchip,
+}
+
+fn assess(
+    name: &str,
+    x: &[f64],
+    y: &[f64],
+    guide: Option<&Guide>,
+    budget: &Budget,
+) -> Result<Assessment> {
+    let (mut points, unresolved) = new_points(x, y, THRESHOLD, budget.min_width)?;
+    let interpolant = Pchip::new(x, y)?;
+    let mut findings = Vec::new();
+
+    // ramp departures
+    if let Some(guide) = guide {
+        let agrees = |k: usize| -> Result<bool> {
+            Ok((guide.at(x[k])? - y[k]).abs() <= THRESHOLD * tolerance(y[k]))
+        };
+        for k in 0..x.len() - 1 {
+            let (lo, hi) = (x[k], x[k + 1]);
+            let Some(worst) = worst_sample(guide, lo, hi, |v| interpolant.eval(v))? else {
+                continue;
+            };
+            if worst.ratio <= THRESHOLD {
+                continue;
+            }
+            let kind = if hi - lo < BRACKET {
+                Some(Departure::Bracketed)
+            } else if !agrees(k)? && !agrees(k + 1)? {
+                Some(Departure::Wide)
+            } else {
+                None
+            };
+            if let Some(kind) = kind {
+                findings.push(Finding {
+                    curve: name.to_string(),
+                    lo,
+                    hi,
+                    voltage: worst.voltage,
+                    dc: worst.value,
+                    ramp: worst.ramp,
+                    kind,
+                });
+                continue;
+            }
+
+            // A full tolerance off is a step or a hysteresis edge: two points
+            // 8 mV apart around the knee bracket it in the next round.
+            let bend = worst_sample(
+                guide,
+                lo,
+                hi,
+                chord((lo, guide.at(lo)?), (hi, guide.at(hi)?)),
+            )?;
+            let knee = bend
+                .filter(|w| w.ratio > THRESHOLD)
+                .map_or(0.5 * (lo + hi), |w| w.voltage);
+            let margin = 0.1 * BRACKET;
+            let offsets: &[f64] = if worst.ratio > 1.0 {
+                &[-0.4, 0.4]
+            } else {
+                &[0.0]
+            };
+            points.extend(
+                offsets
+                    .iter()
+                    .map(|offset| (knee + offset * BRACKET).clamp(lo + margin, hi - margin)),
+            );
+        }
+    }
+
+    let points = unique_sorted(
+        points
+            .into_iter()
+            .map(|v| to_grid(v, budget.resolution))
+            .collect(),
+    );
+    Ok(Assessment {
+        points,
+        findings,
+        unresolved,
+        interpolant,
+    })
+}
+
+pub fn run_guided<F>(curves: Vec<CurveSpec>, budget: &Budget, mut simulate: F) -> Result<GuidedRun>
+where
+    F: FnMut(&[Vec<f64>]) -> Result<Vec<Vec<f64>>>,
+{
+    ensure!(!curves.is_empty(), "no curves to characterise");
+    ensure!(budget.rounds >= 1, "round budget is zero");
+    let mut names = Vec::with_capacity(curves.len());
+    let mut guides = Vec::with_capacity(curves.len());
+    let mut voltages = Vec::with_capacity(curves.len());
+    for spec in curves {
+        let initial = checked_initial(spec.initial, budget)
+            .map_err(|error| anyhow!("{}: {}", spec.name, error))?;
+        if let Some(guide) = &spec.guide {
+            guide
+                .check()
+                .map_err(|error| anyhow!("{}: {}", spec.name, error))?;
+            let (first, last) = guide.range();
+            if let Some(voltage) = initial.iter().find(|&&v| v < first || v > last) {
+                bail!(
+                    "{}: initial voltage {} lies outside its ramp curve [{}, {}]",
+                    spec.name,
+                    voltage,
+                    first,
+                    last
+                );
+            }
+        }
+        names.push(spec.name);
+        guides.push(spec.guide);
+        voltages.push(initial);
+    }
+    let initial: Vec<usize> = voltages.iter().map(Vec::len).collect();
+    let lists: Vec<&[f64]> = voltages.iter().map(Vec::as_slice).collect();
+    let mut values = checked_values(&names, &lists, simulate(&voltages)?)?;
+    let mut counts = vec![1; names.len()];
+    let mut rounds = 1;
+
+    loop {
+        let assessments = (0..names.len())
+            .map(|c| {
+                assess(
+                    &names[c],
+                    &voltages[c],
+                    &values[c],
+                    guides[c].as_ref(),
+                    budget,
+                )
+            })
+            .collect::<Result<Vec<_>>>()?;
+        let requests: Vec<Vec<f64>> = assessments.iter().map(|a| a.points.clone()).collect();
+        let marked: Vec<usize> = (0..names.len())
+            .filter(|&c| !requests[c].is_empty())
+            .collect();
+        if marked.is_empty() {
+            let curves = assessments
+                .into_iter()
+                .enumerate()
+                .map(|(c, assessment)| GuidedCurve {
+                    name: names[c].clone(),
+                    voltages: std::mem::take(&mut voltages[c]),
+                    values: std::mem::take(&mut values[c]),
+                    interpolant: assessment.interpolant,
+                    initial: initial[c],
+                    rounds: counts[c],
+                    findings: assessment.findings,
+                    unresolved: assessment.unresolved,
+                })
+                .collect();
+            return Ok(GuidedRun { curves, rounds });
+        }
+
+        // budgets
+        let fresh: Vec<Vec<f64>> = requests
+            .iter()
+            .zip(&voltages)
+            .map(|(request, known)| {
+                request
+                    .iter()
+                    .copied()
+                    .filter(|&v| !contains(known, v))
+                    .collect()
+            })
+            .collect();
+        let stalled: Vec<usize> = marked
+            .iter()
+            .copied()
+            .filter(|&c| fresh[c].is_empty())
+            .collect();
+        ensure!(
+            stalled.is_empty(),
+            "refinement stalled after {} rounds: {} asked only for voltages already simulated",
+            rounds,
+            describe(&names, &stalled, &requests)
+        );
+        ensure!(
+            rounds < budget.rounds,
+            "round budget of {} exhausted; still marked: {}",
+            budget.rounds,
+            describe(&names, &marked, &requests)
+        );
+        let over: Vec<usize> = marked
+            .iter()
+            .copied()
+            .filter(|&c| voltages[c].len() + fresh[c].len() > budget.points)
+            .collect();
+        ensure!(
+            over.is_empty(),
+            "point budget of {} exceeded after {} rounds: {}",
+            budget.points,
+            rounds,
+            over.iter()
+                .map(|&c| format!(
+                    "{} ({} simulated, {} more requested)",
+                    names[c],
+                    voltages[c].len(),
+                    fresh[c].len()
+                ))
+                .collect::<Vec<_>>()
+                .join(", ")
+        );
+
+        let lists: Vec<&[f64]> = fresh.iter().map(Vec::as_slice).collect();
+        let simulated = checked_values(&names, &lists, simulate(&fresh)?)?;
+        for &c in &marked {
+            merge(
+                &mut voltages[c],
+                std::slice::from_mut(&mut values[c]),
+                &fresh[c],
+                std::slice::from_ref(&simulated[c]),
+            );
+            counts[c] += 1;
+        }
+        rounds += 1;
+    }
 }
 
 // ------------------------------------------------------------------
@@ -822,5 +1274,462 @@ mod tests {
     #[test]
     fn argmin_needs_a_point_inside() {
         assert!(argmin_abs_between(&[0.0, 1.0, 2.0], &[1.0, 2.0, 3.0], 1.0, 2.0).is_err());
+    }
+
+    // ramp guide
+
+    fn guide_of(curve: &dyn Fn(f64) -> f64, lo: f64, hi: f64, step: f64) -> Guide {
+        let count = ((hi - lo) / step + 1e-9).floor() as usize;
+        let voltages: Vec<f64> = (0..=count).map(|k| lo + k as f64 * step).collect();
+        let currents = voltages.iter().map(|&v| curve(v)).collect();
+        Guide::new(voltages, currents).unwrap()
+    }
+
+    // every 2 mV, 2 % past both ends of the table range
+    fn ramp_of(curve: &dyn Fn(f64) -> f64, vdd: f64) -> Guide {
+        guide_of(curve, -1.02 * vdd, 2.04 * vdd, 2e-3)
+    }
+
+    fn start(guide: &Guide, vdd: f64) -> Vec<f64> {
+        round_zero(
+            guide,
+            -vdd,
+            2.0 * vdd,
+            &[-vdd, 0.0, vdd, 2.0 * vdd],
+            RESOLUTION,
+        )
+        .unwrap()
+    }
+
+    fn spec(name: &str, initial: Vec<f64>, guide: Option<Guide>) -> CurveSpec {
+        CurveSpec {
+            name: name.to_string(),
+            initial,
+            guide,
+        }
+    }
+
+    fn guided(
+        specs: Vec<CurveSpec>,
+        curves: &[&dyn Fn(f64) -> f64],
+        budget: &Budget,
+    ) -> Result<GuidedRun> {
+        run_guided(specs, budget, |lists| {
+            Ok(lists
+                .iter()
+                .zip(curves)
+                .map(|(list, curve)| list.iter().map(|&v| curve(v)).collect())
+                .collect())
+        })
+    }
+
+    // worst error of the interpolant over a grid, in tolerances
+    fn worst_error(
+        curve: &GuidedCurve,
+        exact: &dyn Fn(f64) -> f64,
+        voltages: impl Iterator<Item = f64>,
+    ) -> f64 {
+        voltages
+            .map(|v| (curve.interpolant.eval(v).unwrap() - exact(v)).abs() / tolerance(exact(v)))
+            .fold(0.0, f64::max)
+    }
+
+    fn linear_fits(guide: &Guide, points: &[f64], lo: f64, hi: f64) -> bool {
+        let values: Vec<f64> = points.iter().map(|&v| guide.at(v).unwrap()).collect();
+        guide
+            .voltages
+            .iter()
+            .zip(&guide.currents)
+            .filter(|(&v, _)| v >= lo && v <= hi)
+            .all(|(&v, &g)| {
+                (interp_linear(points, &values, v).unwrap() - g).abs()
+                    <= ROW_FRACTION * tolerance(g)
+            })
+    }
+
+    fn assert_fewest(guide: &Guide, points: &[f64], lo: f64, hi: f64) {
+        assert!(linear_fits(guide, points, lo, hi));
+        for k in 1..points.len() - 1 {
+            let mut fewer = points.to_vec();
+            fewer.remove(k);
+            assert!(
+                !linear_fits(guide, &fewer, lo, hi),
+                "{} V is not needed",
+                points[k]
+            );
+        }
+    }
+
+    #[test]
+    fn guide_refuses_bad_samples() {
+        assert!(Guide::new(vec![0.0, 1.0, 1.0], vec![0.0; 3]).is_err());
+        assert!(Guide::new(vec![0.0, 2.0, 1.0], vec![0.0; 3]).is_err());
+        assert!(Guide::new(vec![0.0, 1.0], vec![0.0, f64::NAN]).is_err());
+        assert!(Guide::new(vec![0.0, f64::INFINITY], vec![0.0, 1.0]).is_err());
+        assert!(Guide::new(vec![0.0], vec![0.0]).is_err());
+    }
+
+    #[test]
+    fn guide_last_interval() {
+        let guide = Guide::new(vec![0.0, 1.0, 3.0, 4.0], vec![0.0, 1.0, 5.0, 7.0]).unwrap();
+        assert!((guide.at(3.25).unwrap() - 5.5).abs() < 1e-12);
+        assert_eq!(guide.at(4.0).unwrap(), 7.0);
+    }
+
+    #[test]
+    fn guide_refuses_outside_range() {
+        let guide = Guide::new(vec![0.0, 1.0, 3.0, 4.0], vec![0.0, 1.0, 5.0, 7.0]).unwrap();
+        assert!(guide.at(-0.01).is_err());
+        assert!(guide.at(4.01).is_err());
+    }
+
+    // round 0
+
+    #[test]
+    fn round_zero_line_keeps_ends() {
+        let guide = guide_of(&|v| 2e-3 * v + 1e-3, 0.0, 2.0, 2e-3);
+        let points = round_zero(&guide, 0.0, 2.0, &[0.7], RESOLUTION).unwrap();
+        assert_eq!(points.len(), 3);
+        for (point, expected) in points.iter().zip([0.0, 0.7, 2.0]) {
+            assert!((point - expected).abs() < 1e-12, "{:?}", points);
+        }
+    }
+
+    #[test]
+    fn round_zero_kink_is_fewest() {
+        let curve = kink(10e-3);
+        let guide = guide_of(&curve, 0.0, 1.5, 2e-3);
+        assert!(guide.currents.iter().any(|&i| i > 4e-3));
+        let points = round_zero(&guide, 0.0, 1.5, &[], RESOLUTION).unwrap();
+        assert!(points.len() > 2);
+        assert_fewest(&guide, &points, 0.0, 1.5);
+    }
+
+    #[test]
+    fn round_zero_clamp_is_fewest() {
+        let guide = ramp_of(&clamp, VDD);
+        let points = round_zero(&guide, -VDD, 2.0 * VDD, &[], RESOLUTION).unwrap();
+        assert_fewest(&guide, &points, -VDD, 2.0 * VDD);
+    }
+
+    // Finding R7
+    #[test]
+    fn guided_clamp_within_budgets() {
+        let guide = ramp_of(&clamp, VDD);
+        let initial = start(&guide, VDD);
+        let result = guided(
+            vec![spec("clamp", initial, Some(guide))],
+            &[&clamp],
+            &Budget::default(),
+        )
+        .unwrap();
+        let curve = &result.curves[0];
+        println!(
+            "guided clamp: {} points ({} in round 0), {} rounds",
+            curve.voltages.len(),
+            curve.initial,
+            result.rounds
+        );
+        assert!(curve.voltages.len() <= POINT_BUDGET && result.rounds <= ROUND_BUDGET);
+        let off_grid = (0..500).map(|k| -VDD + 3.0 * VDD * (k as f64 + 0.37) / 500.0);
+        assert!(worst_error(curve, &clamp, off_grid) <= 1.0);
+        assert!(curve.findings.is_empty());
+    }
+
+    #[test]
+    fn unguided_clamp_still_converges() {
+        let result = guided(
+            vec![spec("clamp", clamp_initial(), None)],
+            &[&clamp],
+            &Budget::default(),
+        )
+        .unwrap();
+        let curve = &result.curves[0];
+        println!(
+            "unguided clamp: {} points ({} in round 0), {} rounds",
+            curve.voltages.len(),
+            curve.initial,
+            result.rounds
+        );
+        assert_eq!(curve.voltages, clamp_run().voltages);
+        let off_grid = (0..500).map(|k| -VDD + 3.0 * VDD * (k as f64 + 0.37) / 500.0);
+        assert!(worst_error(curve, &clamp, off_grid) <= 1.0);
+    }
+
+    // Finding R2
+    fn window(voltage: f64) -> f64 {
+        clamp(voltage)
+            + if (1.0..=1.6).contains(&voltage) {
+                5e-3
+            } else {
+                0.0
+            }
+    }
+
+    fn window_run(initial: impl Fn(&Guide) -> Vec<f64>) -> GuidedCurve {
+        let guide = ramp_of(&window, VDD);
+        let specs = vec![spec("window", initial(&guide), Some(guide))];
+        let mut result = guided(specs, &[&clamp], &Budget::default()).unwrap();
+        let curve = result.curves.remove(0);
+        let rows = select_rows(
+            &[&|v| curve.interpolant.eval(v).unwrap()],
+            &curve.voltages,
+            -VDD,
+            2.0 * VDD,
+            100,
+        );
+        assert!(rows.is_ok());
+        for finding in &curve.findings {
+            println!("{:?}", finding);
+            assert!((finding.ramp - finding.dc - 5e-3).abs() < 0.5e-3);
+        }
+        curve
+    }
+
+    #[test]
+    fn ramp_window_is_a_finding() {
+        let curve = window_run(|guide| start(guide, VDD));
+        let near_edge = |f: &Finding| {
+            [1.0, 1.6]
+                .iter()
+                .any(|&edge| f.lo >= edge - BRACKET && f.hi <= edge + BRACKET)
+        };
+        let in_window = |f: &Finding| f.kind == Departure::Wide && f.lo < 1.6 && f.hi > 1.0;
+        assert!(curve.findings.iter().any(|f| near_edge(f) || in_window(f)));
+    }
+
+    // Round 0 placed for the clamp alone, so the window falls between DC points.
+    #[test]
+    fn ramp_window_edges_are_bracketed() {
+        let curve = window_run(|_| start(&ramp_of(&clamp, VDD), VDD));
+        for edge in [1.0, 1.6] {
+            assert!(
+                curve.findings.iter().any(|f| f.kind == Departure::Bracketed
+                    && f.lo >= edge - BRACKET
+                    && f.hi <= edge + BRACKET
+                    && f.hi - f.lo < BRACKET),
+                "no bracket at {} V",
+                edge
+            );
+        }
+    }
+
+    // the step of tests/misses.rs
+    fn narrow_step(voltage: f64) -> f64 {
+        3e-3 * ((voltage - 0.3) / 0.031).tanh()
+    }
+
+    #[test]
+    fn narrow_step_found_by_ramp() {
+        let vdd = 3.3;
+        let guide = ramp_of(&narrow_step, vdd);
+        let grid = || (0..=9900).map(|k| -vdd + k as f64 * 1e-3);
+        let starts = [
+            ("round 0", start(&guide, vdd)),
+            ("grid", crate::iv::initial_points(vdd)),
+        ];
+        for (label, initial) in starts {
+            let specs = vec![spec("step", initial, Some(guide.clone()))];
+            let result = guided(specs, &[&narrow_step], &Budget::default()).unwrap();
+            let curve = &result.curves[0];
+            let worst = worst_error(curve, &narrow_step, grid());
+            println!(
+                "narrow step from {}: {} points, {} rounds, worst error {:.3} of the tolerance",
+                label,
+                curve.voltages.len(),
+                result.rounds,
+                worst
+            );
+            assert!(worst <= 1.0, "{} start", label);
+        }
+    }
+
+    // hand-built departures
+
+    fn flat_run(x: Vec<f64>, guide: Guide) -> GuidedRun {
+        guided(
+            vec![spec("flat", x, Some(guide))],
+            &[&|_| 0.0],
+            &Budget::default(),
+        )
+        .unwrap()
+    }
+
+    fn bump(at: f64, size: f64, step: f64, hi: f64) -> Guide {
+        guide_of(
+            &move |v| {
+                if (v - at).abs() < 0.1 * step {
+                    size
+                } else {
+                    0.0
+                }
+            },
+            0.0,
+            hi,
+            step,
+        )
+    }
+
+    #[test]
+    fn departure_marks_just_above() {
+        let result = flat_run(vec![0.0, 0.1, 0.2, 0.3], bump(0.15, 0.26 * 2e-4, 0.01, 0.3));
+        assert_eq!(result.rounds, 2);
+        assert!(contains(&result.curves[0].voltages, 0.15));
+        assert!(result.curves[0].findings.is_empty());
+    }
+
+    #[test]
+    fn departure_ignores_just_below() {
+        let result = flat_run(vec![0.0, 0.1, 0.2, 0.3], bump(0.15, 0.24 * 2e-4, 0.01, 0.3));
+        assert_eq!(result.rounds, 1);
+        assert!(result.curves[0].findings.is_empty());
+    }
+
+    #[test]
+    fn narrow_departure_is_bracketed() {
+        let result = flat_run(vec![0.0, 0.1, 0.1099, 0.2], bump(0.105, 1e-3, 1e-3, 0.2));
+        assert_eq!(result.rounds, 1);
+        let findings = &result.curves[0].findings;
+        assert_eq!(findings.len(), 1);
+        assert_eq!(findings[0].kind, Departure::Bracketed);
+        assert!((findings[0].lo - 0.1).abs() < 1e-12 && (findings[0].hi - 0.1099).abs() < 1e-12);
+        assert!((findings[0].voltage - 0.105).abs() < 1e-12);
+        assert_eq!((findings[0].dc, findings[0].ramp), (0.0, 1e-3));
+    }
+
+    #[test]
+    fn wider_departure_is_marked() {
+        let result = flat_run(vec![0.0, 0.1, 0.1101, 0.2], bump(0.105, 1e-3, 1e-3, 0.2));
+        assert_eq!(result.rounds, 2);
+        let curve = &result.curves[0];
+        assert!(contains(&curve.voltages, 0.101) && contains(&curve.voltages, 0.109));
+        assert_eq!(curve.findings.len(), 1);
+        assert_eq!(curve.findings[0].kind, Departure::Bracketed);
+        assert!(
+            (curve.findings[0].lo - 0.101).abs() < 1e-9
+                && (curve.findings[0].hi - 0.109).abs() < 1e-9
+        );
+    }
+
+    // refused inputs
+
+    fn refused(simulate: impl FnMut(&[Vec<f64>]) -> Result<Vec<Vec<f64>>>) -> String {
+        let initial = vec![0.0, 0.1, 0.2];
+        let specs = vec![
+            spec("low", initial.clone(), None),
+            spec("high", initial, None),
+        ];
+        run_guided(specs, &Budget::default(), simulate)
+            .unwrap_err()
+            .to_string()
+    }
+
+    #[test]
+    fn guided_refuses_wrong_counts() {
+        let error = refused(|lists| Ok(vec![vec![0.0; lists[0].len()]]));
+        assert!(error.contains("returned 1 curves"), "{}", error);
+        let error = refused(|lists| Ok(vec![vec![0.0; lists[0].len()], vec![0.0; 2]]));
+        assert!(
+            error.contains("2 values of high for 3 voltages"),
+            "{}",
+            error
+        );
+    }
+
+    #[test]
+    fn guided_refuses_non_finite_value() {
+        let error = refused(|lists| Ok(vec![vec![0.0; lists[0].len()], vec![0.0, f64::NAN, 0.0]]));
+        assert!(error.contains("high is not finite at 0.1 V"), "{}", error);
+    }
+
+    #[test]
+    fn guided_refuses_short_start() {
+        let specs = vec![spec("short", vec![0.0, 0.1, 0.1], None)];
+        let error = guided(specs, &[&clamp], &Budget::default())
+            .unwrap_err()
+            .to_string();
+        assert!(error.starts_with("short: at least 3"), "{}", error);
+        let guide = guide_of(&clamp, 0.0, 1.0, 2e-3);
+        let specs = vec![spec("outside", vec![0.0, 0.5, 1.5], Some(guide))];
+        let error = guided(specs, &[&clamp], &Budget::default())
+            .unwrap_err()
+            .to_string();
+        assert!(error.contains("outside its ramp curve"), "{}", error);
+    }
+
+    // guided budgets
+
+    fn kink_guided(slope: f64, padding: usize, budget: &Budget) -> Result<GuidedRun> {
+        let initial = (0..=10 + padding).map(|k| 0.1 * k as f64).collect();
+        guided(vec![spec("kink", initial, None)], &[&kink(slope)], budget)
+    }
+
+    #[test]
+    fn guided_point_budget() {
+        let fits = kink_guided(4.0, 34, &fine_budget()).unwrap();
+        assert_eq!(fits.curves[0].voltages.len(), POINT_BUDGET);
+        let error = kink_guided(4.0, 35, &fine_budget())
+            .unwrap_err()
+            .to_string();
+        assert!(
+            error.contains("point budget of 80") && error.contains("kink"),
+            "{}",
+            error
+        );
+    }
+
+    #[test]
+    fn guided_round_budget() {
+        assert_eq!(
+            kink_guided(4.0, 0, &fine_budget()).unwrap().rounds,
+            ROUND_BUDGET
+        );
+        let error = kink_guided(8.0, 0, &fine_budget()).unwrap_err().to_string();
+        assert!(
+            error.contains("round budget of 8") && error.contains("kink"),
+            "{}",
+            error
+        );
+    }
+
+    #[test]
+    fn guided_is_independent_of_curve_order() {
+        let window_guide = ramp_of(&window, VDD);
+        let step_guide = ramp_of(&narrow_step, VDD);
+        let specs = || {
+            [
+                spec(
+                    "window",
+                    start(&ramp_of(&clamp, VDD), VDD),
+                    Some(window_guide.clone()),
+                ),
+                spec("step", start(&step_guide, VDD), Some(step_guide.clone())),
+            ]
+        };
+        let [first, second] = specs();
+        let forward = guided(
+            vec![first, second],
+            &[&clamp, &narrow_step],
+            &Budget::default(),
+        )
+        .unwrap();
+        let [first, second] = specs();
+        let backward = guided(
+            vec![second, first],
+            &[&narrow_step, &clamp],
+            &Budget::default(),
+        )
+        .unwrap();
+        assert_eq!(forward.rounds, backward.rounds);
+        for (a, b) in forward.curves.iter().zip(backward.curves.iter().rev()) {
+            assert_eq!(a.name, b.name);
+            assert_eq!(
+                (&a.voltages, &a.values, a.rounds),
+                (&b.voltages, &b.values, b.rounds)
+            );
+            assert_eq!(a.findings, b.findings);
+        }
+        assert!(!forward.curves[0].findings.is_empty());
+        assert_ne!(forward.curves[0].voltages, forward.curves[1].voltages);
     }
 }
