@@ -13,7 +13,8 @@ Findings R1 to R14 are those of the design review of the architecture,
 section 2, which was held before any design work. Cases C1 and C2
 came from a second reading of the plan and the specification, in which nothing
 was simulated. Findings D1 and D2 were found while building the DC method and
-the surrogate, by the runs and tests named in the last column. Findings P1 and
+the surrogate, and D3 to D5 while building the slow ramp, by the runs and
+tests named in the last column. Findings P1 and
 P2 came from a probe of the landed tool, in which copies of
 ``samples/gpiov2_typ.ibs`` were edited and read with ``anvil parse``, and
 selections were given names that do not exist.
@@ -36,15 +37,18 @@ part's pending row in ``signoff/pending``.
      - A ramp from exactly -VDD to 2 VDD never crosses its end rows, so
        ``find ... when`` fails there.
      - serious
-     - The ramp runs 2 % past both ends. Comes with the slow-ramp method.
-     - Not built yet (pending ``ibis:method:slow_ramp``).
+     - The ramp runs 2 % past both ends.
+     - ``tests/ramp.rs`` ``ramp_reads_both_end_rows``; the agreement bench
+       reads both end rows of every table at every corner.
    * - R2
      - A real DC and ramp difference keeps an interval marked until the point
        budget is spent, so no table is written.
      - serious
      - A departure bracketed by DC points closer than 10 mV becomes a
-       finding. Comes with the ramp guidance.
-     - Not built yet (pending ``ibis:method:slow_ramp``).
+       finding and is no longer marked; findings never stop a model.
+     - ``surrogate::tests::ramp_window_edges_are_bracketed`` (a 5 mA
+       window, edges bracketed within 8 mV); ``tests/ramp.rs``
+       ``window_of_two_states_is_a_finding_and_the_table_is_written``.
    * - R3
      - Rows missing from the lock leave benches unrun and faults aimed at
        nothing.
@@ -76,11 +80,12 @@ part's pending row in ``signoff/pending``.
      - A clean clamp knee at -40 C (nVt about 24 mV) needed 7 rounds of
        halving, so [GND Clamp] was lost at max.
      - serious
-     - Intervals with a large indicator get up to 7 new points per round;
-       budgets of 80 points and 8 rounds. The ramp-curvature round 0 comes
-       with the slow ramp.
-     - ``surrogate::tests`` two-diode case (68 points, 5 rounds); the run
-       report gives points and rounds per curve at every corner.
+     - Round 0 is placed from the ramp curve's curvature, each curve keeps its
+       own points, and intervals with a large indicator get up to 7 new points
+       per round; budgets of 80 points and 8 rounds.
+     - ``surrogate::tests::guided_clamp_within_budgets`` (55 points in 3
+       rounds, against 68 in 5 unguided); the run report gives points and
+       rounds per curve at every corner, and ``anvil guidance`` both.
    * - R8
      - The playback bound counted the copied shift D.
      - moderate
@@ -141,8 +146,9 @@ part's pending row in ``signoff/pending``.
      - serious
      - Where ramp and DC already disagree at both DC points bounding an
        interval, the finding is recorded and only the DC indicator refines
-       it. Comes with the ramp guidance.
-     - Not built yet (pending ``ibis:surrogate:wide_disagreement``).
+       it.
+     - ``surrogate::tests::ramp_window_is_a_finding`` (one wide finding over
+       1.002 V to 1.600 V, the table still written).
    * - D1
      - Under ngspice's HSPICE compatibility (``ngbehavior=hsa``, as signoff
        and the kit run it) every ``.dc`` point is a fresh operating point, so
@@ -153,20 +159,21 @@ part's pending row in ``signoff/pending``.
      - The characteriser and the iv bench sweep each chosen point once. The
        DC decks go straight to coarse gmin steps (``noopiter``,
        ``gminfactor = 1000``), which cuts the cost of a point at -40 C by
-       three quarters and leaves the solution. The check for two stable
-       states belongs to the two halves of the slow ramp, which follow one
-       solution in time, and comes with it.
-     - ``iv::tests::dc_deck_holds_one_sweep_per_state``;
-       ``tests/misses.rs`` ``bistable_load_shows_in_direction_check``, a
-       listed miss (pending ``ibis:dc:direction_check``).
+       three quarters and leaves the solution. Two stable states are looked
+       for by the two halves of the slow ramp, which follow one solution in
+       time.
+     - ``iv::tests::dc_deck_holds_one_sweep_per_state``; ``tests/ramp.rs``
+       ``window_of_two_states_is_a_finding_and_the_table_is_written``, in
+       which both DC sweeps agree and the ramp halves differ from 0.80 V to
+       1.20 V.
    * - D2
      - A step of 6 mA and 31 mV width between two starting points is not
        marked, because the cubic and the local quadratic agree around it.
      - moderate
-     - None in the DC indicator alone; the ramp guidance is to place points
-       there.
-     - ``tests/misses.rs`` ``narrow_step_between_starting_points``, a listed
-       miss (pending ``ibis:surrogate:narrow_step``).
+     - None in the DC indicator alone. Round 0 from the ramp and the ramp's
+       departures place points on the step.
+     - ``tests/misses.rs`` ``narrow_step_between_starting_points`` (33
+       points in 3 rounds, worst error 0.085 of the tolerance).
    * - P1
      - The parser read edited files as good while it dropped data: a
        keyword it did not know ended a table early (``[Foo]`` inside
@@ -200,3 +207,32 @@ part's pending row in ``signoff/pending``.
        netlist is prepared.
      - ``characterize::tests`` (``nobuf``, ``nocorner``, an empty match);
        ``tests/cli.rs``, which also checks that no ngspice run starts.
+   * - D3
+     - The two ramp halves compared only at the table rows missed a window
+       of two stable states between rows: a load bistable from 0.8 V to
+       1.2 V showed at one row, 1.1995 V.
+     - moderate
+     - The halves are compared at every ramp sample; DC and ramp at every
+       row, by ``.measure``.
+     - ``tests/ramp.rs``
+       ``window_of_two_states_is_a_finding_and_the_table_is_written``.
+   * - D4
+     - A ramp deck whose step follows its duration makes the planted 10 ns
+       ramp cost as much as the 1 ms one (308 s for one state of gpiov2 at
+       typ, measured), so the fault alone would add about 45 CPU-minutes.
+     - moderate
+     - The step is set for 1 ms, and the characteriser refuses a ramp
+       sampled more coarsely than 2 mV.
+     - ``tests/ramp.rs`` ``ramp_reads_both_end_rows`` (largest step);
+       ``ramp::tests::span_and_step``; the fault's cost in CI.
+   * - D5
+     - signoff writes the kit's ``.lib`` section inlined, so a bench that
+       renders the characteriser's ramp deck keys differently and simulates
+       every ramp again, about 35 CPU-minutes in CI.
+     - moderate
+     - The cache key is taken over a canonical deck: comments dropped, a kit
+       ``.lib`` section written out, one ``.param`` a line.
+     - ``cache::tests::inlined_section_keys_like_lib_line``;
+       ``tests/ngspice.rs`` ``signoff_header_keys_like_own_header`` on
+       signoff's header in ``tests/fixtures/signoff/``; ``anvil cost`` of
+       the agreement bench in CI.

@@ -57,6 +57,16 @@ pub struct Buffer {
     pub pins: BTreeMap<String, Connection>,
     #[serde(default)]
     pub ramp_stop: Option<f64>,
+    #[serde(default)]
+    pub receiver: Option<Receiver>,
+}
+
+// The input path's core-side output, read against half its supply for Vinl and Vinh
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Receiver {
+    pub pin: String,
+    pub supply: String,
 }
 
 // Pin levels
@@ -151,7 +161,20 @@ impl Buffer {
         for (supply, text) in &self.supplies {
             evaluate(text, 1.0, 1.0).with_context(|| format!("supply {supply}"))?;
         }
+        if let Some(receiver) = &self.receiver {
+            if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
+                bail!("receiver pin {} must be an output of the cell, given as \"open\"", receiver.pin);
+            }
+            evaluate(&receiver.supply, 1.0, 1.0).with_context(|| format!("receiver supply of {}", receiver.pin))?;
+        }
         Ok(())
+    }
+
+    // Node and switching level of the receiver's output at a corner
+    pub fn receiver_probe(&self, corner: &Corner) -> Result<Option<(String, f64)>> {
+        let Some(receiver) = &self.receiver else { return Ok(None) };
+        let level = 0.5 * evaluate(&receiver.supply, corner.vdd, corner.vccd)?;
+        Ok(Some((format!("open_{}", crate::dut::node_name(&receiver.pin)), level)))
     }
 
     // Control inputs with the _H (or _H_N) suffix sit at VDDIO level, the others at VCCD level.

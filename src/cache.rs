@@ -38,18 +38,109 @@ pub fn expand(deck: &str, kit_root: &Path, depth: usize) -> Result<String> {
 }
 
 fn include_target(line: &str) -> Option<String> {
+    include_parts(line).map(|(path, _)| path)
+}
+
+// The path of an include or lib line, and the words after it
+fn include_parts(line: &str) -> Option<(String, Vec<String>)> {
     let trimmed = line.trim_start();
     let lower = trimmed.to_ascii_lowercase();
     let rest = ["include ", "inc ", "lib "].iter().find_map(|word| lower.strip_prefix('.')?.strip_prefix(word).map(|_| &trimmed[word.len() + 1..]))?;
     let rest = rest.trim();
-    let path = if let Some(quoted) = rest.strip_prefix('"') {
-        quoted.split('"').next()?.to_string()
+    let (path, after) = if let Some(quoted) = rest.strip_prefix('"') {
+        let end = quoted.find('"')?;
+        (&quoted[..end], &quoted[end + 1..])
     } else if let Some(quoted) = rest.strip_prefix('\'') {
-        quoted.split('\'').next()?.to_string()
+        let end = quoted.find('\'')?;
+        (&quoted[..end], &quoted[end + 1..])
     } else {
-        rest.split_whitespace().next()?.to_string()
+        let end = rest.find(char::is_whitespace).unwrap_or(rest.len());
+        (&rest[..end], &rest[end..])
     };
-    Some(path)
+    if path.is_empty() {
+        return None;
+    }
+    Some((path.to_string(), after.split_whitespace().map(str::to_string).collect()))
+}
+
+// ------------------------------------------------------------------
+// Canonical form
+// ------------------------------------------------------------------
+
+// The key is taken over what ngspice reads, not over how it was written:
+// comments and blank lines are dropped, a kit `.lib FILE SECTION` is written
+// out as the lines of that section with absolute include paths, and a
+// `.param` line of several assignments becomes one line each. A header that
+// signoff writes with the section inlined therefore keys like the
+// characteriser's own `.lib` header, and a bench that renders the same deck
+// reuses the characteriser's run.
+pub fn canonical(expanded: &str) -> Result<String> {
+    let mut text = String::new();
+    canonical_lines(expanded, None, 0, &mut text)?;
+    Ok(text)
+}
+
+fn canonical_lines(input: &str, base: Option<&Path>, depth: usize, text: &mut String) -> Result<()> {
+    anyhow::ensure!(depth < 8, "kit libraries nest more than 8 deep");
+    for raw in input.lines() {
+        let line = raw.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        let mut words = line.split_whitespace();
+        let directive = words.next().unwrap_or("").to_ascii_lowercase();
+        match directive.as_str() {
+            ".lib" | ".include" | ".inc" => {
+                let (target, after) = include_parts(line).with_context(|| format!("unreadable line '{line}'"))?;
+                let mut path = PathBuf::from(&target);
+                if path.is_relative() {
+                    if let Some(base) = base {
+                        path = base.join(path);
+                    }
+                }
+                if directive == ".lib" && after.len() == 1 {
+                    let library = std::fs::read_to_string(&path).with_context(|| format!("library {} cannot be read", path.display()))?;
+                    let section = lib_section(&library, &after[0]).with_context(|| format!("library {} has no section {}", path.display(), after[0]))?;
+                    canonical_lines(&section, path.parent(), depth + 1, text)?;
+                } else {
+                    *text += &format!(".include {}\n", path.display());
+                }
+            }
+            ".param" => {
+                let assignments: Vec<&str> = words.collect();
+                if assignments.iter().all(|item| item.contains('=') && !item.contains('{') && !item.ends_with('=') && !item.starts_with('=')) {
+                    for item in assignments {
+                        *text += &format!(".param {item}\n");
+                    }
+                } else {
+                    *text += line;
+                    text.push('\n');
+                }
+            }
+            _ => {
+                *text += line;
+                text.push('\n');
+            }
+        }
+    }
+    Ok(())
+}
+
+fn lib_section(library: &str, name: &str) -> Option<String> {
+    let mut inside = false;
+    let mut lines = String::new();
+    for line in library.lines() {
+        let words: Vec<String> = line.split_whitespace().map(|word| word.to_ascii_lowercase()).collect();
+        if !inside && words.len() == 2 && words[0] == ".lib" && words[1] == name.to_ascii_lowercase() {
+            inside = true;
+        } else if inside && words.first().is_some_and(|word| word == ".endl") {
+            return Some(lines);
+        } else if inside {
+            lines += line;
+            lines.push('\n');
+        }
+    }
+    None
 }
 
 pub fn key(expanded: &str, spiceinit: &str, version: &str) -> String {
@@ -74,6 +165,20 @@ impl Cache {
         let text = std::fs::read_to_string(self.path(key)).ok()?;
         let measures: Measures = serde_json::from_str(&text).ok()?;
         measures.values().all(|value| value.is_finite()).then_some(measures)
+    }
+
+    // A file that a run wrote, kept under its key; it is written before the
+    // measures, so an entry with measures has its files.
+    pub fn product(&self, key: &str, name: &str) -> PathBuf {
+        self.folder.join(format!("{key}.{name}"))
+    }
+
+    pub fn put_product(&self, written: &Path, kept: &Path) -> Result<()> {
+        std::fs::create_dir_all(&self.folder)?;
+        let temporary = kept.with_extension(format!("part{}", std::process::id()));
+        std::fs::copy(written, &temporary).with_context(|| format!("copying {}", written.display()))?;
+        std::fs::rename(&temporary, kept)?;
+        Ok(())
     }
 
     pub fn put(&self, key: &str, measures: &Measures) -> Result<()> {
@@ -132,5 +237,40 @@ mod tests {
         std::fs::write(cache.folder.join("k2.json"), "{\"a\": ").unwrap();
         assert_eq!(cache.get("k2"), None);
         assert_eq!(cache.get("k3"), None);
+    }
+
+    fn fake_kit(name: &str) -> PathBuf {
+        let folder = scratch(name);
+        std::fs::create_dir_all(folder.join("models")).unwrap();
+        std::fs::write(folder.join("models/fet_tt.spice"), ".model n nmos\n").unwrap();
+        std::fs::write(folder.join("all.lib.spice"), "* library\n.lib tt\n.param mc=0\n\n.include models/fet_tt.spice\n.endl tt\n.lib ss\n.param mc=1\n.endl ss\n").unwrap();
+        folder
+    }
+
+    // The characteriser's .lib header and signoff's inlined header read the same
+    #[test]
+    fn inlined_section_keys_like_lib_line() {
+        let kit = fake_kit("canonical");
+        let own = format!("* deck\n* models for corner typ\n.lib \"{}\" tt\n.option seed=1 reltol=1e-4\n.temp 25\n.param vdd=3.3 vccd=1.8\nR1 a 0 1k\n", kit.join("all.lib.spice").display());
+        let inlined = format!("* deck\n* typ\n.param mc=0\n.include {}\n.option seed=1 reltol=1e-4\n.temp 25\n.param vdd=3.3\n.param vccd=1.8\n\nR1 a 0 1k\n", kit.join("models/fet_tt.spice").display());
+        assert_eq!(canonical(&own).unwrap(), canonical(&inlined).unwrap());
+        assert!(canonical(&own).unwrap().contains(".param mc=0\n"));
+        let slow = own.replace("\" tt", "\" ss");
+        assert_ne!(canonical(&own).unwrap(), canonical(&slow).unwrap());
+        let warmer = inlined.replace(".temp 25", ".temp 26");
+        assert_ne!(canonical(&own).unwrap(), canonical(&warmer).unwrap());
+    }
+
+    #[test]
+    fn missing_section_or_library_fails() {
+        let kit = fake_kit("nosection");
+        assert!(canonical(&format!(".lib \"{}\" ff\n", kit.join("all.lib.spice").display())).is_err());
+        assert!(canonical(".lib /nonexistent/models.lib tt\n").is_err());
+    }
+
+    #[test]
+    fn param_with_expression_stays_whole() {
+        assert_eq!(canonical(".param a={b * 2} c=1\n").unwrap(), ".param a={b * 2} c=1\n");
+        assert_eq!(canonical(".PARAM a=1 c=2\n").unwrap(), ".param a=1\n.param c=2\n");
     }
 }

@@ -12,6 +12,7 @@ use crate::deck::{include_line, Context};
 use crate::dut::Dut;
 use crate::ibis::{self, FileSpec, ModelSpec, ModelType};
 use crate::iv::{self, Extraction};
+use crate::ramp::{self, Ramp};
 use crate::kit::{self, Corner, Kit};
 use crate::netlist;
 use crate::report;
@@ -35,8 +36,8 @@ enum Task {
 }
 
 enum Outcome {
-    Dc(Box<Extraction>),
-    Ccomp(f64, usize),
+    Dc(Box<(Extraction, Ramps)>, usize),
+    Ccomp(f64, f64, usize),
     Edge(Edge, usize),
 }
 
@@ -86,8 +87,14 @@ pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], 
     Ok(chosen)
 }
 
-pub fn run(options: &Options) -> Result<()> {
-    let started = Instant::now();
+struct Prepared {
+    kit: Kit,
+    units: Vec<Unit>,
+    netlist: PathBuf,
+    applied: Vec<netlist::Applied>,
+}
+
+fn prepare(options: &Options) -> Result<Prepared> {
     let root = &options.root;
     let kit = Kit::open(&options.kit)?;
     let corners = kit::load_corners(root)?;
@@ -105,18 +112,63 @@ pub fn run(options: &Options) -> Result<()> {
         let dut = Dut::from_buffer(&buffer, &ports, &corner)?;
         units.push(Unit { buffer, corner, dut });
     }
+    Ok(Prepared { kit, units, netlist: prepared, applied })
+}
 
-    let runner = Runner::new(root.join("build/runs"), root.join("build/cache"), kit.root.clone(), options.jobs)?;
-    let contexts: Vec<Context> = units
+fn contexts<'a>(prepared: &Prepared, runner: &'a Runner, root: &Path) -> Vec<Context<'a>> {
+    prepared
+        .units
         .iter()
         .map(|unit| Context {
-            runner: &runner,
-            root: root.clone(),
-            header: kit.header(&unit.corner),
-            netlist: include_line(&prepared),
+            runner,
+            root: root.to_path_buf(),
+            header: prepared.kit.header(&unit.corner),
+            netlist: include_line(&prepared.netlist),
             label: format!("{}_{}", unit.buffer.short, unit.corner.name),
         })
-        .collect();
+        .collect()
+}
+
+// The DC surrogate with and without the ramp's guidance, on the same netlist in one run
+pub fn compare_guidance(options: &Options) -> Result<()> {
+    let root = &options.root;
+    let prepared = prepare(options)?;
+    let runner = Runner::new(root.join("build/runs"), root.join("build/cache"), prepared.kit.root.clone(), options.jobs)?;
+    let contexts = contexts(&prepared, &runner, root);
+    let mut text = String::from("DC points and rounds per curve, with the ramp's guidance and without it (the even 25-point start)\n");
+    for (unit, context) in prepared.units.iter().zip(&contexts) {
+        let vdd = unit.corner.vdd;
+        let io = unit.buffer.is_io();
+        let (guided, unguided) = runner.install(|| -> Result<_> {
+            let (ramps, _) = slow_ramps(unit, context)?;
+            let guided = iv::extract(context, &unit.dut, vdd, io, Some(guides(&ramps.runs, vdd, io)?), "")?;
+            let unguided = iv::extract(context, &unit.dut, vdd, io, None, "_unguided")?;
+            Ok((guided, unguided))
+        })?;
+        text += &format!("\n{} at {}\n  {:<10} {:>14} {:>14}\n", unit.buffer.short, unit.corner.name, "curve", "guided", "unguided");
+        for (with, without) in guided.run.curves.iter().zip(&unguided.run.curves) {
+            text += &format!("  {:<10} {:>4} pts {:>2} rd {:>5} pts {:>2} rd\n", with.name, with.voltages.len(), with.rounds, without.voltages.len(), without.rounds);
+        }
+        let total = |extraction: &Extraction| extraction.state_points.iter().map(|(_, count)| count).sum::<usize>();
+        text += &format!("  {:<10} {:>4} ops {:>2} rd {:>5} ops {:>2} rd\n", "all states", total(&guided), guided.run.rounds, total(&unguided), unguided.run.rounds);
+    }
+    text += &format!("\nngspice time of the processes started here {:.0} s, {} results from the cache\n", runner.ngspice_seconds(), runner.cached());
+    let folder = root.join("build/report");
+    std::fs::create_dir_all(&folder)?;
+    std::fs::write(folder.join(report::summary_name(&options.buffers, &options.corners).replace("summary", "guidance")), &text)?;
+    print!("{text}");
+    Ok(())
+}
+
+pub fn run(options: &Options) -> Result<()> {
+    let started = Instant::now();
+    let root = &options.root;
+    let prepared = prepare(options)?;
+    let runner = Runner::new(root.join("build/runs"), root.join("build/cache"), prepared.kit.root.clone(), options.jobs)?;
+    let contexts = contexts(&prepared, &runner, root);
+    let units = &prepared.units;
+    let kit = &prepared.kit;
+    let applied = &prepared.applied;
 
     // Long DC chains first, coldest corner first: every DC point is a fresh
     // operating point, and at -40 C each one takes a gmin ladder.
@@ -151,13 +203,16 @@ pub fn run(options: &Options) -> Result<()> {
     for ((index, _), (_, outcome)) in tasks.iter().zip(outcomes) {
         let result = &mut results[*index];
         match outcome {
-            Ok(Outcome::Dc(extraction)) => {
-                result.processes += extraction.processes;
-                result.extraction = Some(*extraction);
+            Ok(Outcome::Dc(outcome, processes)) => {
+                let (extraction, ramps) = *outcome;
+                result.processes += extraction.processes + processes;
+                result.extraction = Some(extraction);
+                result.ramps = Some(ramps);
             }
-            Ok(Outcome::Ccomp(farads, processes)) => {
+            Ok(Outcome::Ccomp(ac, charge, processes)) => {
                 result.processes += processes;
-                result.ccomp = Some(farads);
+                result.ccomp = Some(ac);
+                result.ccomp_charge = Some(charge);
             }
             Ok(Outcome::Edge(edge, processes)) => {
                 result.processes += processes;
@@ -193,10 +248,17 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
     let vdd = unit.corner.vdd;
     let stop = unit.buffer.ramp_stop.unwrap_or(30e-9);
     Ok(match task {
-        Task::Dc => Outcome::Dc(Box::new(iv::extract(context, &unit.dut, vdd, unit.buffer.is_io())?)),
+        Task::Dc => {
+            let (ramps, processes) = slow_ramps(unit, context)?;
+            let extraction = iv::extract(context, &unit.dut, vdd, unit.buffer.is_io(), Some(guides(&ramps.runs, vdd, unit.buffer.is_io())?), "")?;
+            let mut ramps = ramps;
+            ramps.differences = ramp::agreement(context, &ramps.runs, &dc_curves(&extraction, unit.buffer.is_io()))?;
+            Outcome::Dc(Box::new((extraction, ramps)), processes)
+        }
         Task::Ccomp => {
-            let (farads, simulated) = ccomp::measure(context, &unit.dut, vdd)?;
-            Outcome::Ccomp(farads, usize::from(simulated))
+            let (ac, first) = ccomp::measure(context, &unit.dut, vdd)?;
+            let (charge, second) = ccomp::measure_charge(context, &unit.dut, vdd)?;
+            Outcome::Ccomp(ac, charge, usize::from(first) + usize::from(second))
         }
         Task::Rising => {
             let fixture = Fixture { resistance: vt::R_LOAD, voltage: 0.0 };
@@ -211,24 +273,86 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
     })
 }
 
+// What the slow ramps gave one buffer and corner
+#[derive(Debug, Clone, Default)]
+pub struct Ramps {
+    pub runs: Vec<Ramp>,
+    pub thresholds: Option<ramp::Thresholds>,
+    pub differences: Vec<ramp::Difference>,
+}
+
+impl Ramps {
+    pub fn slope(&self) -> f64 {
+        self.runs.iter().map(Ramp::slope).fold(0.0, f64::max)
+    }
+
+    pub fn largest_step(&self) -> f64 {
+        self.runs.iter().map(|run| run.largest_step).fold(0.0, f64::max)
+    }
+}
+
+// One ramp per state, side by side on the runner's workers
+fn slow_ramps(unit: &Unit, context: &Context) -> Result<(Ramps, usize)> {
+    let probe = unit.buffer.receiver_probe(&unit.corner)?;
+    let (runs, processes) = ramp::run_states(context, &unit.dut, unit.corner.vdd, unit.buffer.is_io(), probe.as_ref())?;
+    for run in &runs {
+        ramp::check_samples(run).with_context(|| context.label.clone())?;
+        ramp::check_thresholds(run).with_context(|| context.label.clone())?;
+    }
+    let thresholds = runs.iter().find_map(|run| run.thresholds);
+    Ok((Ramps { runs, thresholds, differences: Vec::new() }, processes))
+}
+
+// The ramp's curve of each table curve, on the upward half
+pub fn guides(runs: &[Ramp], vdd: f64, io: bool) -> Result<Vec<crate::surrogate::Guide>> {
+    let half = |state: State| runs.iter().find(|run| run.state == state).map(|run| &run.up).ok_or_else(|| anyhow!("there is no {} ramp", state.name()));
+    let z = half(State::Z)?;
+    let clamp = ramp::guide(z, None, -vdd, 2.0 * vdd)?;
+    if !io {
+        return Ok(vec![clamp]);
+    }
+    Ok(vec![ramp::guide(half(State::Low)?, Some(z), -vdd, 2.0 * vdd)?, ramp::guide(half(State::High)?, Some(z), -vdd, 2.0 * vdd)?, clamp])
+}
+
+// The written tables' DC values on the pad axis, at their rows
+pub fn dc_curves(extraction: &Extraction, io: bool) -> ramp::Curves {
+    let voltages = iv::grid(extraction);
+    let power: Vec<f64> = extraction.power_clamp.iter().rev().map(|row| row.typ).collect();
+    let clamp = extraction.gnd_clamp.iter().zip(&power).map(|(gnd, power)| gnd.typ + power).collect();
+    let pullup = io.then(|| extraction.pullup.iter().rev().map(|row| row.typ).collect::<Vec<f64>>());
+    let pulldown = io.then(|| extraction.pulldown.iter().map(|row| row.typ).collect::<Vec<f64>>());
+    ramp::Curves { voltages, pulldown, pullup, clamp }
+}
+
 fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> {
     let extraction = result.extraction.as_ref().ok_or_else(|| anyhow!("no I-V extraction"))?;
+    let ramps = result.ramps.as_ref().ok_or_else(|| anyhow!("no slow ramps"))?;
     let ccomp = result.ccomp.ok_or_else(|| anyhow!("no C_comp"))?;
+    let capacitive = ramp::guard(ccomp, ramps.slope()).with_context(|| format!("{}_{}", unit.buffer.short, unit.corner.name))?;
     let corner = &unit.corner;
     let ramp = match (&result.rising, &result.falling) {
         (Some(rising), Some(falling)) => Some(vt::ramp(rising, falling)?),
         _ => None,
     };
-    let notes = vec![
+    let mut notes = vec![
         format!("Generated by anvil characterize from {}, with {}.", unit.buffer.cell, crate::spice::ngspice_version()?),
         format!("Corner {}: process {}, VDDIO {} V, VCCD {} V, {} C, kit {}.", corner.name, corner.process, corner.vdd, corner.vccd, corner.temp, kit.name),
         "The model is of the die alone, because the kit defines no package.".to_string(),
         "I-V rows marked sim were simulated at that voltage; pred rows come from".to_string(),
         "the surrogate and are proved against fresh ngspice points by the iv bench.".to_string(),
         format!("The clamp current is split at V(pad) = {:.4} V.", extraction.split),
-        "Vinl and Vinh are not measured yet, so the IBIS defaults apply.".to_string(),
-        "Each DC point is an independent operating point, simulated once. Two stable states are not looked for yet, because only the slow ramp, which is not built, can show them.".to_string(),
+        "Each DC point is an independent operating point, simulated once. The upward and downward".to_string(),
+        "halves of a slow ramp (1 ms each way) look for two stable states, and guide the DC points.".to_string(),
     ];
+    if let Some(thresholds) = ramps.thresholds {
+        notes.push(format!("Vinl and Vinh are where {} crosses half its supply on the downward and upward", unit.buffer.receiver.as_ref().map_or("the receiver", |receiver| receiver.pin.as_str())));
+        notes.push(format!("halves of the high-impedance ramp; the hysteresis is {:.4} V.", thresholds.vinh - thresholds.vinl));
+    }
+    notes.push(format!("The ramp's capacitive current, C_comp times its dV/dt, is {capacitive:.4} uA."));
+    notes.push(format!("DC and ramp, and the two ramp halves, compared at every row: {} findings.", ramps.differences.len()));
+    for difference in &ramps.differences {
+        notes.push(format!("Finding: {}", ramp::describe(difference)));
+    }
     Ok(FileSpec {
         file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
         file_rev: "0.1".to_string(),
@@ -246,8 +370,8 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             c_comp: ccomp,
             voltage_range: corner.vdd,
             temperature: corner.temp,
-            vinl: None,
-            vinh: None,
+            vinl: ramps.thresholds.map(|thresholds| thresholds.vinl),
+            vinh: ramps.thresholds.map(|thresholds| thresholds.vinh),
             pulldown: extraction.pulldown.clone(),
             pullup: extraction.pullup.clone(),
             gnd_clamp: extraction.gnd_clamp.clone(),

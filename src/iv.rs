@@ -9,7 +9,7 @@ use crate::buffer::State;
 use crate::deck::{pwl_pairs, Context};
 use crate::dut::Dut;
 use crate::ibis::IvRow;
-use crate::surrogate::{self, Budget, Pchip};
+use crate::surrogate::{self, Budget, CurveSpec, GuidedCurve, GuidedRun, Guide, Pchip};
 
 pub const MAX_ROWS: usize = 100;
 
@@ -111,6 +111,55 @@ pub fn run_sweep(context: &Context, dut: &Dut, step: &str, voltages: &[f64], sta
     Ok((sweep, simulated))
 }
 
+// Control lines: each state swept through its own stretch of the index table.
+// A stretch of one point borrows its neighbour, so that every sweep has two.
+pub fn list_lines(dut: &Dut, lists: &[(State, Vec<f64>)]) -> Result<(String, Vec<f64>, Vec<Vec<String>>)> {
+    let voltages: Vec<f64> = lists.iter().flat_map(|(_, list)| list.iter().copied()).collect();
+    if voltages.is_empty() {
+        bail!("a DC sweep needs points");
+    }
+    let last = voltages.len().max(2) - 1;
+    let mut sweeps = String::new();
+    let mut names = Vec::new();
+    let mut offset = 0;
+    for (state, list) in lists {
+        let mut expect = Vec::new();
+        if list.is_empty() {
+            names.push(expect);
+            continue;
+        }
+        let (start, stop) = (offset, offset + list.len() - 1);
+        let (start, stop) = if start == stop { if stop < last { (start, stop + 1) } else { (start - 1, stop) } } else { (start, stop) };
+        sweeps += &format!("* state {}\n", state.name());
+        sweeps += &dut.alter_lines(*state);
+        sweeps += &format!("dc vidx {start} {stop} 1\n");
+        for index in offset..offset + list.len() {
+            let name = measure_name(*state, Direction::Up, index);
+            sweeps += &format!("meas dc {name} find i(vmeas) at={index}\n");
+            expect.push(name);
+        }
+        names.push(expect);
+        offset += list.len();
+    }
+    Ok((sweeps, voltages, names))
+}
+
+// One ngspice process; the currents of each state at its own points
+pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[(State, Vec<f64>)]) -> Result<(Vec<Vec<f64>>, bool)> {
+    let (sweeps, voltages, names) = list_lines(dut, lists)?;
+    let first = lists.iter().find(|(_, list)| !list.is_empty()).map(|(state, _)| *state).expect("a list has points");
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.source_lines(first));
+    values.insert("points", pwl_pairs(&voltages));
+    values.insert("dut", dut.instance.clone());
+    values.insert("sweeps", sweeps);
+    let deck = context.render("iv_dc.sp", &format!("DC sweep {step}"), values)?;
+    let expect: Vec<String> = names.iter().flatten().cloned().collect();
+    let job = crate::spice::Job { label: context.job_label(step), deck, expect };
+    let (measures, simulated) = context.runner.run_counted(&job)?;
+    Ok((names.iter().map(|list| list.iter().map(|name| measures[name]).collect()).collect(), simulated))
+}
+
 pub fn direction_findings(sweep: &Sweep, states: &[State]) -> Result<Vec<Finding>> {
     let mut findings = Vec::new();
     for &state in states {
@@ -140,9 +189,17 @@ pub fn initial_points(vdd: f64) -> Vec<f64> {
     points
 }
 
+// Round 0 of a curve: from its ramp where there is one, else the even grid
+pub fn starting_points(guide: Option<&Guide>, vdd: f64) -> Result<Vec<f64>> {
+    match guide {
+        Some(guide) => surrogate::round_zero(guide, -vdd, 2.0 * vdd, &[-vdd, 0.0, vdd, 2.0 * vdd], surrogate::RESOLUTION),
+        None => Ok(initial_points(vdd)),
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Extraction {
-    pub run: surrogate::SurrogateRun,
+    pub run: GuidedRun,
     pub split: f64,
     pub pulldown: Vec<IvRow>,
     pub pullup: Vec<IvRow>,
@@ -150,37 +207,76 @@ pub struct Extraction {
     pub power_clamp: Vec<IvRow>,
     pub processes: usize,
     pub sweeps: usize,
+    pub state_points: Vec<(State, usize)>,
 }
 
-pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool) -> Result<Extraction> {
-    let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
+fn union(lists: &[Vec<f64>]) -> Vec<f64> {
+    let mut all: Vec<f64> = lists.iter().flatten().copied().collect();
+    all.sort_by(f64::total_cmp);
+    all.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
+    all
+}
+
+fn lookup(voltages: &[f64], values: &[f64], voltage: f64) -> f64 {
+    let index = voltages.partition_point(|&v| v < voltage - 1e-9);
+    values[index]
+}
+
+// Each curve keeps its own points. The high-impedance state is simulated at
+// every curve's points, because the driver curves are differences with it.
+pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<Vec<Guide>>, tag: &str) -> Result<Extraction> {
     let names: Vec<&str> = if io { IO_CURVES.to_vec() } else { INPUT_CURVES.to_vec() };
+    let mut guides: Vec<Option<Guide>> = match guides {
+        Some(list) => {
+            if list.len() != names.len() {
+                bail!("{} ramp curves for {} table curves", list.len(), names.len());
+            }
+            list.into_iter().map(Some).collect()
+        }
+        None => names.iter().map(|_| None).collect(),
+    };
+    let mut specs = Vec::new();
+    for (name, guide) in names.iter().zip(guides.iter_mut()) {
+        let initial = starting_points(guide.as_ref(), vdd)?;
+        specs.push(CurveSpec { name: name.to_string(), initial, guide: guide.take() });
+    }
+
     let mut round = 0;
     let mut processes = 0;
-    let run = surrogate::run(&names, initial_points(vdd), &Budget::default(), |voltages| {
-        let step = format!("dc_round{round}");
-        eprintln!("[{}] DC round {round}: {} points", context.label, voltages.len());
+    let mut state_points: Vec<(State, usize)> = if io { vec![(State::High, 0), (State::Low, 0), (State::Z, 0)] } else { vec![(State::Z, 0)] };
+    let run = surrogate::run_guided(specs, &Budget::default(), |requests| {
+        let step = format!("dc{tag}_round{round}");
+        let z_points = union(requests);
+        let lists: Vec<(State, Vec<f64>)> = if io {
+            vec![(State::High, requests[1].clone()), (State::Low, requests[0].clone()), (State::Z, z_points.clone())]
+        } else {
+            vec![(State::Z, z_points.clone())]
+        };
+        let counts: Vec<usize> = lists.iter().map(|(_, list)| list.len()).collect();
+        eprintln!("[{}] DC round {round}{tag}: {} points", context.label, counts.iter().map(|count| count.to_string()).collect::<Vec<_>>().join(" + "));
         round += 1;
-        let (sweep, simulated) = run_sweep(context, dut, &step, voltages, &states, &DC_SWEEP)?;
-        processes += usize::from(simulated);
-        let z = sweep.get(State::Z, Direction::Up)?;
-        if !io {
-            return Ok(vec![z.clone()]);
+        for (total, count) in state_points.iter_mut().zip(&counts) {
+            total.1 += count;
         }
-        let high = sweep.get(State::High, Direction::Up)?;
-        let low = sweep.get(State::Low, Direction::Up)?;
-        let pulldown = low.iter().zip(z).map(|(l, z)| l - z).collect();
-        let pullup = high.iter().zip(z).map(|(h, z)| h - z).collect();
-        Ok(vec![pulldown, pullup, z.clone()])
+        let (values, simulated) = run_lists(context, dut, &step, &lists)?;
+        processes += usize::from(simulated);
+        let z = values.last().expect("the high-impedance state is always swept");
+        let at_z = |voltage: f64| lookup(&z_points, z, voltage);
+        if !io {
+            return Ok(vec![requests[0].iter().map(|&v| at_z(v)).collect()]);
+        }
+        let pulldown = requests[0].iter().zip(&values[1]).map(|(&v, low)| low - at_z(v)).collect();
+        let pullup = requests[1].iter().zip(&values[0]).map(|(&v, high)| high - at_z(v)).collect();
+        let clamp = requests[2].iter().map(|&v| at_z(v)).collect();
+        Ok(vec![pulldown, pullup, clamp])
     })
     .with_context(|| format!("{}: the I-V surrogate did not finish", context.label))?;
     let sweeps = round;
 
-    let clamp = run.interpolants.last().expect("the clamp curve is always present").clone();
-    let z_values = run.values.last().expect("clamp values");
-    let split = surrogate::argmin_abs_between(&run.voltages, z_values, 0.0, vdd).context("clamp split")?;
-    let (pulldown, pullup, gnd_clamp, power_clamp) = tables(&run, &clamp, split, vdd, io)?;
-    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps })
+    let clamp = run.curves.last().expect("the clamp curve is always present");
+    let split = surrogate::argmin_abs_between(&clamp.voltages, &clamp.values, 0.0, vdd).context("clamp split")?;
+    let (pulldown, pullup, gnd_clamp, power_clamp) = tables(&run.curves, split, vdd, io)?;
+    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps, state_points })
 }
 
 // The clamp current below the split belongs to [GND Clamp], above it to [POWER Clamp].
@@ -190,41 +286,43 @@ pub fn split_clamp(z: f64, voltage: f64, split: f64) -> (f64, f64) {
 
 type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>);
 
-fn tables(run: &surrogate::SurrogateRun, clamp: &Pchip, split: f64, vdd: f64, io: bool) -> Result<Tables> {
+// Rows on one grid for every table, so that the four stay aligned
+fn tables(curves: &[GuidedCurve], split: f64, vdd: f64, io: bool) -> Result<Tables> {
     let value = |curve: &Pchip, voltage: f64| curve.eval(voltage).expect("rows lie inside the simulated range");
-    let gnd = |voltage: f64| split_clamp(value(clamp, voltage), voltage, split).0;
-    let power = |voltage: f64| split_clamp(value(clamp, voltage), voltage, split).1;
-    let mut curves: Vec<Box<dyn Fn(f64) -> f64 + '_>> = vec![Box::new(gnd), Box::new(power)];
+    let clamp = &curves[curves.len() - 1];
+    let gnd = |voltage: f64| split_clamp(value(&clamp.interpolant, voltage), voltage, split).0;
+    let power = |voltage: f64| split_clamp(value(&clamp.interpolant, voltage), voltage, split).1;
+    let mut references: Vec<Box<dyn Fn(f64) -> f64 + '_>> = vec![Box::new(gnd), Box::new(power)];
     if io {
-        let pulldown = &run.interpolants[0];
-        let pullup = &run.interpolants[1];
-        curves.push(Box::new(move |voltage| value(pulldown, voltage)));
-        curves.push(Box::new(move |voltage| value(pullup, voltage)));
+        references.push(Box::new(|voltage| value(&curves[0].interpolant, voltage)));
+        references.push(Box::new(|voltage| value(&curves[1].interpolant, voltage)));
     }
-    let references: Vec<&dyn Fn(f64) -> f64> = curves.iter().map(|curve| curve.as_ref()).collect();
+    let references: Vec<&dyn Fn(f64) -> f64> = references.iter().map(|curve| curve.as_ref()).collect();
+    let anchors = union(&curves.iter().map(|curve| curve.voltages.clone()).collect::<Vec<_>>());
 
     // the split is always a row, so each clamp table is zero exactly beyond it
-    let below = surrogate::select_rows(&references, &run.voltages, -vdd, split, MAX_ROWS)?;
-    let above = surrogate::select_rows(&references, &run.voltages, split, 2.0 * vdd, MAX_ROWS + 1 - below.len())?;
-    let snapped = |voltage: f64| surrogate::to_grid(voltage, surrogate::RESOLUTION);
-    let grid: Vec<(f64, bool)> = below
-        .into_iter()
-        .chain(above.into_iter().skip(1))
-        .map(|(voltage, _)| (snapped(voltage), run.voltages.iter().any(|&simulated| (simulated - snapped(voltage)).abs() < 1e-9)))
-        .collect();
+    let below = surrogate::select_rows(&references, &anchors, -vdd, split, MAX_ROWS)?;
+    let above = surrogate::select_rows(&references, &anchors, split, 2.0 * vdd, MAX_ROWS + 1 - below.len())?;
+    let grid: Vec<f64> = below.into_iter().chain(above.into_iter().skip(1)).map(|(voltage, _)| surrogate::to_grid(voltage, surrogate::RESOLUTION)).collect();
     if grid.len() > MAX_ROWS {
         bail!("the tables need {} rows, more than {MAX_ROWS}", grid.len());
     }
 
+    let simulated = |curve: &GuidedCurve, voltage: f64| curve.voltages.iter().any(|&point| (point - voltage).abs() < 1e-9);
     let row = |voltage: f64, current: f64, simulated: bool| IvRow { voltage, typ: current, min: None, max: None, simulated };
-    let pad_axis = |curve: &dyn Fn(f64) -> f64| grid.iter().map(|&(voltage, simulated)| row(voltage, curve(voltage), simulated)).collect::<Vec<_>>();
-    let supply_axis = |curve: &dyn Fn(f64) -> f64| grid.iter().rev().map(|&(voltage, simulated)| row(vdd - voltage, curve(voltage), simulated)).collect::<Vec<_>>();
-    let gnd_clamp = pad_axis(references[0]);
-    let power_clamp = supply_axis(references[1]);
+    let pad_axis = |reference: &dyn Fn(f64) -> f64, curve: &GuidedCurve| grid.iter().map(|&voltage| row(voltage, reference(voltage), simulated(curve, voltage))).collect::<Vec<_>>();
+    let supply_axis = |reference: &dyn Fn(f64) -> f64, curve: &GuidedCurve| grid.iter().rev().map(|&voltage| row(vdd - voltage, reference(voltage), simulated(curve, voltage))).collect::<Vec<_>>();
+    let gnd_clamp = pad_axis(references[0], clamp);
+    let power_clamp = supply_axis(references[1], clamp);
     if !io {
         return Ok((Vec::new(), Vec::new(), gnd_clamp, power_clamp));
     }
-    Ok((pad_axis(references[2]), supply_axis(references[3]), gnd_clamp, power_clamp))
+    Ok((pad_axis(references[2], &curves[0]), supply_axis(references[3], &curves[1]), gnd_clamp, power_clamp))
+}
+
+// The grid of the written tables, on the pad axis
+pub fn grid(extraction: &Extraction) -> Vec<f64> {
+    extraction.gnd_clamp.iter().map(|row| row.voltage).collect()
 }
 
 #[cfg(test)]

@@ -40,6 +40,17 @@ enum Command {
         #[arg(long = "corner")]
         corners: Vec<String>,
     },
+    /// DC points and rounds per curve with and without the ramp's guidance, on the same netlist
+    Guidance {
+        #[arg(long, default_value = kit::DEFAULT_KIT)]
+        kit: String,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+        #[arg(long = "buffer")]
+        buffers: Vec<String>,
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+    },
     /// Run one bench under signoff ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
     Bench {
         name: String,
@@ -74,10 +85,14 @@ fn print_figures(figures: &[verify::iv::Figure]) {
     }
 }
 
+const BENCHES: [&str; 3] = ["iv", "agreement", "ccomp"];
+
 fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     match name {
         "iv" => print_figures(&verify::iv::bench(setting)?),
-        other => bail!("there is no bench {other}; the benches are: iv"),
+        "agreement" => print_figures(&verify::agreement::bench(setting)?),
+        "ccomp" => print_figures(&verify::ccomp::bench(setting)?),
+        other => bail!("there is no bench {other}; the benches are: {}", BENCHES.join(", ")),
     }
     Ok(())
 }
@@ -104,6 +119,9 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Characterize { kit, jobs, buffers, corners } => {
             characterize::run(&characterize::Options { root: project_root()?, kit, jobs, buffers, corners })?;
+        }
+        Command::Guidance { kit, jobs, buffers, corners } => {
+            characterize::compare_guidance(&characterize::Options { root: project_root()?, kit, jobs, buffers, corners })?;
         }
         Command::Bench { name, jobs } => {
             let root = project_root()?;
@@ -135,8 +153,10 @@ fn run(cli: Cli) -> Result<()> {
                 std::fs::write(&header, kit.header(corner))?;
                 let cells = folder.join("cells.spice");
                 std::fs::write(&cells, format!("{}\n", anvil::deck::include_line(&root.join(netlist::PREPARED))))?;
-                println!("# corner {}", corner.name);
-                run_bench("iv", &Setting::new(&root, &corner.name, header, cells, folder, jobs)?)?;
+                for bench in BENCHES {
+                    println!("# corner {}, bench {bench}", corner.name);
+                    run_bench(bench, &Setting::new(&root, &corner.name, header.clone(), cells.clone(), folder.join(bench), jobs)?)?;
+                }
             }
         }
         Command::Cost { folders } => {

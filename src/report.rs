@@ -6,6 +6,7 @@ use anyhow::Result;
 use std::fmt::Write as _;
 use std::path::Path;
 
+use crate::characterize::Ramps;
 use crate::iv::Extraction;
 use crate::kit::Corner;
 use crate::vt::Edge;
@@ -16,6 +17,8 @@ pub struct Unit {
     pub corner: Corner,
     pub extraction: Option<Extraction>,
     pub ccomp: Option<f64>,
+    pub ccomp_charge: Option<f64>,
+    pub ramps: Option<Ramps>,
     pub rising: Option<Edge>,
     pub falling: Option<Edge>,
     pub processes: usize,
@@ -43,20 +46,55 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
     for edit in edits {
         let _ = writeln!(text, "  {edit}");
     }
+    if let Some(ramps) = &unit.ramps {
+        let _ = writeln!(text, "\nSlow ramp (1 ms up, 1 ms down, one run per state)");
+        let _ = writeln!(text, "  slope               {:.4} V/ms, largest step between samples {:.4} mV", ramps.slope() * 1e-3, ramps.largest_step() * 1e3);
+        if let Some(farads) = unit.ccomp {
+            let _ = writeln!(text, "  C_comp x slope      {:.5} uA (bound {} uA)", farads * ramps.slope() * 1e6, crate::ramp::GUARD_UA);
+        }
+        match ramps.thresholds {
+            Some(thresholds) => {
+                let _ = writeln!(text, "  Vinh (upward)       {:.4} V", thresholds.vinh);
+                let _ = writeln!(text, "  Vinl (downward)     {:.4} V", thresholds.vinl);
+                let _ = writeln!(text, "  hysteresis          {:.4} V", thresholds.vinh - thresholds.vinl);
+            }
+            None => {
+                let _ = writeln!(text, "  Vinl, Vinh          not measured (no receiver)");
+            }
+        }
+        let _ = writeln!(text, "  findings at the table rows  {}", ramps.differences.len());
+        for difference in &ramps.differences {
+            let _ = writeln!(text, "    {}", crate::ramp::describe(difference));
+        }
+    }
     if let Some(extraction) = &unit.extraction {
         let run = &extraction.run;
-        let _ = writeln!(text, "\nDC method");
-        let _ = writeln!(text, "  simulated voltages  {} in {} rounds ({} sweeps, each state once)", run.voltages.len(), run.rounds, extraction.sweeps);
-        let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", "curve", "points", "rounds", "unresolved");
+        let _ = writeln!(text, "\nDC method, guided by the ramp");
+        let states: Vec<String> = extraction.state_points.iter().map(|(state, count)| format!("{} {count}", state.name())).collect();
+        let _ = writeln!(text, "  rounds              {} ({} sweeps); points simulated per state: {}", run.rounds, extraction.sweeps, states.join(", "));
+        let _ = writeln!(text, "  {:<10} {:>7} {:>8} {:>7} {:>11} {:>9}", "curve", "points", "round 0", "rounds", "unresolved", "findings");
         for curve in &run.curves {
-            let _ = writeln!(text, "  {:<10} {:>7} {:>7} {:>11}", curve.name, curve.points, curve.rounds, curve.unresolved.len());
+            let _ = writeln!(text, "  {:<10} {:>7} {:>8} {:>7} {:>11} {:>9}", curve.name, curve.voltages.len(), curve.initial, curve.rounds, curve.unresolved.len(), curve.findings.len());
+        }
+        for curve in &run.curves {
+            for finding in &curve.findings {
+                let _ = writeln!(
+                    text,
+                    "    {} {:?} between DC points {:.4} V and {:.4} V: at {:.4} V DC {:.4e} A, ramp {:.4e} A",
+                    curve.name, finding.kind, finding.lo, finding.hi, finding.voltage, finding.dc, finding.ramp
+                );
+            }
         }
         let _ = writeln!(text, "  clamp split         {:.4} V", extraction.split);
         let simulated = extraction.gnd_clamp.iter().filter(|row| row.simulated).count();
-        let _ = writeln!(text, "  rows per table      {} ({} sim, {} pred)", extraction.gnd_clamp.len(), simulated, extraction.gnd_clamp.len() - simulated);
+        let _ = writeln!(text, "  rows per table      {} ([GND Clamp]: {} sim, {} pred)", extraction.gnd_clamp.len(), simulated, extraction.gnd_clamp.len() - simulated);
     }
     if let Some(farads) = unit.ccomp {
-        let _ = writeln!(text, "\nC_comp (AC admittance at 10 MHz, V(pad) = VDD / 2)  {:.4} pF", farads * 1e12);
+        let _ = writeln!(text, "\nC_comp at V(pad) = VDD / 2, high impedance");
+        let _ = writeln!(text, "  AC admittance at 10 MHz (written)  {:.4} pF", farads * 1e12);
+        if let Some(charge) = unit.ccomp_charge {
+            let _ = writeln!(text, "  charge of a 1 V/ns ramp of 0.5 V   {:.4} pF ({:+.2} % of the AC value)", charge * 1e12, (charge - farads) / farads * 100.0);
+        }
     }
     let _ = writeln!(text, "\n[Ramp] edges into 50 ohm");
     let _ = writeln!(text, "  {}", edge_line("rising", &unit.rising));
@@ -87,9 +125,9 @@ pub fn summary_name(buffers: &[String], corners: &[String]) -> String {
 
 pub fn write_summary(root: &Path, name: &str, units: &[Unit], totals: &Totals) -> Result<()> {
     let mut text = String::new();
-    let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}", "buffer", "corner", "points", "rounds", "rows", "C_comp_pF", "processes");
+    let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}", "buffer", "corner", "DC ops", "rounds", "rows", "C_comp_pF", "processes");
     for unit in units {
-        let (points, rounds, rows) = unit.extraction.as_ref().map_or((0, 0, 0), |extraction| (extraction.run.voltages.len(), extraction.run.rounds, extraction.gnd_clamp.len()));
+        let (points, rounds, rows) = unit.extraction.as_ref().map_or((0, 0, 0), |extraction| (extraction.state_points.iter().map(|(_, count)| count).sum(), extraction.run.rounds, extraction.gnd_clamp.len()));
         let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9.4} {:>10}", unit.short, unit.corner.name, points, rounds, rows, unit.ccomp.unwrap_or(0.0) * 1e12, unit.processes);
     }
     let _ = writeln!(

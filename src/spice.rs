@@ -186,13 +186,20 @@ impl Runner {
 
     // Measures, and whether ngspice was started for them
     pub fn run_counted(&self, job: &Job) -> Result<(Measures, bool)> {
+        let (measures, _, simulated) = self.run_products(job, &[])?;
+        Ok((measures, simulated))
+    }
+
+    // As run_counted, and the files that the deck writes, kept in the cache beside its measures
+    pub fn run_products(&self, job: &Job, products: &[&str]) -> Result<(Measures, Vec<PathBuf>, bool)> {
         let spiceinit = kit::spiceinit_text();
         let expanded = cache::expand(&job.deck, &self.kit_root, 0).with_context(|| job.label.clone())?;
-        let key = cache::key(&expanded, &spiceinit, &ngspice_version()?);
+        let key = cache::key(&cache::canonical(&expanded).with_context(|| job.label.clone())?, &spiceinit, &ngspice_version()?);
+        let kept: Vec<PathBuf> = products.iter().map(|name| self.cache.product(&key, name)).collect();
         if let Some(measures) = self.cache.get(&key) {
-            if job.expect.iter().all(|name| measures.contains_key(&name.to_ascii_lowercase())) {
+            if job.expect.iter().all(|name| measures.contains_key(&name.to_ascii_lowercase())) && kept.iter().all(|path| path.is_file()) {
                 self.cached.fetch_add(1, Ordering::Relaxed);
-                return Ok((measures, false));
+                return Ok((measures, kept, false));
             }
         }
         let folder = self.runs.join(&job.label);
@@ -219,9 +226,16 @@ impl Runner {
         }
         let measures = parse_output(&stdout, &stderr, &job.expect)
             .with_context(|| format!("{}: see {}", job.label, folder.join(RUN_LOG).display()))?;
+        for (name, path) in products.iter().zip(&kept) {
+            let written = folder.join(name);
+            if !written.is_file() {
+                bail!("{}: the deck did not write {name}; see {}", job.label, folder.join(RUN_LOG).display());
+            }
+            self.cache.put_product(&written, path)?;
+        }
         self.cache.put(&key, &measures)?;
         eprintln!("  ngspice {} done in {seconds:.1} s", job.label);
-        Ok((measures, true))
+        Ok((measures, kept, true))
     }
 
     pub fn install<R: Send>(&self, work: impl FnOnce() -> R + Send) -> R {

@@ -221,3 +221,16 @@ fn logged_time_matches_ngspice_rusage() {
     assert!(own <= logged && logged <= 2.0 * own, "logged {logged} s, ngspice {own} s");
     assert!((runner.ngspice_seconds() - logged).abs() < 2e-3);
 }
+
+// signoff writes the kit's section inlined; its header must key like the characteriser's
+#[test]
+fn signoff_header_keys_like_own_header() {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    let corners = anvil::kit::load_corners(&root()).unwrap();
+    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
+    let signoff = std::fs::read_to_string(root().join("tests/fixtures/signoff/header_typ.spice")).unwrap();
+    let own = anvil::cache::canonical(&kit.header(typ)).unwrap();
+    assert_eq!(own, anvil::cache::canonical(&signoff).unwrap());
+    let min = anvil::kit::find_corner(&corners, "min").unwrap();
+    assert_ne!(own, anvil::cache::canonical(&kit.header(min)).unwrap());
+}

@@ -2,6 +2,8 @@
 // mod.rs: benches that prove the written models
 // ------------------------------------------------------------------
 
+pub mod agreement;
+pub mod ccomp;
 pub mod iv;
 
 use anyhow::{anyhow, bail, Context as _, Result};

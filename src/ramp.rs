@@ -1,0 +1,478 @@
+// ------------------------------------------------------------------
+// ramp.rs: slow-ramp extraction of the pad currents
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, bail, ensure, Context as _, Result};
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+use crate::buffer::State;
+use crate::deck::{number, Context};
+use crate::dut::Dut;
+use crate::spice::Job;
+use crate::surrogate::{self, interp_linear, Guide};
+
+pub const MARGIN: f64 = 0.02;
+pub const SAMPLE_STEP: f64 = 2e-3;
+pub const DESIGN_HALF: f64 = 1e-3;
+pub const GUARD_UA: f64 = 2.0;
+
+const RAW: &str = "ramp.raw";
+const SAMPLES: &str = "ramp.txt";
+
+// ------------------------------------------------------------------
+// Range and step
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Span {
+    pub first: f64,
+    pub last: f64,
+    pub low: f64,
+    pub high: f64,
+}
+
+pub fn span(vdd: f64) -> Span {
+    let (first, last) = (-vdd, 2.0 * vdd);
+    let margin = MARGIN * (last - first);
+    Span { first, last, low: first - margin, high: last + margin }
+}
+
+// Time step for a sample every 2 mV at the deck's 1 ms, three digits, rounded down
+pub fn step(vdd: f64) -> f64 {
+    let range = span(vdd);
+    let exact = SAMPLE_STEP * DESIGN_HALF / (range.high - range.low);
+    let scale = 10f64.powf(exact.log10().floor() - 2.0);
+    (exact / scale).floor() * scale
+}
+
+// ------------------------------------------------------------------
+// Ramp run
+// ------------------------------------------------------------------
+
+// Node of the receiver's output and the level it switches at
+pub type Probe = (String, f64);
+
+pub fn job(context: &Context, dut: &Dut, vdd: f64, state: State, probe: Option<&Probe>) -> Result<Job> {
+    let range = span(vdd);
+    let mut expect: Vec<String> = ["t_up_first", "t_up_last", "t_down_last", "t_down_first"].iter().map(|name| name.to_string()).collect();
+    let mut probes = String::new();
+    let mut vectors = String::new();
+    if let Some((node, level)) = probe {
+        probes += &format!("meas tran vinh find v(pad) when v({node})={} rise=1\n", number(*level));
+        probes += &format!("meas tran vinl find v(pad) when v({node})={} fall=1\n", number(*level));
+        vectors = format!(" v({node})");
+        expect.extend(["vinh".to_string(), "vinl".to_string()]);
+    }
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.source_lines(state));
+    values.insert("dut", dut.instance.clone());
+    values.insert("low", number(range.low));
+    values.insert("high", number(range.high));
+    values.insert("first", number(range.first));
+    values.insert("last", number(range.last));
+    values.insert("step", format!("{:e}", step(vdd)));
+    values.insert("probes", probes);
+    values.insert("vectors", vectors);
+    let deck = context.render("iv_ramp.sp", &format!("slow ramp, state {}", state.name()), values)?;
+    Ok(Job { label: context.job_label(&format!("ramp_{}", state.name())), deck, expect })
+}
+
+// One half of the ramp, voltage strictly increasing
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Half {
+    pub voltages: Vec<f64>,
+    pub currents: Vec<f64>,
+    pub receiver: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Thresholds {
+    pub vinh: f64,
+    pub vinl: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Ramp {
+    pub state: State,
+    pub raw: PathBuf,
+    pub up: Half,
+    pub down: Half,
+    pub slope_up: f64,
+    pub slope_down: f64,
+    pub largest_step: f64,
+    pub thresholds: Option<Thresholds>,
+    pub receiver_crossings: Option<(usize, usize)>,
+}
+
+impl Ramp {
+    // The faster of the two halves, in V/s
+    pub fn slope(&self) -> f64 {
+        self.slope_up.max(self.slope_down)
+    }
+}
+
+pub fn run(context: &Context, dut: &Dut, vdd: f64, state: State, probe: Option<&Probe>) -> Result<(Ramp, bool)> {
+    let job = job(context, dut, vdd, state, probe)?;
+    let (measures, files, simulated) = context.runner.run_products(&job, &[RAW, SAMPLES])?;
+    let range = span(vdd);
+    let slope_up = slope(range.last - range.first, measures["t_up_first"], measures["t_up_last"]).context("upward half")?;
+    let slope_down = slope(range.last - range.first, measures["t_down_last"], measures["t_down_first"]).context("downward half")?;
+    let text = std::fs::read_to_string(&files[1]).with_context(|| format!("reading {}", files[1].display()))?;
+    let columns = samples(&text, probe.map(|(node, _)| node.as_str())).with_context(|| format!("{}: {}", job.label, files[1].display()))?;
+    let largest_step = columns.windows(2).map(|pair| (pair[1].1 - pair[0].1).abs()).fold(0.0, f64::max);
+    let (up, down) = halves(&columns)?;
+    let (thresholds, receiver_crossings) = match probe {
+        Some((_, level)) => (Some(Thresholds { vinh: measures["vinh"], vinl: measures["vinl"] }), Some((crossings(&up.receiver, *level, true), crossings(&down.receiver, *level, false)))),
+        None => (None, None),
+    };
+    Ok((Ramp { state, raw: files[0].clone(), up, down, slope_up, slope_down, largest_step, thresholds, receiver_crossings }, simulated))
+}
+
+// One ramp per state, side by side on the calling pool; the probe goes on the high-impedance ramp
+pub fn run_states(context: &Context, dut: &Dut, vdd: f64, io: bool, probe: Option<&Probe>) -> Result<(Vec<Ramp>, usize)> {
+    use rayon::prelude::*;
+    let states = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
+    let outcomes: Vec<Result<(Ramp, bool)>> = states.par_iter().map(|&state| run(context, dut, vdd, state, if state == State::Z { probe } else { None })).collect();
+    let mut runs = Vec::new();
+    let mut processes = 0;
+    for outcome in outcomes {
+        let (ramp, simulated) = outcome?;
+        processes += usize::from(simulated);
+        runs.push(ramp);
+    }
+    Ok((runs, processes))
+}
+
+fn slope(rise: f64, start: f64, end: f64) -> Result<f64> {
+    ensure!(end > start, "the pad does not cross the table range forward in time ({start} s, then {end} s)");
+    Ok(rise / (end - start))
+}
+
+// wrdata with one time scale and a name line: (time, v(pad), i(vmeas), receiver)
+fn samples(text: &str, receiver: Option<&str>) -> Result<Vec<(f64, f64, f64, f64)>> {
+    let mut lines = text.lines();
+    let names: Vec<String> = lines.next().ok_or_else(|| anyhow!("the sample file is empty"))?.split_whitespace().map(|name| name.to_ascii_lowercase()).collect();
+    let column = |wanted: &str| names.iter().position(|name| name == wanted).ok_or_else(|| anyhow!("the sample file has no column {wanted} (it has {})", names.join(" ")));
+    let time = column("time")?;
+    let pad = column("v(pad)")?;
+    let current = column("i(vmeas)")?;
+    let probe = receiver.map(|node| column(&format!("v({node})"))).transpose()?;
+    let mut rows = Vec::new();
+    for (index, line) in lines.enumerate() {
+        let values: Vec<f64> = line.split_whitespace().map(|word| word.parse::<f64>()).collect::<std::result::Result<_, _>>().map_err(|_| anyhow!("line {} is not a row of numbers", index + 2))?;
+        ensure!(values.len() == names.len() && values.iter().all(|value| value.is_finite()), "line {} holds {} values, {} expected", index + 2, values.len(), names.len());
+        rows.push((values[time], values[pad], values[current], probe.map_or(0.0, |at| values[at])));
+    }
+    ensure!(rows.len() >= 4, "the sample file holds {} rows", rows.len());
+    Ok(rows)
+}
+
+// Split at the highest pad voltage; each half keeps strictly increasing voltages
+fn halves(rows: &[(f64, f64, f64, f64)]) -> Result<(Half, Half)> {
+    let top = rows.iter().enumerate().max_by(|a, b| a.1 .1.total_cmp(&b.1 .1)).map(|(index, _)| index).expect("rows are never empty");
+    ensure!(top > 0 && top + 1 < rows.len(), "the pad does not ramp up and back down");
+    let gather = |part: &mut dyn Iterator<Item = &(f64, f64, f64, f64)>| {
+        let mut half = Half::default();
+        for &(_, voltage, current, receiver) in part {
+            if half.voltages.last().is_none_or(|&last| voltage > last) {
+                half.voltages.push(voltage);
+                half.currents.push(current);
+                half.receiver.push(receiver);
+            }
+        }
+        half
+    };
+    Ok((gather(&mut rows[..=top].iter()), gather(&mut rows[top..].iter().rev())))
+}
+
+// Crossings of a level in one sense, along the half as it ran in time
+fn crossings(values: &[f64], level: f64, rising_in_voltage: bool) -> usize {
+    let ordered: Vec<f64> = if rising_in_voltage { values.to_vec() } else { values.iter().rev().copied().collect() };
+    ordered.windows(2).filter(|pair| if rising_in_voltage { pair[0] < level && pair[1] >= level } else { pair[0] > level && pair[1] <= level }).count()
+}
+
+// ------------------------------------------------------------------
+// Currents at chosen voltages
+// ------------------------------------------------------------------
+
+// Up and down currents at each voltage, read by .measure from the kept raw file
+pub fn read_at(context: &Context, ramp: &Ramp, voltages: &[f64]) -> Result<(Vec<f64>, Vec<f64>)> {
+    ensure!(!voltages.is_empty(), "no voltages to read the ramp at");
+    let mut measures = String::new();
+    let mut expect = Vec::new();
+    for (index, voltage) in voltages.iter().enumerate() {
+        for (half, sense) in [("up", "rise"), ("down", "fall")] {
+            let name = format!("{half}_{index}");
+            measures += &format!("meas tran {name} find i(vmeas) when v(pad)={} {sense}=1\n", number(*voltage));
+            expect.push(name);
+        }
+    }
+    let mut values = BTreeMap::new();
+    values.insert("title", format!("slow ramp read at {} voltages, state {} ({})", voltages.len(), ramp.state.name(), context.label));
+    values.insert("raw", ramp.raw.display().to_string());
+    values.insert("measures", measures);
+    let deck = crate::spice::render(&crate::spice::template(&context.root, "iv_ramp_read.sp")?, &values)?;
+    let job = Job { label: context.job_label(&format!("ramp_{}_read", ramp.state.name())), deck, expect };
+    let measures = context.runner.run(&job)?;
+    let pick = |half: &str| (0..voltages.len()).map(|index| measures[&format!("{half}_{index}")]).collect::<Vec<f64>>();
+    Ok((pick("up"), pick("down")))
+}
+
+// ------------------------------------------------------------------
+// Curves from the states
+// ------------------------------------------------------------------
+
+// A table curve on the upward half: one state less the high-impedance state, or that state alone
+pub fn guide(state: &Half, z: Option<&Half>, low: f64, high: f64) -> Result<Guide> {
+    // one sample either side of the range, so that its ends are inside
+    let first = state.voltages.partition_point(|&voltage| voltage < low).saturating_sub(1);
+    let last = state.voltages.partition_point(|&voltage| voltage <= high).min(state.voltages.len() - 1);
+    let mut voltages = Vec::new();
+    let mut currents = Vec::new();
+    for index in first..=last {
+        let voltage = state.voltages[index];
+        let base = match z {
+            Some(z) => interp_linear(&z.voltages, &z.currents, voltage)?,
+            None => 0.0,
+        };
+        voltages.push(voltage);
+        currents.push(state.currents[index] - base);
+    }
+    Guide::new(voltages, currents)
+}
+
+// ------------------------------------------------------------------
+// Findings
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Pair {
+    DcRamp,
+    UpDown,
+}
+
+impl Pair {
+    fn names(self) -> (&'static str, &'static str) {
+        match self {
+            Pair::DcRamp => ("DC", "ramp"),
+            Pair::UpDown => ("ramp up", "ramp down"),
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Difference {
+    pub what: String,
+    pub pair: Pair,
+    pub low: f64,
+    pub high: f64,
+    pub first: f64,
+    pub second: f64,
+}
+
+// Runs of voltages where two curves differ by more than the tolerance, each
+// with its largest difference; `first` is judged as the reference.
+pub fn differences(what: &str, pair: Pair, voltages: &[f64], first: &[f64], second: &[f64]) -> Result<Vec<Difference>> {
+    ensure!(voltages.len() == first.len() && voltages.len() == second.len(), "{what}: {} voltages, {} and {} values", voltages.len(), first.len(), second.len());
+    ensure!(voltages.windows(2).all(|pair| pair[0] < pair[1]), "{what}: voltages are not increasing");
+    let mut found: Vec<Difference> = Vec::new();
+    let mut open = false;
+    let mut worst = 0.0;
+    for (index, &voltage) in voltages.iter().enumerate() {
+        ensure!(first[index].is_finite() && second[index].is_finite(), "{what}: no value at {voltage} V");
+        let ratio = (second[index] - first[index]).abs() / surrogate::tolerance(first[index]);
+        if ratio <= 1.0 {
+            open = false;
+            continue;
+        }
+        if !open {
+            found.push(Difference { what: what.to_string(), pair, low: voltage, high: voltage, first: first[index], second: second[index] });
+            open = true;
+            worst = 0.0;
+        }
+        let last = found.last_mut().expect("a run is open");
+        last.high = voltage;
+        if ratio > worst {
+            worst = ratio;
+            last.first = first[index];
+            last.second = second[index];
+        }
+    }
+    Ok(found)
+}
+
+pub fn describe(difference: &Difference) -> String {
+    let (first, second) = difference.pair.names();
+    let range = if difference.low == difference.high { format!("at V(pad) = {:.4} V", difference.low) } else { format!("for V(pad) from {:.4} V to {:.4} V", difference.low, difference.high) };
+    format!("{} {range}: {first} {:.4e} A, {second} {:.4e} A", difference.what, difference.first, difference.second)
+}
+
+// DC values of the table curves on the pad axis; the clamp curve is the sum of the two clamp tables
+#[derive(Debug, Clone, Default)]
+pub struct Curves {
+    pub voltages: Vec<f64>,
+    pub pulldown: Option<Vec<f64>>,
+    pub pullup: Option<Vec<f64>>,
+    pub clamp: Vec<f64>,
+}
+
+fn ramp_of(ramps: &[Ramp], state: State) -> Result<&Ramp> {
+    ramps.iter().find(|ramp| ramp.state == state).ok_or_else(|| anyhow!("there is no {} ramp", state.name()))
+}
+
+// One table curve of a ramp half at the given voltages: a state less the high-impedance state
+fn half_curve(half: &Half, z: Option<&Half>, voltages: &[f64]) -> Result<Vec<f64>> {
+    voltages
+        .iter()
+        .map(|&voltage| Ok(interp_linear(&half.voltages, &half.currents, voltage)? - z.map_or(Ok(0.0), |z| interp_linear(&z.voltages, &z.currents, voltage))?))
+        .collect()
+}
+
+// DC against the upward ramp at every table voltage, read by .measure; the
+// upward half against the downward one at every sample, so that a window of
+// two stable states shows whole even where the table has no row inside it.
+pub fn agreement(context: &Context, ramps: &[Ramp], dc: &Curves) -> Result<Vec<Difference>> {
+    let (Some(&low), Some(&high)) = (dc.voltages.first(), dc.voltages.last()) else { bail!("no table voltages to compare at") };
+    let z = ramp_of(ramps, State::Z)?;
+    let z_rows = read_at(context, z, &dc.voltages)?.0;
+    let mut curves: Vec<(&str, &Vec<f64>, &Ramp, Option<&Ramp>, Vec<f64>)> = Vec::new();
+    for (name, values, state) in [("[Pulldown]", &dc.pulldown, State::Low), ("[Pullup]", &dc.pullup, State::High)] {
+        if let Some(values) = values {
+            let ramp = ramp_of(ramps, state)?;
+            let up = read_at(context, ramp, &dc.voltages)?.0;
+            curves.push((name, values, ramp, Some(z), up.iter().zip(&z_rows).map(|(current, base)| current - base).collect()));
+        }
+    }
+    curves.push(("clamps", &dc.clamp, z, None, z_rows.clone()));
+    let mut found = Vec::new();
+    for (name, values, ramp, base, up_rows) in curves {
+        found.extend(differences(name, Pair::DcRamp, &dc.voltages, values, &up_rows)?);
+        let samples: Vec<f64> = ramp.up.voltages.iter().copied().filter(|&voltage| voltage >= low && voltage <= high).collect();
+        let up = half_curve(&ramp.up, base.map(|z| &z.up), &samples)?;
+        let down = half_curve(&ramp.down, base.map(|z| &z.down), &samples)?;
+        found.extend(differences(name, Pair::UpDown, &samples, &up, &down)?);
+    }
+    Ok(found)
+}
+
+// C_comp times the ramp's slope, in uA
+pub fn capacitive_ua(ccomp: f64, slope: f64) -> Result<f64> {
+    ensure!(ccomp.is_finite() && ccomp > 0.0, "C_comp {ccomp} F is not a capacitance");
+    ensure!(slope.is_finite() && slope > 0.0, "ramp slope {slope} V/s is not usable");
+    Ok(ccomp * slope * 1e6)
+}
+
+// A ramp whose capacitive current passes 2 uA is too fast to stand for DC
+pub fn guard(ccomp: f64, slope: f64) -> Result<f64> {
+    let current = capacitive_ua(ccomp, slope)?;
+    ensure!(current <= GUARD_UA, "the slow ramp draws {current:.3} uA through C_comp, more than {GUARD_UA} uA, so it is too fast to stand for DC");
+    Ok(current)
+}
+
+// The receiver must switch once on each half, upward then downward, for its thresholds to hold
+pub fn check_thresholds(ramp: &Ramp) -> Result<()> {
+    if let Some((rises, falls)) = ramp.receiver_crossings {
+        ensure!(rises == 1 && falls == 1, "the receiver crosses half its supply {rises} times upward on the rising half and {falls} times downward on the falling half, not once each");
+    }
+    Ok(())
+}
+
+pub fn check_samples(ramp: &Ramp) -> Result<()> {
+    if ramp.largest_step > SAMPLE_STEP * (1.0 + 1e-6) {
+        bail!("the {} ramp steps {:.3} mV between samples, more than {} mV", ramp.state.name(), ramp.largest_step * 1e3, SAMPLE_STEP * 1e3);
+    }
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn span_and_step() {
+        let range = span(3.3);
+        assert!((range.low + 3.3 + 0.198).abs() < 1e-12 && (range.high - 6.6 - 0.198).abs() < 1e-12);
+        let step = step(3.3);
+        assert!(step <= 2e-3 * 1e-3 / 10.296 && step > 0.99 * 2e-3 * 1e-3 / 10.296, "{step}");
+    }
+
+    #[test]
+    fn guard_just_past_two_microamperes() {
+        let slope = 1.0e4;
+        assert!((guard(2.0e-10, slope).unwrap() - 2.0).abs() < 1e-9);
+        assert!(guard(2.0002e-10, slope).is_err());
+        assert!(capacitive_ua(0.0, slope).is_err() && capacitive_ua(1e-12, f64::NAN).is_err());
+    }
+
+    const SAMPLES: &str = " time v(pad) i(vmeas) v(open_in)\n 0 -1 -1e-3 0\n 1 0 0 0\n 2 1 1e-3 1.8\n 3 0 -1e-6 1.8\n 4 -1 -1e-3 0\n";
+
+    #[test]
+    fn samples_split_into_halves() {
+        let rows = samples(SAMPLES, Some("open_in")).unwrap();
+        let (up, down) = halves(&rows).unwrap();
+        assert_eq!(up.voltages, [-1.0, 0.0, 1.0]);
+        assert_eq!(down.voltages, [-1.0, 0.0, 1.0]);
+        assert_eq!(down.currents, [-1e-3, -1e-6, 1e-3]);
+        assert_eq!(crossings(&up.receiver, 0.9, true), 1);
+        assert_eq!(crossings(&down.receiver, 0.9, false), 1);
+    }
+
+    #[test]
+    fn garbled_samples_fail() {
+        assert!(samples("", None).is_err());
+        assert!(samples(&SAMPLES.replace("i(vmeas)", "i(other)"), None).is_err());
+        assert!(samples(&SAMPLES.replace("1e-3 1.8", "1e-3"), None).is_err());
+        assert!(samples(&SAMPLES.replace("-1e-6", "nan"), None).is_err());
+        assert!(samples(&SAMPLES.replace("-1e-6", "x"), None).is_err());
+        assert!(samples(SAMPLES, Some("missing")).is_err());
+        let rising: Vec<(f64, f64, f64, f64)> = (0..5).map(|index| (index as f64, index as f64, 0.0, 0.0)).collect();
+        assert!(halves(&rising).is_err(), "a ramp that never turns back");
+    }
+
+    #[test]
+    fn receiver_that_switches_twice_fails() {
+        let mut rows = samples(SAMPLES, Some("open_in")).unwrap();
+        rows[1].3 = 1.8;
+        let (up, down) = halves(&rows).unwrap();
+        let ramp = Ramp { state: State::Z, raw: PathBuf::new(), up: up.clone(), down, slope_up: 1.0, slope_down: 1.0, largest_step: 0.0, thresholds: None, receiver_crossings: Some((crossings(&up.receiver, 0.9, true), 1)) };
+        assert!(check_thresholds(&ramp).is_ok(), "one clean rise");
+        let twice = Ramp { receiver_crossings: Some((2, 1)), ..ramp.clone() };
+        assert!(check_thresholds(&twice).is_err());
+        let never = Ramp { receiver_crossings: Some((1, 0)), ..ramp };
+        assert!(check_thresholds(&never).is_err());
+    }
+
+    #[test]
+    fn difference_just_past_the_tolerance() {
+        let voltages = [0.0, 1.0, 2.0];
+        let dc = [1.0e-3, 10.0e-3, 1.0e-3];
+        let near = [1.0e-3 + 0.199e-3, 10.0e-3 + 0.499e-3, 1.0e-3];
+        assert!(differences("t", Pair::DcRamp, &voltages, &dc, &near).unwrap().is_empty());
+        let past = [1.0e-3 + 0.201e-3, 10.0e-3 + 0.501e-3, 1.0e-3];
+        let found = differences("t", Pair::DcRamp, &voltages, &dc, &past).unwrap();
+        assert_eq!(found.len(), 1);
+        assert_eq!((found[0].low, found[0].high), (0.0, 1.0));
+    }
+
+    // The largest difference of a run is kept, whichever comes first
+    #[test]
+    fn worst_of_a_run_in_both_orders() {
+        let voltages = [0.0, 1.0, 2.0, 3.0];
+        let dc = [0.0; 4];
+        let forward = differences("t", Pair::UpDown, &voltages, &dc, &[1e-3, 3e-3, 0.0, 2e-3]).unwrap();
+        let backward = differences("t", Pair::UpDown, &voltages, &dc, &[3e-3, 1e-3, 0.0, 2e-3]).unwrap();
+        assert_eq!(forward.len(), 2);
+        assert_eq!((forward[0].second, backward[0].second), (3e-3, 3e-3));
+        assert_eq!((forward[1].low, forward[1].high), (3.0, 3.0));
+        assert!(describe(&forward[0]).contains("from 0.0000 V to 1.0000 V"));
+        assert!(describe(&forward[1]).contains("at V(pad) = 3.0000 V"));
+    }
+
+    #[test]
+    fn mismatched_or_missing_values_fail() {
+        assert!(differences("t", Pair::DcRamp, &[0.0, 1.0], &[0.0], &[0.0, 0.0]).is_err());
+        assert!(differences("t", Pair::DcRamp, &[1.0, 0.0], &[0.0, 0.0], &[0.0, 0.0]).is_err());
+        assert!(differences("t", Pair::DcRamp, &[0.0, 1.0], &[0.0, f64::NAN], &[0.0, 0.0]).is_err());
+    }
+}

@@ -1,0 +1,82 @@
+// ------------------------------------------------------------------
+// agreement.rs: DC tables against the slow ramp
+// ------------------------------------------------------------------
+
+use anyhow::{bail, Result};
+
+use crate::ibis::{IvRow, ParsedModel};
+use crate::ramp::{self, Curves, Ramp};
+use crate::surrogate::interp_linear;
+use crate::verify::iv::Figure;
+use crate::verify::Setting;
+
+fn at(rows: &[IvRow], voltage: f64) -> Result<f64> {
+    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+    interp_linear(&x, &y, voltage)
+}
+
+// The file's curves on the pad axis at the rows of [GND Clamp]
+pub fn file_curves(model: &ParsedModel, vdd: f64) -> Result<Curves> {
+    if model.gnd_clamp.len() < 2 || model.power_clamp.len() < 2 {
+        bail!("{} has no clamp tables to compare", model.name);
+    }
+    let voltages: Vec<f64> = model.gnd_clamp.iter().map(|row| row.voltage).collect();
+    let mut curves = Curves { voltages: voltages.clone(), ..Default::default() };
+    for &voltage in &voltages {
+        curves.clamp.push(at(&model.gnd_clamp, voltage)? + at(&model.power_clamp, vdd - voltage)?);
+    }
+    if !model.pulldown.is_empty() {
+        curves.pulldown = Some(voltages.iter().map(|&voltage| at(&model.pulldown, voltage)).collect::<Result<_>>()?);
+        curves.pullup = Some(voltages.iter().map(|&voltage| at(&model.pullup, vdd - voltage)).collect::<Result<_>>()?);
+    }
+    Ok(curves)
+}
+
+pub fn worst(values: &[f64]) -> Option<f64> {
+    values.iter().copied().fold(None, |best: Option<f64>, value| Some(best.map_or(value, |best| best.max(value))))
+}
+
+pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
+    let models = crate::verify::declared_models(&setting.root, &setting.corner.name)?;
+    let vdd = setting.corner.vdd;
+    let mut figures = Vec::new();
+    let mut currents = Vec::new();
+    let mut counts = Vec::new();
+    for (buffer, model) in &models {
+        let context = setting.context(&buffer.short);
+        let dut = setting.dut(buffer)?;
+        let probe = buffer.receiver_probe(&setting.corner)?;
+        let (runs, simulated) = setting.runner.install(|| ramp::run_states(&context, &dut, vdd, buffer.is_io(), probe.as_ref()))?;
+        eprintln!("[agreement] {} at {}: {} ramps, {simulated} simulated afresh", buffer.short, setting.corner.name, runs.len());
+        let slope = runs.iter().map(Ramp::slope).fold(0.0, f64::max);
+        let largest_step = runs.iter().map(|run| run.largest_step).fold(0.0, f64::max);
+        let capacitive = ramp::capacitive_ua(model.c_comp, slope)?;
+        let differences = ramp::agreement(&context, &runs, &file_curves(model, vdd)?)?;
+        for difference in &differences {
+            eprintln!("[agreement] {}: {}", buffer.short, ramp::describe(difference));
+        }
+        figures.push(Figure { name: format!("{}_slope_v_per_ms", buffer.short), value: slope * 1e-3 });
+        figures.push(Figure { name: format!("{}_largest_step_mv", buffer.short), value: largest_step * 1e3 });
+        figures.push(Figure { name: format!("{}_capacitive_ua", buffer.short), value: capacitive });
+        figures.push(Figure { name: format!("{}_findings", buffer.short), value: differences.len() as f64 });
+        currents.push(capacitive);
+        counts.push(differences.len() as f64);
+    }
+    let (Some(capacitive), Some(findings)) = (worst(&currents), worst(&counts)) else { bail!("no model was judged") };
+    figures.push(Figure { name: "capacitive_ua".into(), value: capacitive });
+    figures.push(Figure { name: "findings".into(), value: findings });
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_in_both_orders() {
+        assert_eq!(worst(&[0.3, 2.5]), Some(2.5));
+        assert_eq!(worst(&[2.5, 0.3]), Some(2.5));
+        assert_eq!(worst(&[]), None);
+    }
+}

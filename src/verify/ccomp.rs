@@ -1,0 +1,80 @@
+// ------------------------------------------------------------------
+// ccomp.rs: C_comp of the file against both fresh methods
+// ------------------------------------------------------------------
+
+use anyhow::{bail, Context as _, Result};
+
+use crate::ccomp;
+use crate::verify::iv::Figure;
+use crate::verify::{declared_models, Setting};
+
+// The file holds the AC value, so only its rounding may separate the two.
+pub const FILE_PCT: f64 = 1.0;
+
+pub fn worst_of(values: &[f64]) -> Option<f64> {
+    values.iter().fold(None, |worst: Option<f64>, &value| Some(worst.map_or(value, |current| current.max(value))))
+}
+
+// The file's C_comp against the fresh AC value, in %
+pub fn check_file(label: &str, ac: f64, file: f64) -> Result<f64> {
+    let difference = ccomp::compare(ac, file).with_context(|| format!("{label}: C_comp of the file"))?;
+    if difference > FILE_PCT {
+        bail!(
+            "{label}: the file's C_comp of {:.4} pF is {difference:.2} % from the fresh AC value of {:.4} pF, more than {FILE_PCT} %",
+            file * 1e12,
+            ac * 1e12
+        );
+    }
+    Ok(difference)
+}
+
+// ------------------------------------------------------------------
+// Bench
+// ------------------------------------------------------------------
+
+pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
+    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let vdd = setting.corner.vdd;
+    let mut figures = Vec::new();
+    let mut differences = Vec::new();
+    for (buffer, model) in &models {
+        let context = setting.context(&buffer.short);
+        let dut = setting.dut(buffer)?;
+        eprintln!("[ccomp] {} at {}", buffer.short, setting.corner.name);
+        let (ac, charge) = setting
+            .runner
+            .install(|| rayon::join(|| ccomp::measure(&context, &dut, vdd), || ccomp::measure_charge(&context, &dut, vdd)));
+        let (ac, charge) = (ac?.0, charge?.0);
+        check_file(&context.label, ac, model.c_comp)?;
+        let difference = ccomp::compare(ac, charge).with_context(|| context.label.clone())?;
+        for (name, value) in [("ac_pf", ac * 1e12), ("charge_pf", charge * 1e12), ("file_pf", model.c_comp * 1e12), ("pct", difference)] {
+            figures.push(Figure { name: format!("{}_{name}", buffer.short), value });
+        }
+        differences.push(difference);
+    }
+    let Some(worst) = worst_of(&differences) else { bail!("no model was judged") };
+    figures.push(Figure { name: "worst_pct".into(), value: worst });
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_is_taken_in_both_orders() {
+        assert_eq!(worst_of(&[0.4, 7.5]), Some(7.5));
+        assert_eq!(worst_of(&[7.5, 0.4]), Some(7.5));
+        assert_eq!(worst_of(&[3.0]), Some(3.0));
+        assert_eq!(worst_of(&[]), None);
+    }
+
+    #[test]
+    fn file_must_hold_the_ac_value() {
+        assert!(check_file("pad", 1e-12, 1.0099e-12).is_ok());
+        assert!(check_file("pad", 1e-12, 0.9901e-12).is_ok());
+        assert!(check_file("pad", 1e-12, 1.0101e-12).is_err());
+        assert!(check_file("pad", 1e-12, 0.9899e-12).is_err());
+        assert!(check_file("pad", 1e-12, 0.0).is_err());
+    }
+}

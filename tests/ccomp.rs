@@ -1,0 +1,158 @@
+// ------------------------------------------------------------------
+// ccomp.rs: C_comp by ramp charge against plain decks
+// ------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use anvil::buffer::Buffer;
+use anvil::ccomp;
+use anvil::deck::{include_line, Context};
+use anvil::dut::{Dut, Source};
+use anvil::kit::{self, Kit};
+use anvil::netlist;
+use anvil::spice::Runner;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("anvil-ccomp-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn runner(folder: &Path) -> Runner {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
+    Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 1).expect("ngspice is installed")
+}
+
+fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
+    Context { runner, root: root(), header: "* no device models\n.option reltol=1e-4".into(), netlist: String::new(), label: label.into() }
+}
+
+fn plain_dut(instance: &str, data: Option<(f64, f64)>) -> Dut {
+    let sources = data.map(|(low, high)| vec![Source { name: "v_out".into(), node: "n_out".into(), high, low, z: low }]).unwrap_or_default();
+    Dut { sources, instance: instance.into(), data_source: data.map(|_| "v_out".into()) }
+}
+
+fn within(measured: f64, expected: f64, fraction: f64) -> bool {
+    (measured - expected).abs() < fraction * expected.abs()
+}
+
+// ------------------------------------------------------------------
+// Plain decks
+// ------------------------------------------------------------------
+
+#[test]
+fn charge_of_plain_capacitor() {
+    let folder = scratch("capacitor");
+    let runner = runner(&folder);
+    let context = context(&runner, "capacitor");
+    let (farads, simulated) = ccomp::measure_charge(&context, &plain_dut("C1 pad 0 4.7p", None), 3.3).unwrap();
+    assert!(simulated);
+    assert!(within(farads, 4.7e-12, 0.005), "{farads}");
+}
+
+// With tau = 4.7 ns the capacitor is still charging when the window closes
+// 3 ns after the ramp, so the reading is the charge delivered by then,
+// C (0.5 V - d) / 0.5 V, where d is the lag of the capacitor voltage at the
+// window's end. The window is sized for the pad, whose drawn charge settles
+// within about 1.5 ns; a window long enough for this tau would cost 5 times
+// the run time.
+#[test]
+fn charge_behind_resistor_reads_what_the_window_holds() {
+    let folder = scratch("series");
+    let runner = runner(&folder);
+    let context = context(&runner, "series");
+    let (farads, _) = ccomp::measure_charge(&context, &plain_dut("R1 pad mid 1k\nC1 mid 0 4.7p", None), 3.3).unwrap();
+    let tau = 1e3 * 4.7e-12;
+    let slope = ccomp::SWING / ccomp::RAMP_TIME;
+    let lag = slope * tau * (1.0 - (-ccomp::RAMP_TIME / tau).exp()) * (-ccomp::SETTLE / tau).exp();
+    let hand = 4.7e-12 * (ccomp::SWING - lag) / ccomp::SWING;
+    println!("4.7 pF behind 1 kohm reads {:.4} pF, by hand {:.4} pF", farads * 1e12, hand * 1e12);
+    assert!(within(farads, hand, 0.01), "{farads} against {hand}");
+    assert!(farads < 0.6 * 4.7e-12);
+}
+
+// Untreated, the 1 Mohm leak would add 0.3 % and the 10 kohm leak 28 %; taking
+// off only the current before the ramp would leave 7 % of the latter.
+#[test]
+fn leak_to_ground_is_not_counted() {
+    let folder = scratch("leak");
+    let runner = runner(&folder);
+    for resistance in ["1meg", "10k"] {
+        let context = context(&runner, &format!("leak_{resistance}"));
+        let dut = plain_dut(&format!("C1 pad 0 4.7p\nR1 pad 0 {resistance}"), None);
+        let (farads, _) = ccomp::measure_charge(&context, &dut, 3.3).unwrap();
+        assert!(within(farads, 4.7e-12, 0.01), "{resistance}: {farads}");
+    }
+}
+
+// A negative capacitor stands for a swapped sign, which the plausibility check refuses.
+#[test]
+fn swapped_sign_fails() {
+    let folder = scratch("negative");
+    let runner = runner(&folder);
+    let context = context(&runner, "negative");
+    assert!(ccomp::measure_charge(&context, &plain_dut("C1 pad 0 -4.7p", None), 3.3).is_err());
+}
+
+#[test]
+fn tolerances_catch_a_factor_of_two_and_a_swapped_sign() {
+    for fraction in [0.005, 0.01] {
+        assert!(within(4.7e-12 * (1.0 + 0.9 * fraction), 4.7e-12, fraction));
+        for wrong in [2.0 * 4.7e-12, 0.5 * 4.7e-12, -4.7e-12] {
+            assert!(!within(wrong, 4.7e-12, fraction), "{wrong} within {fraction}");
+        }
+    }
+}
+
+#[test]
+fn missing_subcircuit_fails() {
+    let folder = scratch("missing");
+    let runner = runner(&folder);
+    let context = context(&runner, "missing");
+    assert!(ccomp::measure_charge(&context, &plain_dut("X1 pad 0 no_such_subcircuit", None), 3.3).is_err());
+    assert!(std::fs::read_dir(folder.join("cache")).map_or(true, |mut entries| entries.next().is_none()));
+}
+
+// ------------------------------------------------------------------
+// gpiov2 at typ, both methods
+// ------------------------------------------------------------------
+
+fn logged(runner: &Runner, label: &str) -> f64 {
+    let log = std::fs::read_to_string(runner.runs.join(label).join(anvil::spice::RUN_LOG)).unwrap();
+    anvil::spice::logged_seconds(&log).unwrap()
+}
+
+// Needs build/netlist from `anvil netlist`.
+#[test]
+#[ignore]
+fn gpiov2_typ_two_methods() {
+    let root = root();
+    let prepared = root.join(netlist::PREPARED);
+    assert!(prepared.is_file(), "run anvil netlist first");
+    let folder = scratch("gpiov2");
+    let kit = Kit::open(kit::DEFAULT_KIT).unwrap();
+    let corners = kit::load_corners(&root).unwrap();
+    let corner = kit::find_corner(&corners, "typ").unwrap();
+    let buffer = Buffer::load(&root.join("buffers/gpiov2.toml")).unwrap();
+    let ports = netlist::ports(&std::fs::read_to_string(&prepared).unwrap(), &buffer.cell).unwrap();
+    let dut = Dut::from_buffer(&buffer, &ports, corner).unwrap();
+    let runner = runner(&folder);
+    let context = Context { runner: &runner, root: root.clone(), header: kit.header(corner), netlist: include_line(&prepared), label: "gpiov2_typ".into() };
+
+    let (ac, _) = ccomp::measure(&context, &dut, corner.vdd).unwrap();
+    let (charge, _) = ccomp::measure_charge(&context, &dut, corner.vdd).unwrap();
+    let difference = ccomp::compare(ac, charge).unwrap();
+    println!(
+        "gpiov2 typ: AC {:.4} pF in {:.2} s, charge {:.4} pF in {:.2} s, difference {difference:.2} %",
+        ac * 1e12,
+        logged(&runner, "gpiov2_typ_ccomp_ac"),
+        charge * 1e12,
+        logged(&runner, "gpiov2_typ_ccomp_charge")
+    );
+    assert!(difference < 10.0);
+}

@@ -1,0 +1,125 @@
+// ------------------------------------------------------------------
+// ramp.rs: slow-ramp runs against hand calculations and plain decks
+// ------------------------------------------------------------------
+
+use std::path::{Path, PathBuf};
+
+use anvil::buffer::State;
+use anvil::deck::Context;
+use anvil::dut::Dut;
+use anvil::iv::{self, Direction};
+use anvil::kit::Kit;
+use anvil::ramp;
+use anvil::spice::Runner;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("anvil-ramp-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn runner(folder: &Path) -> Runner {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
+    Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 1).expect("ngspice is installed")
+}
+
+fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
+    Context { runner, root: root(), header: "* no device models\n.option reltol=1e-4".into(), netlist: String::new(), label: label.into() }
+}
+
+fn plain_dut(instance: &str) -> Dut {
+    Dut { sources: Vec::new(), instance: instance.into(), data_source: None }
+}
+
+fn case(name: &str) -> String {
+    std::fs::read_to_string(root().join("tests/cases/ramp").join(name)).unwrap()
+}
+
+// Finding R1: the end rows -VDD and 2 VDD are read on both halves
+#[test]
+fn ramp_reads_both_end_rows() {
+    let folder = scratch("ends");
+    let runner = runner(&folder);
+    let context = context(&runner, "ends");
+    let (runs, simulated) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k"), 3.3, false, None).unwrap();
+    assert_eq!(simulated, 1);
+    let voltages = [-3.3, 0.5, 6.6];
+    let (up, down) = ramp::read_at(&context, &runs[0], &voltages).unwrap();
+    for (index, voltage) in voltages.iter().enumerate() {
+        assert!((up[index] - voltage / 1e3).abs() < 1e-8, "up at {voltage} V: {}", up[index]);
+        assert!((down[index] - voltage / 1e3).abs() < 1e-8, "down at {voltage} V: {}", down[index]);
+    }
+    assert!(runs[0].largest_step <= ramp::SAMPLE_STEP * (1.0 + 1e-6), "{} V between samples", runs[0].largest_step);
+    ramp::check_samples(&runs[0]).unwrap();
+    let (_, again) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k"), 3.3, false, None).unwrap();
+    assert_eq!(again, 0, "the second run comes from the cache with its files");
+}
+
+// 10 pF on the pad: i = C dV/dt, positive going up and negative coming down
+#[test]
+fn capacitive_current_matches_hand_calculation() {
+    let folder = scratch("capacitor");
+    let runner = runner(&folder);
+    let context = context(&runner, "capacitor");
+    let (runs, _) = ramp::run_states(&context, &plain_dut("C1 pad 0 10p"), 3.3, false, None).unwrap();
+    let slope = 1.04 * 9.9 / 1e-3;
+    assert!((runs[0].slope_up - slope).abs() < 1e-3 * slope && (runs[0].slope_down - slope).abs() < 1e-3 * slope, "{} and {} V/s", runs[0].slope_up, runs[0].slope_down);
+    let hand = 10e-12 * slope;
+    let (up, down) = ramp::read_at(&context, &runs[0], &[0.0, 3.3]).unwrap();
+    for index in 0..2 {
+        assert!((up[index] - hand).abs() < 0.01 * hand, "up {} A against {hand} A", up[index]);
+        assert!((down[index] + hand).abs() < 0.01 * hand, "down {} A against {} A", down[index], -hand);
+    }
+    let current = ramp::capacitive_ua(10e-12, runs[0].slope()).unwrap();
+    println!("10 pF on the ramp: {current:.5} uA against {:.5} uA by hand", hand * 1e6);
+    assert!((current - hand * 1e6).abs() < 0.01 * hand * 1e6);
+}
+
+// Vinh on the way up at 1.4 V, Vinl on the way down at 1.0 V
+#[test]
+fn schmitt_trigger_thresholds() {
+    let folder = scratch("schmitt");
+    let runner = runner(&folder);
+    let context = context(&runner, "schmitt");
+    let probe = ("out".to_string(), 0.9);
+    let (runs, _) = ramp::run_states(&context, &plain_dut(&case("schmitt.sp")), 1.8, false, Some(&probe)).unwrap();
+    let thresholds = runs[0].thresholds.expect("the probe gives thresholds");
+    println!("Schmitt trigger: Vinh {:.4} V, Vinl {:.4} V", thresholds.vinh, thresholds.vinl);
+    assert!((thresholds.vinh - 1.4).abs() < 5e-3, "Vinh {}", thresholds.vinh);
+    assert!((thresholds.vinl - 1.0).abs() < 5e-3, "Vinl {}", thresholds.vinl);
+    assert_eq!(runs[0].receiver_crossings, Some((1, 1)));
+    ramp::check_thresholds(&runs[0]).unwrap();
+}
+
+// Finding R2 and the direction check: a window where the two halves of the
+// ramp follow different branches. The table is still written, and the
+// window is listed with its range. DC points, each solved afresh, cannot see it.
+#[test]
+fn window_of_two_states_is_a_finding_and_the_table_is_written() {
+    let folder = scratch("window");
+    let runner = runner(&folder);
+    let context = context(&runner, "window");
+    let dut = plain_dut(&case("window.sp"));
+    let vdd = 1.8;
+    let (runs, _) = ramp::run_states(&context, &dut, vdd, false, None).unwrap();
+    let guide = ramp::guide(&runs[0].up, None, -vdd, 2.0 * vdd).unwrap();
+    let extraction = iv::extract(&context, &dut, vdd, false, Some(vec![guide]), "").unwrap();
+    assert!(extraction.gnd_clamp.len() >= 2 && extraction.power_clamp.len() == extraction.gnd_clamp.len());
+    let curves = anvil::characterize::dc_curves(&extraction, false);
+    let differences = ramp::agreement(&context, &runs, &curves).unwrap();
+    for difference in &differences {
+        println!("{}", ramp::describe(difference));
+    }
+    let window: Vec<&ramp::Difference> = differences.iter().filter(|difference| difference.pair == ramp::Pair::UpDown).collect();
+    assert_eq!(window.len(), 1, "{differences:?}");
+    assert!(window[0].low > 0.75 && window[0].low < 0.9 && window[0].high > 1.1 && window[0].high < 1.25, "{:?}", window[0]);
+    assert!(window[0].second > window[0].first, "the downward half carries the closed switch");
+
+    let (sweep, _) = iv::run_sweep(&context, &dut, "dc_both", &[0.9, 1.0, 1.1], &[State::Z], &[Direction::Up, Direction::Down]).unwrap();
+    assert!(iv::direction_findings(&sweep, &[State::Z]).unwrap().is_empty(), "each DC point is solved afresh, so both sweeps agree");
+}

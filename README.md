@@ -12,7 +12,7 @@ writes IBIS 4.2 models, one file per buffer and corner. Each I-V table
 surrogate from as few simulated DC operating points as its error estimate
 allows, and every table row is marked `| sim` or `| pred`. C_comp comes from
 the pad admittance at 10 MHz in high impedance, and [Ramp] from one transient
-edge per direction into 50 ohm.
+edge per direction into 50 ohm. Vinl and Vinh are read from the input path.
 
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`), renders its own decks from the templates in
@@ -21,19 +21,45 @@ results with a nom parser. A failed, missing or unparsed measure, a
 non-convergence or a non-zero exit fails the run, and no failed run is given a
 default. Results of successful runs are cached in `build/cache/` under the
 SHA-256 of the fully expanded deck, so a changed netlist, template or setting
-is simulated afresh.
+is simulated afresh. The key is taken over what ngspice reads (comments
+dropped, the kit's `.lib` section written out), so a bench that renders a deck
+of the characteriser, with signoff's header, reuses its run, and the ramp's
+raw data is kept with it.
 
-The surrogate interpolates the simulated points with a monotone cubic
+Every curve is extracted two ways. A slow ramp of the pad, from 2 % below
+-VDD to 2 % above 2 VDD in 1 ms and back in 1 ms, sampled at least every
+2 mV, is run first, one run per state. It places round 0 of the DC points
+where its curvature needs them, guides later points, and is compared with the
+DC tables. The DC points alone give the table values. Each DC point is an
+independent operating point of one sweep through the chosen voltages, and each
+curve keeps its own points. The high-impedance state is simulated at every
+curve's points, because the driver curves are differences with it.
+
+The surrogate interpolates the DC points with a monotone cubic
 (Fritsch-Carlson) and compares it at each interval's midpoint with a local
 quadratic least-squares fit (nalgebra). An interval whose difference exceeds a
-quarter of the tolerance max(5 %, 0.2 mA) gets one or more new points in the
-next round, within a budget of 80 points per curve and 8 rounds. The table is
-then chosen on one voltage grid so that linear interpolation, as an IBIS
-simulator reads it, stays within a quarter of the tolerance, with at most 100
-rows.
+quarter of the tolerance max(5 %, 0.2 mA), or across which the ramp departs
+from the cubic by more than a quarter of it, gets new points in the next
+round: the midpoint, or the ramp's knee. A departure bracketed by DC points
+closer than 10 mV, or one where both bounding DC points already disagree with
+the ramp, is recorded as a finding and no longer marked. The budget is 80
+points per curve and 8 rounds. The table is then chosen on one voltage grid so
+that linear interpolation, as an IBIS simulator reads it, stays within a
+quarter of the tolerance, with at most 100 rows.
+
+DC and ramp are compared at every table row by `.measure ... find ... when`,
+and the ramp's upward and downward halves at every sample. Where two differ
+by more than the tolerance, the range is a finding in the run report and the
+`.ibs` file's [Notes], with both values. A finding never stops a model being
+written, because the iv bench proves the DC values on their own. The same
+ramps in the high-impedance state give Vinh and Vinl, where the input path's
+output (IN) crosses half of VCCD on the upward and downward halves. C_comp is
+measured a second time by the charge that a 1 V/ns ramp of 0.5 V at VDD / 2
+draws; the file keeps the AC value.
 
 Every written table is proved against fresh ngspice points by the iv bench,
-which `signoff` runs at each corner. The buffers and their pin connections are
+which `signoff` runs at each corner, beside the agreement bench (the ramp's
+capacitive current and the findings) and the C_comp bench (the two methods). The buffers and their pin connections are
 described in `buffers/`, and the corners are read from the locked limits file
 `signoff/anvil.limits.toml`.
 
@@ -75,7 +101,8 @@ The commands of `anvil` are given in the following table.
 |---|---|
 | `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
-| `anvil bench iv` | the iv bench, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
+| `anvil bench NAME` | the bench `iv`, `agreement` or `ccomp`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
+| `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
