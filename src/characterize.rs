@@ -341,17 +341,26 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
         "I-V rows marked sim were simulated at that voltage; pred rows come from".to_string(),
         "the surrogate and are proved against fresh ngspice points by the iv bench.".to_string(),
         format!("The clamp current is split at V(pad) = {:.4} V.", extraction.split),
-        "Each DC point is an independent operating point, simulated once. The upward and downward".to_string(),
-        "halves of a slow ramp (1 ms each way) look for two stable states, and guide the DC points.".to_string(),
+        "Each DC point is an independent operating point, simulated once. The upward and downward halves of a slow ramp (1 ms each way) look for two stable states, and guide the DC points.".to_string(),
     ];
     if let Some(thresholds) = ramps.thresholds {
-        notes.push(format!("Vinl and Vinh are where {} crosses half its supply on the downward and upward", unit.buffer.receiver.as_ref().map_or("the receiver", |receiver| receiver.pin.as_str())));
-        notes.push(format!("halves of the high-impedance ramp; the hysteresis is {:.4} V.", thresholds.vinh - thresholds.vinl));
+        let pin = unit.buffer.receiver.as_ref().map_or("the receiver", |receiver| receiver.pin.as_str());
+        notes.push(format!("Vinl and Vinh are where {pin} crosses half its supply on the downward and upward halves of the high-impedance ramp; the hysteresis is {:.4} V.", thresholds.vinh - thresholds.vinl));
     }
     notes.push(format!("The ramp's capacitive current, C_comp times its dV/dt, is {capacitive:.4} uA."));
-    notes.push(format!("DC and ramp, and the two ramp halves, compared at every row: {} findings.", ramps.differences.len()));
+    notes.push(format!("DC and ramp compared at every row, and the two ramp halves at every sample: {} findings.", ramps.differences.len()));
     for difference in &ramps.differences {
         notes.push(format!("Finding: {}", ramp::describe(difference)));
+    }
+    let departures: Vec<crate::surrogate::Finding> = extraction.run.curves.iter().flat_map(|curve| merged(&curve.findings)).collect();
+    if !departures.is_empty() {
+        notes.push("Where the ramp departs from the DC curve by more than a quarter of the tolerance between DC points that bracket it, the departure is recorded and no longer refined:".to_string());
+    }
+    for departure in &departures {
+        notes.push(format!(
+            "Departure: {} for V(pad) from {:.4} V to {:.4} V: DC {:.4e} A, ramp {:.4e} A at {:.4} V",
+            departure.curve, departure.lo, departure.hi, departure.dc, departure.ramp, departure.voltage
+        ));
     }
     Ok(FileSpec {
         file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
@@ -381,6 +390,24 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
     })
 }
 
+// Neighbouring departures of one kind are one range, with the largest of them
+pub fn merged(findings: &[crate::surrogate::Finding]) -> Vec<crate::surrogate::Finding> {
+    let mut ranges: Vec<crate::surrogate::Finding> = Vec::new();
+    for finding in findings {
+        match ranges.last_mut() {
+            Some(last) if last.kind == finding.kind && last.curve == finding.curve && (finding.lo - last.hi).abs() < 1e-9 => {
+                let size = |item: &crate::surrogate::Finding| (item.ramp - item.dc).abs();
+                if size(finding) > size(last) {
+                    (last.voltage, last.dc, last.ramp) = (finding.voltage, finding.dc, finding.ramp);
+                }
+                last.hi = finding.hi;
+            }
+            _ => ranges.push(finding.clone()),
+        }
+    }
+    ranges
+}
+
 pub fn project_root() -> Result<PathBuf> {
     let here = std::env::current_dir()?;
     if here.join(kit::LIMITS_FILE).is_file() && here.join("buffers").is_dir() {
@@ -392,6 +419,23 @@ pub fn project_root() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn departure(lo: f64, hi: f64, ramp: f64) -> crate::surrogate::Finding {
+        crate::surrogate::Finding { curve: "clamp".into(), lo, hi, voltage: lo, dc: 0.0, ramp, kind: crate::surrogate::Departure::Wide }
+    }
+
+    // Touching ranges merge and keep their largest departure, in both orders
+    #[test]
+    fn departures_merge_when_they_touch() {
+        let forward = merged(&[departure(0.0, 0.1, 1e-3), departure(0.1, 0.2, 3e-3), departure(0.3, 0.4, 2e-3)]);
+        assert_eq!(forward.len(), 2);
+        assert_eq!((forward[0].lo, forward[0].hi, forward[0].ramp), (0.0, 0.2, 3e-3));
+        let backward = merged(&[departure(0.0, 0.1, 3e-3), departure(0.1, 0.2, 1e-3)]);
+        assert_eq!((backward[0].hi, backward[0].ramp), (0.2, 3e-3));
+        let mut other = departure(0.1, 0.2, 1e-3);
+        other.kind = crate::surrogate::Departure::Bracketed;
+        assert_eq!(merged(&[departure(0.0, 0.1, 3e-3), other]).len(), 2);
+    }
 
     fn buffers() -> Vec<Buffer> {
         let small: Buffer = toml::from_str(include_str!("../tests/cases/buffer/small.toml")).unwrap();
