@@ -110,12 +110,16 @@ fn canonical_lines(input: &str, base: Option<&Path>, depth: usize, text: &mut St
                 let assignments: Vec<&str> = words.collect();
                 if assignments.iter().all(|item| item.contains('=') && !item.contains('{') && !item.ends_with('=') && !item.starts_with('=')) {
                     for item in assignments {
-                        *text += &format!(".param {item}\n");
+                        let (name, value) = item.split_once('=').expect("every item holds =");
+                        *text += &format!(".param {name}={}\n", plain_number(value));
                     }
                 } else {
                     *text += line;
                     text.push('\n');
                 }
+            }
+            ".temp" if line.split_whitespace().count() == 2 => {
+                *text += &format!(".temp {}\n", plain_number(line.split_whitespace().nth(1).expect("two words")));
             }
             _ => {
                 *text += line;
@@ -124,6 +128,14 @@ fn canonical_lines(input: &str, base: Option<&Path>, depth: usize, text: &mut St
         }
     }
     Ok(())
+}
+
+// 3.0 and 3 are one value to ngspice; a word that is no plain number stays as written
+fn plain_number(word: &str) -> String {
+    match word.parse::<f64>() {
+        Ok(value) if value.is_finite() => format!("{value}"),
+        _ => word.to_string(),
+    }
 }
 
 fn lib_section(library: &str, name: &str) -> Option<String> {
@@ -272,5 +284,7 @@ mod tests {
     fn param_with_expression_stays_whole() {
         assert_eq!(canonical(".param a={b * 2} c=1\n").unwrap(), ".param a={b * 2} c=1\n");
         assert_eq!(canonical(".PARAM a=1 c=2\n").unwrap(), ".param a=1\n.param c=2\n");
+        assert_eq!(canonical(".param vdd=3.0 w=1u\n.temp 100.0\n").unwrap(), ".param vdd=3\n.param w=1u\n.temp 100\n");
+        assert_ne!(canonical(".param vdd=3.0\n").unwrap(), canonical(".param vdd=3.01\n").unwrap());
     }
 }

@@ -377,6 +377,22 @@ mod tests {
         assert!(lines.contains("alter v_out dc = 0\nalter v_oe_n dc = 1.8\ndc vidx"));
     }
 
+    // Each state sweeps its own stretch; a stretch of one borrows a neighbour
+    #[test]
+    fn lists_sweep_their_own_stretches() {
+        let lists = [(State::High, vec![0.5]), (State::Low, vec![]), (State::Z, vec![-1.0, 0.5, 2.0])];
+        let (lines, voltages, names) = list_lines(&three_state_dut(), &lists).unwrap();
+        assert_eq!(voltages, [0.5, -1.0, 0.5, 2.0]);
+        let sweeps: Vec<&str> = lines.lines().filter(|line| line.starts_with("dc ")).collect();
+        assert_eq!(sweeps, ["dc vidx 0 1 1", "dc vidx 1 3 1"]);
+        assert_eq!(names, [vec!["high_up_0".to_string()], vec![], vec!["z_up_1".to_string(), "z_up_2".into(), "z_up_3".into()]]);
+        assert!(lines.contains("meas dc high_up_0 find i(vmeas) at=0\n"));
+        let last = [(State::High, vec![-1.0, 0.0]), (State::Z, vec![3.0])];
+        let (lines, _, _) = list_lines(&three_state_dut(), &last).unwrap();
+        assert!(lines.contains("dc vidx 1 2 1"), "{lines}");
+        assert!(list_lines(&three_state_dut(), &[(State::Z, vec![])]).is_err());
+    }
+
     #[test]
     fn sweep_without_points_fails() {
         assert!(sweep_lines(&three_state_dut(), 0, &[State::Z], &DC_SWEEP).is_err());

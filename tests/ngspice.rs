@@ -222,15 +222,16 @@ fn logged_time_matches_ngspice_rusage() {
     assert!((runner.ngspice_seconds() - logged).abs() < 2e-3);
 }
 
-// signoff writes the kit's section inlined; its header must key like the characteriser's
+// signoff writes the kit's section inlined and its own numbers (3.0 for 3);
+// its header must key like the characteriser's at every corner
 #[test]
 fn signoff_header_keys_like_own_header() {
     let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
     let corners = anvil::kit::load_corners(&root()).unwrap();
-    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
-    let signoff = std::fs::read_to_string(root().join("tests/fixtures/signoff/header_typ.spice")).unwrap();
-    let own = anvil::cache::canonical(&kit.header(typ)).unwrap();
-    assert_eq!(own, anvil::cache::canonical(&signoff).unwrap());
-    let min = anvil::kit::find_corner(&corners, "min").unwrap();
-    assert_ne!(own, anvil::cache::canonical(&kit.header(min)).unwrap());
+    for corner in &corners {
+        let signoff = std::fs::read_to_string(root().join(format!("tests/fixtures/signoff/header_{}.spice", corner.name))).unwrap();
+        assert_eq!(anvil::cache::canonical(&kit.header(corner)).unwrap(), anvil::cache::canonical(&signoff).unwrap(), "corner {}", corner.name);
+    }
+    let typ = anvil::cache::canonical(&kit.header(&corners[0])).unwrap();
+    assert_ne!(typ, anvil::cache::canonical(&kit.header(&corners[1])).unwrap());
 }
