@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------
 
 use anyhow::{anyhow, bail, Context as _, Result};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -27,30 +27,9 @@ enum Command {
         kit: String,
     },
     /// Characterise every declared buffer and corner and write build/ibis/*.ibs
-    Characterize {
-        #[arg(long, default_value = kit::DEFAULT_KIT)]
-        kit: String,
-        /// ngspice processes at once
-        #[arg(long, default_value_t = 2)]
-        jobs: usize,
-        /// only these buffers (short names)
-        #[arg(long = "buffer")]
-        buffers: Vec<String>,
-        /// only these corners
-        #[arg(long = "corner")]
-        corners: Vec<String>,
-    },
+    Characterize(Selection),
     /// DC points and rounds per curve with and without the ramp's guidance, on the same netlist
-    Guidance {
-        #[arg(long, default_value = kit::DEFAULT_KIT)]
-        kit: String,
-        #[arg(long, default_value_t = 2)]
-        jobs: usize,
-        #[arg(long = "buffer")]
-        buffers: Vec<String>,
-        #[arg(long = "corner")]
-        corners: Vec<String>,
-    },
+    Guidance(Selection),
     /// Run one bench under signoff ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
     Bench {
         name: String,
@@ -73,6 +52,27 @@ enum Command {
         #[arg(required = true)]
         folders: Vec<PathBuf>,
     },
+}
+
+#[derive(Args)]
+struct Selection {
+    #[arg(long, default_value = kit::DEFAULT_KIT)]
+    kit: String,
+    /// ngspice processes at once
+    #[arg(long, default_value_t = 2)]
+    jobs: usize,
+    /// only these buffers (short names)
+    #[arg(long = "buffer")]
+    buffers: Vec<String>,
+    /// only these corners
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+}
+
+impl Selection {
+    fn options(self) -> Result<characterize::Options> {
+        Ok(characterize::Options { root: project_root()?, kit: self.kit, jobs: self.jobs, buffers: self.buffers, corners: self.corners })
+    }
 }
 
 fn environment(name: &str) -> Result<String> {
@@ -117,12 +117,8 @@ fn run(cli: Cli) -> Result<()> {
                 eprintln!("edit {line}");
             }
         }
-        Command::Characterize { kit, jobs, buffers, corners } => {
-            characterize::run(&characterize::Options { root: project_root()?, kit, jobs, buffers, corners })?;
-        }
-        Command::Guidance { kit, jobs, buffers, corners } => {
-            characterize::compare_guidance(&characterize::Options { root: project_root()?, kit, jobs, buffers, corners })?;
-        }
+        Command::Characterize(selection) => characterize::run(&selection.options()?)?,
+        Command::Guidance(selection) => characterize::compare_guidance(&selection.options()?)?,
         Command::Bench { name, jobs } => {
             let root = project_root()?;
             let setting = Setting::new(

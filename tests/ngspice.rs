@@ -5,38 +5,14 @@
 use std::path::{Path, PathBuf};
 
 use anvil::buffer::State;
-use anvil::deck::Context;
-use anvil::dut::{Dut, Source};
 use anvil::iv::{self, Direction};
 use anvil::kit::Kit;
-use anvil::spice::Runner;
 use anvil::vt::{self, Fixture};
 use anvil::{ccomp, ibis, netlist};
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("anvil-ngspice-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-fn runner(folder: &Path) -> Runner {
-    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
-    Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 1).expect("ngspice is installed")
-}
-
-fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
-    Context { runner, root: root(), header: "* no device models\n.option reltol=1e-4".into(), netlist: String::new(), label: label.into() }
-}
-
-fn plain_dut(instance: &str, data: Option<(f64, f64)>) -> Dut {
-    let sources = data.map(|(low, high)| vec![Source { name: "v_out".into(), node: "n_out".into(), high, low, z: low }]).unwrap_or_default();
-    Dut { sources, instance: instance.into(), data_source: data.map(|_| "v_out".into()) }
-}
+use common::{context, plain_dut, root, runner, scratch};
 
 // Plain decks
 #[test]

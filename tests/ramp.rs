@@ -2,39 +2,13 @@
 // ramp.rs: slow-ramp runs against hand calculations and plain decks
 // ------------------------------------------------------------------
 
-use std::path::{Path, PathBuf};
-
 use anvil::buffer::State;
-use anvil::deck::Context;
-use anvil::dut::Dut;
 use anvil::iv::{self, Direction};
-use anvil::kit::Kit;
 use anvil::ramp;
-use anvil::spice::Runner;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
+mod common;
 
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("anvil-ramp-{name}-{}", std::process::id()));
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-fn runner(folder: &Path) -> Runner {
-    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
-    Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 1).expect("ngspice is installed")
-}
-
-fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
-    Context { runner, root: root(), header: "* no device models\n.option reltol=1e-4".into(), netlist: String::new(), label: label.into() }
-}
-
-fn plain_dut(instance: &str) -> Dut {
-    Dut { sources: Vec::new(), instance: instance.into(), data_source: None }
-}
+use common::{context, plain_dut, root, runner, scratch};
 
 fn case(name: &str) -> String {
     std::fs::read_to_string(root().join("tests/cases/ramp").join(name)).unwrap()
@@ -46,7 +20,7 @@ fn ramp_reads_both_end_rows() {
     let folder = scratch("ends");
     let runner = runner(&folder);
     let context = context(&runner, "ends");
-    let (runs, simulated) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k"), 3.3, false, None).unwrap();
+    let (runs, simulated) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, None).unwrap();
     assert_eq!(simulated, 1);
     let voltages = [-3.3, 0.5, 6.6];
     let (up, down) = ramp::read_at(&context, &runs[0], &voltages).unwrap();
@@ -56,7 +30,7 @@ fn ramp_reads_both_end_rows() {
     }
     assert!(runs[0].largest_step <= ramp::SAMPLE_STEP * (1.0 + 1e-6), "{} V between samples", runs[0].largest_step);
     ramp::check_samples(&runs[0]).unwrap();
-    let (_, again) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k"), 3.3, false, None).unwrap();
+    let (_, again) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, None).unwrap();
     assert_eq!(again, 0, "the second run comes from the cache with its files");
 }
 
@@ -66,7 +40,7 @@ fn capacitive_current_matches_hand_calculation() {
     let folder = scratch("capacitor");
     let runner = runner(&folder);
     let context = context(&runner, "capacitor");
-    let (runs, _) = ramp::run_states(&context, &plain_dut("C1 pad 0 10p"), 3.3, false, None).unwrap();
+    let (runs, _) = ramp::run_states(&context, &plain_dut("C1 pad 0 10p", None), 3.3, false, None).unwrap();
     let slope = 1.04 * 9.9 / 1e-3;
     assert!((runs[0].slope_up - slope).abs() < 1e-3 * slope && (runs[0].slope_down - slope).abs() < 1e-3 * slope, "{} and {} V/s", runs[0].slope_up, runs[0].slope_down);
     let hand = 10e-12 * slope;
@@ -87,7 +61,7 @@ fn schmitt_trigger_thresholds() {
     let runner = runner(&folder);
     let context = context(&runner, "schmitt");
     let probe = ("out".to_string(), 0.9);
-    let (runs, _) = ramp::run_states(&context, &plain_dut(&case("schmitt.sp")), 1.8, false, Some(&probe)).unwrap();
+    let (runs, _) = ramp::run_states(&context, &plain_dut(&case("schmitt.sp"), None), 1.8, false, Some(&probe)).unwrap();
     let thresholds = runs[0].thresholds.expect("the probe gives thresholds");
     println!("Schmitt trigger: Vinh {:.4} V, Vinl {:.4} V", thresholds.vinh, thresholds.vinl);
     assert!((thresholds.vinh - 1.4).abs() < 5e-3, "Vinh {}", thresholds.vinh);
@@ -104,7 +78,7 @@ fn window_of_two_states_is_a_finding_and_the_table_is_written() {
     let folder = scratch("window");
     let runner = runner(&folder);
     let context = context(&runner, "window");
-    let dut = plain_dut(&case("window.sp"));
+    let dut = plain_dut(&case("window.sp"), None);
     let vdd = 1.8;
     let (runs, _) = ramp::run_states(&context, &dut, vdd, false, None).unwrap();
     let guide = ramp::guide(&runs[0].up, None, -vdd, 2.0 * vdd).unwrap();

@@ -131,40 +131,67 @@ The repository is laid out as follows.
 ## 6 Figures
 
 The figures below come from one run of `.ci/run` on a clean clone (commit
-"Compare the logged ngspice time with ngspice's own analysis time",
-2026-12-20, on this project's 8-core machine, one characterisation process a
-corner with `--jobs 2` each): the characterisation reports in `build/report/`,
-the iv bench under `signoff run`, and `anvil cost` on the run logs. The
+"Key signoff's numbers as the characteriser writes them", 2026-12-20, on this
+project's 8-core machine, one characterisation process a corner with
+`--jobs 2` each): the characterisation reports in `build/report/`, the
+benches under `signoff run`, and `anvil cost` on the run logs. The
 unseen-point ratio is abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and
 the sign-off bound is 1.0.
 
 | figure | typ | min | max |
 |---|---|---|---|
-| simulated DC voltages (rounds) | 71 (6) | 66 (5) | 72 (4) |
-| points asked by pulldown, pullup, clamp curves | 29, 29, 67 | 29, 28, 63 | 28, 32, 63 |
-| rounds of pulldown, pullup, clamp curves | 4, 3, 6 | 3, 4, 5 | 4, 4, 4 |
-| table rows (sim, pred) | 79 (52, 27) | 76 (51, 25) | 76 (53, 23) |
-| clamp split, V(pad) | 0.8250 V | 0.1875 V | 1.8000 V |
-| C_comp, AC at 10 MHz | 0.6064 pF | 0.6026 pF | 0.6128 pF |
+| ramp slope, largest step between samples | 10.296 V/ms, 1.997 mV | 9.360 V/ms, 1.994 mV | 11.232 V/ms, 1.999 mV |
+| C_comp times the ramp's slope (bound 2 uA) | 0.0062 uA | 0.0056 uA | 0.0069 uA |
+| findings at the table rows (DC and ramp, ramp halves) | 0 | 0 | 0 |
+| ramp departures bracketed between DC points | none | clamp, 1.7848 to 1.7858 V | none |
+| Vinh, Vinl (hysteresis) | 1.9118, 1.3128 V (0.599 V) | 1.7858, 1.2381 V (0.548 V) | 2.0173, 1.3806 V (0.637 V) |
+| DC points of pulldown, pullup, clamp (of them round 0) | 31, 30, 53 (19, 18, 39) | 27, 28, 55 (19, 20, 42) | 33, 31, 53 (20, 20, 37) |
+| DC rounds in all; of pulldown, pullup, clamp | 3; 3, 3, 3 | 3; 3, 2, 2 | 3; 3, 2, 3 |
+| DC operating points of high, low, high impedance | 30, 31, 106 | 28, 27, 102 | 31, 33, 109 |
+| table rows (sim, pred in [GND Clamp]) | 68 (38, 30) | 67 (40, 27) | 69 (36, 33) |
+| clamp split, V(pad) | 1.6500 V | 0.8929 V | 1.2000 V |
+| C_comp, AC at 10 MHz (written) | 0.6064 pF | 0.6026 pF | 0.6128 pF |
+| C_comp, charge of a 1 V/ns ramp of 0.5 V | 0.6105 pF (+0.68 %) | 0.6165 pF (+2.30 %) | 0.6148 pF (+0.33 %) |
 | [Ramp] dV/dt rising, falling | 0.476, 0.276 V/ns | 0.311, 0.108 V/ns | 0.221, 0.530 V/ns |
-| ngspice processes of the characteriser | 11 | 10 | 9 |
-| ngspice time of the characteriser (of it DC) | 535 s (312 s) | 496 s (288 s) | 727 s (464 s) |
-| fresh voltages of the iv bench | 187 | 182 | 180 |
-| ngspice time of the iv bench | 627 s | 642 s | 836 s |
-| iv worst ratio (table) | 0.285 ([Pullup]) | 0.334 ([Pullup]) | 0.720 ([GND Clamp]) |
+| ngspice time of the characteriser: ramps, DC, rest | 691, 121, 150 s | 650, 105, 149 s | 710, 181, 186 s |
+| fresh voltages of the iv bench | 213 | 211 | 215 |
+| ngspice time of the iv bench | 300 s | 320 s | 433 s |
+| iv worst ratio (table) | 0.248 ([Pullup]) | 0.250 ([POWER Clamp]) | 0.273 ([Pullup]) |
 
-The same run took 56 s to build, 57 s for the tests, 463 s to characterise the
-three corners side by side and 864 s for `signoff run`, 1440 s in all. Its
-ngspice time was 1758 s for the characterisation and 2105 s for the benches,
-64 minutes against the budget of 100 CPU-minutes. Each ngspice process runs on
-one thread, so the wall time that its log records bounds its CPU time. Both planted faults were caught on
-value by iv_unseen (pulldown sign flipped: 40.2 at min; currents in mA written
-as A: 20700 at max), and neither simulated anything afresh.
+The same run took 25 s to build, 26 s for the tests, 654 s to characterise the
+three corners side by side and 506 s for `signoff run`, 1212 s in all. Its
+ngspice time was 2944 s for the characterisation and 1155 s under signoff,
+68 minutes against the budget of 100 CPU-minutes of architecture section 12.
+Each ngspice process runs on one thread, so the wall time that its log records
+bounds its CPU time. The slow ramps cost 209 to 248 s a state, 2051 s in all,
+and the DC points 407 s, against 1064 s in the clean-clone run before the ramp
+guided them (commit "Compare the logged ngspice time with ngspice's own
+analysis time"). The
+agreement and C_comp benches render the characteriser's decks with signoff's
+header and take their runs from the cache, so under signoff only the iv bench
+and the planted faults simulate. All three planted faults were caught on value:
+pulldown sign flipped by iv_unseen (40.2 at max), currents in mA written as A
+by iv_unseen (20253 at max), and the ramp raised to nanoseconds by ramp_guard
+(564 to 688 uA), whose nine 10 ns ramps took 103 s.
+
+The ramp's guidance is compared with the even 25-point start of the DC
+points by `anvil guidance`, which runs both surrogates on the same netlist in
+one process (one process a corner, side by side, 2026-12-20). The guidance
+cuts the rounds from 5 or 6 to 3, and places points where the ramp bends (a
+31 mV step that the DC indicator alone misses is resolved, see
+`tests/misses.rs`), but it does not save DC points on gpiov2.
+
+| curve: DC points (rounds) | typ guided | typ unguided | min guided | min unguided | max guided | max unguided |
+|---|---|---|---|---|---|---|
+| pulldown | 31 (3) | 25 (1) | 27 (3) | 31 (4) | 33 (3) | 25 (1) |
+| pullup | 30 (3) | 28 (2) | 28 (2) | 27 (3) | 31 (2) | 37 (5) |
+| clamp | 53 (3) | 67 (6) | 55 (2) | 65 (5) | 53 (3) | 66 (4) |
+| operating points of all states (rounds) | 167 (3) | 121 (6) | 157 (3) | 129 (5) | 173 (3) | 140 (5) |
 
 Each DC point costs a full operating point, because ngspice's HSPICE
 compatibility (`ngbehavior=hsa`, as the kit and signoff run it) solves every
 `.dc` point afresh. A downward sweep would repeat the upward one point for
-point, so each chosen point is simulated once, and the check for two stable
-states is left to the halves of the slow ramp. At -40 C a point takes a gmin
+point, so each chosen point is simulated once, and two stable states are
+looked for by the halves of the slow ramp. At -40 C a point takes a gmin
 ladder, so the max corner costs about one and a half times the others. The DC
 decks go straight to coarse gmin steps, which leaves the solution as it was.
