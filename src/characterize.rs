@@ -316,11 +316,16 @@ pub fn guides(runs: &[Ramp], vdd: f64, io: bool) -> Result<Vec<crate::surrogate:
 
 // The written tables' DC values on the pad axis, at their rows
 pub fn dc_curves(extraction: &Extraction, io: bool) -> ramp::Curves {
-    let voltages = iv::grid(extraction);
-    let power: Vec<f64> = extraction.power_clamp.iter().rev().map(|row| row.typ).collect();
-    let clamp = extraction.gnd_clamp.iter().zip(&power).map(|(gnd, power)| gnd.typ + power).collect();
-    let pullup = io.then(|| extraction.pullup.iter().rev().map(|row| row.typ).collect::<Vec<f64>>());
-    let pulldown = io.then(|| extraction.pulldown.iter().map(|row| row.typ).collect::<Vec<f64>>());
+    let rows = |table: &[crate::ibis::IvRow]| table.to_vec();
+    pad_axis_curves(&rows(&extraction.pulldown), &rows(&extraction.pullup), &rows(&extraction.gnd_clamp), &rows(&extraction.power_clamp), io)
+}
+
+// Tables on one grid: [Pullup] and [POWER Clamp] run the other way, VDD-relative
+pub fn pad_axis_curves(pulldown: &[crate::ibis::IvRow], pullup: &[crate::ibis::IvRow], gnd: &[crate::ibis::IvRow], power: &[crate::ibis::IvRow], io: bool) -> ramp::Curves {
+    let voltages = gnd.iter().map(|row| row.voltage).collect();
+    let clamp = gnd.iter().zip(power.iter().rev()).map(|(gnd, power)| gnd.typ + power.typ).collect();
+    let pullup = io.then(|| pullup.iter().rev().map(|row| row.typ).collect::<Vec<f64>>());
+    let pulldown = io.then(|| pulldown.iter().map(|row| row.typ).collect::<Vec<f64>>());
     ramp::Curves { voltages, pulldown, pullup, clamp }
 }
 
@@ -343,9 +348,12 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
         format!("The clamp current is split at V(pad) = {:.4} V.", extraction.split),
         "Each DC point is an independent operating point, simulated once. The upward and downward halves of a slow ramp (1 ms each way) look for two stable states, and guide the DC points.".to_string(),
     ];
-    if let Some(thresholds) = ramps.thresholds {
-        let pin = unit.buffer.receiver.as_ref().map_or("the receiver", |receiver| receiver.pin.as_str());
-        notes.push(format!("Vinl and Vinh are where {pin} crosses half its supply on the downward and upward halves of the high-impedance ramp; the hysteresis is {:.4} V.", thresholds.vinh - thresholds.vinl));
+    match ramps.thresholds {
+        Some(thresholds) => {
+            let pin = unit.buffer.receiver.as_ref().map_or("the receiver", |receiver| receiver.pin.as_str());
+            notes.push(format!("Vinl and Vinh are where {pin} crosses half its supply on the downward and upward halves of the high-impedance ramp; the hysteresis is {:.4} V.", thresholds.vinh - thresholds.vinl));
+        }
+        None => notes.push("Vinl and Vinh are not measured, because the buffer description names no receiver, so the IBIS defaults apply.".to_string()),
     }
     notes.push(format!("The ramp's capacitive current, C_comp times its dV/dt, is {capacitive:.4} uA."));
     notes.push(format!("DC and ramp compared at every row, and the two ramp halves at every sample: {} findings.", ramps.differences.len()));
@@ -435,6 +443,26 @@ mod tests {
         let mut other = departure(0.1, 0.2, 1e-3);
         other.kind = crate::surrogate::Departure::Bracketed;
         assert_eq!(merged(&[departure(0.0, 0.1, 3e-3), other]).len(), 2);
+    }
+
+    fn row(voltage: f64, typ: f64) -> crate::ibis::IvRow {
+        crate::ibis::IvRow { voltage, typ, min: None, max: None, simulated: true }
+    }
+
+    // VDD = 3 V, rows at 0, 1 and 3 V on the pad: the VDD-relative tables
+    // are read backwards, so each pad voltage gets its own row
+    #[test]
+    fn pad_axis_reverses_the_supply_tables() {
+        let pulldown = [row(0.0, 0.0), row(1.0, 10e-3), row(3.0, 20e-3)];
+        let pullup = [row(0.0, 0.0), row(2.0, -15e-3), row(3.0, -30e-3)];
+        let gnd = [row(0.0, -1e-3), row(1.0, 0.0), row(3.0, 0.0)];
+        let power = [row(0.0, 5e-3), row(2.0, 0.0), row(3.0, 0.0)];
+        let curves = pad_axis_curves(&pulldown, &pullup, &gnd, &power, true);
+        assert_eq!(curves.voltages, [0.0, 1.0, 3.0]);
+        assert_eq!(curves.pullup.unwrap(), [-30e-3, -15e-3, 0.0]);
+        assert_eq!(curves.pulldown.unwrap(), [0.0, 10e-3, 20e-3]);
+        assert_eq!(curves.clamp, [-1e-3, 0.0, 5e-3]);
+        assert!(pad_axis_curves(&pulldown, &pullup, &gnd, &power, false).pullup.is_none());
     }
 
     fn buffers() -> Vec<Buffer> {
