@@ -72,41 +72,17 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ibis::ModelType;
-
-    fn row(voltage: f64, typ: f64) -> IvRow {
-        IvRow { voltage, typ, min: None, max: None, simulated: true }
-    }
-
-    // VDD = 3 V; every value differs, so a table read on the wrong axis shows
-    fn model() -> ParsedModel {
-        ParsedModel {
-            name: "test".into(),
-            model_type: ModelType::Io,
-            polarity_non_inverting: Some(true),
-            enable_active_low: Some(true),
-            c_comp: 1e-12,
-            voltage_range: 3.0,
-            temperature: Some(25.0),
-            pulldown: vec![row(-3.0, -0.30), row(0.0, 0.001), row(3.0, 0.05), row(6.0, 0.40)],
-            pullup: vec![row(-3.0, 0.20), row(0.0, -0.002), row(3.0, -0.04), row(6.0, -0.35)],
-            gnd_clamp: vec![row(-3.0, -2.0), row(0.0, -1e-6), row(1.0, 0.0), row(6.0, 0.0)],
-            power_clamp: vec![row(-3.0, 1.5), row(2.0, 0.0), row(6.0, 0.0)],
-            ramp: None,
-            vinl: None,
-            vinh: None,
-        }
-    }
+    use crate::verify::tests::model;
 
     #[test]
     fn file_curves_read_each_table_on_its_axis() {
         let curves = file_curves(&model(), 3.0).unwrap();
-        assert_eq!(curves.voltages, [-3.0, 0.0, 1.0, 6.0]);
+        assert_eq!(curves.voltages, [-3.0, 0.0, 1.0, 3.0, 6.0]);
         let pullup = curves.pullup.unwrap();
         assert!((pullup[1] + 0.04).abs() < 1e-12, "pad 0 V reads [Pullup] at 3 V: {}", pullup[1]);
-        assert!((pullup[3] - 0.20).abs() < 1e-12, "pad 6 V reads [Pullup] at -3 V: {}", pullup[3]);
-        assert!((curves.pulldown.unwrap()[3] - 0.40).abs() < 1e-12);
-        assert!((curves.clamp[3] - 1.5).abs() < 1e-12 && (curves.clamp[0] + 2.0).abs() < 1e-12);
+        assert!((pullup[4] - 0.20).abs() < 1e-12, "pad 6 V reads [Pullup] at -3 V: {}", pullup[4]);
+        assert!((curves.pulldown.unwrap()[4] - 0.40).abs() < 1e-12);
+        assert!((curves.clamp[4] - 1.5).abs() < 1e-12 && (curves.clamp[0] + 2.0).abs() < 1e-12);
     }
 
     #[test]

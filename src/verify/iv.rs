@@ -160,31 +160,8 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ibis::ModelType;
 
-    fn row(voltage: f64, typ: f64, simulated: bool) -> IvRow {
-        IvRow { voltage, typ, min: None, max: None, simulated }
-    }
-
-    // Tables whose values all differ; VDD = 3 V, split at 1 V.
-    fn model() -> ParsedModel {
-        ParsedModel {
-            name: "test".into(),
-            model_type: ModelType::Io,
-            polarity_non_inverting: Some(true),
-            enable_active_low: Some(true),
-            c_comp: 1e-12,
-            voltage_range: 3.0,
-            temperature: Some(25.0),
-            pulldown: vec![row(-3.0, -0.30, true), row(0.0, 0.001, false), row(3.0, 0.05, true), row(6.0, 0.40, true)],
-            pullup: vec![row(-3.0, 0.20, true), row(0.0, -0.002, true), row(3.0, -0.04, false), row(6.0, -0.35, true)],
-            gnd_clamp: vec![row(-3.0, -2.0, true), row(0.0, -1e-6, true), row(1.0, -1e-9, true), row(3.0, 0.0, true), row(6.0, 0.0, true)],
-            power_clamp: vec![row(-3.0, 1.5, true), row(0.0, 2e-6, true), row(2.0, 0.0, true), row(6.0, 0.0, true)],
-            ramp: None,
-            vinl: None,
-            vinh: None,
-        }
-    }
+    use crate::verify::tests::model;
 
     #[test]
     fn ratio_just_past_the_knee() {
