@@ -56,9 +56,25 @@ pub struct Buffer {
     pub supplies: BTreeMap<String, String>,
     pub pins: BTreeMap<String, Connection>,
     #[serde(default)]
-    pub ramp_stop: Option<f64>,
+    pub frequency: Option<Frequency>,
     #[serde(default)]
     pub receiver: Option<Receiver>,
+}
+
+// The highest frequency that the description states for the buffer, with its
+// reason: the project's own specification value, because the kit states none
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Frequency {
+    pub highest: f64,
+    pub reason: String,
+}
+
+impl Frequency {
+    // The longest V-t table that the window rule allows
+    pub fn half_period(&self) -> f64 {
+        0.5 / self.highest
+    }
 }
 
 // The input path's core-side output, read against half its supply for Vinl and Vinh
@@ -160,6 +176,18 @@ impl Buffer {
         }
         for (supply, text) in &self.supplies {
             evaluate(text, 1.0, 1.0).with_context(|| format!("supply {supply}"))?;
+        }
+        match &self.frequency {
+            Some(frequency) => {
+                if !(frequency.highest.is_finite() && frequency.highest > 0.0) {
+                    bail!("the highest stated frequency must be positive, found {}", frequency.highest);
+                }
+                if frequency.reason.split_whitespace().count() < 3 {
+                    bail!("the highest stated frequency needs its reason");
+                }
+            }
+            None if self.is_io() => bail!("an I/O buffer states its highest frequency ([frequency] highest and reason) before any waveform is simulated"),
+            None => {}
         }
         if let Some(receiver) = &self.receiver {
             if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
@@ -350,5 +378,18 @@ mod tests {
     fn garbled_description_fails() {
         assert!(parse("cell = \"top\"\n").is_err());
         assert!(parse(&DESCRIPTION.replace("pad        = \"PAD\"", "pad        = \"PAD\"\ncolour = \"red\"")).is_err());
+    }
+
+    // An I/O buffer states its highest frequency, with a reason, and the half period follows it
+    #[test]
+    fn io_buffer_states_its_frequency() {
+        let buffer = parse(DESCRIPTION).unwrap();
+        assert_eq!(buffer.frequency.as_ref().unwrap().half_period(), 125e-9);
+        let error = parse(&DESCRIPTION.replace("[frequency]\nhighest = 4e6\nreason  = \"a round figure for unit tests\"\n", "")).unwrap_err().to_string();
+        assert!(error.contains("[frequency]"), "{error}");
+        assert!(parse(&DESCRIPTION.replace("highest = 4e6", "highest = 0")).is_err());
+        assert!(parse(&DESCRIPTION.replace("a round figure for unit tests", "none")).is_err());
+        let input = DESCRIPTION.replace("model_type = \"I/O\"", "model_type = \"Input\"").replace("[frequency]\nhighest = 4e6\nreason  = \"a round figure for unit tests\"\n", "");
+        assert!(parse(&input).is_ok());
     }
 }

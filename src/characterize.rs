@@ -246,7 +246,7 @@ pub fn run(options: &Options) -> Result<()> {
 
 fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
     let vdd = unit.corner.vdd;
-    let stop = unit.buffer.ramp_stop.unwrap_or(30e-9);
+    let stop = unit.buffer.frequency.as_ref().map_or(30e-9, |frequency| frequency.half_period());
     Ok(match task {
         Task::Dc => {
             let (ramps, processes) = slow_ramps(unit, context)?;
@@ -394,6 +394,7 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             gnd_clamp: extraction.gnd_clamp.clone(),
             power_clamp: extraction.power_clamp.clone(),
             ramp,
+            waveforms: Vec::new(),
         },
     })
 }

@@ -58,6 +58,35 @@ pub struct Ramp {
     pub r_load: f64,
 }
 
+// One row of a V-t table: time in seconds, V(pad) in volts
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct VtRow {
+    pub time: f64,
+    pub typ: f64,
+    pub min: Option<f64>,
+    pub max: Option<f64>,
+}
+
+// [Rising Waveform] or [Falling Waveform]: the pad into R_fixture to V_fixture,
+// with no fixture capacitance or inductance and no package
+#[derive(Debug, Clone, PartialEq)]
+pub struct Waveform {
+    pub rising: bool,
+    pub r_fixture: f64,
+    pub v_fixture: f64,
+    pub rows: Vec<VtRow>,
+}
+
+impl Waveform {
+    pub fn keyword(&self) -> &'static str {
+        if self.rising {
+            "[Rising Waveform]"
+        } else {
+            "[Falling Waveform]"
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct ModelSpec {
     pub name: String,
@@ -74,6 +103,7 @@ pub struct ModelSpec {
     pub gnd_clamp: Vec<IvRow>,
     pub power_clamp: Vec<IvRow>,
     pub ramp: Option<Ramp>,
+    pub waveforms: Vec<Waveform>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -107,6 +137,7 @@ pub struct ParsedModel {
     pub ramp: Option<Ramp>,
     pub vinl: Option<f64>,
     pub vinh: Option<f64>,
+    pub waveforms: Vec<Waveform>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -214,6 +245,7 @@ pub(crate) fn sample_spec() -> FileSpec {
                 dt_f: 0.41237e-9,
                 r_load: 50.0,
             }),
+            waveforms: Vec::new(),
         },
     }
 }

@@ -1166,6 +1166,7 @@ fn read_model(
         ramp,
         vinl,
         vinh,
+        waveforms: Vec::new(),
     })
 }
 

@@ -128,6 +128,7 @@ pub mod tests {
             ramp: None,
             vinl: None,
             vinh: None,
+            waveforms: Vec::new(),
         }
     }
 

@@ -10,6 +10,10 @@ pad        = "PAD"
 data       = "OUT"
 corners    = ["typ"]
 
+[frequency]
+highest = 4e6
+reason  = "a round figure for unit tests"
+
 [supplies]
 VDDIO = "vdd"
 VSSIO = "0"
