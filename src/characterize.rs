@@ -17,7 +17,7 @@ use crate::kit::{self, Corner, Kit};
 use crate::netlist;
 use crate::report;
 use crate::spice::Runner;
-use crate::vt::{self, Edge, Fixture};
+use crate::vt::{self, Kind, Simulated};
 use crate::{ccomp, verify};
 
 pub struct Options {
@@ -31,14 +31,22 @@ pub struct Options {
 enum Task {
     Dc,
     Ccomp,
-    Rising,
-    Falling,
+    Levels(bool),
+    Wave(Kind),
 }
 
 enum Outcome {
     Dc(Box<(Extraction, Ramps)>, usize),
     Ccomp(f64, f64, usize),
-    Edge(Edge, usize),
+    Levels(bool, (f64, f64), usize),
+    Wave(Kind, (Vec<f64>, Vec<f64>), usize),
+}
+
+// The settled levels and raw waveforms of one buffer and corner
+#[derive(Default)]
+struct Waves {
+    levels: Vec<(bool, (f64, f64))>,
+    raw: Vec<(Kind, (Vec<f64>, Vec<f64>))>,
 }
 
 struct Unit {
@@ -90,6 +98,9 @@ pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], 
 struct Prepared {
     kit: Kit,
     units: Vec<Unit>,
+    // Declared corners of the chosen I/O buffers that were not chosen: their
+    // waveforms share the common shift
+    others: Vec<Unit>,
     netlist: PathBuf,
     applied: Vec<netlist::Applied>,
 }
@@ -99,6 +110,16 @@ fn prepare(options: &Options) -> Result<Prepared> {
     let kit = Kit::open(&options.kit)?;
     let corners = kit::load_corners(root)?;
     let chosen = select(&Buffer::load_all(root)?, &corners, &options.buffers, &options.corners)?;
+    let mut others = Vec::new();
+    for (buffer, _) in chosen.iter().filter(|(buffer, _)| buffer.is_io()) {
+        for name in &buffer.corners {
+            let taken = chosen.iter().any(|(chosen_buffer, corner)| chosen_buffer.short == buffer.short && &corner.name == name);
+            let listed = others.iter().any(|(other, corner): &(Buffer, Corner)| other.short == buffer.short && &corner.name == name);
+            if !taken && !listed {
+                others.push((buffer.clone(), kit::find_corner(&corners, name)?.clone()));
+            }
+        }
+    }
 
     let applied = netlist::prepare(root, &kit.io_netlist())?;
     eprintln!("netlist: {} edits applied", applied.len());
@@ -106,27 +127,28 @@ fn prepare(options: &Options) -> Result<Prepared> {
     let netlist_text = std::fs::read_to_string(&prepared)?;
 
     // units of work
-    let mut units = Vec::new();
-    for (buffer, corner) in chosen {
+    let unit = |(buffer, corner): (Buffer, Corner)| -> Result<Unit> {
         let ports = netlist::ports(&netlist_text, &buffer.cell)?;
         let dut = Dut::from_buffer(&buffer, &ports, &corner)?;
-        units.push(Unit { buffer, corner, dut });
-    }
-    Ok(Prepared { kit, units, netlist: prepared, applied })
+        Ok(Unit { buffer, corner, dut })
+    };
+    let units = chosen.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
+    let others = others.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
+    Ok(Prepared { kit, units, others, netlist: prepared, applied })
 }
 
 fn contexts<'a>(prepared: &Prepared, runner: &'a Runner, root: &Path) -> Vec<Context<'a>> {
-    prepared
-        .units
-        .iter()
-        .map(|unit| Context {
-            runner,
-            root: root.to_path_buf(),
-            header: prepared.kit.header(&unit.corner),
-            netlist: include_line(&prepared.netlist),
-            label: format!("{}_{}", unit.buffer.short, unit.corner.name),
-        })
-        .collect()
+    prepared.units.iter().map(|unit| unit_context(prepared, unit, runner, root, String::new())).collect()
+}
+
+fn unit_context<'a>(prepared: &Prepared, unit: &Unit, runner: &'a Runner, root: &Path, suffix: String) -> Context<'a> {
+    Context {
+        runner,
+        root: root.to_path_buf(),
+        header: prepared.kit.header(&unit.corner),
+        netlist: include_line(&prepared.netlist),
+        label: format!("{}_{}{suffix}", unit.buffer.short, unit.corner.name),
+    }
 }
 
 // The DC surrogate with and without the ramp's guidance, on the same netlist in one run
@@ -176,11 +198,8 @@ pub fn run(options: &Options) -> Result<()> {
     chains.sort_by(|a, b| units[*a].corner.temp.total_cmp(&units[*b].corner.temp));
     let mut tasks: Vec<(usize, Task)> = chains.into_iter().map(|index| (index, Task::Dc)).collect();
     for (index, unit) in units.iter().enumerate() {
+        tasks.extend(wave_tasks(index, unit));
         tasks.push((index, Task::Ccomp));
-        if unit.buffer.is_io() {
-            tasks.push((index, Task::Rising));
-            tasks.push((index, Task::Falling));
-        }
     }
 
     // par_bridge hands out the tasks in order as workers come free
@@ -199,6 +218,7 @@ pub fn run(options: &Options) -> Result<()> {
         .iter()
         .map(|unit| report::Unit { short: unit.buffer.short.clone(), corner: unit.corner.clone(), ..Default::default() })
         .collect();
+    let mut waves: Vec<Waves> = units.iter().map(|_| Waves::default()).collect();
     let mut failures = Vec::new();
     for ((index, _), (_, outcome)) in tasks.iter().zip(outcomes) {
         let result = &mut results[*index];
@@ -214,9 +234,13 @@ pub fn run(options: &Options) -> Result<()> {
                 result.ccomp = Some(ac);
                 result.ccomp_charge = Some(charge);
             }
-            Ok(Outcome::Edge(edge, processes)) => {
+            Ok(Outcome::Levels(at_vdd, levels, processes)) => {
                 result.processes += processes;
-                if edge.to == State::High { result.rising = Some(edge) } else { result.falling = Some(edge) }
+                waves[*index].levels.push((at_vdd, levels));
+            }
+            Ok(Outcome::Wave(kind, samples, processes)) => {
+                result.processes += processes;
+                waves[*index].raw.push((kind, samples));
             }
             Err(error) => failures.push(format!("{error:#}")),
         }
@@ -225,13 +249,61 @@ pub fn run(options: &Options) -> Result<()> {
         return Err(anyhow!("characterisation failed:\n  {}", failures.join("\n  ")));
     }
 
+    // The waveforms of the declared corners that were not chosen, for the
+    // common shift: from the cache when another run has simulated them.
+    // Their run folders carry this process's number, so that runs side by
+    // side never share one.
+    let others = &prepared.others;
+    let other_contexts: Vec<Context> = others.iter().map(|unit| unit_context(&prepared, unit, &runner, root, format!("_p{}", std::process::id()))).collect();
+    let other_tasks: Vec<(usize, Task)> = others.iter().enumerate().flat_map(|(index, unit)| wave_tasks(index, unit)).collect();
+    let other_outcomes: Vec<Result<Outcome>> = runner.install(|| other_tasks.par_iter().map(|(index, task)| perform(&others[*index], &other_contexts[*index], task)).collect());
+    let mut other_waves: Vec<Waves> = others.iter().map(|_| Waves::default()).collect();
+    for ((index, _), outcome) in other_tasks.iter().zip(other_outcomes) {
+        match outcome? {
+            Outcome::Levels(at_vdd, levels, _) => other_waves[*index].levels.push((at_vdd, levels)),
+            Outcome::Wave(kind, samples, _) => other_waves[*index].raw.push((kind, samples)),
+            _ => unreachable!("only waveform tasks run for the other corners"),
+        }
+    }
+
+    // One common shift per buffer, over every declared corner
+    let mut misses = Vec::new();
+    let mut written: Vec<Option<vt::Waves>> = units.iter().map(|_| None).collect();
+    let shorts: Vec<String> = units.iter().filter(|unit| unit.buffer.is_io()).map(|unit| unit.buffer.short.clone()).collect();
+    for short in shorts.iter().enumerate().filter(|(index, short)| !shorts[..*index].contains(short)).map(|(_, short)| short) {
+        let members: Vec<(&Unit, &Waves, Option<usize>)> = units
+            .iter()
+            .zip(&waves)
+            .enumerate()
+            .map(|(index, (unit, waves))| (unit, waves, Some(index)))
+            .chain(others.iter().zip(&other_waves).map(|(unit, waves)| (unit, waves, None)))
+            .filter(|(unit, _, _)| &unit.buffer.short == short)
+            .collect();
+        let assembled = assemble(&members, &results)?;
+        for (index, outcome) in assembled {
+            match outcome {
+                Ok(waves) => written[index] = Some(waves),
+                Err(miss) => {
+                    misses.push(format!("{}_{}: {miss:#}", units[index].buffer.short, units[index].corner.name));
+                    results[index].vt_miss = Some(format!("{miss:#}"));
+                }
+            }
+        }
+    }
+
     let edits = netlist::describe(&applied);
-    for (unit, result) in units.iter().zip(&results) {
-        let spec = file_spec(unit, result, &kit)?;
+    for ((unit, result), waves) in units.iter().zip(&mut results).zip(written) {
+        result.vt = waves;
+        report::write(root, result, &edits)?;
         let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
+        if result.vt_miss.is_some() {
+            let _ = std::fs::remove_file(&path);
+            eprintln!("left out {}: {}", path.display(), result.vt_miss.as_deref().unwrap_or_default());
+            continue;
+        }
+        let spec = file_spec(unit, result, &kit)?;
         std::fs::create_dir_all(path.parent().unwrap())?;
         std::fs::write(&path, ibis::write(&spec)).with_context(|| format!("writing {}", path.display()))?;
-        report::write(root, result, &edits)?;
         eprintln!("wrote {}", path.display());
     }
     let totals = report::Totals {
@@ -241,12 +313,78 @@ pub fn run(options: &Options) -> Result<()> {
         cached: runner.cached(),
     };
     report::write_summary(root, &report::summary_name(&options.buffers, &options.corners), &results, &totals)?;
+    if !misses.is_empty() {
+        return Err(anyhow!(
+            "these models miss the V-t window and are left out of the written models; list each in signoff/pending and take it out of its buffer's corners until it passes:\n  {}",
+            misses.join("\n  ")
+        ));
+    }
     Ok(())
+}
+
+// The settled levels with each fixture, then the four waveforms
+fn wave_tasks(index: usize, unit: &Unit) -> Vec<(usize, Task)> {
+    if !unit.buffer.is_io() {
+        return Vec::new();
+    }
+    let mut tasks: Vec<(usize, Task)> = vt::KINDS.iter().map(|kind| (index, Task::Wave(*kind))).collect();
+    tasks.extend([false, true].map(|at_vdd| (index, Task::Levels(at_vdd))));
+    tasks
+}
+
+// The waveforms of one buffer at every declared corner: one common shift,
+// then the window and rows of each. Each chosen corner gets its waveforms, or
+// the miss that leaves its model out.
+fn assemble(members: &[(&Unit, &Waves, Option<usize>)], results: &[report::Unit]) -> Result<Vec<(usize, Result<vt::Waves>)>> {
+    let mut measured: Vec<(Option<usize>, vt::Measured)> = Vec::new();
+    let mut half_period = None;
+    for (unit, waves, index) in members {
+        let frequency = unit.buffer.frequency.as_ref().ok_or_else(|| anyhow!("{} states no highest frequency", unit.buffer.short))?;
+        half_period = Some(frequency.half_period());
+        for kind in vt::KINDS {
+            let level = |at_vdd: bool| waves.levels.iter().find(|(at, _)| *at == at_vdd).map(|(_, levels)| *levels).ok_or_else(|| anyhow!("no settled levels"));
+            let (low, high) = level(kind.fixture_at_vdd)?;
+            let (times, volts) = waves.raw.iter().find(|(found, _)| *found == kind).map(|(_, samples)| samples.clone()).ok_or_else(|| anyhow!("no {} waveform", kind.describe()))?;
+            let (start, end) = if kind.rising() { (low, high) } else { (high, low) };
+            let simulated = Simulated { kind, fixture: kind.fixture(unit.corner.vdd), start, end, times, volts };
+            measured.push((*index, vt::measure(&unit.corner.name, simulated)?));
+        }
+    }
+    let half_period = half_period.ok_or_else(|| anyhow!("no waveform to assemble"))?;
+    let all: Vec<vt::Measured> = measured.iter().map(|(_, wave)| wave.clone()).collect();
+    let set = vt::set(&all, half_period)?;
+    let mut outcomes = Vec::new();
+    for (unit, _, index) in members {
+        let Some(index) = *index else { continue };
+        let mine: Vec<vt::Measured> = measured.iter().filter(|(at, _)| *at == Some(index)).map(|(_, wave)| wave.clone()).collect();
+        outcomes.push((index, written_waves(unit, &results[index], mine, &set, &all)));
+    }
+    Ok(outcomes)
+}
+
+fn written_waves(unit: &Unit, result: &report::Unit, mine: Vec<vt::Measured>, set: &vt::Set, all: &[vt::Measured]) -> Result<vt::Waves> {
+    // every waveform of the corner is judged, so a miss names them all
+    let outcomes: Vec<Result<vt::Written>> = mine.into_iter().map(|wave| vt::write_rows(wave, set)).collect();
+    let errors: Vec<String> = outcomes.iter().filter_map(|outcome| outcome.as_ref().err().map(|error| format!("{error:#}"))).collect();
+    if !errors.is_empty() {
+        return Err(anyhow!("{}", errors.join("; ")));
+    }
+    let mut written: Vec<vt::Written> = outcomes.into_iter().map(Result::unwrap).collect();
+    let extraction = result.extraction.as_ref().ok_or_else(|| anyhow!("no I-V extraction"))?;
+    let tables = vt::Tables { vdd: unit.corner.vdd, pulldown: &extraction.pulldown, pullup: &extraction.pullup, gnd_clamp: &extraction.gnd_clamp, power_clamp: &extraction.power_clamp };
+    for wave in &mut written {
+        let simulated = &wave.measured.simulated;
+        wave.end_gap = Some(vt::end_against_tables(&tables, simulated.kind.to, simulated.fixture, *simulated.volts.last().unwrap()).with_context(|| wave.measured.name())?);
+    }
+    let edge = |kind: Kind| -> Result<vt::Edge> { vt::edge(&written.iter().find(|wave| wave.measured.simulated.kind == kind).expect("all four kinds are written").measured.simulated) };
+    let edges = (edge(vt::KINDS[0])?, edge(vt::KINDS[1])?);
+    let ramp = vt::ramp(&edges.0, &edges.1)?;
+    let departures = all.iter().map(|wave| (wave.name(), wave.departure - set.t0())).collect();
+    Ok(vt::Waves { set: *set, written, edges, ramp, departures })
 }
 
 fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
     let vdd = unit.corner.vdd;
-    let stop = unit.buffer.frequency.as_ref().map_or(30e-9, |frequency| frequency.half_period());
     Ok(match task {
         Task::Dc => {
             let (ramps, processes) = slow_ramps(unit, context)?;
@@ -260,15 +398,15 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
             let (charge, second) = ccomp::measure_charge(context, &unit.dut, vdd)?;
             Outcome::Ccomp(ac, charge, usize::from(first) + usize::from(second))
         }
-        Task::Rising => {
-            let fixture = Fixture { resistance: vt::R_LOAD, voltage: 0.0 };
-            let (edge, processes) = vt::measure_edge(context, &unit.dut, fixture, State::High, stop, "rising")?;
-            Outcome::Edge(edge, processes)
+        Task::Levels(at_vdd) => {
+            let fixture = vt::Fixture { resistance: vt::R_LOAD, voltage: if *at_vdd { vdd } else { 0.0 } };
+            let (levels, simulated) = vt::levels(context, &unit.dut, fixture, &format!("levels_{}", if *at_vdd { "vdd" } else { "gnd" }))?;
+            Outcome::Levels(*at_vdd, levels, usize::from(simulated))
         }
-        Task::Falling => {
-            let fixture = Fixture { resistance: vt::R_LOAD, voltage: vdd };
-            let (edge, processes) = vt::measure_edge(context, &unit.dut, fixture, State::Low, stop, "falling")?;
-            Outcome::Edge(edge, processes)
+        Task::Wave(kind) => {
+            let frequency = unit.buffer.frequency.as_ref().ok_or_else(|| anyhow!("{} states no highest frequency", unit.buffer.short))?;
+            let (samples, simulated) = vt::simulate(context, &unit.dut, *kind, vdd, vt::T_IN + frequency.half_period(), &kind.step())?;
+            Outcome::Wave(*kind, samples, usize::from(simulated))
         }
     })
 }
@@ -335,10 +473,7 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
     let ccomp = result.ccomp.ok_or_else(|| anyhow!("no C_comp"))?;
     let capacitive = ramp::guard(ccomp, ramps.slope()).with_context(|| format!("{}_{}", unit.buffer.short, unit.corner.name))?;
     let corner = &unit.corner;
-    let ramp = match (&result.rising, &result.falling) {
-        (Some(rising), Some(falling)) => Some(vt::ramp(rising, falling)?),
-        _ => None,
-    };
+    let ramp = result.vt.as_ref().map(|waves| waves.ramp);
     let mut notes = vec![
         format!("Generated by anvil characterize from {}, with {}.", unit.buffer.cell, crate::spice::ngspice_version()?),
         format!("Corner {}: process {}, VDDIO {} V, VCCD {} V, {} C, kit {}.", corner.name, corner.process, corner.vdd, corner.vccd, corner.temp, kit.name),
@@ -370,6 +505,9 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             departure.curve, departure.lo, departure.hi, departure.dc, departure.ramp, departure.voltage
         ));
     }
+    if let Some(waves) = &result.vt {
+        notes.extend(vt_notes(unit, waves));
+    }
     Ok(FileSpec {
         file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
         file_rev: "0.1".to_string(),
@@ -394,9 +532,63 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             gnd_clamp: extraction.gnd_clamp.clone(),
             power_clamp: extraction.power_clamp.clone(),
             ramp,
-            waveforms: Vec::new(),
+            waveforms: result.vt.as_ref().map_or_else(Vec::new, |waves| waves.written.iter().map(|wave| vt::waveform(&wave.measured.simulated, &wave.rows)).collect()),
         },
     })
+}
+
+// The V-t tables' shift, window and findings, for [Notes]
+fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
+    let set = &waves.set;
+    let frequency = unit.buffer.frequency.as_ref().map_or(0.0, |frequency| frequency.highest);
+    let corners = unit.buffer.corners.join(", ");
+    let mut notes = vec![
+        format!(
+            "V-t tables: the pad into 50 ohm to GND and to VDD, without package or fixture capacitance, the data pin switched by a 10 ps edge. All V-t tables of {} ({corners}) are shifted by one common D = {:.4} ns: t = 0 lies D after the start of the data pin's edge, where the earliest of them leaves its initial value by {} % of its swing, so none departs by 1 % before t = 0.",
+            unit.buffer.short,
+            set.shift * 1e9,
+            vt::ROW_TOLERANCE * 100.0
+        ),
+        format!(
+            "Each table runs {:.3} ns, within half the period of the highest stated frequency, {:.3} MHz ({:.3} ns), and each waveform settles to {} % of its swing from the DC level with its fixture inside it. Rows keep linear interpolation within {} % of the swing.",
+            set.window * 1e9,
+            frequency * 1e-6,
+            set.half_period * 1e9,
+            vt::SETTLED * 100.0,
+            vt::ROW_TOLERANCE * 100.0
+        ),
+    ];
+    for wave in &waves.written {
+        let kind = wave.measured.simulated.kind.describe();
+        let settled = wave.settled(set).map_or("never".to_string(), |time| format!("{:.3} ns", time * 1e9));
+        let mut line = format!("V-t {kind}: first departure by 1 % at {:.4} ns, settled at {settled}, {} rows", wave.departure(set) * 1e9, wave.rows.len());
+        if let Some((gap, _)) = wave.end_gap {
+            line += &format!("; its last value is {:+.1} mV from the level of the written I-V tables", gap * 1e3);
+        }
+        notes.push(line + ".");
+        if let Some(tail) = wave.measured.tail {
+            notes.push(format!(
+                "Finding: {kind} creeps to its DC level in a slow tail: {:.1} % of the swing is left {:.0} ns after the data edge, with a time constant of {:.1} ns.",
+                tail.left * 100.0,
+                vt::TAIL_FROM * 1e9,
+                tail.tau * 1e9
+            ));
+        }
+    }
+    for (edge, kind) in [(&waves.edges.0, vt::KINDS[0]), (&waves.edges.1, vt::KINDS[1])] {
+        let tail = waves.written.iter().find(|wave| wave.measured.simulated.kind == kind).and_then(|wave| wave.measured.tail);
+        if let Some(share) = tail.map(|tail| vt::tail_at(&tail, edge.t80)) {
+            if share >= 0.2 {
+                notes.push(format!(
+                    "[Ramp] {}: the 80 % point, {:.3} ns after the data edge, falls in the tail (the fitted tail holds {:.1} % of the swing there), so dV/dt is slower than the fast part of the edge.",
+                    kind.describe(),
+                    (edge.t80 - vt::T_IN) * 1e9,
+                    share * 100.0
+                ));
+            }
+        }
+    }
+    notes
 }
 
 // Neighbouring departures of one kind are one range, with the largest of them

@@ -9,7 +9,6 @@ use std::path::Path;
 use crate::characterize::Ramps;
 use crate::iv::Extraction;
 use crate::kit::Corner;
-use crate::vt::Edge;
 
 #[derive(Default)]
 pub struct Unit {
@@ -19,23 +18,9 @@ pub struct Unit {
     pub ccomp: Option<f64>,
     pub ccomp_charge: Option<f64>,
     pub ramps: Option<Ramps>,
-    pub rising: Option<Edge>,
-    pub falling: Option<Edge>,
+    pub vt: Option<crate::vt::Waves>,
+    pub vt_miss: Option<String>,
     pub processes: usize,
-}
-
-fn edge_line(name: &str, edge: &Option<Edge>) -> String {
-    match edge {
-        Some(edge) => format!(
-            "{name:<9} {:>8.4} V -> {:>8.4} V   t20 {:>8.4} ns   t80 {:>8.4} ns   dV/dt {:.4} V/ns",
-            edge.start,
-            edge.end,
-            edge.t20 * 1e9,
-            edge.t80 * 1e9,
-            edge.dv() / edge.dt() * 1e-9
-        ),
-        None => format!("{name:<9} not measured (input buffer)"),
-    }
 }
 
 pub fn text(unit: &Unit, edits: &[String]) -> String {
@@ -96,10 +81,57 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
             let _ = writeln!(text, "  charge of a 1 V/ns ramp of 0.5 V   {:.4} pF ({:+.2} % of the AC value)", charge * 1e12, (charge - farads) / farads * 100.0);
         }
     }
-    let _ = writeln!(text, "\n[Ramp] edges into 50 ohm");
-    let _ = writeln!(text, "  {}", edge_line("rising", &unit.rising));
-    let _ = writeln!(text, "  {}", edge_line("falling", &unit.falling));
+    if let Some(miss) = &unit.vt_miss {
+        let _ = writeln!(text, "\nV-t waveforms: MISS, the model is left out\n  {miss}");
+    }
+    if let Some(waves) = &unit.vt {
+        text += &vt_text(waves);
+    }
     let _ = writeln!(text, "\nngspice processes   {}", unit.processes);
+    text
+}
+
+fn vt_text(waves: &crate::vt::Waves) -> String {
+    let set = &waves.set;
+    let mut text = String::new();
+    let _ = writeln!(text, "\nV-t waveforms into 50 ohm, the data pin's 10 ps edge at {} ns", crate::vt::T_IN * 1e9);
+    let _ = writeln!(text, "  common shift D      {:.4} ns (t = 0 is D after the start of the data edge)", set.shift * 1e9);
+    let _ = writeln!(text, "  window              {:.3} ns, half the period {:.3} ns", set.window * 1e9, set.half_period * 1e9);
+    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7}", "waveform", "1 % at", "settled", "tail at", "tail tau", "rows", "row err", "end-tab", "ratio");
+    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7}", "", "ns", "ns", "10 ns %", "ns", "", "% swing", "mV", "");
+    for wave in &waves.written {
+        let swing = wave.measured.simulated.swing().abs();
+        let (gap, ratio) = wave.end_gap.unwrap_or((f64::NAN, f64::NAN));
+        let (left, tau) = wave.measured.tail.map_or(("none".to_string(), "-".to_string()), |tail| (format!("{:.1}", tail.left * 100.0), format!("{:.1}", tail.tau * 1e9)));
+        let _ = writeln!(
+            text,
+            "  {:<26} {:>9.4} {:>9.3} {:>8} {:>9} {:>5} {:>9.3} {:>9.2} {:>7.3}",
+            wave.measured.simulated.kind.describe(),
+            wave.departure(set) * 1e9,
+            wave.settled(set).unwrap_or(f64::NAN) * 1e9,
+            left,
+            tau,
+            wave.rows.len(),
+            wave.row_error / swing * 100.0,
+            gap * 1e3,
+            ratio
+        );
+    }
+    let (rising, falling) = &waves.edges;
+    for (name, edge) in [("rising to GND", rising), ("falling to VDD", falling)] {
+        let _ = writeln!(
+            text,
+            "  [Ramp] {name:<15} dV {:.4} V, t20 {:.4} ns, t80 {:.4} ns after the data edge, dV/dt {:.4} V/ns",
+            edge.dv,
+            (edge.t20 - crate::vt::T_IN) * 1e9,
+            (edge.t80 - crate::vt::T_IN) * 1e9,
+            edge.dv / edge.dt() * 1e-9
+        );
+    }
+    let _ = writeln!(text, "  first departures by 1 % of the swing over the whole set, on the table's axis");
+    for (name, at) in &waves.departures {
+        let _ = writeln!(text, "    {name:<34} {:.4} ns", at * 1e9);
+    }
     text
 }
 
