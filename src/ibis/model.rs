@@ -193,6 +193,12 @@ pub(crate) fn sample_spec() -> FileSpec {
         max: None,
         simulated,
     };
+    let vt_row = |time: f64, typ: f64, min: Option<f64>, max: Option<f64>| VtRow {
+        time,
+        typ,
+        min,
+        max,
+    };
     FileSpec {
         file_name: "gpiov2_typ.ibs".to_string(),
         file_rev: "0.1".to_string(),
@@ -245,7 +251,30 @@ pub(crate) fn sample_spec() -> FileSpec {
                 dt_f: 0.41237e-9,
                 r_load: 50.0,
             }),
-            waveforms: Vec::new(),
+            waveforms: vec![
+                Waveform {
+                    rising: true,
+                    r_fixture: 50.0,
+                    v_fixture: 0.0,
+                    rows: vec![
+                        vt_row(0.0, 0.0021, None, None),
+                        vt_row(45e-12, 0.0187, None, None),
+                        vt_row(0.35e-9, 0.8734, Some(0.6512), Some(1.0418)),
+                        vt_row(1.2e-9, 1.6487, None, None),
+                    ],
+                },
+                Waveform {
+                    rising: false,
+                    r_fixture: 50.0,
+                    v_fixture: 3.3,
+                    rows: vec![
+                        vt_row(20e-12, 3.2968, None, None),
+                        vt_row(0.41e-9, 2.4415, Some(2.5873), Some(2.2906)),
+                        vt_row(1.5e-9, 1.7032, None, None),
+                        vt_row(2.75e-9, 1.6904, None, None),
+                    ],
+                },
+            ],
         },
     }
 }

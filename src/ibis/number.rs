@@ -66,6 +66,20 @@ pub fn format_time(seconds: f64) -> String {
     }
 }
 
+// V-t times keep 0.1 ps at every scale, so the picosecond steps of a
+// waveform up to 1 us are not merged by rounding.
+pub fn format_waveform_time(seconds: f64) -> String {
+    if seconds == 0.0 {
+        "0.0".to_string()
+    } else if seconds.abs() < 100e-12 {
+        format!("{:.1}p", seconds * 1e12)
+    } else if seconds.abs() < 1e-6 {
+        format!("{:.4}n", seconds * 1e9)
+    } else {
+        format!("{:.7}u", seconds * 1e6)
+    }
+}
+
 pub fn format_capacitance(farads: f64) -> String {
     if farads.abs() >= 1e-12 {
         format_scaled(farads, -12, "p")
@@ -247,6 +261,23 @@ mod tests {
         assert_eq!(format_time(45e-12), "45.0000p");
         assert_eq!(format_capacitance(2.5e-12), "2.50000p");
         assert_eq!(format_capacitance(800e-15), "800.000f");
+    }
+
+    #[test]
+    fn waveform_time_to_a_tenth_of_a_picosecond() {
+        assert_eq!(format_waveform_time(0.0), "0.0");
+        assert_eq!(format_waveform_time(-0.0), "0.0");
+        assert_eq!(format_waveform_time(45e-12), "45.0p");
+        assert_eq!(format_waveform_time(0.38e-9), "0.3800n");
+        assert_eq!(format_waveform_time(999.999e-9), "999.9990n");
+        assert_eq!(format_waveform_time(1e-6), "1.0000000u");
+        for step in 0..=1000 {
+            let seconds = step as f64 * 999.9997e-12;
+            let read = parse_number(&format_waveform_time(seconds))
+                .unwrap()
+                .unwrap();
+            assert!((read - seconds).abs() <= 0.05e-12, "{}", seconds);
+        }
     }
 
     #[test]

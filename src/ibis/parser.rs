@@ -11,10 +11,15 @@ use nom::combinator::recognize;
 use nom::sequence::tuple;
 use nom::IResult;
 
-use super::model::{IvRow, ModelType, ParsedModel, Ramp, Table};
+use super::model::{IvRow, ModelType, ParsedModel, Ramp, Table, VtRow, Waveform};
 use super::number::parse_number;
 
 pub const IV_TABLE_ROW_LIMIT: usize = 100;
+pub const VT_TABLE_ROW_LIMIT: usize = 1000;
+
+// IBIS 4.2 allows up to 100 [Rising Waveform] and 100 [Falling Waveform]
+// sections in one model.
+const WAVEFORM_LIMIT: usize = 100;
 
 // IBIS 4.2, section 3, item 4: at most 120 characters a line since
 // version 4.0, and 80 before it. The line ending is not counted.
@@ -53,9 +58,10 @@ enum Shape {
     Range,
     Table,
     Ramp,
+    Waveform,
 }
 
-const SUPPORTED: [(&str, Scope, Shape); 22] = [
+const SUPPORTED: [(&str, Scope, Shape); 24] = [
     ("ibis ver", Scope::Header, Shape::Line),
     ("comment char", Scope::Header, Shape::Line),
     ("file name", Scope::Header, Shape::Line),
@@ -77,13 +83,15 @@ const SUPPORTED: [(&str, Scope, Shape); 22] = [
     ("gnd clamp", Scope::Model, Shape::Table),
     ("power clamp", Scope::Model, Shape::Table),
     ("ramp", Scope::Model, Shape::Ramp),
+    ("rising waveform", Scope::Model, Shape::Waveform),
+    ("falling waveform", Scope::Model, Shape::Waveform),
     ("end", Scope::End, Shape::Bare),
 ];
 
 // Keywords of IBIS 4.2 (sections 4 to 8) that this parser does not read.
 // A file that holds one is refused, so that a partial read is never taken
 // for a full one. A keyword missing here is refused as unknown.
-const UNSUPPORTED: [&str; 76] = [
+const UNSUPPORTED: [&str; 74] = [
     "package model",
     "alternate package models",
     "end alternate package models",
@@ -117,8 +125,6 @@ const UNSUPPORTED: [&str; 76] = [
     "rc series",
     "series current",
     "series mosfet",
-    "rising waveform",
-    "falling waveform",
     "test data",
     "rising waveform near",
     "falling waveform near",
@@ -182,6 +188,18 @@ const UNSUPPORTED_MODEL_PARAMETERS: [&str; 18] = [
     "c_comp_pulldown",
     "c_comp_power_clamp",
     "c_comp_gnd_clamp",
+];
+
+// Subparameters of [Rising Waveform] and [Falling Waveform] that IBIS 4.2
+// defines and this parser does not read
+const UNSUPPORTED_WAVEFORM_PARAMETERS: [&str; 7] = [
+    "v_fixture_min",
+    "v_fixture_max",
+    "c_fixture",
+    "l_fixture",
+    "r_dut",
+    "l_dut",
+    "c_dut",
 ];
 
 fn rule(keyword: &str) -> Option<(Scope, Shape)> {
@@ -509,6 +527,16 @@ fn unread(number: usize, line: &Line, title: &str) -> ParseError {
     ParseError::new(number, format!("'{}' is not part of {}", text, title))
 }
 
+fn unsupported_parameter(number: usize, name: &str, title: &str) -> ParseError {
+    ParseError::new(
+        number,
+        format!(
+            "{} is an IBIS 4.2 subparameter of {} that this parser does not read",
+            name, title
+        ),
+    )
+}
+
 fn keyword_rule(keyword: &str, title: &str, line: usize) -> Result<(Scope, Shape), ParseError> {
     if let Some(found) = rule(keyword) {
         return Ok(found);
@@ -764,6 +792,12 @@ const IV_SHAPE: TableShape = TableShape {
     axis: "voltage",
 };
 
+const VT_SHAPE: TableShape = TableShape {
+    columns: 4,
+    row_limit: VT_TABLE_ROW_LIMIT,
+    axis: "time",
+};
+
 struct TableRow<'a> {
     line: usize,
     axis: f64,
@@ -772,13 +806,12 @@ struct TableRow<'a> {
 }
 
 fn read_table<'a>(
-    lines: &'a [Line],
+    body: impl Iterator<Item = (usize, &'a Line)>,
     section: &Section,
     shape: &TableShape,
 ) -> Result<Vec<TableRow<'a>>, ParseError> {
-    section.refuse_arguments(lines)?;
     let mut rows: Vec<TableRow> = Vec::new();
-    for (number, line) in section.body(lines) {
+    for (number, line) in body {
         if rows.len() == shape.row_limit {
             let message = format!("{} has more than {} rows", section.title, shape.row_limit);
             return Err(ParseError::new(number, message));
@@ -799,14 +832,14 @@ fn read_table<'a>(
             .iter()
             .map(|field| number_at(field, number))
             .collect::<Result<_, _>>()?;
-        if let Some(previous) = rows.last().map(|row| row.axis) {
-            if axis <= previous {
-                let message = format!(
-                    "{} {} does not increase on the row above ({})",
-                    shape.axis, fields[0], previous
-                );
-                return Err(ParseError::new(number, message));
-            }
+        if let Some(previous) = rows.last().filter(|previous| axis <= previous.axis) {
+            let message = format!(
+                "{} {} does not increase on the row above ({})",
+                shape.axis,
+                fields[0],
+                previous.source.fields()[0]
+            );
+            return Err(ParseError::new(number, message));
         }
         rows.push(TableRow {
             line: number,
@@ -825,7 +858,8 @@ fn read_table<'a>(
 }
 
 fn iv_rows(lines: &[Line], section: &Section) -> Result<Vec<IvRow>, ParseError> {
-    read_table(lines, section, &IV_SHAPE)?
+    section.refuse_arguments(lines)?;
+    read_table(section.body(lines), section, &IV_SHAPE)?
         .into_iter()
         .map(|row| {
             let typ =
@@ -954,6 +988,93 @@ fn read_ramp(lines: &[Line], section: &Section) -> Result<Ramp, ParseError> {
     })
 }
 
+// A table row opens with a number or NA, a subparameter with its name
+fn opens_row(line: &Line) -> bool {
+    let first = line.fields()[0];
+    first == "NA" || first.starts_with(|c: char| c.is_ascii_digit() || "+-.".contains(c))
+}
+
+fn read_waveform(lines: &[Line], section: &Section) -> Result<Waveform, ParseError> {
+    section.refuse_arguments(lines)?;
+    let mut body = section.body(lines).peekable();
+    let mut r_fixture: Option<(usize, f64)> = None;
+    let mut v_fixture: Option<(usize, f64)> = None;
+
+    // subparameters
+    while let Some((number, line)) = body.next_if(|(_, line)| !opens_row(line)) {
+        let fields = line.fields();
+        let name = fields[0].to_ascii_lowercase();
+        if UNSUPPORTED_WAVEFORM_PARAMETERS.contains(&name.as_str()) {
+            return Err(unsupported_parameter(number, fields[0], &section.title));
+        }
+        let slot = match name.as_str() {
+            "r_fixture" => &mut r_fixture,
+            "v_fixture" => &mut v_fixture,
+            _ => return Err(unread(number, line, &section.title)),
+        };
+        if fields.len() != 2 {
+            return Err(ParseError::new(
+                number,
+                format!("{} takes one value", fields[0]),
+            ));
+        }
+        let value = required_at(fields[1], number, fields[0])?;
+        if name == "r_fixture" {
+            positive(&fields[1..], number, fields[0])?;
+        }
+        if let Some((earlier, _)) = slot.replace((number, value)) {
+            return Err(ParseError::new(
+                number,
+                format!("{} appears twice (first on line {})", fields[0], earlier),
+            ));
+        }
+    }
+    let missing = |what: &str| {
+        ParseError::new(
+            section.line_number(),
+            format!("{} has no {}", section.title, what),
+        )
+    };
+    let (_, r_fixture) = r_fixture.ok_or_else(|| missing("R_fixture"))?;
+    let (_, v_fixture) = v_fixture.ok_or_else(|| missing("V_fixture"))?;
+
+    // table
+    let body: Vec<(usize, &Line)> = body.collect();
+    let known = |name: &str| {
+        ["r_fixture", "v_fixture"].contains(&name)
+            || UNSUPPORTED_WAVEFORM_PARAMETERS.contains(&name)
+    };
+    if let Some((number, line)) = body
+        .iter()
+        .find(|(_, line)| known(&line.fields()[0].to_ascii_lowercase()))
+    {
+        return Err(ParseError::new(
+            *number,
+            format!("{} must come before the table rows", line.fields()[0]),
+        ));
+    }
+    let rows = read_table(body.into_iter(), section, &VT_SHAPE)?
+        .into_iter()
+        .map(|row| {
+            let typ =
+                row.values[0].ok_or_else(|| ParseError::new(row.line, "typ voltage is NA"))?;
+            Ok(VtRow {
+                time: row.axis,
+                typ,
+                min: row.values[1],
+                max: row.values[2],
+            })
+        })
+        .collect::<Result<_, ParseError>>()?;
+
+    Ok(Waveform {
+        rising: section.keyword == "rising waveform",
+        r_fixture,
+        v_fixture,
+        rows,
+    })
+}
+
 fn switch(value: &str, line: usize, name: &str, on: &str, off: &str) -> Result<bool, ParseError> {
     if value.eq_ignore_ascii_case(on) {
         Ok(true)
@@ -997,6 +1118,7 @@ fn read_model(
     let mut voltage_range = None;
     let mut tables: [Vec<IvRow>; 4] = Default::default();
     let mut ramp = None;
+    let mut waveforms = Vec::new();
 
     // subparameters
     let mut seen: Vec<(String, usize)> = Vec::new();
@@ -1004,13 +1126,7 @@ fn read_model(
         let fields = line.fields();
         let parameter = fields[0].to_ascii_lowercase();
         if UNSUPPORTED_MODEL_PARAMETERS.contains(&parameter.as_str()) {
-            return Err(ParseError::new(
-                number,
-                format!(
-                    "{} is an IBIS 4.2 subparameter of [Model] that this parser does not read",
-                    fields[0]
-                ),
-            ));
+            return Err(unsupported_parameter(number, fields[0], "[Model]"));
         }
         let known = ["model_type", "polarity", "enable", "vinl", "vinh", "c_comp"];
         if !known.contains(&parameter.as_str()) {
@@ -1091,14 +1207,24 @@ fn read_model(
     let c_comp = c_comp
         .ok_or_else(|| ParseError::new(head_line, format!("[Model] {} has no C_comp", name)))?;
 
-    // keywords
+    // keywords, of which only the waveforms may repeat
     let mut seen: Vec<&Section> = Vec::new();
     for section in &sections[1..] {
         let line_number = section.line_number();
-        if let Some(earlier) = seen
+        let mut earlier = seen
             .iter()
-            .find(|earlier| earlier.keyword == section.keyword)
-        {
+            .filter(|earlier| earlier.keyword == section.keyword);
+        if section.shape == Shape::Waveform {
+            if earlier.count() == WAVEFORM_LIMIT {
+                return Err(ParseError::new(
+                    line_number,
+                    format!(
+                        "{} appears more than {} times in [Model] {}",
+                        section.title, WAVEFORM_LIMIT, name
+                    ),
+                ));
+            }
+        } else if let Some(earlier) = earlier.next() {
             return Err(ParseError::new(
                 line_number,
                 format!(
@@ -1131,6 +1257,7 @@ fn read_model(
                 }
             }
             Shape::Ramp => ramp = Some(read_ramp(lines, section)?),
+            Shape::Waveform => waveforms.push(read_waveform(lines, section)?),
             _ => unreachable!("sections of a model hold model keywords only"),
         }
     }
@@ -1166,7 +1293,7 @@ fn read_model(
         ramp,
         vinl,
         vinh,
-        waveforms: Vec::new(),
+        waveforms,
     })
 }
 
@@ -1428,12 +1555,14 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
 mod tests {
     use super::*;
     use crate::ibis::model::{sample_spec, FileSpec, ModelSpec};
+    use crate::ibis::number::format_waveform_time;
     use crate::ibis::writer::write;
 
     const GOOD: &str = include_str!("../../tests/cases/ibis/good.ibs");
     const ODD_LAYOUT: &str = include_str!("../../tests/cases/ibis/odd_layout.ibs");
     const TRUNCATED: &str = include_str!("../../tests/cases/ibis/truncated.ibs");
     const UNIT_X: &str = include_str!("../../tests/cases/ibis/unit_x.ibs");
+    const WAVEFORMS: &str = include_str!("../../tests/cases/ibis/waveforms.ibs");
 
     // ------------------------------------------------------------------
     // Helpers
@@ -1564,6 +1693,7 @@ mod tests {
     #[test]
     fn written_text_is_kept_byte_for_byte() {
         let text = write(&sample_spec());
+        assert!(text.contains("[Rising Waveform]") && text.contains("[Falling Waveform]"));
         assert_eq!(parse(&text).unwrap().to_text(), text);
     }
 
@@ -1663,6 +1793,160 @@ mod tests {
     #[test]
     fn good_file_round_trips() {
         assert_eq!(parse(GOOD).unwrap().to_text(), GOOD);
+    }
+
+    // ------------------------------------------------------------------
+    // Waveforms
+    // ------------------------------------------------------------------
+
+    fn vt_rows(count: usize) -> Vec<VtRow> {
+        (0..count)
+            .map(|index| VtRow {
+                time: 1e-9 * index as f64,
+                typ: 1e-3 * index as f64,
+                min: None,
+                max: None,
+            })
+            .collect()
+    }
+
+    fn with_rising(rows: Vec<VtRow>) -> FileSpec {
+        let mut spec = sample_spec();
+        spec.model.waveforms = vec![Waveform {
+            rising: true,
+            r_fixture: 50.0,
+            v_fixture: 0.0,
+            rows,
+        }];
+        spec
+    }
+
+    // The written sample with one line of its [Rising Waveform] replaced,
+    // counted from the keyword line
+    fn rising_refused(offset: usize, replacement: &str, expected: usize, message: &str) {
+        let text = write(&sample_spec());
+        let keyword = line_of(&text, "[Rising Waveform]");
+        refused_with(
+            &with_line(&text, keyword + offset, replacement),
+            keyword + expected,
+            message,
+        );
+    }
+
+    #[test]
+    fn written_waveforms_read_back() {
+        let spec = sample_spec();
+        let read = only_model(&write(&spec)).waveforms;
+        let written = &spec.model.waveforms;
+        let optional = |read: Option<f64>, written: Option<f64>| match (read, written) {
+            (Some(read), Some(written)) => close_voltage(read, written),
+            (None, None) => true,
+            _ => false,
+        };
+        assert_eq!(read.len(), written.len());
+        for (read, written) in read.iter().zip(written) {
+            assert_eq!(read.keyword(), written.keyword());
+            assert_eq!(read.r_fixture, written.r_fixture);
+            assert_eq!(read.v_fixture, written.v_fixture);
+            assert_eq!(read.rows.len(), written.rows.len());
+            for (read, written) in read.rows.iter().zip(&written.rows) {
+                assert!((read.time - written.time).abs() <= 0.05e-12);
+                assert!(close_voltage(read.typ, written.typ));
+                assert!(optional(read.min, written.min) && optional(read.max, written.max));
+            }
+        }
+    }
+
+    #[test]
+    fn waveforms_kept_in_file_order() {
+        let file = parse(WAVEFORMS).unwrap();
+        assert_eq!(file.to_text(), WAVEFORMS);
+        let waveforms = file.models()[0].waveforms.clone();
+        let order: Vec<(bool, f64)> = waveforms
+            .iter()
+            .map(|waveform| (waveform.rising, waveform.v_fixture))
+            .collect();
+        assert_eq!(order, [(true, 0.0), (false, 3.0), (true, 3.0)]);
+        assert_eq!(waveforms[0].rows[2].time, 1.5e-9);
+        assert_eq!(waveforms[0].rows[1].max, Some(1.21));
+        assert_eq!(waveforms[1].r_fixture, 50.0);
+        assert_eq!(waveforms[2].rows[1].typ, 2.41);
+    }
+
+    #[test]
+    fn waveform_row_limit() {
+        let text = write(&with_rising(vt_rows(VT_TABLE_ROW_LIMIT)));
+        assert_eq!(
+            only_model(&text).waveforms[0].rows.len(),
+            VT_TABLE_ROW_LIMIT
+        );
+
+        let rows = vt_rows(VT_TABLE_ROW_LIMIT + 1);
+        let text = write(&with_rising(rows.clone()));
+        let last_row = format_waveform_time(rows[VT_TABLE_ROW_LIMIT].time);
+        refused_with(&text, line_of(&text, &last_row), "more than 1000 rows");
+    }
+
+    #[test]
+    fn waveform_row_columns() {
+        rising_refused(4, "0.0 0.0021 NA", 4, "3 columns, expected 4");
+        rising_refused(4, "0.0 0.0021 NA NA NA", 4, "5 columns, expected 4");
+        rising_refused(4, "0.0 NA 0.1 0.2", 4, "typ voltage is NA");
+    }
+
+    #[test]
+    fn waveform_times_increase() {
+        rising_refused(5, "0.0 0.0187 NA NA", 5, "time 0.0 does not increase");
+        rising_refused(6, "40p 0.8734 NA NA", 6, "time 40p does not increase");
+    }
+
+    #[test]
+    fn waveform_fixture() {
+        rising_refused(1, "|", 0, "[Rising Waveform] has no R_fixture");
+        rising_refused(2, "|", 0, "[Rising Waveform] has no V_fixture");
+        rising_refused(1, "R_fixture = -50", 1, "must be positive, found -50");
+        rising_refused(2, "V_fixture = 0 1", 2, "V_fixture takes one value");
+        rising_refused(2, "R_fixture = 75", 2, "R_fixture appears twice");
+    }
+
+    #[test]
+    fn waveform_subparameters() {
+        rising_refused(
+            3,
+            "C_fixture = 1p",
+            3,
+            "C_fixture is an IBIS 4.2 subparameter of [Rising Waveform] that this parser does not read",
+        );
+        rising_refused(
+            3,
+            "R_fixtur = 50",
+            3,
+            "'R_fixtur 50' is not part of [Rising Waveform]",
+        );
+        rising_refused(
+            8,
+            "V_fixture = 0",
+            8,
+            "V_fixture must come before the table rows",
+        );
+    }
+
+    #[test]
+    fn waveform_count_limit() {
+        let mut spec = sample_spec();
+        let single = with_rising(vt_rows(1)).model.waveforms.remove(0);
+        spec.model.waveforms = vec![single; WAVEFORM_LIMIT + 1];
+        let text = write(&spec);
+        let last = text
+            .lines()
+            .enumerate()
+            .filter(|(_, line)| *line == "[Rising Waveform]")
+            .map(|(index, _)| index + 1)
+            .last()
+            .unwrap();
+        refused_with(&text, last, "appears more than 100 times");
+        spec.model.waveforms.pop();
+        assert_eq!(only_model(&write(&spec)).waveforms.len(), WAVEFORM_LIMIT);
     }
 
     // ------------------------------------------------------------------

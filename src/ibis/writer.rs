@@ -2,10 +2,10 @@
 // writer.rs: IBIS 4.2 text from a model description
 // ------------------------------------------------------------------
 
-use super::model::{FileSpec, IvRow, ModelSpec, Ramp, Table};
+use super::model::{FileSpec, IvRow, ModelSpec, Ramp, Table, Waveform};
 use super::number::{
     format_capacitance, format_current, format_resistance, format_significant, format_time,
-    format_voltage,
+    format_voltage, format_waveform_time,
 };
 
 const LINE_WIDTH: usize = 80;
@@ -65,6 +65,9 @@ pub fn write(spec: &FileSpec) -> String {
     text += &iv_table(Table::PowerClamp.keyword(), &model.power_clamp);
     if let Some(ramp) = &model.ramp {
         text += &ramp_block(ramp);
+    }
+    for waveform in &model.waveforms {
+        text += &waveform_table(waveform);
     }
 
     text += "[End]\n";
@@ -150,6 +153,33 @@ fn ramp_block(ramp: &Ramp) -> String {
     text += &aligned(&["dV/dt_r", &rise, "NA", "NA"], &WIDTHS);
     text += &aligned(&["dV/dt_f", &fall, "NA", "NA"], &WIDTHS);
     text += &format!("R_load = {}\n", format_resistance(ramp.r_load));
+    text += "|\n";
+    text
+}
+
+fn waveform_table(waveform: &Waveform) -> String {
+    const WIDTHS: [usize; 3] = [VOLTAGE_WIDTH, VALUE_WIDTH, VALUE_WIDTH];
+
+    if waveform.rows.is_empty() {
+        return String::new();
+    }
+    let mut text = format!("{}\n", waveform.keyword());
+    text += &format!("R_fixture = {}\n", format_significant(waveform.r_fixture));
+    text += &format!("V_fixture = {}\n", format_voltage(waveform.v_fixture));
+    text += &aligned(&["| time", "V(typ)", "V(min)", "V(max)"], &WIDTHS);
+    for row in &waveform.rows {
+        let min = row.min.map_or("NA".to_string(), format_voltage);
+        let max = row.max.map_or("NA".to_string(), format_voltage);
+        text += &aligned(
+            &[
+                &format_waveform_time(row.time),
+                &format_voltage(row.typ),
+                &min,
+                &max,
+            ],
+            &WIDTHS,
+        );
+    }
     text += "|\n";
     text
 }
@@ -280,6 +310,8 @@ mod tests {
                 "[GND Clamp]",
                 "[POWER Clamp]",
                 "[Ramp]",
+                "[Rising Waveform]",
+                "[Falling Waveform]",
                 "[End]",
             ]
         );
@@ -315,6 +347,36 @@ mod tests {
         assert!(text.contains("dV/dt_r             0.912000/0.380000n       NA           NA\n"));
         assert!(text.contains("dV/dt_f             0.901500/0.412370n       NA           NA\n"));
         assert!(text.contains("\nR_load = 50\n"));
+    }
+
+    #[test]
+    fn waveform_rows_align() {
+        let text = write(&spec());
+        let start = text.find("[Falling Waveform]\n").unwrap();
+        let lines: Vec<&str> = text[start..].lines().take(9).collect();
+        assert_eq!(
+            lines,
+            [
+                "[Falling Waveform]",
+                "R_fixture = 50.0000",
+                "V_fixture = 3.3000",
+                "| time      V(typ)       V(min)       V(max)",
+                "20.0p       3.2968       NA           NA",
+                "0.4100n     2.4415       2.5873       2.2906",
+                "1.5000n     1.7032       NA           NA",
+                "2.7500n     1.6904       NA           NA",
+                "|",
+            ]
+        );
+    }
+
+    #[test]
+    fn empty_waveform_is_left_out() {
+        let mut empty = spec();
+        empty.model.waveforms[0].rows.clear();
+        let text = write(&empty);
+        assert!(!text.contains("[Rising Waveform]"));
+        assert!(text.contains("[Falling Waveform]"));
     }
 
     #[test]
