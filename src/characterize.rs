@@ -580,7 +580,7 @@ fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
         if let Some(share) = tail.map(|tail| vt::tail_at(&tail, edge.t80)) {
             if share >= 0.2 {
                 notes.push(format!(
-                    "[Ramp] {}: the 80 % point, {:.3} ns after the data edge, falls in the tail (the fitted tail holds {:.1} % of the swing there), so dV/dt is slower than the fast part of the edge.",
+                    "Ramp from {}: the 80 % point, {:.3} ns after the data edge, falls in the tail (the fitted tail holds {:.1} % of the swing there), so dV/dt is slower than the fast part of the edge.",
                     kind.describe(),
                     (edge.t80 - vt::T_IN) * 1e9,
                     share * 100.0
