@@ -85,13 +85,14 @@ fn print_figures(figures: &[verify::iv::Figure]) {
     }
 }
 
-const BENCHES: [&str; 3] = ["iv", "agreement", "ccomp"];
+const BENCHES: [&str; 4] = ["iv", "agreement", "ccomp", "ramp"];
 
 fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     match name {
         "iv" => print_figures(&verify::iv::bench(setting)?),
         "agreement" => print_figures(&verify::agreement::bench(setting)?),
         "ccomp" => print_figures(&verify::ccomp::bench(setting)?),
+        "ramp" => print_figures(&verify::ramp::bench(setting)?),
         other => bail!("there is no bench {other}; the benches are: {}", BENCHES.join(", ")),
     }
     Ok(())

@@ -5,6 +5,7 @@
 pub mod agreement;
 pub mod ccomp;
 pub mod iv;
+pub mod ramp;
 
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::path::{Path, PathBuf};

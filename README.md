@@ -101,7 +101,7 @@ The commands of `anvil` are given in the following table.
 |---|---|
 | `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
-| `anvil bench NAME` | the bench `iv`, `agreement` or `ccomp`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
+| `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp` or `ramp`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables |
