@@ -121,9 +121,15 @@ part's pending row in ``signoff/pending``.
      - gpiov2 into 50 ohm settles with a 21 to 38 ns tail, so no realistic
        frequency holds every waveform uncut.
      - serious
-     - Settling to 2 % of the DC level, the tail as a finding, the stated
-       frequency from measured settling. Comes with the V-t waveforms.
-     - Not built yet (pending ``ibis:vt:waveforms``).
+     - Settling to 2 % of the DC level with the fixture, the tail as a
+       finding in [Notes] (share left 10 ns after the data edge, fitted time
+       constant), the stated frequency (4 MHz) from the settling measured in
+       run "vtprobe"; a waveform that does not settle in the window leaves
+       its model out and is named.
+     - ``vt::tests`` ``departure_and_settling_by_hand``, ``tail_by_hand``,
+       ``window_just_inside_and_just_past``; every waveform settled within
+       the window at typ, min and max in the clean-clone CI run "ci6"
+       (slowest min falling into 50 ohm to VDD, 110.3 ns of 124.4 ns).
    * - R14
      - A characteriser that refuses to write on its own checks turns a
        planted writer fault into a crash.
@@ -135,11 +141,14 @@ part's pending row in ``signoff/pending``.
      - No row checks the V-t tables' length, start or settled end, so a
        table 145 ns long, or one cut at 10 ns, is written and passes.
      - serious
-     - A gated V-t bench reads each written file and checks the duration
-       against half the period, the first departure at or after t = 0, the
-       last value within 2 % of a fresh DC level and one common shift. Comes
-       with the V-t waveforms.
-     - Not built yet (pending ``ibis:bench:vt``).
+     - The ramp bench reads each written file and fails when a V-t table
+       lasts longer than half the period, starts after leaving its initial
+       level by 1 %, or ends more than 2 % from a fresh DC level. One common
+       shift over the corners is checked by the characteriser
+       (``vt::check_shift``) and not yet by a bench.
+     - ``verify::ramp::tests`` ``each_rule_just_inside_and_just_past``,
+       ``wrong_or_missing_tables_fail``; the common shift across corners
+       stays pending (``ibis:bench:vt``).
    * - C2
      - A wide DC and ramp disagreement marks every interval in its range, so
        the point budget is spent before the 10 mV rule can end it.

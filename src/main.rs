@@ -174,8 +174,11 @@ fn run(cli: Cli) -> Result<()> {
                 bail!("{}: writing what was read does not give the same bytes", file.display());
             }
             for model in parsed.models() {
-                let tables: Vec<String> =
+                let mut tables: Vec<String> =
                     ibis::Table::ALL.iter().map(|table| format!("{} {} rows", table.keyword(), table.rows(&model).len())).collect();
+                for waveform in &model.waveforms {
+                    tables.push(format!("{} to {} V {} rows", waveform.keyword(), waveform.v_fixture, waveform.rows.len()));
+                }
                 println!("{}: {}", model.name, tables.join(", "));
             }
         }

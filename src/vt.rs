@@ -178,11 +178,15 @@ pub fn crossing(times: &[f64], volts: &[f64], level: f64, upward: bool) -> Optio
     Some(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
 }
 
-// First time the waveform leaves its initial value by the share of its swing
+// First time the waveform leaves its initial value by the share of its swing,
+// either way: a dip against the edge's direction departs as well
 pub fn first_departure(times: &[f64], volts: &[f64], swing: f64, share: f64) -> Result<f64> {
     ensure!(swing.abs() > 1e-3, "a swing of {swing} V is no edge");
-    let level = volts[0] + share * swing;
-    crossing(times, volts, level, swing > 0.0).ok_or_else(|| anyhow!("the waveform never leaves its initial value by {:.1} % of its swing", share * 100.0))
+    let band = share * swing.abs();
+    let index = volts.iter().position(|&volt| (volt - volts[0]).abs() > band).ok_or_else(|| anyhow!("the waveform never leaves its initial value by {:.1} % of its swing", share * 100.0))?;
+    let level = if volts[index] > volts[0] { volts[0] + band } else { volts[0] - band };
+    let (t0, t1, v0, v1) = (times[index - 1], times[index], volts[index - 1], volts[index]);
+    Ok(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
 }
 
 // The time after which the waveform stays within the share of the swing of
@@ -591,6 +595,10 @@ mod tests {
         let slow = simulated(KINDS[0], 0.0, 2.0, 2e-9, 40e-9);
         assert_eq!(settling(&slow.times, &slow.volts, 2.0, 2.0, SETTLED), None);
         assert!(first_departure(&wave.times, &vec![0.0; wave.times.len()], 2.0, DEPARTURE).is_err());
+        // a dip of 3 % against the edge at 1 ns departs before the edge's own 1 %
+        let dipped: Vec<f64> = wave.times.iter().zip(&wave.volts).map(|(&t, &v)| if (0.5e-9..1.5e-9).contains(&t) { -0.06 * (1.0 - (t - 1e-9).abs() / 0.5e-9) } else { v }).collect();
+        let departure = first_departure(&wave.times, &dipped, 2.0, DEPARTURE).unwrap();
+        assert!((departure - (0.5e-9 + 0.5e-9 / 3.0)).abs() < 2e-12, "{departure}");
     }
 
     // A fast part to 80 % in 1 ns, then 20 % with a 20 ns time constant

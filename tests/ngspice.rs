@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use anvil::buffer::State;
 use anvil::iv::{self, Direction};
 use anvil::kit::Kit;
-use anvil::vt::{self, Fixture};
+use anvil::vt::{self, Simulated};
 use anvil::{ccomp, ibis, netlist};
 
 mod common;
@@ -53,7 +53,8 @@ fn ccomp_of_plain_capacitor() {
     assert!((farads - 4.7e-12).abs() < 0.005 * 4.7e-12, "{farads}");
 }
 
-// 50 ohm source into 100 pF and the 50 ohm fixture: tau = 25 ohm * 100 pF, swing 0.9 V
+// 50 ohm source into 100 pF and the 50 ohm fixture: tau = 25 ohm * 100 pF,
+// swing 0.9 V, through the characteriser's own waveform runs
 #[test]
 fn ramp_of_rc_step_matches_hand_calculation() {
     let folder = scratch("rc");
@@ -61,15 +62,35 @@ fn ramp_of_rc_step_matches_hand_calculation() {
     let context = context(&runner, "rc");
     let dut = plain_dut("Rdrv n_out pad 50\nCpad pad 0 100p", Some((0.0, 1.8)));
     let tau = 25.0 * 100e-12;
-    let rising = vt::measure_edge(&context, &dut, Fixture { resistance: 50.0, voltage: 0.0 }, State::High, 30e-9, "rising").unwrap().0;
-    let falling = vt::measure_edge(&context, &dut, Fixture { resistance: 50.0, voltage: 1.8 }, State::Low, 30e-9, "falling").unwrap().0;
+    let half_period = 30e-9;
+    let mut measured = Vec::new();
+    for kind in vt::KINDS {
+        let (times, volts) = vt::simulate(&context, &dut, kind, 1.8, vt::T_IN + half_period, &kind.step()).unwrap().0;
+        let ((low, high), _) = vt::levels(&context, &dut, kind.fixture(1.8), &format!("levels_{}", kind.step())).unwrap();
+        let (start, end) = if kind.rising() { (low, high) } else { (high, low) };
+        measured.push(vt::measure("typ", Simulated { kind, fixture: kind.fixture(1.8), start, end, times, volts }).unwrap());
+    }
+    let (rising, falling) = (&measured[0].simulated, &measured[1].simulated);
     assert!((rising.start - 0.0).abs() < 1e-6 && (rising.end - 0.9).abs() < 1e-6);
     assert!((falling.start - 1.8).abs() < 1e-6 && (falling.end - 0.9).abs() < 1e-6);
+    let (rising, falling) = (vt::edge(rising).unwrap(), vt::edge(falling).unwrap());
     let ramp = vt::ramp(&rising, &falling).unwrap();
     let hand = 0.6 * 0.9 / (tau * 4f64.ln());
     assert!((ramp.dv_r / ramp.dt_r - hand).abs() < 0.01 * hand, "rising {} V/s against {hand}", ramp.dv_r / ramp.dt_r);
     assert!((ramp.dv_f / ramp.dt_f - hand).abs() < 0.01 * hand, "falling {} V/s against {hand}", ramp.dv_f / ramp.dt_f);
     assert!(rising.t20 > vt::T_IN && (rising.t20 - vt::T_IN - tau * (1.0f64 / 0.8).ln()).abs() < 0.02 * tau);
+    // one shift for the four: the 10 ps data edge delays the response by half
+    // its length, then 0.5 % is left tau ln(1 / 0.995) later, and 2 % is
+    // reached tau ln 50 after the edge
+    let set = vt::set(&measured, half_period).unwrap();
+    let hand = 0.5 * vt::EDGE + tau * (1.0f64 / 0.995).ln();
+    assert!((set.shift - hand).abs() < 0.02 * hand, "{} against {hand}", set.shift);
+    for wave in measured {
+        let settled = wave.settled.unwrap() - vt::T_IN;
+        assert!((settled - tau * 50f64.ln()).abs() < 0.01 * tau, "{settled}");
+        let written = vt::write_rows(wave, &set).unwrap();
+        assert!(written.rows.len() <= vt::ROW_LIMIT && written.row_error <= 0.005 * 0.9 + 1e-12, "{} rows", written.rows.len());
+    }
 }
 
 // ------------------------------------------------------------------

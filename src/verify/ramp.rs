@@ -9,7 +9,7 @@ use crate::buffer::State;
 use crate::cache::Measures;
 use crate::deck::{number, Context};
 use crate::dut::Dut;
-use crate::ibis::Ramp;
+use crate::ibis::{Ramp, Waveform};
 use crate::spice::Job;
 use crate::verify::ccomp::worst_of;
 use crate::verify::iv::Figure;
@@ -137,6 +137,82 @@ pub fn departures(ramp: &Ramp, rising: &Edge, falling: &Edge) -> Result<[f64; 2]
 }
 
 // ------------------------------------------------------------------
+// The file's V-t tables against fresh levels
+// ------------------------------------------------------------------
+
+// Settled pad levels (low, high) with the fixture to ground and to VDD
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Levels {
+    pub gnd: (f64, f64),
+    pub vdd: (f64, f64),
+}
+
+// Worst shares of the swing, in %: the first row from the initial level, the
+// last row from the final level; and the longest table, in s
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct VtFigures {
+    pub start_pct: f64,
+    pub end_pct: f64,
+    pub window: f64,
+}
+
+// Each table starts at t = 0 or later before it has left its initial level by
+// 1 % of the swing, ends within 2 % of a fresh DC level, and lasts no longer
+// than half the period of the highest stated frequency
+pub fn check_waveforms(label: &str, waveforms: &[Waveform], levels: &Levels, vdd: f64, r_load: f64, half_period: f64) -> Result<VtFigures> {
+    if waveforms.len() != 4 {
+        bail!("{label}: {} V-t tables, expected rising and falling into 50 ohm to GND and to VDD", waveforms.len());
+    }
+    let mut figures = VtFigures { start_pct: 0.0, end_pct: 0.0, window: 0.0 };
+    let mut seen = Vec::new();
+    for waveform in waveforms {
+        let to = if waveform.v_fixture.abs() < 1e-6 { "GND" } else if (waveform.v_fixture - vdd).abs() < 1e-6 { "VDD" } else { bail!("{label}: {} has V_fixture {} V, neither ground nor VDD", waveform.keyword(), waveform.v_fixture) };
+        let name = format!("{label} {} to {to}", waveform.keyword());
+        if (waveform.r_fixture - r_load).abs() > 1e-9 {
+            bail!("{name}: R_fixture {} ohm, not the {r_load} ohm of [Ramp]", waveform.r_fixture);
+        }
+        if seen.contains(&name) {
+            bail!("{name} appears twice");
+        }
+        let (low, high) = if to == "GND" { levels.gnd } else { levels.vdd };
+        let (start, end) = if waveform.rising { (low, high) } else { (high, low) };
+        let swing = (end - start).abs();
+        if swing < 1e-3 {
+            bail!("{name}: the fresh levels {start} V and {end} V give no swing");
+        }
+        let (first, last) = (waveform.rows[0], waveform.rows[waveform.rows.len() - 1]);
+        if first.time < 0.0 {
+            bail!("{name}: the table starts at {:e} s, before t = 0", first.time);
+        }
+        let start_pct = (first.typ - start).abs() / swing * 100.0;
+        if start_pct >= vt::DEPARTURE * 100.0 {
+            bail!("{name}: the first row lies {start_pct:.2} % of the swing from the initial level, so the waveform left it before t = 0");
+        }
+        let end_pct = (last.typ - end).abs() / swing * 100.0;
+        if end_pct > vt::SETTLED * 100.0 {
+            bail!("{name}: the last row lies {end_pct:.2} % of the swing from the fresh DC level {end:.4} V, more than {} %", vt::SETTLED * 100.0);
+        }
+        if last.time > half_period {
+            bail!("{name}: the table lasts {:.3} ns, more than half the period, {:.3} ns", last.time * 1e9, half_period * 1e9);
+        }
+        figures.start_pct = figures.start_pct.max(start_pct);
+        figures.end_pct = figures.end_pct.max(end_pct);
+        figures.window = figures.window.max(last.time);
+        seen.push(name);
+    }
+    Ok(figures)
+}
+
+fn fresh_levels(context: &Context, dut: &Dut, r_load: f64, vdd: f64) -> Result<Levels> {
+    let read = |voltage: f64, step: &str| -> Result<(f64, f64)> {
+        let levels = context.runner.run(&vt::levels_job(context, dut, Fixture { resistance: r_load, voltage }, step)?)?;
+        Ok((levels["level_low"], levels["level_high"]))
+    };
+    // the same decks as the edges' levels, so these come from the cache
+    Ok(Levels { gnd: read(0.0, "edge_rising_levels")?, vdd: read(vdd, "edge_falling_levels")? })
+}
+
+// ------------------------------------------------------------------
 // Bench
 // ------------------------------------------------------------------
 
@@ -164,6 +240,12 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             }
         }
         departures_pct.extend(pct);
+
+        let levels = setting.runner.install(|| fresh_levels(&context, &dut, ramp.r_load, vdd))?;
+        let checked = check_waveforms(&context.label, &model.waveforms, &levels, vdd, ramp.r_load, frequency.half_period())?;
+        for (figure, value) in [("vt_start_pct", checked.start_pct), ("vt_end_pct", checked.end_pct), ("vt_window_ns", checked.window * 1e9)] {
+            figures.push(Figure { name: format!("{}_{figure}", buffer.short), value });
+        }
     }
     let Some(worst) = worst_of(&departures_pct) else { bail!("no model at corner {} has a [Ramp], so nothing was judged", setting.corner.name) };
     figures.push(Figure { name: "worst_pct".into(), value: worst });
@@ -247,5 +329,65 @@ mod tests {
         assert!(error.contains("pad_typ falling") && error.contains("t80"), "{error}");
         assert!(read_edge("pad_typ", State::Low, &times(&[("t20", f64::NAN), ("t80", 3e-9)]), 3.3, 1.8).is_err());
         assert!(read_edge("pad_typ", State::Low, &times(&[]), 3.3, 1.8).is_err());
+    }
+
+    fn table(rising: bool, v_fixture: f64, values: &[(f64, f64)]) -> Waveform {
+        let rows = values.iter().map(|&(time, typ)| crate::ibis::VtRow { time, typ, min: None, max: None }).collect();
+        Waveform { rising, r_fixture: 50.0, v_fixture, rows }
+    }
+
+    // Fixture to ground: 0 V low, 1.5 V high; to 3.3 V: 0.7 V low, 3.3 V high
+    fn four(last_rising_gnd: f64, first_falling_vdd: f64, end: f64) -> Vec<Waveform> {
+        vec![
+            table(true, 0.0, &[(0.0, 0.0), (2e-9, 1.0), (end, last_rising_gnd)]),
+            table(false, 3.3, &[(0.0, first_falling_vdd), (2e-9, 1.5), (end, 0.7)]),
+            table(true, 3.3, &[(0.0, 0.7), (1e-9, 3.3), (end, 3.3)]),
+            table(false, 0.0, &[(0.0, 1.5), (1e-9, 0.0), (end, 0.0)]),
+        ]
+    }
+
+    const LEVELS: Levels = Levels { gnd: (0.0, 1.5), vdd: (0.7, 3.3) };
+
+    #[test]
+    fn waveforms_within_the_rules_pass() {
+        let figures = check_waveforms("pad", &four(1.49, 3.29, 124e-9), &LEVELS, 3.3, 50.0, 125e-9).unwrap();
+        assert!((figures.end_pct - 0.01 / 1.5 * 100.0).abs() < 1e-9, "{figures:?}");
+        assert!((figures.start_pct - 0.01 / 2.6 * 100.0).abs() < 1e-9, "{figures:?}");
+        assert_eq!(figures.window, 124e-9);
+    }
+
+    // 2 % of 1.5 V is 30 mV; 1 % of 2.6 V is 26 mV; half of 4 MHz is 125 ns
+    #[test]
+    fn each_rule_just_inside_and_just_past() {
+        let check = |waves: Vec<Waveform>| check_waveforms("pad", &waves, &LEVELS, 3.3, 50.0, 125e-9);
+        assert!(check(four(1.4701, 3.3, 124e-9)).is_ok());
+        assert!(check(four(1.4699, 3.3, 124e-9)).unwrap_err().to_string().contains("fresh DC level"));
+        assert!(check(four(1.5, 3.2741, 124e-9)).is_ok());
+        assert!(check(four(1.5, 3.2739, 124e-9)).unwrap_err().to_string().contains("before t = 0"));
+        assert!(check(four(1.5, 3.3, 125e-9)).is_ok());
+        assert!(check(four(1.5, 3.3, 125.01e-9)).unwrap_err().to_string().contains("half the period"));
+    }
+
+    #[test]
+    fn wrong_or_missing_tables_fail() {
+        let check = |waves: Vec<Waveform>| check_waveforms("pad", &waves, &LEVELS, 3.3, 50.0, 125e-9);
+        let mut waves = four(1.5, 3.3, 124e-9);
+        waves.pop();
+        assert!(check(waves).is_err());
+        let mut waves = four(1.5, 3.3, 124e-9);
+        waves[3] = waves[0].clone();
+        assert!(check(waves).unwrap_err().to_string().contains("twice"));
+        let mut waves = four(1.5, 3.3, 124e-9);
+        waves[1].v_fixture = 1.65;
+        assert!(check(waves).is_err());
+        let mut waves = four(1.5, 3.3, 124e-9);
+        waves[1].r_fixture = 25.0;
+        assert!(check(waves).is_err());
+        // rising and falling exchanged: each table starts at the other's end
+        let mut waves = four(1.5, 3.3, 124e-9);
+        for wave in &mut waves {
+            wave.rising = !wave.rising;
+        }
+        assert!(check(waves).is_err());
     }
 }

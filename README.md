@@ -11,8 +11,9 @@ writes IBIS 4.2 models, one file per buffer and corner. Each I-V table
 ([Pulldown], [Pullup], [GND Clamp], [POWER Clamp]) is predicted by an adaptive
 surrogate from as few simulated DC operating points as its error estimate
 allows, and every table row is marked `| sim` or `| pred`. C_comp comes from
-the pad admittance at 10 MHz in high impedance, and [Ramp] from one transient
-edge per direction into 50 ohm. Vinl and Vinh are read from the input path.
+the pad admittance at 10 MHz in high impedance. [Rising Waveform] and
+[Falling Waveform] are written into 50 ohm to ground and to VDD, and [Ramp] is
+taken from two of them. Vinl and Vinh are read from the input path.
 
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`), renders its own decks from the templates in
@@ -57,9 +58,35 @@ output (IN) crosses half of VCCD on the upward and downward halves. C_comp is
 measured a second time by the charge that a 1 V/ns ramp of 0.5 V at VDD / 2
 draws; the file keeps the AC value.
 
+The V-t tables come from four transients per corner, the pad into 50 ohm to
+ground and to VDD, rising and falling, without package or fixture capacitance,
+the data pin switched by a 10 ps edge. Each runs until half the period of the
+buffer's highest stated frequency, which `buffers/SHORT.toml` gives with its
+reason (the kit states none; gpiov2 states 4 MHz, because its slowest waveform
+settles 110 ns after the edge), with a 100 ps step limit and `trtol = 1`. The
+DC operating point of the pad with its fixture in the new state is the final
+level; a waveform settles when it stays within 2 % of its swing of it. All
+waveforms of one buffer, at every declared corner, are shifted by one common
+D, so that t = 0 lies where the earliest of them leaves its initial value by
+0.5 % of its swing, and none departs by 1 % before t = 0. A characterisation of
+some corners takes the other corners' waveforms from the cache, or simulates
+them. A waveform that does not settle within the window leaves its model out
+of `build/ibis/`, and the run names it and fails. Rows are chosen so that
+linear interpolation stays within 0.5 % of the swing of the simulated
+waveform, at most 1000. Each file's [Notes] gives D, each waveform's first
+departure, settling and rows, its last value against the level of the written
+I-V tables, and the slow tail of gpiov2 (the share of the swing left 10 ns
+after the data edge, and its fitted time constant) as a finding. [Ramp] is
+dV/dt from 20 % to 80 % of the swing between the DC levels, rising into 50 ohm
+to ground and falling into 50 ohm to VDD.
+
 Every written table is proved against fresh ngspice points by the iv bench,
 which `signoff` runs at each corner, beside the agreement bench (the ramp's
-capacitive current and the findings) and the C_comp bench (the two methods). The buffers and their pin connections are
+capacitive current and the findings), the C_comp bench (the two methods) and
+the ramp bench, which simulates each [Ramp] edge afresh with a 10 ps step and
+`.measure`, and fails when a V-t table lasts longer than half the period,
+starts after leaving its initial level or ends more than 2 % from a fresh DC
+level. The buffers and their pin connections are
 described in `buffers/`, and the corners are read from the locked limits file
 `signoff/anvil.limits.toml`.
 
@@ -104,7 +131,7 @@ The commands of `anvil` are given in the following table.
 | `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp` or `ramp`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
-| `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables |
+| `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
 
 The parser reads IBIS 4.2 files of one component. It refuses, with the line,
