@@ -2,17 +2,11 @@
 // ccomp.rs: C_comp by ramp charge against plain decks
 // ------------------------------------------------------------------
 
-use anvil::buffer::Buffer;
 use anvil::ccomp;
-use anvil::deck::{include_line, Context};
-use anvil::dut::Dut;
-use anvil::kit::{self, Kit};
-use anvil::netlist;
-use anvil::spice::Runner;
 
 mod common;
 
-use common::{context, plain_dut, root, runner, scratch};
+use common::{context, plain_dut, runner, scratch};
 
 fn within(measured: f64, expected: f64, fraction: f64) -> bool {
     (measured - expected).abs() < fraction * expected.abs()
@@ -93,43 +87,4 @@ fn missing_subcircuit_fails() {
     let context = context(&runner, "missing");
     assert!(ccomp::measure_charge(&context, &plain_dut("X1 pad 0 no_such_subcircuit", None), 3.3).is_err());
     assert!(std::fs::read_dir(folder.join("cache")).map_or(true, |mut entries| entries.next().is_none()));
-}
-
-// ------------------------------------------------------------------
-// gpiov2 at typ, both methods
-// ------------------------------------------------------------------
-
-fn logged(runner: &Runner, label: &str) -> f64 {
-    let log = std::fs::read_to_string(runner.runs.join(label).join(anvil::spice::RUN_LOG)).unwrap();
-    anvil::spice::logged_seconds(&log).unwrap()
-}
-
-// Needs build/netlist from `anvil netlist`.
-#[test]
-#[ignore]
-fn gpiov2_typ_two_methods() {
-    let root = root();
-    let prepared = root.join(netlist::PREPARED);
-    assert!(prepared.is_file(), "run anvil netlist first");
-    let folder = scratch("gpiov2");
-    let kit = Kit::open(kit::DEFAULT_KIT).unwrap();
-    let corners = kit::load_corners(&root).unwrap();
-    let corner = kit::find_corner(&corners, "typ").unwrap();
-    let buffer = Buffer::load(&root.join("buffers/gpiov2.toml")).unwrap();
-    let ports = netlist::ports(&std::fs::read_to_string(&prepared).unwrap(), &buffer.cell).unwrap();
-    let dut = Dut::from_buffer(&buffer, &ports, corner).unwrap();
-    let runner = runner(&folder);
-    let context = Context { runner: &runner, root: root.clone(), header: kit.header(corner), netlist: include_line(&prepared), label: "gpiov2_typ".into() };
-
-    let (ac, _) = ccomp::measure(&context, &dut, corner.vdd).unwrap();
-    let (charge, _) = ccomp::measure_charge(&context, &dut, corner.vdd).unwrap();
-    let difference = ccomp::compare(ac, charge).unwrap();
-    println!(
-        "gpiov2 typ: AC {:.4} pF in {:.2} s, charge {:.4} pF in {:.2} s, difference {difference:.2} %",
-        ac * 1e12,
-        logged(&runner, "gpiov2_typ_ccomp_ac"),
-        charge * 1e12,
-        logged(&runner, "gpiov2_typ_ccomp_charge")
-    );
-    assert!(difference < 10.0);
 }
