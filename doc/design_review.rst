@@ -17,7 +17,8 @@ the surrogate, and D3 to D5 while building the slow ramp, by the runs and
 tests named in the last column. Findings P1 and
 P2 came from a probe of the landed tool, in which copies of
 ``samples/gpiov2_typ.ibs`` were edited and read with ``anvil parse``, and
-selections were given names that do not exist.
+selections were given names that do not exist. Findings V1 to V4 were found while building
+the V-t waveforms, by the runs and tests named in the last column.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -129,7 +130,7 @@ part's pending row in ``signoff/pending``.
      - ``vt::tests`` ``departure_and_settling_by_hand``, ``tail_by_hand``,
        ``window_just_inside_and_just_past``; every waveform settled within
        the window at typ, min and max in the clean-clone CI run "ci6"
-       (slowest min falling into 50 ohm to VDD, 110.3 ns of 124.4 ns).
+       (slowest min falling into 50 ohm to VDD, 110.38 ns of 124.55 ns).
    * - R14
      - A characteriser that refuses to write on its own checks turns a
        planted writer fault into a crash.
@@ -245,3 +246,40 @@ part's pending row in ``signoff/pending``.
        ``tests/ngspice.rs`` ``signoff_header_keys_like_own_header`` on
        signoff's header in ``tests/fixtures/signoff/``; ``anvil cost`` of
        the agreement bench in CI.
+   * - V1
+     - Counted only in the edge's direction, the first departure missed the
+       dip of a rising waveform against its edge (min rising to GND dips by
+       3.4 % of its swing before it rises), so the common shift came out
+       0.58 ns instead of 0.45 ns and a table of max began 0.89 % of its
+       swing from its initial level (local ramp bench run).
+     - serious
+     - A departure counts either way; the ramp bench fails a table whose
+       first row lies 1 % of the swing or more from the fresh initial level.
+     - ``vt::tests`` ``departure_and_settling_by_hand`` (a 3 % dip);
+       ``verify::ramp::tests`` ``each_rule_just_inside_and_just_past``; the
+       ramp bench's ``vt_start_pct`` in run "ci6" (0.50 % at max).
+   * - V2
+     - With a 100 ps step limit and the default ``trtol``, dt from 20 % to
+       80 % of typ rising to GND came out 2.7 % short of a 5 ps run, half of
+       the ramp bench's bound.
+     - serious
+     - The waveform deck sets ``trtol = 1`` (0.26 % short, at a fifth of
+       the cost of a fixed 20 ps step); the ramp bench steps by 10 ps.
+     - Run "vtconv" (12 ns transients by hand); ramp_edge in run "ci6",
+       worst 0.22 % at typ.
+   * - V3
+     - One common shift spans all corners, but CI characterises each corner
+       in its own process side by side.
+     - moderate
+     - A run that characterises some corners takes the other corners'
+       waveforms from the cache, or simulates them in run folders named
+       with its process number.
+     - Run "ci6": each corner process took the other eight waveforms and
+       four level runs from the cache (12 of 17 runs).
+   * - V4
+     - A [Notes] line that begins with a keyword's bracket is read as a
+       keyword, so the file no longer parses (a note beginning "[Ramp]"
+       did so in a local run).
+     - moderate
+     - The writer indents such a line by one space.
+     - ``ibis::writer::tests::bracket_at_a_line_start_stays_text``.

@@ -49,3 +49,16 @@ fn pad_without_swing_is_refused() {
     assert!(format!("{error:#}").contains("no swing"), "{error:#}");
     assert!(!runner.runs.join("tied_edge_rising").exists());
 }
+
+// An inverting driver: its high state pulls the pad below its low state, so
+// the levels run against each edge and both are refused before they are run
+#[test]
+fn levels_against_the_edge_are_refused() {
+    let folder = scratch("inverted");
+    let runner = runner(&folder);
+    let context = context(&runner, "inverted");
+    let dut = plain_dut("Einv drive 0 n_out 0 -1\nRdrive drive pad 100", Some((0.0, 1.8)));
+    let error = ramp::measure_pad(&context, &dut, 50.0, VDD, STOP).unwrap_err();
+    assert!(format!("{error:#}").contains("against the edge"), "{error:#}");
+    assert!(!runner.runs.join("inverted_edge_rising").exists() && !runner.runs.join("inverted_edge_falling").exists());
+}

@@ -220,15 +220,23 @@ fn aligned(cells: &[&str], widths: &[usize]) -> String {
 }
 
 // Free text is wrapped at word boundaries, since IBIS lines may not exceed
-// 80 characters. A single word longer than that stays on its own line.
+// 80 characters. A single word longer than that stays on its own line. A
+// line that would begin with '[' is indented by one space, so that it is not
+// read as a keyword.
 fn paragraph(text: &str) -> String {
     let mut output = String::new();
+    let mut finish = |line: &str| {
+        if line.starts_with('[') {
+            output.push(' ');
+        }
+        output += line;
+        output.push('\n');
+    };
     for source_line in text.lines() {
         let mut line = String::new();
         for word in source_line.split_whitespace() {
             if !line.is_empty() && line.chars().count() + 1 + word.chars().count() > LINE_WIDTH {
-                output += &line;
-                output.push('\n');
+                finish(&line);
                 line.clear();
             }
             if !line.is_empty() {
@@ -236,8 +244,7 @@ fn paragraph(text: &str) -> String {
             }
             line += word;
         }
-        output += &line;
-        output.push('\n');
+        finish(&line);
     }
     output
 }
@@ -395,5 +402,19 @@ mod tests {
         assert!(text.contains("R_pkg               0            NA           NA\n"));
         assert!(text.contains("C_comp              2.53718p     NA           NA\n"));
         assert!(text.contains("Vinl = 0.8000\n"));
+    }
+
+    // A note whose wrapped line would begin with a keyword's bracket is read
+    // back as text, and the file keeps its bytes
+    #[test]
+    fn bracket_at_a_line_start_stays_text() {
+        let mut spec = spec();
+        let note = format!("{} [Ramp] from rising into 50 ohm to GND.", "word".repeat(19));
+        spec.notes.push(note);
+        let text = write(&spec);
+        assert!(text.contains("\n [Ramp] from rising"), "{text}");
+        let parsed = crate::ibis::parse(&text).unwrap();
+        assert_eq!(parsed.to_text(), text);
+        assert_eq!(parsed.models().len(), 1);
     }
 }

@@ -158,12 +158,14 @@ The repository is laid out as follows.
 ## 6 Figures
 
 The figures below come from one run of `.ci/run` on a clean clone (commit
-"Key signoff's numbers as the characteriser writes them", 2026-12-20, on this
-project's 8-core machine, one characterisation process a corner with
-`--jobs 2` each): the characterisation reports in `build/report/`, the
-benches under `signoff run`, and `anvil cost` on the run logs. The
-unseen-point ratio is abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and
-the sign-off bound is 1.0.
+"Ramp bench checks each file's V-t tables", 2026-12-20, on this project's
+8-core machine, one characterisation process a corner with `--jobs 2` each):
+the characterisation reports in `build/report/`, the benches under
+`signoff run`, and the run logs. The unseen-point ratio is
+abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and the sign-off bound is
+1.0. The I-V, ramp and C_comp figures equal those of the clean-clone run of
+commit "Key signoff's numbers as the characteriser writes them", which the
+V-t work left unchanged.
 
 | figure | typ | min | max |
 |---|---|---|---|
@@ -179,27 +181,51 @@ the sign-off bound is 1.0.
 | clamp split, V(pad) | 1.6500 V | 0.8929 V | 1.2000 V |
 | C_comp, AC at 10 MHz (written) | 0.6064 pF | 0.6026 pF | 0.6128 pF |
 | C_comp, charge of a 1 V/ns ramp of 0.5 V | 0.6105 pF (+0.68 %) | 0.6165 pF (+2.30 %) | 0.6148 pF (+0.33 %) |
-| [Ramp] dV/dt rising, falling | 0.476, 0.276 V/ns | 0.311, 0.108 V/ns | 0.221, 0.530 V/ns |
-| ngspice time of the characteriser: ramps, DC, rest | 691, 121, 150 s | 650, 105, 149 s | 710, 181, 186 s |
+| V-t settling to 2 %, rising to GND, falling to VDD (t from the shifted t = 0) | 52.27, 61.72 ns | 75.07, 110.38 ns | 35.14, 35.00 ns |
+| V-t settling, rising to VDD, falling to GND | 0.83, 0.75 ns | 1.23, 1.07 ns | 0.58, 0.51 ns |
+| slow tail: share left 10 ns after the edge, time constant, rising to GND | 15.1 %, 21.0 ns | 12.3 %, 36.1 ns | 16.2 %, 12.1 ns |
+| slow tail, falling to VDD | 15.8 %, 25.5 ns | 35.7 %, 40.9 ns | 10.7 %, 15.4 ns |
+| V-t rows: rising GND, falling VDD, rising VDD, falling GND | 24, 22, 14, 17 | 23, 20, 14, 16 | 22, 20, 15, 16 |
+| last V-t value against the level of the written I-V tables, rising GND, falling VDD | +2.8, -2.8 mV | -8.3, +26.8 mV | +12.8, -0.0 mV |
+| [Ramp] dV/dt rising, falling (written) | 0.4766, 0.2763 V/ns | 0.3113, 0.1083 V/ns | 0.2205, 0.5300 V/ns |
+| [Ramp] against the ramp bench's fresh 10 ps edge, rising, falling (bound 5 %) | 0.223, 0.022 % | 0.013, 0.165 % | 0.022, 0.000 % |
+| ngspice time of the characteriser: ramps, DC, V-t, C_comp | 523, 96, 179, 21 s | 509, 100, 183, 23 s | 607, 128, 226, 31 s |
 | fresh voltages of the iv bench | 213 | 211 | 215 |
-| ngspice time of the iv bench | 300 s | 320 s | 433 s |
+| ngspice time of the iv bench; of the ramp bench's two edges | 265 s; 23 s | 291 s; 36 s | 422 s; 34 s |
 | iv worst ratio (table) | 0.248 ([Pullup]) | 0.250 ([POWER Clamp]) | 0.273 ([Pullup]) |
 
-The same run took 25 s to build, 26 s for the tests, 654 s to characterise the
-three corners side by side and 506 s for `signoff run`, 1212 s in all. Its
-ngspice time was 2944 s for the characterisation and 1155 s under signoff,
-68 minutes against the budget of 100 CPU-minutes of architecture section 12.
+The V-t tables of gpiov2 share one common shift D = 0.4509 ns at every corner:
+t = 0 lies D after the start of the data pin's edge, where the max falling
+waveform into 50 ohm to ground first leaves its initial value by 0.5 % of its
+swing. The earliest departure by 1 % is 0.0217 ns after t = 0 (max falling to
+ground); rising waveforms first dip against the edge, and that dip counts as
+a departure. Each table runs 124.549 ns, within half the period of the stated
+4 MHz (125 ns), which `buffers/gpiov2.toml` states because the slowest
+waveform, min falling into 50 ohm to VDD, settles 110.8 ns after the data edge
+(run "vtprobe" of 2026-12-20, twelve 200 ns transients with a 100 ps step
+limit; 110.38 ns after t = 0 in the run above). Where the fast part of an edge
+ends below 80 % of the swing, the 80 % point of [Ramp] falls in the slow tail
+(min falling to VDD, max rising to GND), and [Notes] says so; [Ramp] rising at
+max is then slower than at typ. The waveform runs use a 100 ps step limit with
+`trtol = 1`: on typ rising to ground, dt from 20 % to 80 % came to 1.9124 ns,
+against 1.9174 ns with a fixed 5 ps step, 1.9135 ns with 20 ps and 1.8664 ns
+with 100 ps and the default `trtol` (run "vtconv", 12 ns transients by hand).
+
+The same run took 29 s to build, 30 s for the tests, 564 s to characterise the
+three corners side by side and 502 s for `signoff run`, 1125 s in all. Its
+ngspice time was 2625 s for the characterisation and 1178 s under signoff,
+63 minutes against the budget of 100 CPU-minutes of architecture section 12.
 Each ngspice process runs on one thread, so the wall time that its log records
-bounds its CPU time. The slow ramps cost 209 to 248 s a state, 2051 s in all,
-and the DC points 407 s, against 1064 s in the clean-clone run before the ramp
-guided them (commit "Compare the logged ngspice time with ngspice's own
-analysis time"). The
-agreement and C_comp benches render the characteriser's decks with signoff's
-header and take their runs from the cache, so under signoff only the iv bench
-and the planted faults simulate. All three planted faults were caught on value:
+bounds its CPU time. The four waveforms and two level runs of a corner cost
+179 to 226 s (33 to 51 s a waveform, 8 to 17 s a level run); each process
+takes the other corners' waveforms from the cache, so the twelve are
+simulated once. The slow ramps and their reads cost 1639 s here. The agreement and C_comp
+benches render the characteriser's decks with signoff's header and take their
+runs from the cache, so under signoff the iv bench, the ramp bench's edges and
+the planted faults simulate. All three planted faults were caught on value:
 pulldown sign flipped by iv_unseen (40.2 at max), currents in mA written as A
 by iv_unseen (20253 at max), and the ramp raised to nanoseconds by ramp_guard
-(564 to 688 uA), whose nine 10 ns ramps took 103 s.
+(564 to 688 uA).
 
 The ramp's guidance is compared with the even 25-point start of the DC
 points by `anvil guidance`, which runs both surrogates on the same netlist in
