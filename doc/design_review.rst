@@ -265,8 +265,8 @@ part's pending row in ``signoff/pending``.
      - serious
      - The waveform deck sets ``trtol = 1`` (0.26 % short, at a fifth of
        the cost of a fixed 20 ps step); the ramp bench steps by 10 ps.
-     - Run "vtconv" (12 ns transients by hand); ramp_edge in run "ci6",
-       worst 0.22 % at typ.
+     - Run "vtconv" (12 ns transients of decks edited outside the tool);
+       ramp_edge in run "ci6", worst 0.22 % at typ.
    * - V3
      - One common shift spans all corners, but CI characterises each corner
        in its own process side by side.

@@ -186,7 +186,7 @@ V-t work left unchanged.
 | slow tail: share left 10 ns after the edge, time constant, rising to GND | 15.1 %, 21.0 ns | 12.3 %, 36.1 ns | 16.2 %, 12.1 ns |
 | slow tail, falling to VDD | 15.8 %, 25.5 ns | 35.7 %, 40.9 ns | 10.7 %, 15.4 ns |
 | V-t rows: rising GND, falling VDD, rising VDD, falling GND | 24, 22, 14, 17 | 23, 20, 14, 16 | 22, 20, 15, 16 |
-| last V-t value against the level of the written I-V tables, rising GND, falling VDD | +2.8, -2.8 mV | -8.3, +26.8 mV | +12.8, -0.0 mV |
+| last V-t value against the level of the written I-V tables, rising GND, falling VDD | +2.8, -2.8 mV | -8.3, +26.8 mV | +12.7, -0.0 mV |
 | [Ramp] dV/dt rising, falling (written) | 0.4766, 0.2763 V/ns | 0.3113, 0.1083 V/ns | 0.2205, 0.5300 V/ns |
 | [Ramp] against the ramp bench's fresh 10 ps edge, rising, falling (bound 5 %) | 0.223, 0.022 % | 0.013, 0.165 % | 0.022, 0.000 % |
 | ngspice time of the characteriser: ramps, DC, V-t, C_comp | 523, 96, 179, 21 s | 509, 100, 183, 23 s | 607, 128, 226, 31 s |
@@ -209,7 +209,8 @@ ends below 80 % of the swing, the 80 % point of [Ramp] falls in the slow tail
 max is then slower than at typ. The waveform runs use a 100 ps step limit with
 `trtol = 1`: on typ rising to ground, dt from 20 % to 80 % came to 1.9124 ns,
 against 1.9174 ns with a fixed 5 ps step, 1.9135 ns with 20 ps and 1.8664 ns
-with 100 ps and the default `trtol` (run "vtconv", 12 ns transients by hand).
+with 100 ps and the default `trtol` (run "vtconv", 12 ns transients of decks
+edited outside the tool).
 
 The same run took 29 s to build, 30 s for the tests, 564 s to characterise the
 three corners side by side and 502 s for `signoff run`, 1125 s in all. Its
