@@ -269,8 +269,10 @@ pub fn run(options: &Options) -> Result<()> {
     // One common shift per buffer, over every declared corner
     let mut misses = Vec::new();
     let mut written: Vec<Option<vt::Waves>> = units.iter().map(|_| None).collect();
-    let shorts: Vec<String> = units.iter().filter(|unit| unit.buffer.is_io()).map(|unit| unit.buffer.short.clone()).collect();
-    for short in shorts.iter().enumerate().filter(|(index, short)| !shorts[..*index].contains(short)).map(|(_, short)| short) {
+    let mut shorts: Vec<String> = units.iter().filter(|unit| unit.buffer.is_io()).map(|unit| unit.buffer.short.clone()).collect();
+    shorts.sort();
+    shorts.dedup();
+    for short in &shorts {
         let members: Vec<(&Unit, &Waves, Option<usize>)> = units
             .iter()
             .zip(&waves)

@@ -169,6 +169,13 @@ fn end_slope(near_width: f64, far_width: f64, near_secant: f64, far_secant: f64)
 // Linear table lookup
 // ------------------------------------------------------------------
 
+// An I-V table's typ current at a voltage of its own axis, read linearly as an IBIS simulator reads it
+pub fn rows_linear(rows: &[crate::ibis::IvRow], at: f64) -> Result<f64> {
+    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+    interp_linear(&x, &y, at)
+}
+
 pub fn interp_linear(x: &[f64], y: &[f64], at: f64) -> Result<f64> {
     check_table(x, y, 2)?;
     let (index, at) = locate(x, at)?;

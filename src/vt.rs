@@ -9,7 +9,7 @@ use crate::buffer::State;
 use crate::deck::{number, Context};
 use crate::dut::Dut;
 use crate::ibis::{IvRow, Ramp, VtRow, Waveform};
-use crate::interp::interp_linear;
+use crate::interp::{interp_linear, rows_linear as lookup};
 use crate::spice::Job;
 
 pub const R_LOAD: f64 = 50.0;
@@ -378,12 +378,6 @@ pub struct Tables<'a> {
     pub pullup: &'a [IvRow],
     pub gnd_clamp: &'a [IvRow],
     pub power_clamp: &'a [IvRow],
-}
-
-fn lookup(rows: &[IvRow], at: f64) -> Result<f64> {
-    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
-    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
-    interp_linear(&x, &y, at)
 }
 
 impl Tables<'_> {

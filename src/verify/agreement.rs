@@ -4,17 +4,11 @@
 
 use anyhow::{bail, Result};
 
-use crate::ibis::{IvRow, ParsedModel};
+use crate::ibis::ParsedModel;
 use crate::ramp::{self, Curves, Ramp};
-use crate::surrogate::interp_linear;
+use crate::interp::rows_linear as at;
 use crate::verify::iv::Figure;
 use crate::verify::Setting;
-
-fn at(rows: &[IvRow], voltage: f64) -> Result<f64> {
-    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
-    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
-    interp_linear(&x, &y, voltage)
-}
 
 // The file's curves on the pad axis at the rows of [GND Clamp]
 pub fn file_curves(model: &ParsedModel, vdd: f64) -> Result<Curves> {

@@ -95,11 +95,7 @@ pub fn read_edge(label: &str, to: State, measures: &Measures, start: f64, end: f
 
 pub fn measure_edge(context: &Context, dut: &Dut, fixture: Fixture, to: State, stop: f64) -> Result<Edge> {
     let name = edge_name(to);
-    let levels = context.runner.run(&vt::levels_job(context, dut, fixture, &format!("edge_{name}_levels"))?)?;
-    let level = |state: State| {
-        levels.get(&format!("level_{}", state.name())).copied().ok_or_else(|| anyhow!("{} {name}: no settled {} level", context.label, state.name()))
-    };
-    let (low, high) = (level(State::Low)?, level(State::High)?);
+    let ((low, high), _) = vt::levels(context, dut, fixture, &format!("edge_{name}_levels"))?;
     let (start, end) = if to == State::High { (low, high) } else { (high, low) };
     let times = context.runner.run(&edge_job(context, dut, fixture, to, start, end, stop)?)?;
     read_edge(&context.label, to, &times, start, end)
@@ -203,13 +199,11 @@ pub fn check_waveforms(label: &str, waveforms: &[Waveform], levels: &Levels, vdd
     Ok(figures)
 }
 
-fn fresh_levels(context: &Context, dut: &Dut, r_load: f64, vdd: f64) -> Result<Levels> {
-    let read = |voltage: f64, step: &str| -> Result<(f64, f64)> {
-        let levels = context.runner.run(&vt::levels_job(context, dut, Fixture { resistance: r_load, voltage }, step)?)?;
-        Ok((levels["level_low"], levels["level_high"]))
-    };
-    // the same decks as the edges' levels, so these come from the cache
-    Ok(Levels { gnd: read(0.0, "edge_rising_levels")?, vdd: read(vdd, "edge_falling_levels")? })
+impl Levels {
+    // The rising edge ran into R_load to ground, the falling one to VDD
+    pub fn of_edges(rising: &Edge, falling: &Edge) -> Levels {
+        Levels { gnd: (rising.start, rising.end), vdd: (falling.end, falling.start) }
+    }
 }
 
 // ------------------------------------------------------------------
@@ -241,8 +235,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         }
         departures_pct.extend(pct);
 
-        let levels = setting.runner.install(|| fresh_levels(&context, &dut, ramp.r_load, vdd))?;
-        let checked = check_waveforms(&context.label, &model.waveforms, &levels, vdd, ramp.r_load, frequency.half_period())?;
+        let checked = check_waveforms(&context.label, &model.waveforms, &Levels::of_edges(&rising, &falling), vdd, ramp.r_load, frequency.half_period())?;
         for (figure, value) in [("vt_start_pct", checked.start_pct), ("vt_end_pct", checked.end_pct), ("vt_window_ns", checked.window * 1e9)] {
             figures.push(Figure { name: format!("{}_{figure}", buffer.short), value });
         }
@@ -350,6 +343,8 @@ mod tests {
 
     #[test]
     fn waveforms_within_the_rules_pass() {
+        // the edges' own levels: rising to ground, falling to VDD
+        assert_eq!(Levels::of_edges(&edge(0.0, 1.5, 2e-9, 3e-9), &edge(3.3, 0.7, 2e-9, 3e-9)), LEVELS);
         let figures = check_waveforms("pad", &four(1.49, 3.29, 124e-9), &LEVELS, 3.3, 50.0, 125e-9).unwrap();
         assert!((figures.end_pct - 0.01 / 1.5 * 100.0).abs() < 1e-9, "{figures:?}");
         assert!((figures.start_pct - 0.01 / 2.6 * 100.0).abs() < 1e-9, "{figures:?}");
