@@ -94,6 +94,11 @@ pub enum Node {
     Pad,
 }
 
+// SPICE node name of a pin
+pub fn node_name(port: &str) -> String {
+    port.to_ascii_lowercase().chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect::<String>().trim_end_matches('_').to_string()
+}
+
 impl Buffer {
     pub fn load(path: &Path) -> Result<Buffer> {
         let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
@@ -202,7 +207,7 @@ impl Buffer {
     pub fn receiver_probe(&self, corner: &Corner) -> Result<Option<(String, f64)>> {
         let Some(receiver) = &self.receiver else { return Ok(None) };
         let level = 0.5 * evaluate(&receiver.supply, corner.vdd, corner.vccd)?;
-        Ok(Some((format!("open_{}", crate::dut::node_name(&receiver.pin)), level)))
+        Ok(Some((format!("open_{}", node_name(&receiver.pin)), level)))
     }
 
     // Control inputs with the _H (or _H_N) suffix sit at VDDIO level, the others at VCCD level.

@@ -12,7 +12,7 @@ use crate::deck::{include_line, Context};
 use crate::dut::Dut;
 use crate::ibis::{self, FileSpec, ModelSpec, ModelType};
 use crate::iv::{self, Extraction};
-use crate::ramp::{self, Ramp};
+use crate::ramp::{self, Ramp, Ramps};
 use crate::kit::{self, Corner, Kit};
 use crate::netlist;
 use crate::report;
@@ -411,24 +411,6 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
             Outcome::Wave(*kind, samples, usize::from(simulated))
         }
     })
-}
-
-// What the slow ramps gave one buffer and corner
-#[derive(Debug, Clone, Default)]
-pub struct Ramps {
-    pub runs: Vec<Ramp>,
-    pub thresholds: Option<ramp::Thresholds>,
-    pub differences: Vec<ramp::Difference>,
-}
-
-impl Ramps {
-    pub fn slope(&self) -> f64 {
-        self.runs.iter().map(Ramp::slope).fold(0.0, f64::max)
-    }
-
-    pub fn largest_step(&self) -> f64 {
-        self.runs.iter().map(|run| run.largest_step).fold(0.0, f64::max)
-    }
 }
 
 // One ramp per state, side by side on the runner's workers

@@ -5,7 +5,7 @@
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::{Buffer, Node, State, STATES};
+use crate::buffer::{node_name, Buffer, Node, State, STATES};
 use crate::kit::Corner;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -36,10 +36,6 @@ pub struct Dut {
     pub sources: Vec<Source>,
     pub instance: String,
     pub data_source: Option<String>,
-}
-
-pub fn node_name(port: &str) -> String {
-    port.to_ascii_lowercase().chars().map(|c| if c.is_ascii_alphanumeric() { c } else { '_' }).collect::<String>().trim_end_matches('_').to_string()
 }
 
 impl Dut {

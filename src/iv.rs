@@ -43,14 +43,6 @@ impl Sweep {
     }
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct Finding {
-    pub state: State,
-    pub voltage: f64,
-    pub up: f64,
-    pub down: f64,
-}
-
 pub fn measure_name(state: State, direction: Direction, index: usize) -> String {
     format!("{}_{}_{index}", state.name(), direction.word())
 }
@@ -158,20 +150,6 @@ pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[(State, Vec<
     let job = crate::spice::Job { label: context.job_label(step), deck, expect };
     let (measures, simulated) = context.runner.run_counted(&job)?;
     Ok((names.iter().map(|list| list.iter().map(|name| measures[name]).collect()).collect(), simulated))
-}
-
-pub fn direction_findings(sweep: &Sweep, states: &[State]) -> Result<Vec<Finding>> {
-    let mut findings = Vec::new();
-    for &state in states {
-        let up = sweep.get(state, Direction::Up)?;
-        let down = sweep.get(state, Direction::Down)?;
-        for (index, &voltage) in sweep.voltages.iter().enumerate() {
-            if (up[index] - down[index]).abs() > surrogate::tolerance(up[index]) {
-                findings.push(Finding { state, voltage, up: up[index], down: down[index] });
-            }
-        }
-    }
-    Ok(findings)
 }
 
 // ------------------------------------------------------------------
@@ -345,19 +323,6 @@ mod tests {
         assert_eq!(split_clamp(0.5, 5.0, 1.5), (0.0, 0.5));
     }
 
-    #[test]
-    fn direction_difference_just_past_tolerance() {
-        let mut sweep = Sweep { voltages: vec![0.0, 1.0], currents: BTreeMap::new() };
-        sweep.currents.insert((State::Z, "up"), vec![1.0e-3, 10.0e-3]);
-        sweep.currents.insert((State::Z, "down"), vec![1.19e-3, 10.49e-3]);
-        assert!(direction_findings(&sweep, &[State::Z]).unwrap().is_empty());
-        sweep.currents.insert((State::Z, "down"), vec![1.21e-3, 10.0e-3]);
-        let findings = direction_findings(&sweep, &[State::Z]).unwrap();
-        assert_eq!(findings, vec![Finding { state: State::Z, voltage: 0.0, up: 1.0e-3, down: 1.21e-3 }]);
-        sweep.currents.insert((State::Z, "down"), vec![1.0e-3, 10.51e-3]);
-        assert_eq!(direction_findings(&sweep, &[State::Z]).unwrap().len(), 1);
-    }
-
     fn three_state_dut() -> Dut {
         let source = |name: &str, high: f64, low: f64, z: f64| crate::dut::Source { name: name.into(), node: format!("n_{name}"), high, low, z };
         Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()) }
@@ -397,12 +362,5 @@ mod tests {
     fn sweep_without_points_fails() {
         assert!(sweep_lines(&three_state_dut(), 0, &[State::Z], &DC_SWEEP).is_err());
         assert!(sweep_lines(&three_state_dut(), 3, &[], &DC_SWEEP).is_err());
-    }
-
-    #[test]
-    fn missing_direction_fails() {
-        let mut sweep = Sweep { voltages: vec![0.0], currents: BTreeMap::new() };
-        sweep.currents.insert((State::Z, "up"), vec![1.0e-3]);
-        assert!(direction_findings(&sweep, &[State::Z]).is_err());
     }
 }

@@ -271,6 +271,24 @@ pub struct Difference {
     pub second: f64,
 }
 
+// What the slow ramps gave one buffer and corner
+#[derive(Debug, Clone, Default)]
+pub struct Ramps {
+    pub runs: Vec<Ramp>,
+    pub thresholds: Option<Thresholds>,
+    pub differences: Vec<Difference>,
+}
+
+impl Ramps {
+    pub fn slope(&self) -> f64 {
+        self.runs.iter().map(Ramp::slope).fold(0.0, f64::max)
+    }
+
+    pub fn largest_step(&self) -> f64 {
+        self.runs.iter().map(|run| run.largest_step).fold(0.0, f64::max)
+    }
+}
+
 // Runs of voltages where two curves differ by more than the tolerance, each
 // with its largest difference; `first` is judged as the reference.
 pub fn differences(what: &str, pair: Pair, voltages: &[f64], first: &[f64], second: &[f64]) -> Result<Vec<Difference>> {

@@ -6,7 +6,7 @@ use anyhow::Result;
 use std::fmt::Write as _;
 use std::path::Path;
 
-use crate::characterize::Ramps;
+use crate::ramp::Ramps;
 use crate::iv::Extraction;
 use crate::kit::Corner;
 

@@ -22,6 +22,7 @@ const REFUSALS: &[(&str, usize, &str)] = &[
     ("c_comp_twice.ibs", 29, "C_comp appears twice in [Model] small_typ (first on line 28)"),
     ("pin_unknown_model.ibs", 21, "pin PAD names model other_typ, which the file does not hold"),
     ("model_twice.ibs", 66, "[Model] small_typ appears twice"),
+    ("model_twice_bare.ibs", 67, "[Model] small_typ appears twice"),
     ("ibis_ver_banana.ibs", 1, "[IBIS Ver] 'banana' is not a version up to 4.2"),
     ("ibis_ver_not_first.ibs", 1, "[Comment Char] comes before [IBIS Ver]"),
     ("row_on_keyword_line.ibs", 32, "[Pulldown] takes nothing on its own line (found '-9.0')"),

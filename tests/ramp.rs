@@ -4,7 +4,7 @@
 
 use anvil::buffer::State;
 use anvil::iv::{self, Direction};
-use anvil::ramp;
+use anvil::{ramp, surrogate};
 
 mod common;
 
@@ -95,5 +95,9 @@ fn window_of_two_states_is_a_finding_and_the_table_is_written() {
     assert!(window[0].second > window[0].first, "the downward half carries the closed switch");
 
     let (sweep, _) = iv::run_sweep(&context, &dut, "dc_both", &[0.9, 1.0, 1.1], &[State::Z], &[Direction::Up, Direction::Down]).unwrap();
-    assert!(iv::direction_findings(&sweep, &[State::Z]).unwrap().is_empty(), "each DC point is solved afresh, so both sweeps agree");
+    let up = sweep.get(State::Z, Direction::Up).unwrap();
+    let down = sweep.get(State::Z, Direction::Down).unwrap();
+    for ((voltage, up), down) in [0.9, 1.0, 1.1].iter().zip(up).zip(down) {
+        assert!((up - down).abs() <= surrogate::tolerance(*up), "each DC point is solved afresh, so both sweeps agree: {voltage} V gave {up} and {down} A");
+    }
 }

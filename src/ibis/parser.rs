@@ -1508,17 +1508,17 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
         let closing_line = sections
             .get(close)
             .map_or(end + 1, |next| next.line_number());
-        let model = read_model(&lines, &sections[index..close], closing_line)?;
+        let name = lines[section.start].argument_text();
         if let Some(earlier) = models
             .iter()
-            .find(|earlier| earlier.name.eq_ignore_ascii_case(&model.name))
+            .find(|earlier| earlier.name.eq_ignore_ascii_case(&name))
         {
             return Err(ParseError::new(
                 section.line_number(),
                 format!("[Model] {} appears twice", earlier.name),
             ));
         }
-        models.push(model);
+        models.push(read_model(&lines, &sections[index..close], closing_line)?);
     }
 
     // every pin names a model of the file
