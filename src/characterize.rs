@@ -517,7 +517,9 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             power_clamp: extraction.power_clamp.clone(),
             ramp,
             waveforms: result.vt.as_ref().map_or_else(Vec::new, |waves| waves.written.iter().map(|wave| vt::waveform(&wave.measured.simulated, &wave.rows)).collect()),
+            schedule: Vec::new(),
         },
+        scheduled: Vec::new(),
     })
 }
 

@@ -7,7 +7,7 @@ pub mod number;
 pub mod parser;
 pub mod writer;
 
-pub use model::{FileSpec, IvRow, ModelSpec, ModelType, ParsedModel, Ramp, Table, VtRow, Waveform};
+pub use model::{FileSpec, IvRow, ModelSpec, ModelType, ParsedModel, Ramp, ScheduleRow, Table, VtRow, Waveform};
 pub use number::{parse_number, NumberError};
 pub use writer::write;
 pub use parser::{parse, parse_bytes, IbisFile, Line, Package, ParseError, Pin, Token, IV_TABLE_ROW_LIMIT, LINE_LIMIT, VT_TABLE_ROW_LIMIT};

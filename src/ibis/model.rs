@@ -18,6 +18,7 @@ pub enum ModelType {
     Io,
     Input,
     Output,
+    ThreeState,
 }
 
 impl ModelType {
@@ -26,6 +27,7 @@ impl ModelType {
             ModelType::Io => "I/O",
             ModelType::Input => "Input",
             ModelType::Output => "Output",
+            ModelType::ThreeState => "3-state",
         }
     }
 
@@ -34,12 +36,16 @@ impl ModelType {
             "i/o" => Some(ModelType::Io),
             "input" => Some(ModelType::Input),
             "output" => Some(ModelType::Output),
+            "3-state" => Some(ModelType::ThreeState),
             _ => None,
         }
     }
 
     pub fn drives(self) -> bool {
-        matches!(self, ModelType::Io | ModelType::Output)
+        matches!(
+            self,
+            ModelType::Io | ModelType::Output | ModelType::ThreeState
+        )
     }
 }
 
@@ -87,6 +93,17 @@ impl Waveform {
     }
 }
 
+// One row of [Driver Schedule]: delays in seconds after the input edge,
+// None where the file has NA
+#[derive(Debug, Clone, PartialEq)]
+pub struct ScheduleRow {
+    pub model: String,
+    pub rise_on: Option<f64>,
+    pub rise_off: Option<f64>,
+    pub fall_on: Option<f64>,
+    pub fall_off: Option<f64>,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct ModelSpec {
     pub name: String,
@@ -104,8 +121,11 @@ pub struct ModelSpec {
     pub power_clamp: Vec<IvRow>,
     pub ramp: Option<Ramp>,
     pub waveforms: Vec<Waveform>,
+    pub schedule: Vec<ScheduleRow>,
 }
 
+// The scheduled models follow the [Pin]'s model, and only its
+// [Driver Schedule] names them.
 #[derive(Debug, Clone, PartialEq)]
 pub struct FileSpec {
     pub file_name: String,
@@ -117,6 +137,7 @@ pub struct FileSpec {
     pub pin_name: String,
     pub signal_name: String,
     pub model: ModelSpec,
+    pub scheduled: Vec<ModelSpec>,
 }
 
 // Polarity, Enable and temperature are None when the file leaves
@@ -138,6 +159,7 @@ pub struct ParsedModel {
     pub vinl: Option<f64>,
     pub vinh: Option<f64>,
     pub waveforms: Vec<Waveform>,
+    pub schedule: Vec<ScheduleRow>,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -275,8 +297,129 @@ pub(crate) fn sample_spec() -> FileSpec {
                     ],
                 },
             ],
+            schedule: Vec::new(),
         },
+        scheduled: Vec::new(),
     }
+}
+
+// The sample's model as the top level of a two-stage driver, whose stages
+// carry no clamps and no C_comp. Every table value differs from every other.
+#[cfg(test)]
+pub(crate) fn scheduled_spec() -> FileSpec {
+    fn stage(name: &str, currents: [[f64; 4]; 2], ramp: Ramp, edges: [[f64; 6]; 4]) -> ModelSpec {
+        let rows = |currents: [f64; 4]| -> Vec<IvRow> {
+            [-3.3, 0.0, 3.3, 6.6]
+                .into_iter()
+                .zip(currents)
+                .enumerate()
+                .map(|(index, (voltage, typ))| IvRow {
+                    voltage,
+                    typ,
+                    min: None,
+                    max: None,
+                    simulated: index < 3,
+                })
+                .collect()
+        };
+        let waveform = |index: usize, edge: [f64; 6]| Waveform {
+            rising: index % 2 == 0,
+            r_fixture: 50.0,
+            v_fixture: if index < 2 { 0.0 } else { 3.3 },
+            rows: edge
+                .chunks(2)
+                .map(|pair| VtRow {
+                    time: pair[0],
+                    typ: pair[1],
+                    min: None,
+                    max: None,
+                })
+                .collect(),
+        };
+        ModelSpec {
+            name: name.to_string(),
+            model_type: ModelType::ThreeState,
+            polarity_non_inverting: true,
+            enable_active_low: true,
+            c_comp: 0.0,
+            voltage_range: 3.3,
+            temperature: 27.0,
+            vinl: None,
+            vinh: None,
+            pulldown: rows(currents[0]),
+            pullup: rows(currents[1]),
+            gnd_clamp: Vec::new(),
+            power_clamp: Vec::new(),
+            ramp: Some(ramp),
+            waveforms: edges
+                .into_iter()
+                .enumerate()
+                .map(|(index, edge)| waveform(index, edge))
+                .collect(),
+            schedule: Vec::new(),
+        }
+    }
+
+    let mut spec = sample_spec();
+    spec.model.schedule = vec![
+        ScheduleRow {
+            model: "gpiov2_typ_fast".to_string(),
+            rise_on: Some(0.0),
+            rise_off: None,
+            fall_on: Some(0.0),
+            fall_off: None,
+        },
+        ScheduleRow {
+            model: "gpiov2_typ_slow".to_string(),
+            rise_on: Some(0.25e-9),
+            rise_off: Some(1.2e-9),
+            fall_on: Some(80e-12),
+            fall_off: Some(0.95e-9),
+        },
+    ];
+    spec.scheduled = vec![
+        stage(
+            "gpiov2_typ_fast",
+            [
+                [-24.183e-3, 12.5e-9, 40.772e-3, 52.331e-3],
+                [35.221e-3, -1.225e-6, -28.114e-3, -39.006e-3],
+            ],
+            Ramp {
+                dv_r: 0.512,
+                dt_r: 0.21e-9,
+                dv_f: 0.4987,
+                dt_f: 0.235e-9,
+                r_load: 50.0,
+            },
+            [
+                [0.0, 0.0013, 0.15e-9, 0.4821, 0.9e-9, 1.1203],
+                [0.0, 1.1178, 0.16e-9, 0.6034, 0.95e-9, 0.0019],
+                [0.0, 2.1907, 0.14e-9, 2.7712, 0.85e-9, 3.2986],
+                [0.0, 3.2971, 0.17e-9, 2.9146, 1.05e-9, 2.1894],
+            ],
+        ),
+        stage(
+            "gpiov2_typ_slow",
+            [
+                [-9.8712e-3, 4.75e-9, 16.029e-3, 21.442e-3],
+                [14.317e-3, -0.582e-6, -11.336e-3, -15.807e-3],
+            ],
+            Ramp {
+                dv_r: 0.441,
+                dt_r: 0.61e-9,
+                dv_f: 0.4302,
+                dt_f: 0.655e-9,
+                r_load: 50.0,
+            },
+            [
+                [0.0, 0.0008, 0.45e-9, 0.2213, 1.8e-9, 0.5377],
+                [0.0, 0.5361, 0.48e-9, 0.3109, 1.9e-9, 0.0011],
+                [0.0, 2.7624, 0.42e-9, 3.0158, 1.7e-9, 3.2992],
+                [0.0, 3.2988, 0.5e-9, 3.0447, 2.1e-9, 2.7603],
+            ],
+        ),
+    ];
+    spec
 }
 
 #[cfg(test)]
@@ -285,11 +428,18 @@ mod tests {
 
     #[test]
     fn model_type_text_round_trips() {
-        for model_type in [ModelType::Io, ModelType::Input, ModelType::Output] {
+        for model_type in [
+            ModelType::Io,
+            ModelType::Input,
+            ModelType::Output,
+            ModelType::ThreeState,
+        ] {
             assert_eq!(ModelType::from_text(model_type.text()), Some(model_type));
         }
         assert_eq!(ModelType::from_text("i/o"), Some(ModelType::Io));
-        assert_eq!(ModelType::from_text("3-state"), None);
+        assert_eq!(ModelType::from_text("3-State"), Some(ModelType::ThreeState));
+        assert_eq!(ModelType::from_text("3-stat"), None);
+        assert!(ModelType::ThreeState.drives());
     }
 
     #[test]

@@ -11,7 +11,7 @@ use nom::combinator::recognize;
 use nom::sequence::tuple;
 use nom::IResult;
 
-use super::model::{IvRow, ModelType, ParsedModel, Ramp, Table, VtRow, Waveform};
+use super::model::{IvRow, ModelType, ParsedModel, Ramp, ScheduleRow, Table, VtRow, Waveform};
 use super::number::parse_number;
 
 pub const IV_TABLE_ROW_LIMIT: usize = 100;
@@ -31,6 +31,13 @@ const DEFAULT_COMMENT_CHAR: char = '|';
 const COMMENT_CHARS: &str = "!\"#$%&'()*,:;<>?@\\^`{|}~";
 const DEFAULT_R_LOAD: f64 = 50.0;
 const RESERVED_MODELS: [&str; 3] = ["power", "gnd", "nc"];
+const SCHEDULE_COLUMNS: [&str; 5] = [
+    "Model_name",
+    "Rise_on_dly",
+    "Rise_off_dly",
+    "Fall_on_dly",
+    "Fall_off_dly",
+];
 
 // ------------------------------------------------------------------
 // Keywords
@@ -55,13 +62,14 @@ enum Shape {
     Package,
     Pins,
     Model,
+    Schedule,
     Range,
     Table,
     Ramp,
     Waveform,
 }
 
-const SUPPORTED: [(&str, Scope, Shape); 24] = [
+const SUPPORTED: [(&str, Scope, Shape); 25] = [
     ("ibis ver", Scope::Header, Shape::Line),
     ("comment char", Scope::Header, Shape::Line),
     ("file name", Scope::Header, Shape::Line),
@@ -76,6 +84,7 @@ const SUPPORTED: [(&str, Scope, Shape); 24] = [
     ("package", Scope::Component, Shape::Package),
     ("pin", Scope::Component, Shape::Pins),
     ("model", Scope::Model, Shape::Model),
+    ("driver schedule", Scope::Model, Shape::Schedule),
     ("temperature range", Scope::Model, Shape::Range),
     ("voltage range", Scope::Model, Shape::Range),
     ("pulldown", Scope::Model, Shape::Table),
@@ -91,7 +100,7 @@ const SUPPORTED: [(&str, Scope, Shape); 24] = [
 // Keywords of IBIS 4.2 (sections 4 to 8) that this parser does not read.
 // A file that holds one is refused, so that a partial read is never taken
 // for a full one. A keyword missing here is refused as unknown.
-const UNSUPPORTED: [&str; 74] = [
+const UNSUPPORTED: [&str; 73] = [
     "package model",
     "alternate package models",
     "end alternate package models",
@@ -103,7 +112,6 @@ const UNSUPPORTED: [&str; 74] = [
     "model spec",
     "receiver thresholds",
     "add submodel",
-    "driver schedule",
     "pullup reference",
     "pulldown reference",
     "power clamp reference",
@@ -1075,6 +1083,102 @@ fn read_waveform(lines: &[Line], section: &Section) -> Result<Waveform, ParseErr
     })
 }
 
+// A delay is a time or NA. A number in another unit (1nV) is refused, though
+// parse_number reads past the unit.
+fn delay(token: &str, line: usize, column: &str) -> Result<Option<f64>, ParseError> {
+    let other_unit =
+        token != "NA" && (token.ends_with(['V', 'A', 'F', 'H']) || token.ends_with("hm"));
+    let value = parse_number(token)
+        .ok()
+        .filter(|_| !other_unit)
+        .ok_or_else(|| {
+            ParseError::new(line, format!("{} '{}' is not a time or NA", column, token))
+        })?;
+    if value.is_some_and(|value| value < 0.0) {
+        return Err(ParseError::new(
+            line,
+            format!("{} is negative ({})", column, token),
+        ));
+    }
+    Ok(value)
+}
+
+// Where a [Driver Schedule] and each of its rows stand, for the checks
+// across models
+struct ScheduleLines {
+    keyword: usize,
+    rows: Vec<usize>,
+}
+
+fn read_schedule(
+    lines: &[Line],
+    section: &Section,
+) -> Result<(ScheduleLines, Vec<ScheduleRow>), ParseError> {
+    section.refuse_arguments(lines)?;
+    let mut found = ScheduleLines {
+        keyword: section.line_number(),
+        rows: Vec::new(),
+    };
+    let mut rows = Vec::new();
+
+    for (number, line) in section.body(lines) {
+        let fields = line.fields();
+        if fields.len() != SCHEDULE_COLUMNS.len() {
+            let message = format!(
+                "{} row has {} columns, expected {}",
+                section.title,
+                fields.len(),
+                SCHEDULE_COLUMNS.len()
+            );
+            return Err(ParseError::new(number, message));
+        }
+        let delays = fields[1..]
+            .iter()
+            .zip(&SCHEDULE_COLUMNS[1..])
+            .map(|(token, column)| delay(token, number, column))
+            .collect::<Result<Vec<_>, _>>()?;
+        if delays[0].is_none() && delays[2].is_none() {
+            return Err(ParseError::new(
+                number,
+                format!("Rise_on_dly and Fall_on_dly of {} are both NA", fields[0]),
+            ));
+        }
+
+        // each off delay after its on delay, by column
+        for on in [1, 3] {
+            let off = on + 1;
+            let message = match (delays[on - 1], delays[off - 1]) {
+                (None, Some(_)) => format!(
+                    "{} {} is given without {}",
+                    SCHEDULE_COLUMNS[off], fields[off], SCHEDULE_COLUMNS[on]
+                ),
+                (Some(start), Some(stop)) if stop <= start => format!(
+                    "{} {} is not later than {} {}",
+                    SCHEDULE_COLUMNS[off], fields[off], SCHEDULE_COLUMNS[on], fields[on]
+                ),
+                _ => continue,
+            };
+            return Err(ParseError::new(number, message));
+        }
+
+        found.rows.push(number);
+        rows.push(ScheduleRow {
+            model: fields[0].to_string(),
+            rise_on: delays[0],
+            rise_off: delays[1],
+            fall_on: delays[2],
+            fall_off: delays[3],
+        });
+    }
+    if rows.is_empty() {
+        return Err(ParseError::new(
+            section.line_number(),
+            format!("{} has no rows", section.title),
+        ));
+    }
+    Ok((found, rows))
+}
+
 fn switch(value: &str, line: usize, name: &str, on: &str, off: &str) -> Result<bool, ParseError> {
     if value.eq_ignore_ascii_case(on) {
         Ok(true)
@@ -1094,7 +1198,7 @@ fn read_model(
     lines: &[Line],
     sections: &[Section],
     closing_line: usize,
-) -> Result<ParsedModel, ParseError> {
+) -> Result<(ParsedModel, Option<ScheduleLines>), ParseError> {
     let head = &sections[0];
     let head_line = head.line_number();
     let name = lines[head.start].argument_text();
@@ -1119,6 +1223,8 @@ fn read_model(
     let mut tables: [Vec<IvRow>; 4] = Default::default();
     let mut ramp = None;
     let mut waveforms = Vec::new();
+    let mut schedule = Vec::new();
+    let mut schedule_lines = None;
 
     // subparameters
     let mut seen: Vec<(String, usize)> = Vec::new();
@@ -1258,6 +1364,11 @@ fn read_model(
             }
             Shape::Ramp => ramp = Some(read_ramp(lines, section)?),
             Shape::Waveform => waveforms.push(read_waveform(lines, section)?),
+            Shape::Schedule => {
+                let (found, rows) = read_schedule(lines, section)?;
+                schedule_lines = Some(found);
+                schedule = rows;
+            }
             _ => unreachable!("sections of a model hold model keywords only"),
         }
     }
@@ -1278,7 +1389,7 @@ fn read_model(
         }
     }
 
-    Ok(ParsedModel {
+    let model = ParsedModel {
         name,
         model_type,
         polarity_non_inverting,
@@ -1294,7 +1405,68 @@ fn read_model(
         vinl,
         vinh,
         waveforms,
-    })
+        schedule,
+    };
+    Ok((model, schedule_lines))
+}
+
+// Every scheduled model is a [Model] of the file, holds no schedule of
+// its own and is named by no [Pin].
+fn check_schedules(
+    models: &[ParsedModel],
+    schedules: &[Option<ScheduleLines>],
+    pins: &[(usize, Pin)],
+) -> Result<(), ParseError> {
+    let position = |name: &str| {
+        models
+            .iter()
+            .position(|model| model.name.eq_ignore_ascii_case(name))
+    };
+    let mut scheduled: Vec<(usize, usize)> = Vec::new();
+    for (model, found) in models.iter().zip(schedules) {
+        let Some(found) = found else {
+            continue;
+        };
+        for (row, &number) in model.schedule.iter().zip(&found.rows) {
+            let index = position(&row.model).ok_or_else(|| {
+                ParseError::new(
+                    number,
+                    format!(
+                        "[Driver Schedule] names model {}, which the file does not hold",
+                        row.model
+                    ),
+                )
+            })?;
+            scheduled.push((index, number));
+        }
+    }
+
+    for &(index, row_line) in &scheduled {
+        if let Some(nested) = &schedules[index] {
+            return Err(ParseError::new(
+                nested.keyword,
+                format!(
+                    "[Model] {} holds a [Driver Schedule], but line {} schedules it; schedules do not nest",
+                    models[index].name, row_line
+                ),
+            ));
+        }
+    }
+    for (number, pin) in pins {
+        if let Some((_, row_line)) = scheduled
+            .iter()
+            .find(|(index, _)| models[*index].name.eq_ignore_ascii_case(&pin.model))
+        {
+            return Err(ParseError::new(
+                *number,
+                format!(
+                    "pin {} names model {}, which line {} schedules; a scheduled model takes no pin",
+                    pin.name, pin.model, row_line
+                ),
+            ));
+        }
+    }
+    Ok(())
 }
 
 // ------------------------------------------------------------------
@@ -1311,6 +1483,7 @@ pub struct IbisFile {
     pins: Vec<Pin>,
     models: Vec<ParsedModel>,
     file_name_line: usize,
+    pin_line: usize,
 }
 
 impl IbisFile {
@@ -1324,6 +1497,34 @@ impl IbisFile {
 
     pub fn models(&self) -> Vec<ParsedModel> {
         self.models.clone()
+    }
+
+    /// The one model that the [Pin] rows name: with a [Driver Schedule],
+    /// the top-level model.
+    pub fn pin_model(&self) -> Result<ParsedModel, ParseError> {
+        let named: Vec<&ParsedModel> = self
+            .models
+            .iter()
+            .filter(|model| {
+                self.pins
+                    .iter()
+                    .any(|pin| pin.model.eq_ignore_ascii_case(&model.name))
+            })
+            .collect();
+        match named[..] {
+            [model] => Ok(model.clone()),
+            _ => Err(ParseError::new(
+                self.pin_line,
+                format!("[Pin] names {} models, expected one", named.len()),
+            )),
+        }
+    }
+
+    pub fn model(&self, name: &str) -> Option<ParsedModel> {
+        self.models
+            .iter()
+            .find(|model| model.name.eq_ignore_ascii_case(name))
+            .cloned()
     }
 
     pub fn component(&self) -> &str {
@@ -1474,6 +1675,7 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
     let mut component = String::new();
     let mut package = None;
     let mut pins = Vec::new();
+    let mut pin_line = 0;
     for section in &sections {
         match section.shape {
             Shape::Line => {
@@ -1490,13 +1692,17 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
             }
             Shape::Bare => section.refuse_arguments(&lines)?,
             Shape::Package => package = Some(read_package(&lines, section)?),
-            Shape::Pins => pins = read_pins(&lines, section)?,
+            Shape::Pins => {
+                pins = read_pins(&lines, section)?;
+                pin_line = section.line_number();
+            }
             _ => {}
         }
     }
 
     // models
     let mut models: Vec<ParsedModel> = Vec::new();
+    let mut schedules = Vec::new();
     for (index, section) in sections.iter().enumerate() {
         if section.keyword != "model" {
             continue;
@@ -1518,7 +1724,9 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
                 format!("[Model] {} appears twice", earlier.name),
             ));
         }
-        models.push(read_model(&lines, &sections[index..close], closing_line)?);
+        let (model, schedule) = read_model(&lines, &sections[index..close], closing_line)?;
+        models.push(model);
+        schedules.push(schedule);
     }
 
     // every pin names a model of the file
@@ -1538,6 +1746,7 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
             ));
         }
     }
+    check_schedules(&models, &schedules, &pins)?;
 
     Ok(IbisFile {
         lines,
@@ -1548,13 +1757,14 @@ pub fn parse(text: &str) -> Result<IbisFile, ParseError> {
         pins: pins.into_iter().map(|(_, pin)| pin).collect(),
         models,
         file_name_line,
+        pin_line,
     })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ibis::model::{sample_spec, FileSpec, ModelSpec};
+    use crate::ibis::model::{sample_spec, scheduled_spec, FileSpec, ModelSpec};
     use crate::ibis::number::format_waveform_time;
     use crate::ibis::writer::write;
 
@@ -1947,6 +2157,181 @@ mod tests {
         refused_with(&text, last, "appears more than 100 times");
         spec.model.waveforms.pop();
         assert_eq!(only_model(&write(&spec)).waveforms.len(), WAVEFORM_LIMIT);
+    }
+
+    // ------------------------------------------------------------------
+    // Driver schedule
+    // ------------------------------------------------------------------
+
+    // What was read, in the form the writer takes
+    fn written_form(read: &ParsedModel) -> ModelSpec {
+        ModelSpec {
+            name: read.name.clone(),
+            model_type: read.model_type,
+            polarity_non_inverting: read.polarity_non_inverting.unwrap(),
+            enable_active_low: read.enable_active_low.unwrap(),
+            c_comp: read.c_comp,
+            voltage_range: read.voltage_range,
+            temperature: read.temperature.unwrap(),
+            vinl: read.vinl,
+            vinh: read.vinh,
+            pulldown: read.pulldown.clone(),
+            pullup: read.pullup.clone(),
+            gnd_clamp: read.gnd_clamp.clone(),
+            power_clamp: read.power_clamp.clone(),
+            ramp: read.ramp,
+            waveforms: read.waveforms.clone(),
+            schedule: read.schedule.clone(),
+        }
+    }
+
+    // The written schedule with one line replaced, counted from the keyword line
+    fn with_schedule_line(offset: usize, replacement: &str) -> (String, usize) {
+        let text = write(&scheduled_spec());
+        let keyword = line_of(&text, "[Driver Schedule]");
+        (
+            with_line(&text, keyword + offset, replacement),
+            keyword + offset,
+        )
+    }
+
+    fn slow_row(replacement: &str) -> ScheduleRow {
+        let (text, _) = with_schedule_line(3, replacement);
+        let file = parse(&text).expect("schedule row is read");
+        file.pin_model().unwrap().schedule[1].clone()
+    }
+
+    fn slow_row_refused(replacement: &str, message: &str) {
+        let (text, number) = with_schedule_line(3, replacement);
+        refused_with(&text, number, message);
+    }
+
+    #[test]
+    fn scheduled_file_is_written_again_byte_for_byte() {
+        let spec = scheduled_spec();
+        let text = write(&spec);
+        let file = parse(&text).unwrap();
+        assert_eq!(file.to_text(), text);
+        let names: Vec<String> = file.models().into_iter().map(|model| model.name).collect();
+        assert_eq!(names, ["gpiov2_typ", "gpiov2_typ_fast", "gpiov2_typ_slow"]);
+
+        let top = file.pin_model().unwrap();
+        let scheduled = top
+            .schedule
+            .iter()
+            .map(|row| written_form(&file.model(&row.model).unwrap()))
+            .collect();
+        let again = FileSpec {
+            model: written_form(&top),
+            scheduled,
+            ..spec.clone()
+        };
+        assert_eq!(again, spec);
+        assert_eq!(write(&again), text);
+    }
+
+    #[test]
+    fn schedule_delays_at_their_limits() {
+        let row = slow_row("gpiov2_typ_slow 0 1.2n 0 0.95n");
+        assert_eq!((row.rise_on, row.fall_on), (Some(0.0), Some(0.0)));
+        slow_row_refused(
+            "gpiov2_typ_slow -1p 1.2n 80p 0.95n",
+            "Rise_on_dly is negative (-1p)",
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 1.2n 80p -1p",
+            "Fall_off_dly is negative (-1p)",
+        );
+
+        let row = slow_row("gpiov2_typ_slow 0.25n 250.1p 80p 80.1p");
+        assert_eq!(
+            (row.rise_off, row.fall_off),
+            (Some(250.1e-12), Some(80.1e-12))
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 250p 80p 0.95n",
+            "Rise_off_dly 250p is not later than Rise_on_dly 0.25n",
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 1.2n 80p 79.9p",
+            "Fall_off_dly 79.9p is not later than Fall_on_dly 80p",
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 1.2n NA 0.95n",
+            "Fall_off_dly 0.95n is given without Fall_on_dly",
+        );
+
+        let row = slow_row("gpiov2_typ_slow NA NA 80ps NA");
+        assert_eq!((row.rise_on, row.fall_on), (None, Some(80e-12)));
+        slow_row_refused(
+            "gpiov2_typ_slow NA NA NA 0.95n",
+            "Rise_on_dly and Fall_on_dly of gpiov2_typ_slow are both NA",
+        );
+    }
+
+    #[test]
+    fn schedule_delays_garbled() {
+        for token in [
+            "fast", "0.2n5", "1nV", "2pF", "50ohm", "1e", "--1n", "N/A", "na",
+        ] {
+            slow_row_refused(
+                &format!("gpiov2_typ_slow {token} 1.2n 80p 0.95n"),
+                &format!("Rise_on_dly '{token}' is not a time or NA"),
+            );
+        }
+    }
+
+    #[test]
+    fn schedule_columns() {
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 1.2n 80p",
+            "[Driver Schedule] row has 4 columns, expected 5",
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow 0.25n 1.2n 80p 0.95n 1n",
+            "[Driver Schedule] row has 6 columns, expected 5",
+        );
+        slow_row_refused(
+            "gpiov2_typ_slow",
+            "[Driver Schedule] row has 1 columns, expected 5",
+        );
+        let (text, number) = with_schedule_line(0, "[Driver Schedule] gpiov2_typ_fast");
+        refused_with(&text, number, "takes nothing on its own line");
+        let (text, number) = with_schedule_line(2, "|");
+        let text = with_line(&text, number + 1, "|");
+        refused_with(&text, number - 2, "[Driver Schedule] has no rows");
+    }
+
+    // Today a model that nothing names is read, and a schedule keeps that
+    #[test]
+    fn unnamed_model_is_kept() {
+        let mut spec = scheduled_spec();
+        spec.model.schedule.pop();
+        let file = parse(&write(&spec)).unwrap();
+        assert_eq!(file.models().len(), 3);
+        assert_eq!(file.pin_model().unwrap().schedule.len(), 1);
+        assert_eq!(
+            file.model("gpiov2_typ_slow").unwrap().pullup,
+            spec.scheduled[1].pullup
+        );
+    }
+
+    #[test]
+    fn pin_model_is_one_model() {
+        let mut spec = scheduled_spec();
+        spec.model.schedule.pop();
+        let text = write(&spec);
+        let pin_line = line_of(&text, "[Pin]");
+
+        let pins = "1 PAD gpiov2_typ\n2 PAD2 gpiov2_typ_slow";
+        let two = with_line(&text, pin_line + 1, pins);
+        let error = parse(&two).unwrap().pin_model().unwrap_err();
+        assert_eq!(error.line, pin_line);
+        assert_eq!(error.message, "[Pin] names 2 models, expected one");
+
+        let none = with_line(&text, pin_line + 1, "1 VDDIO POWER");
+        let error = parse(&none).unwrap().pin_model().unwrap_err();
+        assert_eq!(error.message, "[Pin] names 0 models, expected one");
     }
 
     // ------------------------------------------------------------------

@@ -2,7 +2,7 @@
 // writer.rs: IBIS 4.2 text from a model description
 // ------------------------------------------------------------------
 
-use super::model::{FileSpec, IvRow, ModelSpec, Ramp, Table, Waveform};
+use super::model::{FileSpec, IvRow, ModelSpec, Ramp, ScheduleRow, Table, Waveform};
 use super::number::{
     format_capacitance, format_current, format_resistance, format_significant, format_time,
     format_voltage, format_waveform_time,
@@ -13,6 +13,7 @@ const LABEL_WIDTH: usize = 20;
 const VALUE_WIDTH: usize = 13;
 const VOLTAGE_WIDTH: usize = 12;
 const FRACTION_WIDTH: usize = 25;
+const SCHEDULE_NAME_WIDTH: usize = 22;
 
 const DISCLAIMER: &str = "This model describes the die alone and was derived from \
                           transistor-level simulation.";
@@ -57,8 +58,18 @@ pub fn write(spec: &FileSpec) -> String {
     );
     text += "|\n";
 
-    // model
-    text += &model_header(model);
+    // models
+    text += &model_section(model);
+    for scheduled in &spec.scheduled {
+        text += &model_section(scheduled);
+    }
+
+    text += "[End]\n";
+    text
+}
+
+fn model_section(model: &ModelSpec) -> String {
+    let mut text = model_header(model);
     text += &iv_table(Table::Pulldown.keyword(), &model.pulldown);
     text += &iv_table(Table::Pullup.keyword(), &model.pullup);
     text += &iv_table(Table::GndClamp.keyword(), &model.gnd_clamp);
@@ -69,8 +80,6 @@ pub fn write(spec: &FileSpec) -> String {
     for waveform in &model.waveforms {
         text += &waveform_table(waveform);
     }
-
-    text += "[End]\n";
     text
 }
 
@@ -99,6 +108,7 @@ fn model_header(model: &ModelSpec) -> String {
     }
     text += &typ_min_max_header();
     text += &typ_only("C_comp", &format_capacitance(model.c_comp));
+    text += &schedule_table(&model.schedule);
     text += &typ_only(
         "[Temperature Range]",
         &format_significant(model.temperature),
@@ -127,6 +137,40 @@ fn iv_table(keyword: &str, rows: &[IvRow]) -> String {
                 &min,
                 &max,
                 origin,
+            ],
+            &WIDTHS,
+        );
+    }
+    text += "|\n";
+    text
+}
+
+fn schedule_table(rows: &[ScheduleRow]) -> String {
+    const WIDTHS: [usize; 4] = [SCHEDULE_NAME_WIDTH, VALUE_WIDTH, VALUE_WIDTH, VALUE_WIDTH];
+
+    if rows.is_empty() {
+        return String::new();
+    }
+    let delay = |seconds: Option<f64>| seconds.map_or("NA".to_string(), format_waveform_time);
+    let mut text = "[Driver Schedule]\n".to_string();
+    text += &aligned(
+        &[
+            "| Model_name",
+            "Rise_on_dly",
+            "Rise_off_dly",
+            "Fall_on_dly",
+            "Fall_off_dly",
+        ],
+        &WIDTHS,
+    );
+    for row in rows {
+        text += &aligned(
+            &[
+                &row.model,
+                &delay(row.rise_on),
+                &delay(row.rise_off),
+                &delay(row.fall_on),
+                &delay(row.fall_off),
             ],
             &WIDTHS,
         );
@@ -252,7 +296,7 @@ fn paragraph(text: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::ibis::model::{sample_spec as spec, ModelType};
+    use crate::ibis::model::{sample_spec as spec, scheduled_spec, ModelType};
 
     fn row(voltage: f64, typ: f64, simulated: bool) -> IvRow {
         IvRow {
@@ -287,16 +331,22 @@ mod tests {
         assert!(!write(&without).contains("Vinh"));
     }
 
+    fn lines_from<'a>(text: &'a str, first: &str, count: usize) -> Vec<&'a str> {
+        let start = text.find(first).unwrap();
+        text[start..].lines().take(count).collect()
+    }
+
+    fn keywords(text: &str) -> Vec<&str> {
+        text.lines()
+            .filter(|line| line.starts_with('['))
+            .map(|line| &line[..line.find(']').unwrap() + 1])
+            .collect()
+    }
+
     #[test]
     fn keyword_order() {
-        let text = write(&spec());
-        let keywords: Vec<&str> = text.lines().filter(|line| line.starts_with('[')).collect();
-        let names: Vec<&str> = keywords
-            .iter()
-            .map(|line| &line[..line.find(']').unwrap() + 1])
-            .collect();
         assert_eq!(
-            names,
+            keywords(&write(&spec())),
             [
                 "[IBIS Ver]",
                 "[Comment Char]",
@@ -320,6 +370,71 @@ mod tests {
                 "[Rising Waveform]",
                 "[Falling Waveform]",
                 "[End]",
+            ]
+        );
+    }
+
+    // The sample's order, with the schedule under the top-level [Model] and
+    // the stages after it
+    #[test]
+    fn scheduled_keyword_order() {
+        let sample = write(&spec());
+        let mut expected = keywords(&sample);
+        let top = expected.iter().position(|name| *name == "[Model]").unwrap();
+        expected.insert(top + 1, "[Driver Schedule]");
+        let end = expected.pop().unwrap();
+        let stage = [
+            "[Model]",
+            "[Temperature Range]",
+            "[Voltage Range]",
+            "[Pulldown]",
+            "[Pullup]",
+            "[Ramp]",
+            "[Rising Waveform]",
+            "[Falling Waveform]",
+            "[Rising Waveform]",
+            "[Falling Waveform]",
+        ];
+        expected.extend(stage);
+        expected.extend(stage);
+        expected.push(end);
+        assert_eq!(keywords(&write(&scheduled_spec())), expected);
+    }
+
+    #[test]
+    fn schedule_rows_align() {
+        let text = write(&scheduled_spec());
+        assert_eq!(
+            lines_from(&text, "C_comp ", 7),
+            [
+                "C_comp              2.53718p     NA           NA",
+                "[Driver Schedule]",
+                "| Model_name          Rise_on_dly  Rise_off_dly Fall_on_dly  Fall_off_dly",
+                "gpiov2_typ_fast       0.0          NA           0.0          NA",
+                "gpiov2_typ_slow       0.2500n      1.2000n      80.0p        0.9500n",
+                "|",
+                "[Temperature Range] 27.0000      NA           NA",
+            ]
+        );
+    }
+
+    #[test]
+    fn scheduled_model_without_clamps() {
+        let text = write(&scheduled_spec());
+        assert_eq!(
+            lines_from(&text, "[Model]             gpiov2_typ_fast\n", 11),
+            [
+                "[Model]             gpiov2_typ_fast",
+                "Model_type          3-state",
+                "Polarity            Non-Inverting",
+                "Enable              Active-Low",
+                "|                   typ          min          max",
+                "C_comp              0.0f         NA           NA",
+                "[Temperature Range] 27.0000      NA           NA",
+                "[Voltage Range]     3.3000       NA           NA",
+                "|",
+                "[Pulldown]",
+                "| Voltage   I(typ)       I(min)       I(max)",
             ]
         );
     }
@@ -359,10 +474,8 @@ mod tests {
     #[test]
     fn waveform_rows_align() {
         let text = write(&spec());
-        let start = text.find("[Falling Waveform]\n").unwrap();
-        let lines: Vec<&str> = text[start..].lines().take(9).collect();
         assert_eq!(
-            lines,
+            lines_from(&text, "[Falling Waveform]\n", 9),
             [
                 "[Falling Waveform]",
                 "R_fixture = 50.0000",

@@ -130,6 +130,7 @@ pub mod tests {
             vinl: None,
             vinh: None,
             waveforms: Vec::new(),
+            schedule: Vec::new(),
         }
     }
 

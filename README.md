@@ -141,6 +141,14 @@ keyword that the keyword does not hold, a line longer than the 120 characters
 that IBIS 4.2 allows, a byte that is not ASCII, a lone CR line ending, and a
 [File Name] other than the file's own name.
 
+A staged driver is written as the [Pin]'s [Model] with a [Driver Schedule]
+below its C_comp, followed by the scheduled models (Model_type 3-state), which
+may have no clamp tables and a C_comp of 0. Each schedule row must name a
+[Model] of the file and give four delays, each a time of 0 or more or NA. At
+least one of Rise_on_dly and Fall_on_dly must be given, and an off delay needs
+its on delay and must be later than it. A scheduled model holds no schedule of
+its own and is named by no [Pin].
+
 ## 5 Files
 
 The repository is laid out as follows.
