@@ -43,10 +43,16 @@ pub fn number(value: f64) -> String {
 
 // pwl pairs of index and value, wrapped as SPICE continuation lines
 pub fn pwl_pairs(values: &[f64]) -> String {
-    let mut pairs: Vec<String> = values.iter().enumerate().map(|(index, value)| format!("{index},{}", number(*value))).collect();
+    let mut points: Vec<(f64, f64)> = values.iter().enumerate().map(|(index, value)| (index as f64, *value)).collect();
     if values.len() == 1 {
-        pairs.push(format!("1,{}", number(values[0])));
+        points.push((1.0, values[0]));
     }
+    pwl_points(&points)
+}
+
+// pwl pairs of abscissa and value, six to a line
+pub fn pwl_points(points: &[(f64, f64)]) -> String {
+    let pairs: Vec<String> = points.iter().map(|(x, y)| format!("{},{}", number(*x), number(*y))).collect();
     let mut text = String::new();
     for (index, pair) in pairs.iter().enumerate() {
         if index > 0 {
@@ -75,5 +81,6 @@ mod tests {
         assert_eq!(pwl_pairs(&[1.5]), "0,1.5, 1,1.5");
         let many = pwl_pairs(&[0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]);
         assert_eq!(many, "0,0, 1,1, 2,2, 3,3, 4,4, 5,5,\n+ 6,6");
+        assert_eq!(pwl_points(&[(-0.5, 1e-3), (2.25, -3.0)]), "-0.5,0.001, 2.25,-3");
     }
 }

@@ -183,6 +183,16 @@ pub fn interp_linear(x: &[f64], y: &[f64], at: f64) -> Result<f64> {
     Ok((1.0 - t) * y[index] + t * y[index + 1])
 }
 
+// Slopes of the intervals that end and start at a point; the first and last
+// points take their one interval's slope on both sides
+pub fn slopes_linear(x: &[f64], y: &[f64], at: f64) -> Result<(f64, f64)> {
+    check_table(x, y, 2)?;
+    let (index, at) = locate(x, at)?;
+    let slope = |index: usize| (y[index + 1] - y[index]) / (x[index + 1] - x[index]);
+    let before = if index > 0 && at == x[index] { slope(index - 1) } else { slope(index) };
+    Ok((before, slope(index)))
+}
+
 // ------------------------------------------------------------------
 // Local quadratic least squares
 // ------------------------------------------------------------------
@@ -313,6 +323,16 @@ mod tests {
     #[test]
     fn linear_beyond_last_point() {
         assert!(interp_linear(&X, &Y, 4.001).is_err());
+    }
+
+    #[test]
+    fn slopes_on_both_sides() {
+        assert_eq!(slopes_linear(&X, &Y, 0.0).unwrap(), (1.0, 1.0));
+        assert_eq!(slopes_linear(&X, &Y, 1.0).unwrap(), (1.0, 2.0));
+        assert_eq!(slopes_linear(&X, &Y, 2.0).unwrap(), (2.0, 2.0));
+        assert_eq!(slopes_linear(&X, &Y, 3.0).unwrap(), (2.0, 1.0));
+        assert_eq!(slopes_linear(&X, &Y, 4.0).unwrap(), (1.0, 1.0));
+        assert!(slopes_linear(&X, &Y, 4.5).is_err());
     }
 
     #[test]
