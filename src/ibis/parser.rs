@@ -30,7 +30,7 @@ const VERSIONS: [&str; 6] = ["1.1", "2.1", "3.2", "4.0", "4.1", "4.2"];
 const DEFAULT_COMMENT_CHAR: char = '|';
 const COMMENT_CHARS: &str = "!\"#$%&'()*,:;<>?@\\^`{|}~";
 const DEFAULT_R_LOAD: f64 = 50.0;
-const RESERVED_MODELS: [&str; 3] = ["power", "gnd", "nc"];
+pub const RESERVED_MODELS: [&str; 3] = ["power", "gnd", "nc"];
 
 // ------------------------------------------------------------------
 // Keywords
