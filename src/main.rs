@@ -10,6 +10,7 @@ use std::process::ExitCode;
 use anvil::characterize::{self, project_root};
 use anvil::kit::{self, Kit};
 use anvil::verify::{self, Setting};
+use anvil::subckt::{self, Driver};
 use anvil::{ibis, netlist};
 
 #[derive(Parser)]
@@ -47,6 +48,19 @@ enum Command {
     },
     /// Read an .ibs file, check that it writes back to the same bytes, and list its tables
     Parse { file: PathBuf },
+    /// Write the behavioural buffer of an IBIS model as a SPICE subcircuit
+    Subckt {
+        file: PathBuf,
+        /// the model; by default the one that the file's [Pin] names
+        #[arg(long)]
+        model: Option<String>,
+        /// data threshold, V(in) - V(gnd) in volts
+        #[arg(long, default_value_t = 0.5)]
+        threshold: f64,
+        /// output file; by default the subcircuit goes to stdout
+        #[arg(long)]
+        output: Option<PathBuf>,
+    },
     /// Sum the ngspice time of the run logs below the given folders, per corner
     Cost {
         #[arg(required = true)]
@@ -165,6 +179,14 @@ fn run(cli: Cli) -> Result<()> {
                 for (corner, runs, seconds) in anvil::spice::per_corner(&runs, &names) {
                     println!("  {corner:<6} {runs:>4} runs {seconds:>9.1} s");
                 }
+            }
+        }
+        Command::Subckt { file, model, threshold, output } => {
+            let model = subckt::choose_model(&ibis::read(&file)?, model.as_deref())?;
+            let text = subckt::subcircuit(&model, &[Driver::plain(&model)?], &model.name, threshold)?;
+            match output {
+                Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
+                None => print!("{text}"),
             }
         }
         Command::Parse { file } => {

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// cli.rs: selection errors of the anvil commands
+// cli.rs: selection and input errors of the anvil commands
 // ------------------------------------------------------------------
 
 use std::process::{Command, Output};
@@ -42,4 +42,21 @@ fn cost_of_a_folder_without_logs_fails() {
     let output = anvil(&["cost", "tests/cases/buffer"]);
     assert!(!output.status.success());
     assert!(String::from_utf8_lossy(&output.stderr).contains("no ngspice run log"));
+}
+
+#[test]
+fn subckt_of_a_missing_or_garbled_file_fails() {
+    refused(&["subckt", "tests/cases/subckt/no_such_file.ibs"], "reading tests/cases/subckt/no_such_file.ibs");
+    refused(&["subckt", "tests/cases/subckt/garbled.ibs"], "garbled.ibs: line 4: character U+0001 is not printable ASCII");
+    refused(&["subckt", "tests/cases/subckt/rising_only.ibs"], "model linear_typ has 0 [Falling Waveform] tables");
+    refused(&["subckt", "tests/cases/subckt/linear.ibs", "--model", "other"], "the file holds no model other; it holds linear_typ");
+}
+
+#[test]
+fn subckt_goes_to_stdout() {
+    let output = anvil(&["subckt", "tests/cases/subckt/linear.ibs", "--threshold", "0.9"]);
+    assert!(output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.contains("\n.subckt linear_typ pad in vdd vss\nBlevel level 0 V = v(in,vss) > 0.9 ? 1 : 0\n"), "{text}");
+    assert!(text.ends_with("\n.ends linear_typ\n"));
 }

@@ -80,6 +80,12 @@ after the data edge, and its fitted time constant) as a finding. [Ramp] is
 dV/dt from 20 % to 80 % of the swing between the DC levels, rising into 50 ohm
 to ground and falling into 50 ohm to VDD.
 
+`anvil subckt` writes a model back out as a behavioural ngspice subcircuit, in
+which the pullup and pulldown tables are scaled by switching coefficients
+solved from the two waveforms of each edge at every row and started by the
+data input, and which plays back the four waveforms of
+`samples/gpiov2_typ.ibs` within 0.5 % of their swing.
+
 Every written table is proved against fresh ngspice points by the iv bench,
 which `signoff` runs at each corner, beside the agreement bench (the ramp's
 capacitive current and the findings), the C_comp bench (the two methods) and
@@ -132,6 +138,7 @@ The commands of `anvil` are given in the following table.
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
+| `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
 
 The parser reads IBIS 4.2 files of one component. It refuses, with the line,
