@@ -185,7 +185,7 @@ fn settled_levels_match_the_load_line() {
     let hand = [("low", LOW_TO_GROUND, 0.0), ("high", HIGH_TO_GROUND, 0.0), ("raised_low", LOW_TO_GROUND, 1.0), ("raised_high", HIGH_TO_GROUND, 1.0)];
     for (name, level, rail) in hand {
         let measured = measures[name] - rail;
-        println!("settled {name}: {measured:.6} V against {level:.6} V by hand");
+        println!("settled {name}: {measured:.6} V against {level:.6} V by hand, {:+.3} uV", (measured - level) * 1e6);
         assert!((measured - level).abs() < 1e-3, "{name}: {measured} V against {level} V");
     }
 }
