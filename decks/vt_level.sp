@@ -1,6 +1,6 @@
 * {{title}}
 * ------------------------------------------------------------------
-* vt_level.sp: settled pad levels with the fixture attached
+* vt_level.sp: settled pad levels with the load attached
 * ------------------------------------------------------------------
 
 {{header}}
@@ -10,9 +10,8 @@
 * supplies and control pins
 {{sources}}
 
-* fixture
-Rfixture pad fixture {{r_fixture}}
-Vfixture fixture 0 dc {{v_fixture}}
+* load
+{{load}}
 Vidx idx 0 dc 0
 
 {{dut}}

@@ -10,7 +10,7 @@ use std::process::ExitCode;
 use anvil::characterize::{self, project_root};
 use anvil::kit::{self, Kit};
 use anvil::verify::{self, Setting};
-use anvil::subckt::{self, Driver};
+use anvil::subckt;
 use anvil::{ibis, netlist};
 
 #[derive(Parser)]
@@ -43,6 +43,21 @@ enum Command {
         kit: String,
         #[arg(long = "corner")]
         corners: Vec<String>,
+        #[arg(long, default_value_t = 2)]
+        jobs: usize,
+    },
+    /// Play the written models back against the transistor pad into the named loads, with the kit's header
+    Playback {
+        #[arg(long, default_value = kit::DEFAULT_KIT)]
+        kit: String,
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// gate, r30, r150, r33, r100, rc or line; by default the gate load
+        #[arg(long = "load")]
+        loads: Vec<String>,
+        /// play back the top-level model alone, without its [Driver Schedule]
+        #[arg(long)]
+        plain: bool,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
@@ -99,7 +114,7 @@ fn print_figures(figures: &[verify::iv::Figure]) {
     }
 }
 
-const BENCHES: [&str; 4] = ["iv", "agreement", "ccomp", "ramp"];
+const BENCHES: [&str; 5] = ["iv", "agreement", "ccomp", "ramp", "playback"];
 
 fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     match name {
@@ -107,9 +122,29 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
         "agreement" => print_figures(&verify::agreement::bench(setting)?),
         "ccomp" => print_figures(&verify::ccomp::bench(setting)?),
         "ramp" => print_figures(&verify::ramp::bench(setting)?),
+        "playback" => print_figures(&verify::playback::bench(setting, &[verify::playback::load("gate")?], false)?),
         other => bail!("there is no bench {other}; the benches are: {}", BENCHES.join(", ")),
     }
     Ok(())
+}
+
+// The kit's header and the prepared netlist at each chosen corner, for runs without signoff
+fn kit_settings(root: &std::path::Path, kit: &str, corners: &[String]) -> Result<Vec<(String, PathBuf, PathBuf, PathBuf)>> {
+    let kit = Kit::open(kit)?;
+    let all = kit::load_corners(root)?;
+    let names: Vec<String> = all.iter().map(|corner| corner.name.clone()).collect();
+    characterize::check_names("corner", corners, &names)?;
+    let mut settings = Vec::new();
+    for corner in all.iter().filter(|corner| corners.is_empty() || corners.contains(&corner.name)) {
+        let folder = root.join("build/verify").join(&corner.name);
+        std::fs::create_dir_all(&folder)?;
+        let header = folder.join("header.spice");
+        std::fs::write(&header, kit.header(corner))?;
+        let cells = folder.join("cells.spice");
+        std::fs::write(&cells, format!("{}\n", anvil::deck::include_line(&root.join(netlist::PREPARED))))?;
+        settings.push((corner.name.clone(), header, cells, folder));
+    }
+    Ok(settings)
 }
 
 // Errors are printed once, with their whole chain, and give exit code 1.
@@ -152,22 +187,20 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Verify { kit, corners, jobs } => {
             let root = project_root()?;
-            let kit = Kit::open(&kit)?;
-            let all = kit::load_corners(&root)?;
-            let names: Vec<String> = all.iter().map(|corner| corner.name.clone()).collect();
-            characterize::check_names("corner", &corners, &names)?;
-            let chosen: Vec<_> = all.iter().filter(|corner| corners.is_empty() || corners.contains(&corner.name)).collect();
-            for corner in chosen {
-                let folder = root.join("build/verify").join(&corner.name);
-                std::fs::create_dir_all(&folder)?;
-                let header = folder.join("header.spice");
-                std::fs::write(&header, kit.header(corner))?;
-                let cells = folder.join("cells.spice");
-                std::fs::write(&cells, format!("{}\n", anvil::deck::include_line(&root.join(netlist::PREPARED))))?;
+            for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
                 for bench in BENCHES {
-                    println!("# corner {}, bench {bench}", corner.name);
-                    run_bench(bench, &Setting::new(&root, &corner.name, header.clone(), cells.clone(), folder.join(bench), jobs)?)?;
+                    println!("# corner {corner}, bench {bench}");
+                    run_bench(bench, &Setting::new(&root, &corner, header.clone(), cells.clone(), folder.join(bench), jobs)?)?;
                 }
+            }
+        }
+        Command::Playback { kit, corners, loads, plain, jobs } => {
+            let root = project_root()?;
+            let loads = if loads.is_empty() { vec!["gate".to_string()] } else { loads };
+            let loads = loads.iter().map(|name| verify::playback::load(name)).collect::<Result<Vec<_>>>()?;
+            for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
+                println!("# corner {corner}, playback into {}", loads.iter().map(|load| load.name).collect::<Vec<_>>().join(", "));
+                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs)?, &loads, plain)?);
             }
         }
         Command::Cost { folders } => {
@@ -182,8 +215,9 @@ fn run(cli: Cli) -> Result<()> {
             }
         }
         Command::Subckt { file, model, threshold, output } => {
-            let model = subckt::choose_model(&ibis::read(&file)?, model.as_deref())?;
-            let text = subckt::subcircuit(&model, &[Driver::plain(&model)?], &model.name, threshold)?;
+            let parsed = ibis::read(&file)?;
+            let chosen = subckt::choose_model(&parsed, model.as_deref())?;
+            let text = subckt::for_file(&parsed, Some(&chosen.name), &chosen.name, threshold)?;
             match output {
                 Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => print!("{text}"),

@@ -316,6 +316,36 @@ pub fn subcircuit(model: &ParsedModel, drivers: &[Driver], name: &str, threshold
     Ok(text)
 }
 
+// The drivers of a model: each stage of its [Driver Schedule] with its own
+// tables and coefficients, or the model alone
+pub fn drivers(file: &IbisFile, model: &ParsedModel) -> Result<Vec<Driver>> {
+    if model.schedule.is_empty() {
+        return Ok(vec![Driver::plain(model)?]);
+    }
+    let mut drivers = Vec::new();
+    for row in &model.schedule {
+        ensure!(
+            row.rise_off.is_none() && row.fall_off.is_none(),
+            "{}: scheduled model {} turns off again after its delay, which this playback does not model",
+            model.name,
+            row.model
+        );
+        let (Some(rise_on), Some(fall_on)) = (row.rise_on, row.fall_on) else {
+            bail!("{}: scheduled model {} follows only one edge (an on-delay is NA), which this playback does not model", model.name, row.model);
+        };
+        let stage = file.model(&row.model).ok_or_else(|| anyhow!("{}: the schedule names {}, which the file does not hold", model.name, row.model))?;
+        let coefficients = |rising: bool| coefficients(&stage, rising).with_context(|| format!("scheduled model {}", stage.name));
+        drivers.push(Driver { pullup: stage.pullup.clone(), pulldown: stage.pulldown.clone(), rising: coefficients(true)?, falling: coefficients(false)?, rise_on, fall_on });
+    }
+    Ok(drivers)
+}
+
+// The behavioural buffer of a file's model, with its stages
+pub fn for_file(file: &IbisFile, model_name: Option<&str>, name: &str, threshold: f64) -> Result<String> {
+    let model = choose_model(file, model_name)?;
+    subcircuit(&model, &drivers(file, &model)?, name, threshold)
+}
+
 // The named model, or the one that the pins name
 pub fn choose_model(file: &IbisFile, name: Option<&str>) -> Result<ParsedModel> {
     let models = file.models();

@@ -94,7 +94,14 @@ impl Simulated {
     }
 }
 
-pub fn levels_job(context: &Context, dut: &Dut, fixture: Fixture, step: &str) -> Result<Job> {
+impl Fixture {
+    pub fn lines(&self) -> String {
+        format!("Rfixture pad fixture {}\nVfixture fixture 0 dc {}\n", number(self.resistance), number(self.voltage))
+    }
+}
+
+// Settled pad levels with a load from node pad (a fixture, or a playback load)
+pub fn levels_job(context: &Context, dut: &Dut, load: &str, step: &str) -> Result<Job> {
     let mut levels = String::new();
     let mut expect = Vec::new();
     for state in [State::Low, State::High] {
@@ -103,17 +110,16 @@ pub fn levels_job(context: &Context, dut: &Dut, fixture: Fixture, step: &str) ->
     }
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(State::Low));
-    values.insert("r_fixture", number(fixture.resistance));
-    values.insert("v_fixture", number(fixture.voltage));
+    values.insert("load", load.to_string());
     values.insert("dut", dut.instance.clone());
     values.insert("levels", levels);
-    let deck = context.render("vt_level.sp", "settled levels with fixture", values)?;
+    let deck = context.render("vt_level.sp", "settled levels with load", values)?;
     Ok(Job { label: context.job_label(step), deck, expect })
 }
 
 // Settled pad levels (low, high) with the fixture attached
 pub fn levels(context: &Context, dut: &Dut, fixture: Fixture, step: &str) -> Result<((f64, f64), bool)> {
-    let (levels, simulated) = context.runner.run_counted(&levels_job(context, dut, fixture, step)?)?;
+    let (levels, simulated) = context.runner.run_counted(&levels_job(context, dut, &fixture.lines(), step)?)?;
     Ok(((levels["level_low"], levels["level_high"]), simulated))
 }
 

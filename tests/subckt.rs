@@ -286,7 +286,9 @@ fn long_file(folder: &Path) -> PathBuf {
             power_clamp: model.power_clamp.clone(),
             ramp: model.ramp,
             waveforms,
+            schedule: Vec::new(),
         },
+        scheduled: Vec::new(),
     };
     let path = folder.join("long.ibs");
     std::fs::write(&path, ibis::write(&spec)).unwrap();
@@ -306,4 +308,26 @@ fn thousand_row_file_runs_from_the_command_line() {
     let text = std::fs::read_to_string(&output).unwrap();
     println!("long.ibs: a subcircuit of {} lines, {} bytes", text.lines().count(), text.len());
     check_rows("long.ibs", &playback("long", &model, &text, &[("long_typ", (0.0, 0.0))])[0]);
+}
+
+// A [Driver Schedule] plays back as its stages with their on-delays; a stage
+// that turns off again is refused
+#[test]
+fn schedule_gives_its_stages() {
+    let path = root().join("tests/cases/ibis/schedule.ibs");
+    let file = ibis::read(&path).unwrap();
+    let top = file.pin_model().unwrap();
+    let error = subckt::drivers(&file, &top).unwrap_err().to_string();
+    assert!(error.contains("turns off again"), "{error}");
+
+    let folder = scratch("schedule");
+    let text = std::fs::read_to_string(&path).unwrap().replace("0.1500n      0.8000n      50.0p        0.6500n", "0.1500n      NA           50.0p        NA     ");
+    let copy = folder.join("schedule.ibs");
+    std::fs::write(&copy, text).unwrap();
+    let file = ibis::read(&copy).unwrap();
+    let drivers = subckt::drivers(&file, &file.pin_model().unwrap()).unwrap();
+    let delays: Vec<(f64, f64)> = drivers.iter().map(|driver| (driver.rise_on, driver.fall_on)).collect();
+    assert_eq!(delays.len(), 2);
+    assert!(delays[0] == (0.0, 0.0) && (delays[1].0 - 0.15e-9).abs() < 1e-18 && (delays[1].1 - 50e-12).abs() < 1e-18, "{delays:?}");
+    assert_eq!(drivers[1].pulldown, file.model("small_slow").unwrap().pulldown);
 }

@@ -5,6 +5,7 @@
 pub mod agreement;
 pub mod ccomp;
 pub mod iv;
+pub mod playback;
 pub mod ramp;
 
 use anyhow::{anyhow, bail, Context as _, Result};
@@ -73,11 +74,8 @@ pub fn declared_models(root: &Path, corner: &str) -> Result<Vec<(Buffer, ParsedM
         }
         let path = ibis_path(root, &buffer.short, corner);
         let file = ibis::read(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
-        let mut models = file.models();
-        if models.len() != 1 {
-            bail!("{} holds {} models, not one", path.display(), models.len());
-        }
-        found.push((buffer, models.remove(0)));
+        let model = file.pin_model().with_context(|| format!("{} names no one model by its [Pin]", path.display()))?;
+        found.push((buffer, model));
     }
     if found.is_empty() {
         bail!("no model is declared at corner {corner}, so nothing was judged");

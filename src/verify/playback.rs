@@ -1,0 +1,432 @@
+// ------------------------------------------------------------------
+// playback.rs: the IBIS model played back against the transistor pad
+// ------------------------------------------------------------------
+
+use anyhow::{anyhow, bail, ensure, Context as _, Result};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+use crate::buffer::State;
+use crate::deck::{number, Context};
+use crate::dut::Dut;
+use crate::ibis::{self, IbisFile, ParsedModel};
+use crate::interp::interp_linear;
+use crate::spice::Job;
+use crate::verify::ccomp::worst_of;
+use crate::verify::iv::Figure;
+use crate::verify::{declared_models, ibis_path, Setting};
+use crate::vt::{self, EDGE, T_IN};
+
+// Bound: 5 % of (t50_pad - t_trigger), or 2 ps
+pub const SHARE: f64 = 0.05;
+pub const FLOOR: f64 = 2e-12;
+// Steps: the pad as in the waveform runs, the model finer
+pub const PAD_STEP: f64 = 100e-12;
+pub const MODEL_STEP: f64 = 1e-12;
+// The model's data input swings 0 to 1 V and switches at 0.5 V
+pub const INPUT_HIGH: f64 = 1.0;
+pub const THRESHOLD: f64 = 0.5;
+const INPUT_EDGE: f64 = 1e-12;
+const PUSH: f64 = 1e3;
+
+// ------------------------------------------------------------------
+// Loads
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Shape {
+    // resistance to a share of VDD
+    Thevenin { resistance: f64, share: f64 },
+    // resistance to ground with a capacitance beside it
+    Parallel { resistance: f64, capacitance: f64 },
+    // lossless line open at its far end
+    Line { impedance: f64, delay: f64 },
+}
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Load {
+    pub name: &'static str,
+    pub shape: Shape,
+    pub about: &'static str,
+}
+
+// The gate load, the two loads of the diagnosis and the four scoring loads,
+// fixed before any remedy was tried
+pub const LOADS: [Load; 7] = [
+    Load { name: "gate", shape: Shape::Thevenin { resistance: 50.0, share: 0.5 }, about: "50 ohm to VDD / 2, the sign-off load" },
+    Load { name: "r30", shape: Shape::Thevenin { resistance: 30.0, share: 0.5 }, about: "30 ohm to VDD / 2, for the diagnosis" },
+    Load { name: "r150", shape: Shape::Thevenin { resistance: 150.0, share: 0.5 }, about: "150 ohm to VDD / 2, for the diagnosis" },
+    Load { name: "r33", shape: Shape::Thevenin { resistance: 33.0, share: 0.35 }, about: "33 ohm to 0.35 VDD, scoring" },
+    Load { name: "r100", shape: Shape::Thevenin { resistance: 100.0, share: 0.65 }, about: "100 ohm to 0.65 VDD, scoring" },
+    Load { name: "rc", shape: Shape::Parallel { resistance: 50.0, capacitance: 10e-12 }, about: "50 ohm to ground beside 10 pF, scoring" },
+    Load { name: "line", shape: Shape::Line { impedance: 65.0, delay: 1e-9 }, about: "65 ohm lossless line of 1 ns open at its far end, scoring" },
+];
+
+pub fn load(name: &str) -> Result<Load> {
+    LOADS.iter().copied().find(|load| load.name == name).ok_or_else(|| {
+        anyhow!("there is no playback load {name}; the loads are: {}", LOADS.iter().map(|load| load.name).collect::<Vec<_>>().join(", "))
+    })
+}
+
+impl Load {
+    // SPICE lines from node pad; the far end of a line is held by 1 Gohm for the operating point
+    pub fn lines(&self, vdd: f64) -> String {
+        match self.shape {
+            Shape::Thevenin { resistance, share } => format!("Rload pad load {}\nVload load 0 dc {}\n", number(resistance), number(share * vdd)),
+            Shape::Parallel { resistance, capacitance } => format!("Rload pad 0 {}\nCload pad 0 {:e}\n", number(resistance), capacitance),
+            Shape::Line { impedance, delay } => format!("Tload pad 0 far 0 z0={} td={:e}\nRfar far 0 1e9\n", number(impedance), delay),
+        }
+    }
+}
+
+// ------------------------------------------------------------------
+// Common shift
+// ------------------------------------------------------------------
+
+// The text of [Notes], its lines joined by spaces
+pub fn notes_text(file: &IbisFile) -> String {
+    let mut words = Vec::new();
+    let mut inside = false;
+    for line in file.lines() {
+        if let Some(keyword) = line.keyword() {
+            inside = keyword == "notes";
+            continue;
+        }
+        if inside {
+            words.extend(line.tokens.iter().map(|token| token.text.clone()));
+        }
+    }
+    words.join(" ")
+}
+
+// D as [Notes] states it: "common D = 0.4509 ns"
+pub fn common_shift(notes: &str) -> Result<f64> {
+    const MARK: &str = "common D = ";
+    let mut found = notes.match_indices(MARK);
+    let (at, _) = found.next().ok_or_else(|| anyhow!("[Notes] states no common shift ('{MARK}... ns')"))?;
+    ensure!(found.next().is_none(), "[Notes] states the common shift twice");
+    let rest = &notes[at + MARK.len()..];
+    let mut words = rest.split_whitespace();
+    let value = words.next().ok_or_else(|| anyhow!("[Notes] gives no value after '{MARK}'"))?;
+    let unit = words.next().map(|word| word.trim_end_matches([':', ',', '.', ';']));
+    ensure!(unit == Some("ns"), "[Notes] gives the common shift as '{value} {}', not in ns", unit.unwrap_or(""));
+    let shift: f64 = value.parse().map_err(|_| anyhow!("[Notes] gives the common shift as '{value}', which is not a number"))?;
+    ensure!(shift.is_finite() && shift >= 0.0, "[Notes] gives a common shift of {shift} ns");
+    Ok(shift * 1e-9)
+}
+
+// ------------------------------------------------------------------
+// Figures
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Crossing {
+    pub rising: bool,
+    pub trigger: f64,
+    pub pad: f64,
+    pub model: f64,
+}
+
+impl Crossing {
+    // D is copied from the transistor run, so the bound counts from the trigger
+    pub fn bound(&self) -> Result<f64> {
+        ensure!(self.pad > self.trigger, "the pad crosses 50 % at {:e} s, not after the trigger at {:e} s", self.pad, self.trigger);
+        Ok((SHARE * (self.pad - self.trigger)).max(FLOOR))
+    }
+
+    pub fn ratio(&self) -> Result<f64> {
+        ensure!(self.model.is_finite() && self.pad.is_finite(), "a crossing time is not finite");
+        Ok((self.model - self.pad).abs() / self.bound()?)
+    }
+}
+
+// Largest |model - pad| from `from` on, as a share of the swing
+pub fn worst_difference(pad: &(Vec<f64>, Vec<f64>), model: &(Vec<f64>, Vec<f64>), from: f64, swing: f64) -> Result<f64> {
+    ensure!(swing.abs() > 1e-3, "a swing of {swing} V is no edge");
+    let until = pad.0.last().copied().unwrap_or(0.0).min(model.0.last().copied().unwrap_or(0.0));
+    let mut times: Vec<f64> = pad.0.iter().chain(&model.0).copied().filter(|&time| time >= from && time <= until).collect();
+    ensure!(!times.is_empty(), "no samples between {from:e} and {until:e} s");
+    times.sort_by(f64::total_cmp);
+    let mut worst: f64 = 0.0;
+    for time in times {
+        worst = worst.max((interp_linear(&model.0, &model.1, time)? - interp_linear(&pad.0, &pad.1, time)?).abs());
+    }
+    Ok(worst / swing.abs())
+}
+
+// ------------------------------------------------------------------
+// Runs
+// ------------------------------------------------------------------
+
+pub fn edge_name(rising: bool) -> &'static str {
+    if rising { "rising" } else { "falling" }
+}
+
+fn direction(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+// The pad's settled levels with the load, low and high
+pub fn pad_levels(context: &Context, dut: &Dut, load: &Load, vdd: f64) -> Result<(f64, f64)> {
+    let job = vt::levels_job(context, dut, &load.lines(vdd), &format!("playback_{}_levels", load.name))?;
+    let levels = context.runner.run(&job)?;
+    Ok((levels["level_low"], levels["level_high"]))
+}
+
+pub fn pad_job(context: &Context, dut: &Dut, load: &Load, vdd: f64, rising: bool, v50: f64, stop: f64) -> Result<Job> {
+    let to = if rising { State::High } else { State::Low };
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.edge_lines(to, T_IN, EDGE)?);
+    values.insert("load", load.lines(vdd));
+    values.insert("dut", dut.instance.clone());
+    values.insert("step", format!("{PAD_STEP:e}"));
+    values.insert("stop", format!("{stop:e}"));
+    values.insert("v50", number(v50));
+    values.insert("edge", direction(rising).to_string());
+    values.insert("after", format!("{T_IN:e}"));
+    let deck = context.render("playback_pad.sp", &format!("pad {} edge into {}", edge_name(rising), load.name), values)?;
+    Ok(Job { label: context.job_label(&format!("playback_{}_pad_{}", load.name, edge_name(rising))), deck, expect: vec!["t50".into()] })
+}
+
+pub fn model_job(context: &Context, subckt: &str, name: &str, load: &Load, vdd: f64, rising: bool, v50: f64, trigger: f64, stop: f64) -> Result<Job> {
+    let (from, to) = if rising { (0.0, INPUT_HIGH) } else { (INPUT_HIGH, 0.0) };
+    let mut values = BTreeMap::new();
+    values.insert("subckt", subckt.to_string());
+    values.insert("name", name.to_string());
+    values.insert("vdd", number(vdd));
+    values.insert("in_from", number(from));
+    values.insert("in_to", number(to));
+    values.insert("in_start", format!("{:e}", trigger - 0.5 * INPUT_EDGE));
+    values.insert("in_end", format!("{:e}", trigger + 0.5 * INPUT_EDGE));
+    values.insert("load", load.lines(vdd));
+    values.insert("step", format!("{MODEL_STEP:e}"));
+    values.insert("stop", format!("{stop:e}"));
+    values.insert("push", number(if rising { PUSH } else { -PUSH }));
+    values.insert("v50", number(v50));
+    values.insert("edge", direction(rising).to_string());
+    values.insert("after", format!("{T_IN:e}"));
+    let deck = spice_render(context, "playback_model.sp", &format!("model {} edge into {}", edge_name(rising), load.name), values)?;
+    Ok(Job { label: context.job_label(&format!("playback_{}_model_{}", load.name, edge_name(rising))), deck, expect: vec!["t50".into()] })
+}
+
+// The model deck holds no kit header or netlist
+fn spice_render(context: &Context, template: &str, title: &str, mut values: BTreeMap<&str, String>) -> Result<String> {
+    values.insert("title", format!("{title} ({})", context.label));
+    crate::spice::render(&crate::spice::template(&context.root, template)?, &values)
+}
+
+fn wave(context: &Context, job: &Job) -> Result<(f64, (Vec<f64>, Vec<f64>))> {
+    let (measures, files, _) = context.runner.run_products(job, &[vt::WAVE_FILE])?;
+    let text = std::fs::read_to_string(&files[0]).with_context(|| format!("reading {}", files[0].display()))?;
+    let samples = vt::samples(&text).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
+    Ok((measures["t50"], samples))
+}
+
+// ------------------------------------------------------------------
+// One model
+// ------------------------------------------------------------------
+
+#[derive(Debug, Clone)]
+pub struct Edge {
+    pub crossing: Crossing,
+    pub ratio: f64,
+    pub difference: f64,
+}
+
+pub struct Played {
+    pub levels: (f64, f64),
+    pub edges: Vec<Edge>,
+}
+
+// The behavioural buffer of a file's model, as `anvil subckt` writes it; plain
+// takes the top-level model's own tables and waveforms, as a simulator that
+// does not read [Driver Schedule] would
+pub fn subcircuit(file: &IbisFile, name: &str, plain: bool) -> Result<String> {
+    if plain {
+        let model = file.pin_model()?;
+        return crate::subckt::subcircuit(&model, &[crate::subckt::Driver::plain(&model)?], name, THRESHOLD);
+    }
+    crate::subckt::for_file(file, None, name, THRESHOLD)
+}
+
+pub fn play(context: &Context, dut: &Dut, file: &IbisFile, model: &ParsedModel, load: &Load, vdd: f64, plain: bool) -> Result<Played> {
+    let shift = common_shift(&notes_text(file))?;
+    let window = model.waveforms.iter().filter_map(|waveform| waveform.rows.last().map(|row| row.time)).fold(0.0, f64::max);
+    ensure!(window > 0.0, "{} has no V-t table, so it cannot be played back", model.name);
+    let trigger = T_IN + shift;
+    let stop = trigger + window;
+    let levels = pad_levels(context, dut, load, vdd)?;
+    let (low, high) = levels;
+    ensure!(high - low > 1e-3, "{}: the pad's levels into {} are {low} V and {high} V, no swing", context.label, load.name);
+    let v50 = 0.5 * (low + high);
+    let name = format!("{}_{}", model.name, if plain { "plain" } else { "buffer" });
+    let subckt = subcircuit(file, &name, plain)?;
+
+    let edge = |rising: bool| -> Result<Edge> {
+        let (t50_pad, pad) = wave(context, &pad_job(context, dut, load, vdd, rising, v50, stop)?)?;
+        let (t50_model, played) = wave(context, &model_job(context, &subckt, &name, load, vdd, rising, v50, trigger, stop)?)?;
+        let crossing = Crossing { rising, trigger, pad: t50_pad, model: t50_model };
+        let ratio = crossing.ratio().with_context(|| format!("{} {} edge into {}", context.label, edge_name(rising), load.name))?;
+        let difference = worst_difference(&pad, &played, trigger, high - low)?;
+        Ok(Edge { crossing, ratio, difference })
+    };
+    let (rising, falling) = rayon::join(|| edge(true), || edge(false));
+    Ok(Played { levels, edges: vec![rising?, falling?] })
+}
+
+pub fn figures(short: &str, played: &Played) -> Vec<Figure> {
+    let mut figures = Vec::new();
+    for edge in &played.edges {
+        let name = edge_name(edge.crossing.rising);
+        let after = |time: f64| (time - edge.crossing.trigger) * 1e9;
+        for (figure, value) in [
+            ("t50_pad_ns", after(edge.crossing.pad)),
+            ("t50_model_ns", after(edge.crossing.model)),
+            ("ratio", edge.ratio),
+            ("worst_dv_share", edge.difference),
+        ] {
+            figures.push(Figure { name: format!("{short}_{name}_{figure}"), value });
+        }
+    }
+    figures
+}
+
+// Every declared model of a buffer states the same D
+pub fn check_shared_shift(root: &Path, short: &str, corners: &[String]) -> Result<f64> {
+    let mut found: Option<(String, f64)> = None;
+    for corner in corners {
+        let path = ibis_path(root, short, corner);
+        let file = ibis::read(&path).with_context(|| format!("{} cannot be read", path.display()))?;
+        let shift = common_shift(&notes_text(&file)).with_context(|| path.display().to_string())?;
+        match &found {
+            None => found = Some((corner.clone(), shift)),
+            Some((first, value)) => ensure!(
+                (shift - value).abs() < 1e-15,
+                "{short}: D is {:.4} ns at {first} but {:.4} ns at {corner}; the V-t tables of one buffer share one common shift",
+                value * 1e9,
+                shift * 1e9
+            ),
+        }
+    }
+    found.map(|(_, shift)| shift).ok_or_else(|| anyhow!("{short} declares no corner"))
+}
+
+// ------------------------------------------------------------------
+// Bench
+// ------------------------------------------------------------------
+
+pub fn bench(setting: &Setting, loads: &[Load], plain: bool) -> Result<Vec<Figure>> {
+    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let vdd = setting.corner.vdd;
+    let mut figures = Vec::new();
+    let mut ratios = Vec::new();
+    for (buffer, model) in &models {
+        if !model.model_type.drives() {
+            eprintln!("[playback] {} at {} is an input model; its playback is not built", buffer.short, setting.corner.name);
+            continue;
+        }
+        check_shared_shift(&setting.root, &buffer.short, &buffer.corners)?;
+        let file = ibis::read(&ibis_path(&setting.root, &buffer.short, &setting.corner.name))?;
+        let dut = setting.dut(buffer)?;
+        for load in loads {
+            let context = setting.context(&buffer.short);
+            eprintln!("[playback] {} at {} into {}", buffer.short, setting.corner.name, load.about);
+            let played = setting.runner.install(|| play(&context, &dut, &file, model, load, vdd, plain))?;
+            let prefix = if load.name == "gate" { buffer.short.clone() } else { format!("{}_{}", buffer.short, load.name) };
+            figures.extend(figures_of(&prefix, &played));
+            if load.name == "gate" {
+                ratios.extend(played.edges.iter().map(|edge| edge.ratio));
+            }
+        }
+    }
+    if loads.iter().any(|load| load.name == "gate") {
+        let Some(worst) = worst_of(&ratios) else { bail!("no I/O model at corner {} was played back, so nothing was judged", setting.corner.name) };
+        figures.push(Figure { name: "worst_ratio".into(), value: worst });
+    }
+    Ok(figures)
+}
+
+fn figures_of(prefix: &str, played: &Played) -> Vec<Figure> {
+    let mut list = figures(prefix, played);
+    list.push(Figure { name: format!("{prefix}_level_low_v"), value: played.levels.0 });
+    list.push(Figure { name: format!("{prefix}_level_high_v"), value: played.levels.1 });
+    list
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn crossing(pad: f64, model: f64) -> Crossing {
+        Crossing { rising: true, trigger: 1.4509e-9, pad, model }
+    }
+
+    // t50_pad 2 ns after the trigger: the bound is 100 ps
+    #[test]
+    fn ratio_just_past_five_percent() {
+        let pad = 1.4509e-9 + 2e-9;
+        assert!((crossing(pad, pad + 100e-12).ratio().unwrap() - 1.0).abs() < 1e-6);
+        assert!(crossing(pad, pad + 100.2e-12).ratio().unwrap() > 1.0);
+        assert!(crossing(pad, pad - 100.2e-12).ratio().unwrap() > 1.0);
+        assert!(crossing(pad, pad - 99.8e-12).ratio().unwrap() < 1.0);
+    }
+
+    // 20 ps after the trigger, 5 % is 1 ps, so the 2 ps floor holds
+    #[test]
+    fn ratio_just_past_the_floor() {
+        let pad = 1.4509e-9 + 20e-12;
+        assert!((crossing(pad, pad + 2e-12).bound().unwrap() - 2e-12).abs() < 1e-18);
+        assert!(crossing(pad, pad + 2.01e-12).ratio().unwrap() > 1.0);
+        assert!(crossing(pad, pad + 1.99e-12).ratio().unwrap() < 1.0);
+    }
+
+    // Finding R8: a bound taken from the data edge would have passed a model
+    // 10 % slow in the modelled part; from the trigger it fails
+    #[test]
+    fn bound_counts_from_the_trigger() {
+        let trigger = T_IN + 1.2e-9;
+        let pad = trigger + 1e-9;
+        let slow = Crossing { rising: false, trigger, pad, model: pad + 0.1e-9 };
+        assert!((slow.ratio().unwrap() - 2.0).abs() < 1e-9);
+        let from_data_edge = (slow.model - slow.pad).abs() / (SHARE * (slow.pad - T_IN));
+        assert!(from_data_edge < 1.0);
+        assert!(Crossing { rising: true, trigger, pad: trigger - 1e-12, model: trigger }.ratio().is_err());
+    }
+
+    #[test]
+    fn worst_is_taken_in_both_orders() {
+        assert_eq!(worst_of(&[0.4, 1.3]), Some(1.3));
+        assert_eq!(worst_of(&[1.3, 0.4]), Some(1.3));
+    }
+
+    #[test]
+    fn difference_by_hand() {
+        let pad = (vec![0.0, 1e-9, 2e-9], vec![0.0, 1.0, 2.0]);
+        let model = (vec![0.0, 1.5e-9, 2e-9], vec![0.0, 1.2, 2.0]);
+        // at 1 ns the model reads 0.8 V, at 1.5 ns the pad reads 1.5 V
+        let worst = worst_difference(&pad, &model, 0.0, 2.0).unwrap();
+        assert!((worst - 0.3 / 2.0).abs() < 1e-12, "{worst}");
+        assert!(worst_difference(&pad, &model, 0.0, 0.0).is_err());
+        assert!(worst_difference(&pad, &model, 3e-9, 2.0).is_err());
+    }
+
+    #[test]
+    fn shift_read_from_notes() {
+        let notes = "All V-t tables of gpiov2 (typ, min, max) are shifted by one common D = 0.4509 ns: t = 0 lies D after";
+        assert!((common_shift(notes).unwrap() - 0.4509e-9).abs() < 1e-18);
+        assert!(common_shift("no shift here").is_err());
+        assert!(common_shift("common D = banana ns").is_err());
+        assert!(common_shift("common D = 0.4509 ps").is_err());
+        assert!(common_shift("common D = 0.4509 ns and common D = 0.5 ns").is_err());
+        assert!(common_shift("common D = -0.1 ns").is_err());
+    }
+
+    #[test]
+    fn loads_by_name() {
+        assert_eq!(load("gate").unwrap().lines(3.3), "Rload pad load 50\nVload load 0 dc 1.65\n");
+        assert_eq!(load("r33").unwrap().lines(3.0), "Rload pad load 33\nVload load 0 dc 1.05\n");
+        assert_eq!(load("rc").unwrap().lines(3.3), "Rload pad 0 50\nCload pad 0 1e-11\n");
+        assert_eq!(load("line").unwrap().lines(3.3), "Tload pad 0 far 0 z0=65 td=1e-9\nRfar far 0 1e9\n");
+        assert!(load("nokit").unwrap_err().to_string().contains("gate, r30"));
+    }
+}

@@ -84,7 +84,13 @@ to ground and falling into 50 ohm to VDD.
 which the pullup and pulldown tables are scaled by switching coefficients
 solved from the two waveforms of each edge at every row and started by the
 data input, and which plays back the four waveforms of
-`samples/gpiov2_typ.ibs` within 0.5 % of their swing.
+`samples/gpiov2_typ.ibs` within 0.5 % of their swing. A model with a
+[Driver Schedule] is played back as the sum of its scheduled models, each
+with its own tables, coefficients and on-delays, beside the top-level model's
+C_comp and clamps. The playback bench drives that subcircuit and the
+transistor pad into the same load, with the data edge of the model placed at
+the trigger (the pad's data edge plus the common shift D read from [Notes]),
+and compares their 50 % crossings by `.measure` in the expected direction.
 
 Every written table is proved against fresh ngspice points by the iv bench,
 which `signoff` runs at each corner, beside the agreement bench (the ramp's
@@ -134,9 +140,10 @@ The commands of `anvil` are given in the following table.
 |---|---|
 | `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
-| `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp` or `ramp`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
+| `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp` or `playback`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
+| `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
