@@ -365,18 +365,31 @@ fn assemble(members: &[(&Unit, &Waves, Option<usize>)], results: &[report::Unit]
 }
 
 fn written_waves(unit: &Unit, result: &report::Unit, mine: Vec<vt::Measured>, set: &vt::Set, all: &[vt::Measured]) -> Result<vt::Waves> {
+    let extraction = result.extraction.as_ref().ok_or_else(|| anyhow!("no I-V extraction"))?;
+    let tables = vt::Tables { vdd: unit.corner.vdd, pulldown: &extraction.pulldown, pullup: &extraction.pullup, gnd_clamp: &extraction.gnd_clamp, power_clamp: &extraction.power_clamp };
+    let levels = |wave: &vt::Measured| -> Result<(f64, f64)> {
+        let simulated = &wave.simulated;
+        let from = if simulated.kind.rising() { State::Low } else { State::High };
+        Ok((tables.level(from, simulated.fixture)?, tables.level(simulated.kind.to, simulated.fixture)?))
+    };
+
     // every waveform of the corner is judged, so a miss names them all
-    let outcomes: Vec<Result<vt::Written>> = mine.into_iter().map(|wave| vt::write_rows(wave, set)).collect();
+    let outcomes: Vec<Result<vt::Written>> = mine
+        .into_iter()
+        .map(|wave| {
+            let found = levels(&wave).with_context(|| wave.name())?;
+            vt::write_rows(wave, set, found)
+        })
+        .collect();
     let errors: Vec<String> = outcomes.iter().filter_map(|outcome| outcome.as_ref().err().map(|error| format!("{error:#}"))).collect();
     if !errors.is_empty() {
         return Err(anyhow!("{}", errors.join("; ")));
     }
     let mut written: Vec<vt::Written> = outcomes.into_iter().map(Result::unwrap).collect();
-    let extraction = result.extraction.as_ref().ok_or_else(|| anyhow!("no I-V extraction"))?;
-    let tables = vt::Tables { vdd: unit.corner.vdd, pulldown: &extraction.pulldown, pullup: &extraction.pullup, gnd_clamp: &extraction.gnd_clamp, power_clamp: &extraction.power_clamp };
     for wave in &mut written {
         let simulated = &wave.measured.simulated;
-        wave.end_gap = Some(vt::end_against_tables(&tables, simulated.kind.to, simulated.fixture, *simulated.volts.last().unwrap()).with_context(|| wave.measured.name())?);
+        let last = wave.rows.last().expect("a waveform has rows").1;
+        wave.end_gap = Some(vt::end_against_tables(&tables, simulated.kind.to, simulated.fixture, last).with_context(|| wave.measured.name())?);
     }
     let edge = |kind: Kind| -> Result<vt::Edge> { vt::edge(&written.iter().find(|wave| wave.measured.simulated.kind == kind).expect("all four kinds are written").measured.simulated) };
     let edges = (edge(vt::KINDS[0])?, edge(vt::KINDS[1])?);
@@ -543,11 +556,19 @@ fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
             vt::SETTLED * 100.0,
             vt::ROW_TOLERANCE * 100.0
         ),
+        "Each waveform is moved onto the levels that the written I-V tables give with its fixture: its DC levels before and after the edge go onto the tables' levels, and every sample moves with them in proportion along the swing, so that the switching coefficients start at 0 and 1.".to_string(),
     ];
     for wave in &waves.written {
         let kind = wave.measured.simulated.kind.describe();
         let settled = wave.settled(set).map_or("never".to_string(), |time| format!("{:.3} ns", time * 1e9));
-        let mut line = format!("V-t {kind}: first departure by 1 % at {:.4} ns, settled at {settled}, {} rows", wave.departure(set) * 1e9, wave.rows.len());
+        let (before, after) = wave.moved();
+        let mut line = format!(
+            "V-t {kind}: first departure by 1 % at {:.4} ns, settled at {settled}, {} rows, levels moved by {:+.1} and {:+.1} mV",
+            wave.departure(set) * 1e9,
+            wave.rows.len(),
+            before * 1e3,
+            after * 1e3
+        );
         if let Some((gap, _)) = wave.end_gap {
             line += &format!("; its last value is {:+.1} mV from the level of the written I-V tables", gap * 1e3);
         }

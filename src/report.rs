@@ -97,15 +97,16 @@ fn vt_text(waves: &crate::vt::Waves) -> String {
     let _ = writeln!(text, "\nV-t waveforms into 50 ohm, the data pin's 10 ps edge at {} ns", crate::vt::T_IN * 1e9);
     let _ = writeln!(text, "  common shift D      {:.4} ns (t = 0 is D after the start of the data edge)", set.shift * 1e9);
     let _ = writeln!(text, "  window              {:.3} ns, half the period {:.3} ns", set.window * 1e9, set.half_period * 1e9);
-    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7}", "waveform", "1 % at", "settled", "tail at", "tail tau", "rows", "row err", "end-tab", "ratio");
-    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7}", "", "ns", "ns", "10 ns %", "ns", "", "% swing", "mV", "");
+    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7} {:>8} {:>8}", "waveform", "1 % at", "settled", "tail at", "tail tau", "rows", "row err", "end-tab", "ratio", "moved 0", "moved 1");
+    let _ = writeln!(text, "  {:<26} {:>9} {:>9} {:>8} {:>9} {:>5} {:>9} {:>9} {:>7} {:>8} {:>8}", "", "ns", "ns", "10 ns %", "ns", "", "% swing", "mV", "", "mV", "mV");
     for wave in &waves.written {
-        let swing = wave.measured.simulated.swing().abs();
+        let swing = (wave.levels.1 - wave.levels.0).abs();
         let (gap, ratio) = wave.end_gap.unwrap_or((f64::NAN, f64::NAN));
+        let (before, after) = wave.moved();
         let (left, tau) = wave.measured.tail.map_or(("none".to_string(), "-".to_string()), |tail| (format!("{:.1}", tail.left * 100.0), format!("{:.1}", tail.tau * 1e9)));
         let _ = writeln!(
             text,
-            "  {:<26} {:>9.4} {:>9.3} {:>8} {:>9} {:>5} {:>9.3} {:>9.2} {:>7.3}",
+            "  {:<26} {:>9.4} {:>9.3} {:>8} {:>9} {:>5} {:>9.3} {:>9.2} {:>7.3} {:>8.2} {:>8.2}",
             wave.measured.simulated.kind.describe(),
             wave.departure(set) * 1e9,
             wave.settled(set).unwrap_or(f64::NAN) * 1e9,
@@ -114,7 +115,9 @@ fn vt_text(waves: &crate::vt::Waves) -> String {
             wave.rows.len(),
             wave.row_error / swing * 100.0,
             gap * 1e3,
-            ratio
+            ratio,
+            before * 1e3,
+            after * 1e3
         );
     }
     let (rising, falling) = &waves.edges;

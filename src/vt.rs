@@ -487,9 +487,17 @@ pub struct Written {
     pub row_error: f64,
     // Last value less the level of the written I-V tables, and that gap in current against the iv tolerance
     pub end_gap: Option<(f64, f64)>,
+    // The tables' levels before and after the edge, which the rows run between
+    pub levels: (f64, f64),
 }
 
 impl Written {
+    // How far the simulated settled levels were moved onto the tables' levels
+    pub fn moved(&self) -> (f64, f64) {
+        let simulated = &self.measured.simulated;
+        (self.levels.0 - simulated.start, self.levels.1 - simulated.end)
+    }
+
     pub fn settled(&self, set: &Set) -> Option<f64> {
         self.measured.settled.map(|time| time - set.t0())
     }
@@ -499,17 +507,30 @@ impl Written {
     }
 }
 
-// The rows of one waveform, once its window holds
-pub fn write_rows(measured: Measured, set: &Set) -> Result<Written> {
+// The waveform's settled levels moved onto the tables' levels with the same
+// fixture, and every sample with them along the swing, so that the switching
+// coefficients start and end at exactly 0 and 1
+pub fn onto_levels(simulated: &Simulated, levels: (f64, f64)) -> Result<Vec<f64>> {
+    let swing = simulated.swing();
+    ensure!(swing.abs() > 1e-3, "{}: a swing of {swing} V is no edge", simulated.kind.describe());
+    ensure!((levels.1 - levels.0) * swing > 0.0, "{}: the tables' levels {} V and {} V run against the edge", simulated.kind.describe(), levels.0, levels.1);
+    let scale = (levels.1 - levels.0) / swing;
+    Ok(simulated.volts.iter().map(|volt| levels.0 + (volt - simulated.start) * scale).collect())
+}
+
+// The rows of one waveform, once its window holds; `levels` are the tables'
+// levels before and after the edge
+pub fn write_rows(measured: Measured, set: &Set, levels: (f64, f64)) -> Result<Written> {
     let name = measured.name();
     let settled = measured.settled.map(|time| time - set.t0());
     check_window(&name, settled, set.window, set.half_period)?;
     let simulated = &measured.simulated;
-    let tolerance = ROW_TOLERANCE * simulated.swing().abs();
-    let rows = select_rows(&simulated.times, &simulated.volts, set.t0(), tolerance).with_context(|| name.clone())?;
-    let row_error = row_error(&rows, &simulated.times, &simulated.volts, set.t0())?;
+    let volts = onto_levels(simulated, levels).with_context(|| name.clone())?;
+    let tolerance = ROW_TOLERANCE * (levels.1 - levels.0).abs();
+    let rows = select_rows(&simulated.times, &volts, set.t0(), tolerance).with_context(|| name.clone())?;
+    let row_error = row_error(&rows, &simulated.times, &volts, set.t0())?;
     ensure!(row_error <= tolerance * (1.0 + 1e-9), "{name}: the rows leave the waveform by {row_error:e} V, more than {tolerance:e} V");
-    Ok(Written { measured, rows, row_error, end_gap: None })
+    Ok(Written { measured, rows, row_error, end_gap: None, levels })
 }
 
 // What one chosen buffer and corner gets: its four waveforms as written, the
@@ -574,6 +595,24 @@ mod tests {
             assert!((ramp.dv_f - 1.56).abs() < 1e-12 && (ramp.dt_f - tau_f * 4f64.ln()).abs() < 5e-12, "{ramp:?}");
             assert!(super::ramp(&falling, &rising).is_err());
         }
+    }
+
+    // Levels 0.5 and 2.5 V moved onto 0.51 and 2.48 V: 1.5 V goes to
+    // 0.51 + 1.0 x 1.97 / 2.0 = 1.495 V, and the ends land on the levels
+    #[test]
+    fn waveform_onto_the_tables_levels_by_hand() {
+        let mut wave = simulated(KINDS[0], 0.5, 2.5, 2e-9, 1e-9);
+        wave.volts = vec![0.5, 1.5, 2.5];
+        wave.times = vec![0.0, 1e-9, 2e-9];
+        let moved = onto_levels(&wave, (0.51, 2.48)).unwrap();
+        assert!((moved[0] - 0.51).abs() < 1e-12 && (moved[1] - 1.495).abs() < 1e-12 && (moved[2] - 2.48).abs() < 1e-12, "{moved:?}");
+        // falling, and levels that run against the edge
+        let mut falling = simulated(KINDS[1], 3.3, 0.7, 2e-9, 1e-9);
+        falling.volts = vec![3.3, 2.0, 0.7];
+        let moved = onto_levels(&falling, (3.3, 0.74)).unwrap();
+        assert!((moved[1] - (3.3 - 1.3 * 2.56 / 2.6)).abs() < 1e-12, "{moved:?}");
+        assert!(onto_levels(&falling, (0.7, 3.3)).is_err());
+        assert!(onto_levels(&simulated(KINDS[0], 0.5, 0.5, 2e-9, 1e-9), (0.5, 2.5)).is_err());
     }
 
     #[test]

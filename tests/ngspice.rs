@@ -88,7 +88,8 @@ fn ramp_of_rc_step_matches_hand_calculation() {
     for wave in measured {
         let settled = wave.settled.unwrap() - vt::T_IN;
         assert!((settled - tau * 50f64.ln()).abs() < 0.01 * tau, "{settled}");
-        let written = vt::write_rows(wave, &set).unwrap();
+        let levels = (wave.simulated.start, wave.simulated.end);
+        let written = vt::write_rows(wave, &set, levels).unwrap();
         assert!(written.rows.len() <= vt::ROW_LIMIT && written.row_error <= 0.005 * 0.9 + 1e-12, "{} rows", written.rows.len());
     }
 }
