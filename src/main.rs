@@ -58,6 +58,9 @@ enum Command {
         /// play back the top-level model alone, without its [Driver Schedule]
         #[arg(long)]
         plain: bool,
+        /// the pad's current against each model's along the pad's V(t), by window (resistive loads)
+        #[arg(long)]
+        currents: bool,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
@@ -122,7 +125,7 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
         "agreement" => print_figures(&verify::agreement::bench(setting)?),
         "ccomp" => print_figures(&verify::ccomp::bench(setting)?),
         "ramp" => print_figures(&verify::ramp::bench(setting)?),
-        "playback" => print_figures(&verify::playback::bench(setting, &[verify::playback::load("gate")?], false)?),
+        "playback" => print_figures(&verify::playback::bench(setting, &[verify::playback::load("gate")?], false, false)?),
         other => bail!("there is no bench {other}; the benches are: {}", BENCHES.join(", ")),
     }
     Ok(())
@@ -194,13 +197,13 @@ fn run(cli: Cli) -> Result<()> {
                 }
             }
         }
-        Command::Playback { kit, corners, loads, plain, jobs } => {
+        Command::Playback { kit, corners, loads, plain, currents, jobs } => {
             let root = project_root()?;
             let loads = if loads.is_empty() { vec!["gate".to_string()] } else { loads };
             let loads = loads.iter().map(|name| verify::playback::load(name)).collect::<Result<Vec<_>>>()?;
             for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
                 println!("# corner {corner}, playback into {}", loads.iter().map(|load| load.name).collect::<Vec<_>>().join(", "));
-                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs)?, &loads, plain)?);
+                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs)?, &loads, plain, currents)?);
             }
         }
         Command::Cost { folders } => {

@@ -52,3 +52,19 @@ fn failed_run_fails() {
     let garbled = ".subckt scripted pad in vdd vss\nXnothing pad vss no_such_subcircuit\n.ends scripted\n";
     assert!(t50("garbled", garbled, true, 1.0).is_err());
 }
+
+// A 65 ohm source stepping to 2 V into the line: the pad goes to 1 V at the
+// trigger, and to 2 V once the reflection of the open end is back 2 ns later
+#[test]
+fn line_load_by_hand() {
+    let source = ".subckt scripted pad in vdd vss\nBsource inner vss V = v(in, vss) > 0.5 ? 2 : 0\nRsource inner pad 65\n.ends scripted\n";
+    let folder = scratch("line");
+    let runner = runner(&folder);
+    let context = context(&runner, "line");
+    let line = load("line").unwrap();
+    let first = runner.run(&playback::model_job(&context, source, "scripted", &line, 3.3, true, 0.9, TRIGGER, STOP).unwrap()).unwrap()["t50"];
+    assert!((first - TRIGGER).abs() < 3e-12, "{first:e}");
+    let second = runner.run(&playback::model_job(&context, source, "scripted", &line, 3.3, true, 1.5, TRIGGER, STOP).unwrap()).unwrap()["t50"];
+    assert!((second - TRIGGER - 2e-9).abs() < 3e-12, "{second:e}");
+}
+

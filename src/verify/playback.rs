@@ -9,9 +9,10 @@ use std::path::Path;
 use crate::buffer::State;
 use crate::deck::{number, Context};
 use crate::dut::Dut;
-use crate::ibis::{self, IbisFile, ParsedModel};
-use crate::interp::interp_linear;
+use crate::ibis::{self, IbisFile, IvRow, ParsedModel};
+use crate::interp::{interp_linear, rows_linear};
 use crate::spice::Job;
+use crate::subckt::Driver;
 use crate::verify::ccomp::worst_of;
 use crate::verify::iv::Figure;
 use crate::verify::{declared_models, ibis_path, Setting};
@@ -69,12 +70,18 @@ pub fn load(name: &str) -> Result<Load> {
 }
 
 impl Load {
-    // SPICE lines from node pad; the far end of a line is held by 1 Gohm for the operating point
+    // SPICE lines from node pad; the far end of a line is held by 1 Gohm for the operating point.
+    // The line is ngspice's LTRA without loss, because the pad into a T element
+    // stops with "timestep too small" once it has settled (17 to 24 ns at typ).
     pub fn lines(&self, vdd: f64) -> String {
         match self.shape {
             Shape::Thevenin { resistance, share } => format!("Rload pad load {}\nVload load 0 dc {}\n", number(resistance), number(share * vdd)),
             Shape::Parallel { resistance, capacitance } => format!("Rload pad 0 {}\nCload pad 0 {:e}\n", number(resistance), capacitance),
-            Shape::Line { impedance, delay } => format!("Tload pad 0 far 0 z0={} td={:e}\nRfar far 0 1e9\n", number(impedance), delay),
+            Shape::Line { impedance, delay } => format!(
+                "Oload pad 0 far 0 line_load\n.model line_load ltra r=0 g=0 l={:e} c={:e} len=1\nRfar far 0 1e9\n",
+                impedance * delay,
+                delay / impedance
+            ),
         }
     }
 }
@@ -231,7 +238,13 @@ pub struct Edge {
     pub crossing: Crossing,
     pub ratio: f64,
     pub difference: f64,
+    // with --currents: the top-level model alone, then the written one
+    pub windows: Vec<Window>,
 }
+
+// Windows of the current decomposition, from the trigger
+pub const WINDOW: f64 = 0.25e-9;
+pub const WINDOWS: usize = 24;
 
 pub struct Played {
     pub levels: (f64, f64),
@@ -249,7 +262,7 @@ pub fn subcircuit(file: &IbisFile, name: &str, plain: bool) -> Result<String> {
     crate::subckt::for_file(file, None, name, THRESHOLD)
 }
 
-pub fn play(context: &Context, dut: &Dut, file: &IbisFile, model: &ParsedModel, load: &Load, vdd: f64, plain: bool) -> Result<Played> {
+pub fn play(context: &Context, dut: &Dut, file: &IbisFile, model: &ParsedModel, load: &Load, vdd: f64, plain: bool, currents: bool) -> Result<Played> {
     let shift = common_shift(&notes_text(file))?;
     let window = model.waveforms.iter().filter_map(|waveform| waveform.rows.last().map(|row| row.time)).fold(0.0, f64::max);
     ensure!(window > 0.0, "{} has no V-t table, so it cannot be played back", model.name);
@@ -268,7 +281,14 @@ pub fn play(context: &Context, dut: &Dut, file: &IbisFile, model: &ParsedModel, 
         let crossing = Crossing { rising, trigger, pad: t50_pad, model: t50_model };
         let ratio = crossing.ratio().with_context(|| format!("{} {} edge into {}", context.label, edge_name(rising), load.name))?;
         let difference = worst_difference(&pad, &played, trigger, high - low)?;
-        Ok(Edge { crossing, ratio, difference })
+        let windows = if currents {
+            let alone = [crate::subckt::Driver::plain(model)?];
+            let written = crate::subckt::drivers(file, model)?;
+            current_windows(load, vdd, &pad, trigger, rising, model, &[&alone, &written], WINDOW, WINDOWS)?
+        } else {
+            Vec::new()
+        };
+        Ok(Edge { crossing, ratio, difference, windows })
     };
     let (rising, falling) = rayon::join(|| edge(true), || edge(false));
     Ok(Played { levels, edges: vec![rising?, falling?] })
@@ -312,10 +332,85 @@ pub fn check_shared_shift(root: &Path, short: &str, corners: &[String]) -> Resul
 }
 
 // ------------------------------------------------------------------
+// Current along the pad's own trajectory
+// ------------------------------------------------------------------
+
+// One driver's coefficients at `age` after its trigger: the table's, the
+// settled ones before it and after its end
+fn coefficients_at(driver: &Driver, rising: bool, age: f64) -> Result<(f64, f64)> {
+    let (before, after) = if rising { ((0.0, 1.0), (1.0, 0.0)) } else { ((1.0, 0.0), (0.0, 1.0)) };
+    let (delay, table) = if rising { (driver.rise_on, &driver.rising) } else { (driver.fall_on, &driver.falling) };
+    let age = age - delay;
+    if age < 0.0 {
+        return Ok(before);
+    }
+    if age > *table.times.last().expect("coefficients have times") {
+        return Ok(after);
+    }
+    Ok((interp_linear(&table.times, &table.ku, age)?, interp_linear(&table.times, &table.kd, age)?))
+}
+
+// The current into the pad that the model draws at V(pad) and dV/dt, `age`
+// after the trigger: every driver's tables scaled by its coefficients, the
+// clamps and C_comp
+pub fn model_current(model: &ParsedModel, drivers: &[Driver], rising: bool, age: f64, pad: f64, slope: f64) -> Result<f64> {
+    let vdd = model.voltage_range;
+    let read = |rows: &[IvRow], at: f64| if rows.is_empty() { Ok(0.0) } else { rows_linear(rows, at) };
+    let mut current = read(&model.gnd_clamp, pad)? + read(&model.power_clamp, vdd - pad)? + model.c_comp * slope;
+    for driver in drivers {
+        let (ku, kd) = coefficients_at(driver, rising, age)?;
+        current += ku * rows_linear(&driver.pullup, vdd - pad)? + kd * rows_linear(&driver.pulldown, pad)?;
+    }
+    Ok(current)
+}
+
+// One window of the edge: the pad's own current into a Thevenin load, and
+// the mean and largest error of each model's current along the same V(pad)
+#[derive(Debug, Clone, PartialEq)]
+pub struct Window {
+    pub from: f64,
+    pub pad: f64,
+    // C_comp dV/dt, the part of every model's current that its tables do not give
+    pub capacitive: f64,
+    pub errors: Vec<(f64, f64)>,
+}
+
+pub fn current_windows(load: &Load, vdd: f64, samples: &(Vec<f64>, Vec<f64>), trigger: f64, rising: bool, model: &ParsedModel, models: &[&[Driver]], width: f64, count: usize) -> Result<Vec<Window>> {
+    let Shape::Thevenin { resistance, share } = load.shape else { bail!("the pad's current is read from a resistive load only, not from {}", load.name) };
+    let (times, volts) = samples;
+    ensure!(times.len() >= 2 && width > 0.0, "no samples to window");
+    let mut windows = Vec::new();
+    for index in 0..count {
+        let from = trigger + index as f64 * width;
+        let inside: Vec<usize> = (0..times.len() - 1).filter(|&k| times[k] >= from && times[k] < from + width).collect();
+        ensure!(!inside.is_empty(), "no sample between {:.3} and {:.3} ns", from * 1e9, (from + width) * 1e9);
+        let mut pad_sum = 0.0;
+        let mut capacitive = 0.0;
+        let mut errors: Vec<(f64, f64)> = vec![(0.0, 0.0); models.len()];
+        for &k in &inside {
+            let slope = (volts[k + 1] - volts[k]) / (times[k + 1] - times[k]);
+            let pad = (share * vdd - volts[k]) / resistance;
+            pad_sum += pad;
+            capacitive += model.c_comp * slope;
+            for (error, drivers) in errors.iter_mut().zip(models) {
+                let difference = model_current(model, drivers, rising, times[k] - trigger, volts[k], slope)? - pad;
+                error.0 += difference;
+                if difference.abs() > error.1.abs() {
+                    error.1 = difference;
+                }
+            }
+        }
+        let count = inside.len() as f64;
+        windows.push(Window { from: from - trigger, pad: pad_sum / count, capacitive: capacitive / count, errors: errors.into_iter().map(|(sum, worst)| (sum / count, worst)).collect() });
+    }
+    Ok(windows)
+}
+
+// ------------------------------------------------------------------
 // Bench
 // ------------------------------------------------------------------
 
-pub fn bench(setting: &Setting, loads: &[Load], plain: bool) -> Result<Vec<Figure>> {
+pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> Result<Vec<Figure>> {
     let models = declared_models(&setting.root, &setting.corner.name)?;
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
@@ -331,9 +426,22 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool) -> Result<Vec<Figur
         for load in loads {
             let context = setting.context(&buffer.short);
             eprintln!("[playback] {} at {} into {}", buffer.short, setting.corner.name, load.about);
-            let played = setting.runner.install(|| play(&context, &dut, &file, model, load, vdd, plain))?;
+            let played = setting.runner.install(|| play(&context, &dut, &file, model, load, vdd, plain, currents))?;
             let prefix = if load.name == "gate" { buffer.short.clone() } else { format!("{}_{}", buffer.short, load.name) };
             figures.extend(figures_of(&prefix, &played));
+            for edge in played.edges.iter().filter(|edge| !edge.windows.is_empty()) {
+                let name = format!("{prefix}_{}", edge_name(edge.crossing.rising));
+                let mut lines = String::from("from_ns,pad_ma,ccomp_ma,alone_mean_ma,alone_worst_ma,written_mean_ma,written_worst_ma\n");
+                for window in &edge.windows {
+                    let errors: Vec<String> = window.errors.iter().flat_map(|(mean, worst)| [format!("{:.4}", mean * 1e3), format!("{:.4}", worst * 1e3)]).collect();
+                    lines += &format!("{:.3},{:.4},{:.4},{}\n", window.from * 1e9, window.pad * 1e3, window.capacitive * 1e3, errors.join(","));
+                }
+                std::fs::write(setting.folder.join(format!("currents_{name}.csv")), lines)?;
+                for (index, which) in ["alone", "written"].iter().enumerate() {
+                    let worst = edge.windows.iter().map(|window| window.errors[index].0.abs()).fold(0.0, f64::max);
+                    figures.push(Figure { name: format!("{name}_{which}_worst_window_ma"), value: worst * 1e3 });
+                }
+            }
             if load.name == "gate" {
                 ratios.extend(played.edges.iter().map(|edge| edge.ratio));
             }
@@ -421,12 +529,62 @@ mod tests {
         assert!(common_shift("common D = -0.1 ns").is_err());
     }
 
+    // One driver whose tables are linear (VDD = 3 V), halfway through its
+    // rising edge at 1 ns: 0.5 x pullup(3 - 1) + 0.5 x pulldown(1) + clamps
+    // + C dV/dt = 0.5 x (-0.02) + 0.5 x 0.02 + 1e-6 + 1 pF x 1 V/ns = 1.001 mA
+    #[test]
+    fn model_current_by_hand() {
+        let mut model = crate::verify::tests::model();
+        model.pullup = vec![row(-3.0, 0.03), row(6.0, -0.06)];
+        model.pulldown = vec![row(-3.0, -0.06), row(6.0, 0.12)];
+        model.gnd_clamp = vec![row(-3.0, 1e-6), row(6.0, 1e-6)];
+        model.power_clamp.clear();
+        let half = crate::subckt::Coefficients { times: vec![0.0, 2e-9], ku: vec![0.0, 1.0], kd: vec![1.0, 0.0] };
+        let driver = Driver { pullup: model.pullup.clone(), pulldown: model.pulldown.clone(), rising: half.clone(), falling: half, rise_on: 0.0, fall_on: 0.0 };
+        let current = model_current(&model, &[driver.clone()], true, 1e-9, 1.0, 1e9).unwrap();
+        assert!((current - 1.001e-3).abs() < 1e-12, "{current}");
+        // before the trigger the low state holds, after the table the high one
+        let low = model_current(&model, &[driver.clone()], true, -1e-9, 1.0, 0.0).unwrap();
+        assert!((low - (0.02 + 1e-6)).abs() < 1e-12, "{low}");
+        let high = model_current(&model, &[driver.clone()], true, 3e-9, 1.0, 0.0).unwrap();
+        assert!((high - (-0.02 + 1e-6)).abs() < 1e-12, "{high}");
+        // a delayed copy has not started yet
+        let late = Driver { rise_on: 1.5e-9, ..driver };
+        assert!((model_current(&model, &[late], true, 1e-9, 1.0, 0.0).unwrap() - low).abs() < 1e-12);
+    }
+
+    // The pad's current into 50 ohm to 1.5 V, at 1 V: 10 mA; a model that
+    // draws exactly that has no error
+    #[test]
+    fn windows_of_a_model_that_matches() {
+        let mut model = crate::verify::tests::model();
+        model.voltage_range = 3.0;
+        model.pullup = vec![row(-3.0, 0.0), row(6.0, 0.0)];
+        model.pulldown = vec![row(-3.0, 0.01), row(6.0, 0.01)];
+        model.gnd_clamp = vec![row(-3.0, 0.0), row(6.0, 0.0)];
+        model.power_clamp.clear();
+        model.c_comp = 0.0;
+        let still = crate::subckt::Coefficients { times: vec![0.0, 2e-9], ku: vec![0.0, 0.0], kd: vec![1.0, 1.0] };
+        let driver = Driver { pullup: model.pullup.clone(), pulldown: model.pulldown.clone(), rising: still.clone(), falling: still, rise_on: 0.0, fall_on: 0.0 };
+        let samples = ((0..=40).map(|k| k as f64 * 0.025e-9).collect::<Vec<f64>>(), vec![1.0; 41]);
+        let windows = current_windows(&load("gate").unwrap(), 3.0, &samples, 0.0, true, &model, &[&[driver]], 0.25e-9, 3).unwrap();
+        assert_eq!(windows.len(), 3);
+        assert!(windows.iter().all(|window| (window.pad - 0.01).abs() < 1e-12 && window.errors[0].0.abs() < 1e-12), "{windows:?}");
+        assert!(current_windows(&load("rc").unwrap(), 3.0, &samples, 0.0, true, &model, &[], 0.25e-9, 3).is_err());
+        assert!(current_windows(&load("gate").unwrap(), 3.0, &samples, 0.0, true, &model, &[], 0.25e-9, 8).is_err());
+    }
+
+    fn row(voltage: f64, typ: f64) -> IvRow {
+        IvRow { voltage, typ, min: None, max: None, simulated: true }
+    }
+
     #[test]
     fn loads_by_name() {
         assert_eq!(load("gate").unwrap().lines(3.3), "Rload pad load 50\nVload load 0 dc 1.65\n");
         assert_eq!(load("r33").unwrap().lines(3.0), "Rload pad load 33\nVload load 0 dc 1.05\n");
         assert_eq!(load("rc").unwrap().lines(3.3), "Rload pad 0 50\nCload pad 0 1e-11\n");
-        assert_eq!(load("line").unwrap().lines(3.3), "Tload pad 0 far 0 z0=65 td=1e-9\nRfar far 0 1e9\n");
+        // 65 ohm and 1 ns: L = 65 nH and C = 15.38 pF per unit length, one unit long
+        assert_eq!(load("line").unwrap().lines(3.3), "Oload pad 0 far 0 line_load\n.model line_load ltra r=0 g=0 l=6.5e-8 c=1.5384615384615385e-11 len=1\nRfar far 0 1e9\n");
         assert!(load("nokit").unwrap_err().to_string().contains("gate, r30"));
     }
 }
