@@ -58,7 +58,7 @@ enum Command {
         /// play back the top-level model alone, without its [Driver Schedule]
         #[arg(long)]
         plain: bool,
-        /// the pad's current against each model's along the pad's V(t), by window (resistive loads)
+        /// the pad's current against each model's along the pad's V(t), by window (resistive loads only)
         #[arg(long)]
         currents: bool,
         #[arg(long, default_value_t = 2)]

@@ -281,7 +281,7 @@ pub fn play(context: &Context, dut: &Dut, file: &IbisFile, model: &ParsedModel, 
         let crossing = Crossing { rising, trigger, pad: t50_pad, model: t50_model };
         let ratio = crossing.ratio().with_context(|| format!("{} {} edge into {}", context.label, edge_name(rising), load.name))?;
         let difference = worst_difference(&pad, &played, trigger, high - low)?;
-        let windows = if currents {
+        let windows = if currents && matches!(load.shape, Shape::Thevenin { .. }) {
             let alone = [crate::subckt::Driver::plain(model)?];
             let written = crate::subckt::drivers(file, model)?;
             current_windows(load, vdd, &pad, trigger, rising, model, &[&alone, &written], WINDOW, WINDOWS)?
