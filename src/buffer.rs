@@ -59,6 +59,37 @@ pub struct Buffer {
     pub frequency: Option<Frequency>,
     #[serde(default)]
     pub receiver: Option<Receiver>,
+    #[serde(default)]
+    pub stage: Vec<Stage>,
+}
+
+// A driver stage: the output devices whose gates one pre-driver net drives,
+// each side read by a meter of the edit list (its path below the cell)
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Stage {
+    pub name: String,
+    #[serde(default)]
+    pub pulldown: Option<String>,
+    #[serde(default)]
+    pub pullup: Option<String>,
+    pub reason: String,
+}
+
+impl Stage {
+    // The meter of one side as ngspice names its current, below instance Xdut
+    pub fn current(&self, state: State) -> Option<String> {
+        let path = match state {
+            State::High => self.pullup.as_ref(),
+            State::Low => self.pulldown.as_ref(),
+            State::Z => None,
+        }?;
+        Some(format!("i(v.xdut.{})", path.to_ascii_lowercase()))
+    }
+
+    pub fn meters(&self) -> Vec<(State, String)> {
+        [State::High, State::Low].into_iter().filter_map(|state| self.current(state).map(|current| (state, current))).collect()
+    }
 }
 
 // The highest frequency that the description states for the buffer, with its
@@ -193,6 +224,29 @@ impl Buffer {
             }
             None if self.is_io() => bail!("an I/O buffer states its highest frequency ([frequency] highest and reason) before any waveform is simulated"),
             None => {}
+        }
+        for (index, stage) in self.stage.iter().enumerate() {
+            if stage.name.is_empty() || !stage.name.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
+                bail!("stage name '{}' must be lowercase letters, digits and _", stage.name);
+            }
+            if self.stage[..index].iter().any(|other| other.name == stage.name) {
+                bail!("stage {} is declared twice", stage.name);
+            }
+            if !self.is_io() {
+                bail!("stage {}: only a driver has stages", stage.name);
+            }
+            if stage.meters().is_empty() {
+                bail!("stage {} names no meter for its pull-down or pull-up", stage.name);
+            }
+            for path in [&stage.pulldown, &stage.pullup].into_iter().flatten() {
+                let element = path.rsplit('.').next().unwrap_or("");
+                if !element.to_ascii_lowercase().starts_with('v') || path.split('.').any(|part| part.is_empty() || !part.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')) {
+                    bail!("stage {}: meter {path} must be a path of instances ending in a voltage source", stage.name);
+                }
+            }
+            if stage.reason.split_whitespace().count() < 3 {
+                bail!("stage {} needs a written reason", stage.name);
+            }
         }
         if let Some(receiver) = &self.receiver {
             if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
@@ -396,5 +450,32 @@ mod tests {
         assert!(parse(&DESCRIPTION.replace("a round figure for unit tests", "none")).is_err());
         let input = DESCRIPTION.replace("model_type = \"I/O\"", "model_type = \"Input\"").replace("[frequency]\nhighest = 4e6\nreason  = \"a round figure for unit tests\"\n", "");
         assert!(parse(&input).is_ok());
+    }
+
+    const STAGES: &str = "\n[[stage]]\nname = \"first\"\npulldown = \"Xdrv.Vmeter_pd\"\npullup = \"Xdrv.Vmeter_pu\"\nreason = \"gates on the first net\"\n\n[[stage]]\nname = \"second\"\npulldown = \"Xdrv.Xstrong.Vmeter_pd\"\nreason = \"gates on the second net\"\n";
+
+    // Each side's meter is read below the cell's instance Xdut
+    #[test]
+    fn stages_name_their_meters() {
+        let buffer = parse(&(DESCRIPTION.to_string() + STAGES)).unwrap();
+        assert_eq!(buffer.stage.len(), 2);
+        assert_eq!(buffer.stage[0].current(State::High).unwrap(), "i(v.xdut.xdrv.vmeter_pu)");
+        assert_eq!(buffer.stage[1].current(State::Low).unwrap(), "i(v.xdut.xdrv.xstrong.vmeter_pd)");
+        assert_eq!(buffer.stage[1].current(State::High), None);
+        assert_eq!(buffer.stage[0].meters().len(), 2);
+        assert!(parse(DESCRIPTION).unwrap().stage.is_empty());
+    }
+
+    #[test]
+    fn garbled_stages_fail() {
+        let with = |from: &str, to: &str| parse(&(DESCRIPTION.to_string() + &STAGES.replace(from, to)));
+        assert!(with("name = \"second\"", "name = \"first\"").unwrap_err().to_string().contains("twice"));
+        assert!(with("name = \"second\"", "name = \"Second\"").is_err());
+        assert!(with("pulldown = \"Xdrv.Xstrong.Vmeter_pd\"\n", "").unwrap_err().to_string().contains("no meter"));
+        assert!(with("Xdrv.Xstrong.Vmeter_pd", "Xdrv.Xstrong.Rmeter_pd").is_err());
+        assert!(with("Xdrv.Xstrong.Vmeter_pd", "Xdrv..Vmeter_pd").is_err());
+        assert!(with("gates on the second net", "none").is_err());
+        let input = DESCRIPTION.replace("model_type = \"I/O\"", "model_type = \"Input\"").replace("[frequency]\nhighest = 4e6\nreason  = \"a round figure for unit tests\"\n", "");
+        assert!(parse(&(input + STAGES)).unwrap_err().to_string().contains("only a driver"));
     }
 }

@@ -102,7 +102,7 @@ struct Prepared {
     // waveforms share the common shift
     others: Vec<Unit>,
     netlist: PathBuf,
-    applied: Vec<netlist::Applied>,
+    edits: Vec<String>,
 }
 
 fn prepare(options: &Options) -> Result<Prepared> {
@@ -121,8 +121,8 @@ fn prepare(options: &Options) -> Result<Prepared> {
         }
     }
 
-    let applied = netlist::prepare(root, &kit.io_netlist())?;
-    eprintln!("netlist: {} edits applied", applied.len());
+    let edits = netlist::prepare(root, &kit.io_netlist())?;
+    eprintln!("netlist: {} edits applied", edits.len());
     let prepared = root.join(netlist::PREPARED);
     let netlist_text = std::fs::read_to_string(&prepared)?;
 
@@ -134,7 +134,7 @@ fn prepare(options: &Options) -> Result<Prepared> {
     };
     let units = chosen.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
     let others = others.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
-    Ok(Prepared { kit, units, others, netlist: prepared, applied })
+    Ok(Prepared { kit, units, others, netlist: prepared, edits })
 }
 
 fn contexts<'a>(prepared: &Prepared, runner: &'a Runner, root: &Path) -> Vec<Context<'a>> {
@@ -163,8 +163,8 @@ pub fn compare_guidance(options: &Options) -> Result<()> {
         let io = unit.buffer.is_io();
         let (guided, unguided) = runner.install(|| -> Result<_> {
             let (ramps, _) = slow_ramps(unit, context)?;
-            let guided = iv::extract(context, &unit.dut, vdd, io, Some(guides(&ramps.runs, vdd, io)?), "")?;
-            let unguided = iv::extract(context, &unit.dut, vdd, io, None, "_unguided")?;
+            let guided = iv::extract(context, &unit.dut, vdd, io, Some(guides(&ramps.runs, vdd, io)?), "", &[])?;
+            let unguided = iv::extract(context, &unit.dut, vdd, io, None, "_unguided", &[])?;
             Ok((guided, unguided))
         })?;
         text += &format!("\n{} at {}\n  {:<10} {:>14} {:>14}\n", unit.buffer.short, unit.corner.name, "curve", "guided", "unguided");
@@ -190,7 +190,6 @@ pub fn run(options: &Options) -> Result<()> {
     let contexts = contexts(&prepared, &runner, root);
     let units = &prepared.units;
     let kit = &prepared.kit;
-    let applied = &prepared.applied;
 
     // Long DC chains first, coldest corner first: every DC point is a fresh
     // operating point, and at -40 C each one takes a gmin ladder.
@@ -293,10 +292,9 @@ pub fn run(options: &Options) -> Result<()> {
         }
     }
 
-    let edits = netlist::describe(&applied);
     for ((unit, result), waves) in units.iter().zip(&mut results).zip(written) {
         result.vt = waves;
-        report::write(root, result, &edits)?;
+        report::write(root, result, &prepared.edits)?;
         let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
         if result.vt_miss.is_some() {
             let _ = std::fs::remove_file(&path);
@@ -390,7 +388,7 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
     Ok(match task {
         Task::Dc => {
             let (ramps, processes) = slow_ramps(unit, context)?;
-            let extraction = iv::extract(context, &unit.dut, vdd, unit.buffer.is_io(), Some(guides(&ramps.runs, vdd, unit.buffer.is_io())?), "")?;
+            let extraction = iv::extract(context, &unit.dut, vdd, unit.buffer.is_io(), Some(guides(&ramps.runs, vdd, unit.buffer.is_io())?), "", &unit.buffer.stage)?;
             let mut ramps = ramps;
             ramps.differences = ramp::agreement(context, &ramps.runs, &dc_curves(&extraction, unit.buffer.is_io()))?;
             Outcome::Dc(Box::new((extraction, ramps)), processes)

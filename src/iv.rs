@@ -5,7 +5,7 @@
 use anyhow::{bail, Context as _, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::State;
+use crate::buffer::{Stage, State};
 use crate::deck::{pwl_pairs, Context};
 use crate::dut::Dut;
 use crate::ibis::IvRow;
@@ -103,10 +103,29 @@ pub fn run_sweep(context: &Context, dut: &Dut, step: &str, voltages: &[f64], sta
     Ok((sweep, simulated))
 }
 
+// The points of one state in a DC run, and the meters read at each of them
+#[derive(Debug, Clone, PartialEq)]
+pub struct List {
+    pub state: State,
+    pub voltages: Vec<f64>,
+    pub meters: Vec<String>,
+}
+
+// Currents into the pad and through each meter, at a list's points
+#[derive(Debug, Clone, PartialEq)]
+pub struct Read {
+    pub pad: Vec<f64>,
+    pub meters: Vec<Vec<f64>>,
+}
+
+pub fn meter_name(name: &str, meter: usize) -> String {
+    format!("{name}_m{meter}")
+}
+
 // Control lines: each state swept through its own stretch of the index table.
 // A stretch of one point borrows its neighbour, so that every sweep has two.
-pub fn list_lines(dut: &Dut, lists: &[(State, Vec<f64>)]) -> Result<(String, Vec<f64>, Vec<Vec<String>>)> {
-    let voltages: Vec<f64> = lists.iter().flat_map(|(_, list)| list.iter().copied()).collect();
+pub fn list_lines(dut: &Dut, lists: &[List]) -> Result<(String, Vec<f64>, Vec<Vec<String>>)> {
+    let voltages: Vec<f64> = lists.iter().flat_map(|list| list.voltages.iter().copied()).collect();
     if voltages.is_empty() {
         bail!("a DC sweep needs points");
     }
@@ -114,42 +133,59 @@ pub fn list_lines(dut: &Dut, lists: &[(State, Vec<f64>)]) -> Result<(String, Vec
     let mut sweeps = String::new();
     let mut names = Vec::new();
     let mut offset = 0;
-    for (state, list) in lists {
+    for list in lists {
         let mut expect = Vec::new();
-        if list.is_empty() {
+        if list.voltages.is_empty() {
             names.push(expect);
             continue;
         }
-        let (start, stop) = (offset, offset + list.len() - 1);
+        let (start, stop) = (offset, offset + list.voltages.len() - 1);
         let (start, stop) = if start == stop { if stop < last { (start, stop + 1) } else { (start - 1, stop) } } else { (start, stop) };
-        sweeps += &format!("* state {}\n", state.name());
-        sweeps += &dut.alter_lines(*state);
+        sweeps += &format!("* state {}\n", list.state.name());
+        sweeps += &dut.alter_lines(list.state);
         sweeps += &format!("dc vidx {start} {stop} 1\n");
-        for index in offset..offset + list.len() {
-            let name = measure_name(*state, Direction::Up, index);
+        for index in offset..offset + list.voltages.len() {
+            let name = measure_name(list.state, Direction::Up, index);
             sweeps += &format!("meas dc {name} find i(vmeas) at={index}\n");
+            for (meter, current) in list.meters.iter().enumerate() {
+                sweeps += &format!("meas dc {} find {current} at={index}\n", meter_name(&name, meter));
+            }
             expect.push(name);
         }
         names.push(expect);
-        offset += list.len();
+        offset += list.voltages.len();
     }
     Ok((sweeps, voltages, names))
 }
 
 // One ngspice process; the currents of each state at its own points
-pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[(State, Vec<f64>)]) -> Result<(Vec<Vec<f64>>, bool)> {
+pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[List]) -> Result<(Vec<Read>, bool)> {
     let (sweeps, voltages, names) = list_lines(dut, lists)?;
-    let first = lists.iter().find(|(_, list)| !list.is_empty()).map(|(state, _)| *state).expect("a list has points");
+    let first = lists.iter().find(|list| !list.voltages.is_empty()).map(|list| list.state).expect("a list has points");
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(first));
     values.insert("points", pwl_pairs(&voltages));
     values.insert("dut", dut.instance.clone());
     values.insert("sweeps", sweeps);
     let deck = context.render("iv_dc.sp", &format!("DC sweep {step}"), values)?;
-    let expect: Vec<String> = names.iter().flatten().cloned().collect();
+    let mut expect = Vec::new();
+    for (list, names) in lists.iter().zip(&names) {
+        for name in names {
+            expect.push(name.clone());
+            expect.extend((0..list.meters.len()).map(|meter| meter_name(name, meter)));
+        }
+    }
     let job = crate::spice::Job { label: context.job_label(step), deck, expect };
     let (measures, simulated) = context.runner.run_counted(&job)?;
-    Ok((names.iter().map(|list| list.iter().map(|name| measures[name]).collect()).collect(), simulated))
+    let reads = lists
+        .iter()
+        .zip(&names)
+        .map(|(list, names)| Read {
+            pad: names.iter().map(|name| measures[name]).collect(),
+            meters: (0..list.meters.len()).map(|meter| names.iter().map(|name| measures[&meter_name(name, meter)]).collect()).collect(),
+        })
+        .collect();
+    Ok((reads, simulated))
 }
 
 // ------------------------------------------------------------------
@@ -175,6 +211,14 @@ pub fn starting_points(guide: Option<&Guide>, vdd: f64) -> Result<Vec<f64>> {
     }
 }
 
+// The I-V tables of one driver stage, on the grid of the buffer's tables
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageTables {
+    pub name: String,
+    pub pulldown: Vec<IvRow>,
+    pub pullup: Vec<IvRow>,
+}
+
 #[derive(Debug, Clone)]
 pub struct Extraction {
     pub run: GuidedRun,
@@ -183,6 +227,7 @@ pub struct Extraction {
     pub pullup: Vec<IvRow>,
     pub gnd_clamp: Vec<IvRow>,
     pub power_clamp: Vec<IvRow>,
+    pub stages: Vec<StageTables>,
     pub processes: usize,
     pub sweeps: usize,
     pub state_points: Vec<(State, usize)>,
@@ -200,10 +245,42 @@ fn lookup(voltages: &[f64], values: &[f64], voltage: f64) -> f64 {
     values[index]
 }
 
+// A stage's curve: the current of one side's meter in its driven state, less
+// the same meter's current in high impedance, as the buffer's driver curves
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageCurve {
+    pub stage: String,
+    pub state: State,
+    pub meter: String,
+}
+
+impl StageCurve {
+    pub fn name(&self) -> String {
+        format!("{} {}", if self.state == State::High { "pullup" } else { "pulldown" }, self.stage)
+    }
+}
+
+pub fn stage_curves(stages: &[Stage]) -> Vec<StageCurve> {
+    let mut curves = Vec::new();
+    for state in [State::Low, State::High] {
+        for stage in stages {
+            if let Some(meter) = stage.current(state) {
+                curves.push(StageCurve { stage: stage.name.clone(), state, meter });
+            }
+        }
+    }
+    curves
+}
+
 // Each curve keeps its own points. The high-impedance state is simulated at
 // every curve's points, because the driver curves are differences with it.
-pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<Vec<Guide>>, tag: &str) -> Result<Extraction> {
+// A stage's curve starts from its side's round-0 points and is read by its
+// meter in the same runs.
+pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<Vec<Guide>>, tag: &str, stages: &[Stage]) -> Result<Extraction> {
     let names: Vec<&str> = if io { IO_CURVES.to_vec() } else { INPUT_CURVES.to_vec() };
+    if !io && !stages.is_empty() {
+        bail!("an input buffer has no driver stages");
+    }
     let mut guides: Vec<Option<Guide>> = match guides {
         Some(list) => {
             if list.len() != names.len() {
@@ -218,6 +295,12 @@ pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<
         let initial = starting_points(guide.as_ref(), vdd)?;
         specs.push(CurveSpec { name: name.to_string(), initial, guide: guide.take() });
     }
+    let companions = stage_curves(stages);
+    for curve in &companions {
+        let side = if curve.state == State::High { 1 } else { 0 };
+        specs.push(CurveSpec { name: curve.name(), initial: specs[side].initial.clone(), guide: None });
+    }
+    let meters = |state: State| -> Vec<String> { companions.iter().filter(|curve| state == State::Z || curve.state == state).map(|curve| curve.meter.clone()).collect() };
 
     let mut round = 0;
     let mut processes = 0;
@@ -225,36 +308,60 @@ pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<
     let run = surrogate::run_guided(specs, &Budget::default(), |requests| {
         let step = format!("dc{tag}_round{round}");
         let z_points = union(requests);
-        let lists: Vec<(State, Vec<f64>)> = if io {
-            vec![(State::High, requests[1].clone()), (State::Low, requests[0].clone()), (State::Z, z_points.clone())]
-        } else {
-            vec![(State::Z, z_points.clone())]
+        let side = |state: State, parent: usize| -> Vec<f64> {
+            let mut wanted = vec![requests[parent].clone()];
+            wanted.extend(companions.iter().enumerate().filter(|(_, curve)| curve.state == state).map(|(index, _)| requests[names.len() + index].clone()));
+            union(&wanted)
         };
-        let counts: Vec<usize> = lists.iter().map(|(_, list)| list.len()).collect();
+        let lists: Vec<List> = if io {
+            vec![
+                List { state: State::High, voltages: side(State::High, 1), meters: meters(State::High) },
+                List { state: State::Low, voltages: side(State::Low, 0), meters: meters(State::Low) },
+                List { state: State::Z, voltages: z_points.clone(), meters: meters(State::Z) },
+            ]
+        } else {
+            vec![List { state: State::Z, voltages: z_points.clone(), meters: Vec::new() }]
+        };
+        let counts: Vec<usize> = lists.iter().map(|list| list.voltages.len()).collect();
         eprintln!("[{}] DC round {round}{tag}: {} points", context.label, counts.iter().map(|count| count.to_string()).collect::<Vec<_>>().join(" + "));
         round += 1;
         for (total, count) in state_points.iter_mut().zip(&counts) {
             total.1 += count;
         }
-        let (values, simulated) = run_lists(context, dut, &step, &lists)?;
+        let (reads, simulated) = run_lists(context, dut, &step, &lists)?;
         processes += usize::from(simulated);
-        let z = values.last().expect("the high-impedance state is always swept");
-        let at_z = |voltage: f64| lookup(&z_points, z, voltage);
+        let z = reads.last().expect("the high-impedance state is always swept");
+        let at = |list: &List, values: &[f64], voltage: f64| lookup(&list.voltages, values, voltage);
+        let z_list = lists.last().expect("the high-impedance state is always swept");
+        let at_z = |voltage: f64| at(z_list, &z.pad, voltage);
         if !io {
             return Ok(vec![requests[0].iter().map(|&v| at_z(v)).collect()]);
         }
-        let pulldown = requests[0].iter().zip(&values[1]).map(|(&v, low)| low - at_z(v)).collect();
-        let pullup = requests[1].iter().zip(&values[0]).map(|(&v, high)| high - at_z(v)).collect();
+        let (high, low) = (&reads[0], &reads[1]);
+        let pulldown = requests[0].iter().map(|&v| at(&lists[1], &low.pad, v) - at_z(v)).collect();
+        let pullup = requests[1].iter().map(|&v| at(&lists[0], &high.pad, v) - at_z(v)).collect();
         let clamp = requests[2].iter().map(|&v| at_z(v)).collect();
-        Ok(vec![pulldown, pullup, clamp])
+        let mut values = vec![pulldown, pullup, clamp];
+        let (mut in_high, mut in_low) = (0, 0);
+        for (index, curve) in companions.iter().enumerate() {
+            let (read, list, meter) = if curve.state == State::High {
+                in_high += 1;
+                (high, &lists[0], in_high - 1)
+            } else {
+                in_low += 1;
+                (low, &lists[1], in_low - 1)
+            };
+            values.push(requests[names.len() + index].iter().map(|&v| at(list, &read.meters[meter], v) - at(z_list, &z.meters[index], v)).collect());
+        }
+        Ok(values)
     })
     .with_context(|| format!("{}: the I-V surrogate did not finish", context.label))?;
     let sweeps = round;
 
-    let clamp = run.curves.last().expect("the clamp curve is always present");
+    let clamp = &run.curves[names.len() - 1];
     let split = surrogate::argmin_abs_between(&clamp.voltages, &clamp.values, 0.0, vdd).context("clamp split")?;
-    let (pulldown, pullup, gnd_clamp, power_clamp) = tables(&run.curves, split, vdd, io)?;
-    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, processes, sweeps, state_points })
+    let (pulldown, pullup, gnd_clamp, power_clamp, stage_tables) = tables(&run.curves, names.len(), &companions, stages, split, vdd, io)?;
+    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, stages: stage_tables, processes, sweeps, state_points })
 }
 
 // The clamp current below the split belongs to [GND Clamp], above it to [POWER Clamp].
@@ -262,18 +369,21 @@ pub fn split_clamp(z: f64, voltage: f64, split: f64) -> (f64, f64) {
     if voltage <= split { (z, 0.0) } else { (0.0, z) }
 }
 
-type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>);
+type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<StageTables>);
 
-// Rows on one grid for every table, so that the four stay aligned
-fn tables(curves: &[GuidedCurve], split: f64, vdd: f64, io: bool) -> Result<Tables> {
+// Rows on one grid for every table, the stages' too, so that they stay aligned
+fn tables(curves: &[GuidedCurve], own: usize, companions: &[StageCurve], stages: &[Stage], split: f64, vdd: f64, io: bool) -> Result<Tables> {
     let value = |curve: &Pchip, voltage: f64| curve.eval(voltage).expect("rows lie inside the simulated range");
-    let clamp = &curves[curves.len() - 1];
+    let clamp = &curves[own - 1];
     let gnd = |voltage: f64| split_clamp(value(&clamp.interpolant, voltage), voltage, split).0;
     let power = |voltage: f64| split_clamp(value(&clamp.interpolant, voltage), voltage, split).1;
     let mut references: Vec<Box<dyn Fn(f64) -> f64 + '_>> = vec![Box::new(gnd), Box::new(power)];
     if io {
         references.push(Box::new(|voltage| value(&curves[0].interpolant, voltage)));
         references.push(Box::new(|voltage| value(&curves[1].interpolant, voltage)));
+    }
+    for index in 0..companions.len() {
+        references.push(Box::new(move |voltage| value(&curves[own + index].interpolant, voltage)));
     }
     let references: Vec<&dyn Fn(f64) -> f64> = references.iter().map(|curve| curve.as_ref()).collect();
     let anchors = union(&curves.iter().map(|curve| curve.voltages.clone()).collect::<Vec<_>>());
@@ -293,9 +403,19 @@ fn tables(curves: &[GuidedCurve], split: f64, vdd: f64, io: bool) -> Result<Tabl
     let gnd_clamp = pad_axis(references[0], clamp);
     let power_clamp = supply_axis(references[1], clamp);
     if !io {
-        return Ok((Vec::new(), Vec::new(), gnd_clamp, power_clamp));
+        return Ok((Vec::new(), Vec::new(), gnd_clamp, power_clamp, Vec::new()));
     }
-    Ok((pad_axis(references[2], &curves[0]), supply_axis(references[3], &curves[1]), gnd_clamp, power_clamp))
+    let mut stage_tables: Vec<StageTables> = stages.iter().map(|stage| StageTables { name: stage.name.clone(), pulldown: Vec::new(), pullup: Vec::new() }).collect();
+    for (index, curve) in companions.iter().enumerate() {
+        let reference = references[4 + index];
+        let tables = stage_tables.iter_mut().find(|tables| tables.name == curve.stage).expect("every curve belongs to a stage");
+        if curve.state == State::High {
+            tables.pullup = supply_axis(reference, &curves[own + index]);
+        } else {
+            tables.pulldown = pad_axis(reference, &curves[own + index]);
+        }
+    }
+    Ok((pad_axis(references[2], &curves[0]), supply_axis(references[3], &curves[1]), gnd_clamp, power_clamp, stage_tables))
 }
 
 // The grid of the written tables, on the pad axis
@@ -342,20 +462,44 @@ mod tests {
         assert!(lines.contains("alter v_out dc = 0\nalter v_oe_n dc = 1.8\ndc vidx"));
     }
 
+    fn list(state: State, voltages: &[f64], meters: &[&str]) -> List {
+        List { state, voltages: voltages.to_vec(), meters: meters.iter().map(|meter| meter.to_string()).collect() }
+    }
+
     // Each state sweeps its own stretch; a stretch of one borrows a neighbour
     #[test]
     fn lists_sweep_their_own_stretches() {
-        let lists = [(State::High, vec![0.5]), (State::Low, vec![]), (State::Z, vec![-1.0, 0.5, 2.0])];
+        let lists = [list(State::High, &[0.5], &[]), list(State::Low, &[], &[]), list(State::Z, &[-1.0, 0.5, 2.0], &[])];
         let (lines, voltages, names) = list_lines(&three_state_dut(), &lists).unwrap();
         assert_eq!(voltages, [0.5, -1.0, 0.5, 2.0]);
         let sweeps: Vec<&str> = lines.lines().filter(|line| line.starts_with("dc ")).collect();
         assert_eq!(sweeps, ["dc vidx 0 1 1", "dc vidx 1 3 1"]);
         assert_eq!(names, [vec!["high_up_0".to_string()], vec![], vec!["z_up_1".to_string(), "z_up_2".into(), "z_up_3".into()]]);
         assert!(lines.contains("meas dc high_up_0 find i(vmeas) at=0\n"));
-        let last = [(State::High, vec![-1.0, 0.0]), (State::Z, vec![3.0])];
+        let last = [list(State::High, &[-1.0, 0.0], &[]), list(State::Z, &[3.0], &[])];
         let (lines, _, _) = list_lines(&three_state_dut(), &last).unwrap();
         assert!(lines.contains("dc vidx 1 2 1"), "{lines}");
-        assert!(list_lines(&three_state_dut(), &[(State::Z, vec![])]).is_err());
+        assert!(list_lines(&three_state_dut(), &[list(State::Z, &[], &[])]).is_err());
+    }
+
+    // Every meter of a state is read at each of its points, after the pad
+    #[test]
+    fn meters_are_read_at_each_point() {
+        let lists = [list(State::Low, &[0.0, 1.0], &["i(v.xdut.vmeter_a)", "i(v.xdut.vmeter_b)"]), list(State::Z, &[1.0], &["i(v.xdut.vmeter_a)"])];
+        let (lines, _, names) = list_lines(&three_state_dut(), &lists).unwrap();
+        assert!(lines.contains("meas dc low_up_1 find i(vmeas) at=1\nmeas dc low_up_1_m0 find i(v.xdut.vmeter_a) at=1\nmeas dc low_up_1_m1 find i(v.xdut.vmeter_b) at=1\n"), "{lines}");
+        assert!(lines.contains("meas dc z_up_2_m0 find i(v.xdut.vmeter_a) at=2\n"), "{lines}");
+        assert!(!lines.contains("z_up_2_m1"));
+        assert_eq!(names[0], ["low_up_0", "low_up_1"]);
+    }
+
+    #[test]
+    fn stage_curves_take_each_side_in_turn() {
+        let stage = |name: &str, pulldown: Option<&str>, pullup: Option<&str>| Stage { name: name.into(), pulldown: pulldown.map(String::from), pullup: pullup.map(String::from), reason: "a stage for the test".into() };
+        let curves = stage_curves(&[stage("first", Some("Xa.Vpd"), Some("Xa.Vpu")), stage("second", None, Some("Xb.Vpu"))]);
+        let names: Vec<String> = curves.iter().map(StageCurve::name).collect();
+        assert_eq!(names, ["pulldown first", "pullup first", "pullup second"]);
+        assert_eq!(curves[2].meter, "i(v.xdut.xb.vpu)");
     }
 
     #[test]

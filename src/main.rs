@@ -114,7 +114,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Netlist { kit } => {
             let root = project_root()?;
             let kit = Kit::open(&kit)?;
-            for line in netlist::describe(&netlist::prepare(&root, &kit.io_netlist())?) {
+            for line in netlist::prepare(&root, &kit.io_netlist())? {
                 eprintln!("edit {line}");
             }
         }

@@ -19,11 +19,31 @@ pub struct Edit {
     pub reason: String,
 }
 
+// A zero-volt source placed on one net of a subcircuit, between the net and
+// the listed instances, so that their current can be read
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Meter {
+    pub name: String,
+    pub subckt: String,
+    pub net: String,
+    pub instances: Vec<String>,
+    pub reason: String,
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct EditFile {
     #[serde(default)]
     edit: Vec<Edit>,
+    #[serde(default)]
+    meter: Vec<Meter>,
+}
+
+#[derive(Debug)]
+pub struct Edits {
+    pub edits: Vec<Edit>,
+    pub meters: Vec<Meter>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -34,7 +54,7 @@ pub struct Applied {
     pub reason: String,
 }
 
-pub fn parse_edits(text: &str) -> Result<Vec<Edit>> {
+pub fn parse_edits(text: &str) -> Result<Edits> {
     let file: EditFile = toml::from_str(text).context("edit list")?;
     for edit in &file.edit {
         if edit.set.is_empty() {
@@ -44,7 +64,21 @@ pub fn parse_edits(text: &str) -> Result<Vec<Edit>> {
             bail!("edit of {}/{} needs a written reason", edit.subckt, edit.instance);
         }
     }
-    Ok(file.edit)
+    for (index, meter) in file.meter.iter().enumerate() {
+        if !meter.name.to_ascii_lowercase().starts_with('v') || !meter.name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("meter {} must be named as a voltage source, a V and then letters, digits or _", meter.name);
+        }
+        if meter.instances.is_empty() {
+            bail!("meter {} lists no instance", meter.name);
+        }
+        if meter.reason.split_whitespace().count() < 3 {
+            bail!("meter {} needs a written reason", meter.name);
+        }
+        if file.meter[..index].iter().any(|other| other.name.eq_ignore_ascii_case(&meter.name) && other.subckt.eq_ignore_ascii_case(&meter.subckt)) {
+            bail!("meter {} is named twice in {}", meter.name, meter.subckt);
+        }
+    }
+    Ok(Edits { edits: file.edit, meters: file.meter })
 }
 
 // Logical lines
@@ -119,6 +153,70 @@ pub fn apply(kit_text: &str, edits: &[Edit]) -> Result<(String, Vec<Applied>)> {
     Ok((lines.join("\n") + "\n", applied))
 }
 
+// Each listed instance of the subcircuit takes the meter's side of the net;
+// the meter's current flows from the net into those instances.
+pub fn place_meters(text: &str, meters: &[Meter]) -> Result<(String, Vec<String>)> {
+    let mut lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let mut placed = Vec::new();
+    for meter in meters {
+        if let Some((index, twice)) = meter.instances.iter().enumerate().find(|(index, name)| meter.instances[..*index].iter().any(|other| other.eq_ignore_ascii_case(name))) {
+            bail!("meter {}: instance {twice} appears twice in its list (entry {})", meter.name, index + 1);
+        }
+        let side = format!("{}_{}", meter.net, meter.name.to_ascii_lowercase());
+        let mut found: Vec<&str> = Vec::new();
+        let mut header = None;
+        let mut inside = false;
+        for (first, last) in cards(&lines) {
+            let head = first_word(&lines[first]).to_ascii_lowercase();
+            if head == ".subckt" {
+                inside = lines[first].split_whitespace().nth(1).is_some_and(|name| name.eq_ignore_ascii_case(&meter.subckt));
+                if inside {
+                    header = Some(last);
+                }
+                continue;
+            }
+            if head == ".ends" {
+                inside = false;
+                continue;
+            }
+            let Some(instance) = meter.instances.iter().find(|name| first_word(&lines[first]).eq_ignore_ascii_case(name)) else { continue };
+            if !inside {
+                continue;
+            }
+            if found.contains(&instance.as_str()) {
+                bail!("meter {}: instance {instance} appears twice in {}", meter.name, meter.subckt);
+            }
+            let mut hits = 0;
+            for line in &mut lines[first..=last] {
+                let words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+                let rebuilt: Vec<String> = words
+                    .into_iter()
+                    .map(|word| {
+                        if word.eq_ignore_ascii_case(&meter.net) {
+                            hits += 1;
+                            side.clone()
+                        } else {
+                            word
+                        }
+                    })
+                    .collect();
+                *line = rebuilt.join(" ");
+            }
+            if hits != 1 {
+                bail!("meter {}: instance {instance} of {} has {hits} nodes named {}, not one", meter.name, meter.subckt, meter.net);
+            }
+            found.push(instance.as_str());
+        }
+        let header = header.ok_or_else(|| anyhow!("meter {}: the netlist has no .subckt {}", meter.name, meter.subckt))?;
+        if let Some(missing) = meter.instances.iter().find(|name| !found.contains(&name.as_str())) {
+            bail!("meter {}: {} has no instance {missing}", meter.name, meter.subckt);
+        }
+        lines.insert(header + 1, format!("{} {} {side} dc 0", meter.name, meter.net));
+        placed.push(format!("{}/{}: {} on {} to {} ({})", meter.subckt, meter.name, meter.net, found.len(), found.join(" "), meter.reason));
+    }
+    Ok((lines.join("\n") + "\n", placed))
+}
+
 pub fn describe(applied: &[Applied]) -> Vec<String> {
     applied
         .iter()
@@ -129,15 +227,18 @@ pub fn describe(applied: &[Applied]) -> Vec<String> {
         .collect()
 }
 
-pub fn prepare(root: &Path, kit_netlist: &Path) -> Result<Vec<Applied>> {
+pub fn prepare(root: &Path, kit_netlist: &Path) -> Result<Vec<String>> {
     let edits_path = root.join(EDITS_FILE);
     let edits = parse_edits(&std::fs::read_to_string(&edits_path).with_context(|| format!("reading {}", edits_path.display()))?)
         .with_context(|| edits_path.display().to_string())?;
     let kit_text = std::fs::read_to_string(kit_netlist).with_context(|| format!("reading {}", kit_netlist.display()))?;
-    let (text, applied) = apply(&kit_text, &edits)?;
+    let (text, applied) = apply(&kit_text, &edits.edits)?;
+    let (text, placed) = place_meters(&text, &edits.meters)?;
+    let mut done = describe(&applied);
+    done.extend(placed.into_iter().map(|line| format!("meter {line}")));
     let mut banner = String::from("* sky130_fd_io.spice: generated by anvil netlist from the kit netlist\n");
     banner += &format!("* source {}\n", kit_netlist.display());
-    for line in describe(&applied) {
+    for line in &done {
         banner += &format!("* edit {line}\n");
     }
     let target = root.join(PREPARED);
@@ -150,7 +251,7 @@ pub fn prepare(root: &Path, kit_netlist: &Path) -> Result<Vec<Applied>> {
         std::fs::write(&aside, fresh)?;
         std::fs::rename(&aside, &target)?;
     }
-    Ok(applied)
+    Ok(done)
 }
 
 // Subcircuit ports
@@ -229,7 +330,57 @@ XI1 A B 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let edits = parse_edits(&std::fs::read_to_string(root.join(EDITS_FILE)).unwrap()).unwrap();
         let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
-        let (_, applied) = apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits).unwrap();
-        assert_eq!(applied.len(), edits.len());
+        let (text, applied) = apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
+        assert_eq!(applied.len(), edits.edits.len());
+        let (_, placed) = place_meters(&text, &edits.meters).unwrap();
+        assert_eq!(placed.len(), edits.meters.len());
+    }
+
+    fn meter(net: &str, instances: &[&str]) -> Meter {
+        Meter { name: "Vmeter_a".into(), subckt: "cell_a".into(), net: net.into(), instances: instances.iter().map(|name| name.to_string()).collect(), reason: "to read the device current".into() }
+    }
+
+    const DRIVERS: &str = "\
+.SUBCKT cell_a PAD G1 G2
++ VSS
+X1 PAD G1 VSS VSS nfet w=1
+X2 PAD G2 VSS VSS nfet w=1
+X3 PAD G2 VSS VSS nfet w=1
+.ENDS cell_a
+.SUBCKT cell_b PAD G1
+X1 PAD G1 0 0 nfet w=1
+.ENDS cell_b
+";
+
+    // The meter sits after the header's continuation, and only the listed
+    // instances of its own subcircuit move onto its side
+    #[test]
+    fn meter_splits_the_net() {
+        let (text, placed) = place_meters(DRIVERS, &[meter("PAD", &["X2", "X3"])]).unwrap();
+        assert!(text.contains(".SUBCKT cell_a PAD G1 G2\n+ VSS\nVmeter_a PAD PAD_vmeter_a dc 0\nX1 PAD G1"), "{text}");
+        assert!(text.contains("X2 PAD_vmeter_a G2 VSS VSS nfet w=1\nX3 PAD_vmeter_a G2"));
+        assert!(text.contains(".SUBCKT cell_b PAD G1\nX1 PAD G1 0 0 nfet w=1"));
+        assert!(placed[0].contains("2 to X2 X3"), "{placed:?}");
+    }
+
+    #[test]
+    fn meter_matching_nothing_fails() {
+        assert!(place_meters(DRIVERS, &[meter("PAD", &["X4"])]).unwrap_err().to_string().contains("no instance X4"));
+        assert!(place_meters(DRIVERS, &[meter("OUT", &["X1"])]).unwrap_err().to_string().contains("0 nodes named OUT"));
+        let mut elsewhere = meter("PAD", &["X1"]);
+        elsewhere.subckt = "nokit_cell".into();
+        assert!(place_meters(DRIVERS, &[elsewhere]).unwrap_err().to_string().contains("no .subckt nokit_cell"));
+        assert!(place_meters(DRIVERS, &[meter("PAD", &["X2", "X2"])]).unwrap_err().to_string().contains("appears twice"));
+    }
+
+    #[test]
+    fn meter_without_name_or_reason_fails() {
+        let text = |name: &str, reason: &str| format!("[[meter]]\nname = \"{name}\"\nsubckt = \"cell_a\"\nnet = \"PAD\"\ninstances = [\"X1\"]\nreason = \"{reason}\"\n");
+        assert!(parse_edits(&text("Vmeter_a", "to read the current")).is_ok());
+        assert!(parse_edits(&text("Rmeter_a", "to read the current")).is_err());
+        assert!(parse_edits(&text("Vmeter a", "to read the current")).is_err());
+        assert!(parse_edits(&text("Vmeter_a", "")).is_err());
+        let twice = text("Vmeter_a", "to read the current") + &text("VMETER_A", "to read it again");
+        assert!(parse_edits(&twice).unwrap_err().to_string().contains("named twice"));
     }
 }

@@ -102,7 +102,8 @@ const GPIOV2_PORTS: &str = "open_amux_a open_amux_b 0 0 0 vccd vccd 0 vddio tie_
 fn prepared_netlist(folder: &Path) -> PathBuf {
     let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
     let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
-    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits).unwrap();
+    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
+    let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
     let path = folder.join("sky130_fd_io.spice");
     std::fs::write(&path, text).unwrap();
     path

@@ -82,7 +82,7 @@ fn window_of_two_states_is_a_finding_and_the_table_is_written() {
     let vdd = 1.8;
     let (runs, _) = ramp::run_states(&context, &dut, vdd, false, None).unwrap();
     let guide = ramp::guide(&runs[0].up, None, -vdd, 2.0 * vdd).unwrap();
-    let extraction = iv::extract(&context, &dut, vdd, false, Some(vec![guide]), "").unwrap();
+    let extraction = iv::extract(&context, &dut, vdd, false, Some(vec![guide]), "", &[]).unwrap();
     assert!(extraction.gnd_clamp.len() >= 2 && extraction.power_clamp.len() == extraction.gnd_clamp.len());
     let curves = anvil::characterize::dc_curves(&extraction, false);
     let differences = ramp::agreement(&context, &runs, &curves).unwrap();
