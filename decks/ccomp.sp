@@ -19,5 +19,5 @@ Vmeas padsrc pad dc 0
 ac lin 3 9.9meg 10.1meg
 let ccomp = imag(i(vmeas)) / (2 * pi * frequency)
 meas ac ccomp_ac find ccomp at=10meg
-.endc
+{{meters}}.endc
 .end

@@ -22,6 +22,6 @@ Vfixture fixture 0 dc {{v_fixture}}
 .control
 tran {{step}} {{stop}}
 meas tran v_last find v(pad) at={{stop}}
-wrdata wave.txt v(pad)
+wrdata wave.txt v(pad){{meters}}
 .endc
 .end

@@ -76,6 +76,13 @@ pub struct Stage {
     pub reason: String,
 }
 
+impl Buffer {
+    // Every stage meter, pull-downs first, in the order the stage curves take
+    pub fn meters(&self) -> Vec<String> {
+        [State::Low, State::High].into_iter().flat_map(|state| self.stage.iter().filter_map(move |stage| stage.current(state))).collect()
+    }
+}
+
 impl Stage {
     // The meter of one side as ngspice names its current, below instance Xdut
     pub fn current(&self, state: State) -> Option<String> {
@@ -463,6 +470,7 @@ mod tests {
         assert_eq!(buffer.stage[1].current(State::Low).unwrap(), "i(v.xdut.xdrv.xstrong.vmeter_pd)");
         assert_eq!(buffer.stage[1].current(State::High), None);
         assert_eq!(buffer.stage[0].meters().len(), 2);
+        assert_eq!(buffer.meters(), ["i(v.xdut.xdrv.vmeter_pd)", "i(v.xdut.xdrv.xstrong.vmeter_pd)", "i(v.xdut.xdrv.vmeter_pu)"]);
         assert!(parse(DESCRIPTION).unwrap().stage.is_empty());
     }
 

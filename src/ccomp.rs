@@ -22,18 +22,31 @@ pub const STATIC_SPAN: f64 = 0.5e-9;
 // AC admittance
 // ------------------------------------------------------------------
 
-pub fn ac_deck(context: &Context, dut: &Dut, bias: f64) -> Result<Job> {
+// The pad's admittance, and the part of it that flows through each meter
+pub fn ac_deck(context: &Context, dut: &Dut, bias: f64, meters: &[String]) -> Result<Job> {
+    let mut lines = String::new();
+    let mut expect = vec!["ccomp_ac".to_string()];
+    for (index, meter) in meters.iter().enumerate() {
+        lines += &format!("let cmeter{index} = imag({meter}) / (2 * pi * frequency)\nmeas ac cmeter{index}_ac find cmeter{index} at=10meg\n");
+        expect.push(format!("cmeter{index}_ac"));
+    }
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(State::Z));
     values.insert("bias", number(bias));
     values.insert("dut", dut.instance.clone());
+    values.insert("meters", lines);
     let deck = context.render("ccomp.sp", "C_comp by AC admittance", values)?;
-    Ok(Job { label: context.job_label("ccomp_ac"), deck, expect: vec!["ccomp_ac".into()] })
+    Ok(Job { label: context.job_label("ccomp_ac"), deck, expect })
 }
 
-pub fn measure(context: &Context, dut: &Dut, vdd: f64) -> Result<(f64, bool)> {
-    let (measures, simulated) = context.runner.run_counted(&ac_deck(context, dut, vdd / 2.0)?)?;
-    Ok((plausible(context, measures["ccomp_ac"])?, simulated))
+// C_comp, and the capacitance behind each meter
+pub fn measure(context: &Context, dut: &Dut, vdd: f64, meters: &[String]) -> Result<(f64, Vec<f64>, bool)> {
+    let (measures, simulated) = context.runner.run_counted(&ac_deck(context, dut, vdd / 2.0, meters)?)?;
+    let behind = (0..meters.len()).map(|index| measures[&format!("cmeter{index}_ac")]).collect::<Vec<f64>>();
+    if let Some(odd) = behind.iter().find(|&&farads| !(farads >= 0.0 && farads < measures["ccomp_ac"])) {
+        bail!("{}: a meter reads {odd:e} F of the pad's {:e} F", context.label, measures["ccomp_ac"]);
+    }
+    Ok((plausible(context, measures["ccomp_ac"])?, behind, simulated))
 }
 
 fn plausible(context: &Context, farads: f64) -> Result<f64> {

@@ -10,7 +10,7 @@ use std::time::Instant;
 use crate::buffer::{Buffer, State};
 use crate::deck::{include_line, Context};
 use crate::dut::Dut;
-use crate::ibis::{self, FileSpec, ModelSpec, ModelType};
+use crate::ibis::{self, FileSpec, ModelSpec, ModelType, ScheduleRow};
 use crate::iv::{self, Extraction};
 use crate::ramp::{self, Ramp, Ramps};
 use crate::kit::{self, Corner, Kit};
@@ -18,7 +18,7 @@ use crate::netlist;
 use crate::report;
 use crate::spice::Runner;
 use crate::vt::{self, Kind, Simulated};
-use crate::{ccomp, verify};
+use crate::{ccomp, stage, verify};
 
 pub struct Options {
     pub root: PathBuf,
@@ -37,16 +37,16 @@ enum Task {
 
 enum Outcome {
     Dc(Box<(Extraction, Ramps)>, usize),
-    Ccomp(f64, f64, usize),
+    Ccomp(f64, Vec<f64>, f64, usize),
     Levels(bool, (f64, f64), usize),
-    Wave(Kind, (Vec<f64>, Vec<f64>), usize),
+    Wave(Kind, vt::Samples, usize),
 }
 
 // The settled levels and raw waveforms of one buffer and corner
 #[derive(Default)]
 struct Waves {
     levels: Vec<(bool, (f64, f64))>,
-    raw: Vec<(Kind, (Vec<f64>, Vec<f64>))>,
+    raw: Vec<(Kind, vt::Samples)>,
 }
 
 struct Unit {
@@ -228,10 +228,11 @@ pub fn run(options: &Options) -> Result<()> {
                 result.extraction = Some(extraction);
                 result.ramps = Some(ramps);
             }
-            Ok(Outcome::Ccomp(ac, charge, processes)) => {
+            Ok(Outcome::Ccomp(ac, behind, charge, processes)) => {
                 result.processes += processes;
                 result.ccomp = Some(ac);
                 result.ccomp_charge = Some(charge);
+                result.behind_meters = behind;
             }
             Ok(Outcome::Levels(at_vdd, levels, processes)) => {
                 result.processes += processes;
@@ -294,6 +295,14 @@ pub fn run(options: &Options) -> Result<()> {
 
     for ((unit, result), waves) in units.iter().zip(&mut results).zip(written) {
         result.vt = waves;
+        if let (Some(waves), Some(extraction)) = (&result.vt, &result.extraction) {
+            if !extraction.stages.is_empty() {
+                let meters: Vec<(String, State)> = iv::stage_curves(&unit.buffer.stage).into_iter().map(|curve| (curve.stage, curve.state)).collect();
+                let runs: Vec<&vt::Simulated> = waves.written.iter().map(|wave| &wave.measured.simulated).collect();
+                result.stages = stage::build(&extraction.stages, &meters, &result.behind_meters, &runs, unit.corner.vdd, waves.set.t0())
+                    .with_context(|| format!("{}_{}: driver stages", unit.buffer.short, unit.corner.name))?;
+            }
+        }
         report::write(root, result, &prepared.edits)?;
         let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
         if result.vt_miss.is_some() {
@@ -344,9 +353,10 @@ fn assemble(members: &[(&Unit, &Waves, Option<usize>)], results: &[report::Unit]
         for kind in vt::KINDS {
             let level = |at_vdd: bool| waves.levels.iter().find(|(at, _)| *at == at_vdd).map(|(_, levels)| *levels).ok_or_else(|| anyhow!("no settled levels"));
             let (low, high) = level(kind.fixture_at_vdd)?;
-            let (times, volts) = waves.raw.iter().find(|(found, _)| *found == kind).map(|(_, samples)| samples.clone()).ok_or_else(|| anyhow!("no {} waveform", kind.describe()))?;
+            let samples = waves.raw.iter().find(|(found, _)| *found == kind).map(|(_, samples)| samples.clone()).ok_or_else(|| anyhow!("no {} waveform", kind.describe()))?;
+            let vt::Samples { times, volts, meters } = samples;
             let (start, end) = if kind.rising() { (low, high) } else { (high, low) };
-            let simulated = Simulated { kind, fixture: kind.fixture(unit.corner.vdd), start, end, times, volts };
+            let simulated = Simulated { kind, fixture: kind.fixture(unit.corner.vdd), start, end, times, volts, meters };
             measured.push((*index, vt::measure(&unit.corner.name, simulated)?));
         }
     }
@@ -394,9 +404,9 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
             Outcome::Dc(Box::new((extraction, ramps)), processes)
         }
         Task::Ccomp => {
-            let (ac, first) = ccomp::measure(context, &unit.dut, vdd)?;
+            let (ac, behind, first) = ccomp::measure(context, &unit.dut, vdd, &unit.buffer.meters())?;
             let (charge, second) = ccomp::measure_charge(context, &unit.dut, vdd)?;
-            Outcome::Ccomp(ac, charge, usize::from(first) + usize::from(second))
+            Outcome::Ccomp(ac, behind, charge, usize::from(first) + usize::from(second))
         }
         Task::Levels(at_vdd) => {
             let fixture = vt::Fixture { resistance: vt::R_LOAD, voltage: if *at_vdd { vdd } else { 0.0 } };
@@ -405,7 +415,7 @@ fn perform(unit: &Unit, context: &Context, task: &Task) -> Result<Outcome> {
         }
         Task::Wave(kind) => {
             let frequency = unit.buffer.frequency.as_ref().ok_or_else(|| anyhow!("{} states no highest frequency", unit.buffer.short))?;
-            let (samples, simulated) = vt::simulate(context, &unit.dut, *kind, vdd, vt::T_IN + frequency.half_period(), &kind.step())?;
+            let (samples, simulated) = vt::simulate(context, &unit.dut, *kind, vdd, vt::T_IN + frequency.half_period(), &kind.step(), &unit.buffer.meters())?;
             Outcome::Wave(*kind, samples, usize::from(simulated))
         }
     })
@@ -490,6 +500,9 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
     if let Some(waves) = &result.vt {
         notes.extend(vt_notes(unit, waves));
     }
+    if !result.stages.is_empty() {
+        notes.extend(stage_notes(unit, result, extraction)?);
+    }
     Ok(FileSpec {
         file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
         file_rev: "0.1".to_string(),
@@ -515,10 +528,53 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
             power_clamp: extraction.power_clamp.clone(),
             ramp,
             waveforms: result.vt.as_ref().map_or_else(Vec::new, |waves| waves.written.iter().map(|wave| vt::waveform(&wave.measured.simulated, &wave.rows)).collect()),
-            schedule: Vec::new(),
+            schedule: result.stages.iter().map(|stage| ScheduleRow { model: stage::model_name(&format!("{}_{}", unit.buffer.short, corner.name), &stage.tables.name), rise_on: Some(0.0), rise_off: None, fall_on: Some(0.0), fall_off: None }).collect(),
         },
-        scheduled: Vec::new(),
+        scheduled: result.stages.iter().map(|stage| stage_spec(unit, stage)).collect(),
     })
+}
+
+// A scheduled model: the stage's own tables, [Ramp] and waveforms. C_comp and
+// the clamps stay with the top-level model, so the stage has none.
+fn stage_spec(unit: &Unit, stage: &stage::StageModel) -> ModelSpec {
+    ModelSpec {
+        name: stage::model_name(&format!("{}_{}", unit.buffer.short, unit.corner.name), &stage.tables.name),
+        model_type: ModelType::ThreeState,
+        polarity_non_inverting: true,
+        enable_active_low: true,
+        c_comp: 0.0,
+        voltage_range: unit.corner.vdd,
+        temperature: unit.corner.temp,
+        vinl: None,
+        vinh: None,
+        pulldown: stage.tables.pulldown.clone(),
+        pullup: stage.tables.pullup.clone(),
+        gnd_clamp: Vec::new(),
+        power_clamp: Vec::new(),
+        ramp: Some(stage.ramp),
+        waveforms: stage.waveforms.clone(),
+        schedule: Vec::new(),
+    }
+}
+
+// The staged driver, for [Notes]
+fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) -> Result<Vec<String>> {
+    let list: Vec<String> = unit.buffer.stage.iter().map(|stage| format!("{} ({})", stage.name, stage.reason)).collect();
+    let mut notes = vec![
+        format!(
+            "Driver stages: the driver is written as a [Driver Schedule] of {} scheduled models, one for each stage of output devices whose gates one pre-driver net drives: {}.",
+            result.stages.len(),
+            list.join("; ")
+        ),
+        "Each stage's I-V tables come from the same DC points, read by a zero-volt meter on its devices, on the grid of this model's tables. Its switching coefficients are its meter's current in the four waveform runs, less what the capacitance behind the meter draws, against its table at the pad's voltage, fitted over both fixtures of each edge. Its V-t tables are the waveforms that the stage alone, without C_comp or clamps, gives into each fixture with those coefficients, so that solving the two fixtures gives them back.".to_string(),
+        "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule].".to_string(),
+    ];
+    for (name, top, pulldown) in [("[Pulldown]", &extraction.pulldown, true), ("[Pullup]", &extraction.pullup, false)] {
+        let tables: Vec<&[crate::ibis::IvRow]> = result.stages.iter().map(|stage| if pulldown { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
+        let (ratio, at) = stage::unmetered(top, &tables)?;
+        notes.push(format!("The stages' tables add up to {name} within {ratio:.3} of the iv tolerance (worst at {at:.4} V)."));
+    }
+    Ok(notes)
 }
 
 // The V-t tables' shift, window and findings, for [Notes]

@@ -260,6 +260,7 @@ impl StageCurve {
     }
 }
 
+// Pull-downs first, as Buffer::meters lists them
 pub fn stage_curves(stages: &[Stage]) -> Vec<StageCurve> {
     let mut curves = Vec::new();
     for state in [State::Low, State::High] {

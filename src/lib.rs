@@ -15,6 +15,7 @@ pub mod ramp;
 pub mod netlist;
 pub mod report;
 pub mod spice;
+pub mod stage;
 pub mod interp;
 pub mod surrogate;
 pub mod verify;

@@ -8,6 +8,7 @@ use std::path::Path;
 
 use crate::ramp::Ramps;
 use crate::iv::Extraction;
+use crate::buffer::State;
 use crate::kit::Corner;
 
 #[derive(Default)]
@@ -17,9 +18,12 @@ pub struct Unit {
     pub extraction: Option<Extraction>,
     pub ccomp: Option<f64>,
     pub ccomp_charge: Option<f64>,
+    // Capacitance behind each stage meter, in the order of iv::stage_curves
+    pub behind_meters: Vec<f64>,
     pub ramps: Option<Ramps>,
     pub vt: Option<crate::vt::Waves>,
     pub vt_miss: Option<String>,
+    pub stages: Vec<crate::stage::StageModel>,
     pub processes: usize,
 }
 
@@ -57,9 +61,9 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
         let _ = writeln!(text, "\nDC method, guided by the ramp");
         let states: Vec<String> = extraction.state_points.iter().map(|(state, count)| format!("{} {count}", state.name())).collect();
         let _ = writeln!(text, "  rounds              {} ({} sweeps); points simulated per state: {}", run.rounds, extraction.sweeps, states.join(", "));
-        let _ = writeln!(text, "  {:<10} {:>7} {:>8} {:>7} {:>11} {:>9}", "curve", "points", "round 0", "rounds", "unresolved", "findings");
+        let _ = writeln!(text, "  {:<20} {:>7} {:>8} {:>7} {:>11} {:>9}", "curve", "points", "round 0", "rounds", "unresolved", "findings");
         for curve in &run.curves {
-            let _ = writeln!(text, "  {:<10} {:>7} {:>8} {:>7} {:>11} {:>9}", curve.name, curve.voltages.len(), curve.initial, curve.rounds, curve.unresolved.len(), curve.findings.len());
+            let _ = writeln!(text, "  {:<20} {:>7} {:>8} {:>7} {:>11} {:>9}", curve.name, curve.voltages.len(), curve.initial, curve.rounds, curve.unresolved.len(), curve.findings.len());
         }
         for curve in &run.curves {
             for finding in &curve.findings {
@@ -87,7 +91,51 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
     if let Some(waves) = &unit.vt {
         text += &vt_text(waves);
     }
+    if let (false, Some(extraction)) = (unit.stages.is_empty(), &unit.extraction) {
+        text += &stage_text(unit, extraction);
+    }
     let _ = writeln!(text, "\nngspice processes   {}", unit.processes);
+    text
+}
+
+fn stage_text(unit: &Unit, extraction: &Extraction) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "\nDriver stages, written as scheduled models with delays 0");
+    let meters = unit.stages.iter().flat_map(|stage| [stage.tables.pulldown.is_empty(), stage.tables.pullup.is_empty()]).filter(|empty| !empty).count();
+    if unit.behind_meters.len() == meters {
+        let behind: Vec<String> = unit.behind_meters.iter().map(|farads| format!("{:.1}", farads * 1e15)).collect();
+        let _ = writeln!(text, "  capacitance behind each meter (pull-downs, then pull-ups), fF: {}", behind.join(", "));
+    }
+    let _ = writeln!(text, "  {:<12} {:>11} {:>11} {:>15} {:>15} {:>15} {:>15}", "stage", "dV/dt_r", "dV/dt_f", "k pu rising", "k pd rising", "k pu falling", "k pd falling");
+    for stage in &unit.stages {
+        let span = |rising: bool, state: State| {
+            stage.spans.iter().find(|(edge, side, _, _)| *edge == rising && *side == state).map_or("-".to_string(), |(_, _, least, greatest)| format!("{least:.3} to {greatest:.3}"))
+        };
+        let _ = writeln!(
+            text,
+            "  {:<12} {:>11.4} {:>11.4} {:>15} {:>15} {:>15} {:>15}",
+            stage.tables.name,
+            stage.ramp.dv_r / stage.ramp.dt_r * 1e-9,
+            stage.ramp.dv_f / stage.ramp.dt_f * 1e-9,
+            span(true, State::High),
+            span(true, State::Low),
+            span(false, State::High),
+            span(false, State::Low)
+        );
+    }
+    let rows: Vec<String> = unit.stages.iter().map(|stage| format!("{} {}", stage.tables.name, stage.waveforms.iter().map(|wave| wave.rows.len().to_string()).collect::<Vec<_>>().join("/"))).collect();
+    let _ = writeln!(text, "  V-t rows (rising GND, falling VDD, rising VDD, falling GND): {}", rows.join(", "));
+    for (name, top, side) in [("pulldown", &extraction.pulldown, true), ("pullup", &extraction.pullup, false)] {
+        let tables: Vec<&[crate::ibis::IvRow]> = unit.stages.iter().map(|stage| if side { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
+        match crate::stage::unmetered(top, &tables) {
+            Ok((ratio, at)) => {
+                let _ = writeln!(text, "  stages against [{}]: worst {ratio:.3} of the iv tolerance, at {at:.4} V", if side { "Pulldown" } else { "Pullup" });
+            }
+            Err(error) => {
+                let _ = writeln!(text, "  stages against the {name} table: {error:#}");
+            }
+        }
+    }
     text
 }
 

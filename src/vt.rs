@@ -86,6 +86,8 @@ pub struct Simulated {
     pub end: f64,
     pub times: Vec<f64>,
     pub volts: Vec<f64>,
+    // current through each stage meter at the same times
+    pub meters: Vec<Vec<f64>>,
 }
 
 impl Simulated {
@@ -117,9 +119,10 @@ pub fn levels(context: &Context, dut: &Dut, fixture: Fixture, step: &str) -> Res
     Ok(((levels["level_low"], levels["level_high"]), simulated))
 }
 
-pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str) -> Result<Job> {
+pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str, meters: &[String]) -> Result<Job> {
     let fixture = kind.fixture(vdd);
     let mut values = BTreeMap::new();
+    values.insert("meters", meters.iter().map(|meter| format!(" {meter}")).collect::<String>());
     values.insert("sources", dut.edge_lines(kind.to, T_IN, EDGE)?);
     values.insert("r_fixture", number(fixture.resistance));
     values.insert("v_fixture", number(fixture.voltage));
@@ -130,37 +133,57 @@ pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, s
     Ok(Job { label: context.job_label(step), deck, expect: vec!["v_last".into()] })
 }
 
-// The samples of one run, time and V(pad), from ngspice's wrdata
-pub fn samples(text: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+// The samples of one run: time, V(pad) and each meter's current
+#[derive(Debug, Clone, PartialEq)]
+pub struct Samples {
+    pub times: Vec<f64>,
+    pub volts: Vec<f64>,
+    pub meters: Vec<Vec<f64>>,
+}
+
+// ngspice's wrdata of `count` vectors: each line holds the time and value of each
+pub fn columns(text: &str, count: usize) -> Result<(Vec<f64>, Vec<Vec<f64>>)> {
+    ensure!(count >= 1, "no vector to read");
     let mut times = Vec::new();
-    let mut volts = Vec::new();
+    let mut values: Vec<Vec<f64>> = vec![Vec::new(); count];
     for (number, line) in text.lines().enumerate() {
         let fields: Vec<&str> = line.split_whitespace().collect();
         if fields.is_empty() {
             continue;
         }
-        let values: Vec<f64> = fields.iter().map(|field| field.parse::<f64>()).collect::<Result<_, _>>().map_err(|_| anyhow!("line {}: '{}' is not a time and a voltage", number + 1, line.trim()))?;
-        let [time, volt] = values[..] else { bail!("line {}: {} columns, expected time and V(pad)", number + 1, values.len()) };
-        ensure!(time.is_finite() && volt.is_finite(), "line {}: a value is not finite", number + 1);
+        let numbers: Vec<f64> = fields.iter().map(|field| field.parse::<f64>()).collect::<Result<_, _>>().map_err(|_| anyhow!("line {}: '{}' is not a row of numbers", number + 1, line.trim()))?;
+        ensure!(numbers.len() == 2 * count, "line {}: {} columns, expected {} (time and value of {count} vectors)", number + 1, numbers.len(), 2 * count);
+        ensure!(numbers.iter().all(|value| value.is_finite()), "line {}: a value is not finite", number + 1);
+        let time = numbers[0];
+        ensure!(numbers.iter().step_by(2).all(|&other| other == time), "line {}: the vectors' times differ", number + 1);
         if let Some(&last) = times.last() {
             ensure!(time > last, "line {}: time {time:e} does not follow {last:e}", number + 1);
         }
         times.push(time);
-        volts.push(volt);
+        for (column, value) in values.iter_mut().zip(numbers.iter().skip(1).step_by(2)) {
+            column.push(*value);
+        }
     }
     ensure!(times.len() >= 2, "{} samples, too few for a waveform", times.len());
-    Ok((times, volts))
+    Ok((times, values))
 }
 
-// One waveform run, until the stop time
-pub fn simulate(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str) -> Result<((Vec<f64>, Vec<f64>), bool)> {
-    let job = wave_job(context, dut, kind, vdd, stop, step)?;
+// Time and V(pad) alone
+pub fn samples(text: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (times, mut values) = columns(text, 1)?;
+    Ok((times, values.remove(0)))
+}
+
+// One waveform run, until the stop time, with the meters' currents
+pub fn simulate(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str, meters: &[String]) -> Result<(Samples, bool)> {
+    let job = wave_job(context, dut, kind, vdd, stop, step, meters)?;
     let (_, files, simulated) = context.runner.run_products(&job, &[WAVE_FILE])?;
     let text = std::fs::read_to_string(&files[0]).with_context(|| format!("reading {}", files[0].display()))?;
-    let samples = samples(&text).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
-    let last = *samples.0.last().unwrap();
+    let (times, mut values) = columns(&text, 1 + meters.len()).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
+    let last = *times.last().unwrap();
     ensure!((last - stop).abs() <= 1e-3 * stop, "{}: the run ended at {last:e} s, not at {stop:e} s", job.label);
-    Ok((samples, simulated))
+    let volts = values.remove(0);
+    Ok((Samples { times, volts, meters: values }, simulated))
 }
 
 // ------------------------------------------------------------------
@@ -538,7 +561,7 @@ mod tests {
     fn simulated(kind: Kind, start: f64, end: f64, t_on: f64, tau: f64) -> Simulated {
         let times = grid(20001, 100e-9);
         let volts = rc(&times, start, end - start, t_on, tau);
-        Simulated { kind, fixture: kind.fixture(3.3), start, end, times, volts }
+        Simulated { kind, fixture: kind.fixture(3.3), start, end, times, volts, meters: Vec::new() }
     }
 
     #[test]
@@ -674,6 +697,10 @@ mod tests {
     #[test]
     fn garbled_samples_fail() {
         assert_eq!(samples("0 0.1\n1e-9 0.2\n").unwrap(), (vec![0.0, 1e-9], vec![0.1, 0.2]));
+        assert_eq!(columns("0 0.1 0 -2e-3\n1e-9 0.2 1e-9 -1e-3\n", 2).unwrap(), (vec![0.0, 1e-9], vec![vec![0.1, 0.2], vec![-2e-3, -1e-3]]));
+        assert!(columns("0 0.1 0 -2e-3\n1e-9 0.2 2e-9 -1e-3\n", 2).unwrap_err().to_string().contains("times differ"));
+        assert!(columns("0 0.1\n1e-9 0.2\n", 2).is_err());
+        assert!(columns("0 0.1\n1e-9 0.2\n", 0).is_err());
         assert!(samples("").is_err());
         assert!(samples("0 0.1\n").is_err());
         assert!(samples("0 0.1\n1e-9 0.2 0.3\n").is_err());

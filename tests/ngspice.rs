@@ -49,8 +49,22 @@ fn ccomp_of_plain_capacitor() {
     let folder = scratch("capacitor");
     let runner = runner(&folder);
     let context = context(&runner, "capacitor");
-    let (farads, _) = ccomp::measure(&context, &plain_dut("C1 pad 0 4.7p", None), 3.3).unwrap();
+    let (farads, _, _) = ccomp::measure(&context, &plain_dut("C1 pad 0 4.7p", None), 3.3, &[]).unwrap();
     assert!((farads - 4.7e-12).abs() < 0.005 * 4.7e-12, "{farads}");
+}
+
+// 1 pF of 3.7 pF sits behind the meter
+#[test]
+fn capacitance_behind_a_meter() {
+    let folder = scratch("capacitor_meter");
+    let runner = runner(&folder);
+    let context = context(&runner, "capacitor_meter");
+    let dut = plain_dut("Vmeter pad inner dc 0\nC1 inner 0 1p\nC2 pad 0 2.7p", None);
+    let (farads, behind, _) = ccomp::measure(&context, &dut, 3.3, &["i(vmeter)".to_string()]).unwrap();
+    assert!((farads - 3.7e-12).abs() < 0.005 * 3.7e-12, "{farads}");
+    assert!((behind[0] - 1e-12).abs() < 0.005e-12, "{behind:?}");
+    let reversed = plain_dut("Vmeter inner pad dc 0\nC1 inner 0 1p\nC2 pad 0 2.7p", None);
+    assert!(ccomp::measure(&context, &reversed, 3.3, &["i(vmeter)".to_string()]).is_err(), "a meter turned round reads a negative capacitance");
 }
 
 // 50 ohm source into 100 pF and the 50 ohm fixture: tau = 25 ohm * 100 pF,
@@ -65,10 +79,10 @@ fn ramp_of_rc_step_matches_hand_calculation() {
     let half_period = 30e-9;
     let mut measured = Vec::new();
     for kind in vt::KINDS {
-        let (times, volts) = vt::simulate(&context, &dut, kind, 1.8, vt::T_IN + half_period, &kind.step()).unwrap().0;
+        let vt::Samples { times, volts, .. } = vt::simulate(&context, &dut, kind, 1.8, vt::T_IN + half_period, &kind.step(), &[]).unwrap().0;
         let ((low, high), _) = vt::levels(&context, &dut, kind.fixture(1.8), &format!("levels_{}", kind.step())).unwrap();
         let (start, end) = if kind.rising() { (low, high) } else { (high, low) };
-        measured.push(vt::measure("typ", Simulated { kind, fixture: kind.fixture(1.8), start, end, times, volts }).unwrap());
+        measured.push(vt::measure("typ", Simulated { kind, fixture: kind.fixture(1.8), start, end, times, volts, meters: Vec::new() }).unwrap());
     }
     let (rising, falling) = (&measured[0].simulated, &measured[1].simulated);
     assert!((rising.start - 0.0).abs() < 1e-6 && (rising.end - 0.9).abs() < 1e-6);

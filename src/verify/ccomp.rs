@@ -43,7 +43,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         eprintln!("[ccomp] {} at {}", buffer.short, setting.corner.name);
         let (ac, charge) = setting
             .runner
-            .install(|| rayon::join(|| ccomp::measure(&context, &dut, vdd), || ccomp::measure_charge(&context, &dut, vdd)));
+            .install(|| rayon::join(|| ccomp::measure(&context, &dut, vdd, &buffer.meters()), || ccomp::measure_charge(&context, &dut, vdd)));
         let (ac, charge) = (ac?.0, charge?.0);
         check_file(&context.label, ac, model.c_comp)?;
         let difference = ccomp::compare(ac, charge).with_context(|| context.label.clone())?;

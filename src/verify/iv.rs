@@ -2,13 +2,13 @@
 // iv.rs: I-V tables against fresh DC points
 // ------------------------------------------------------------------
 
-use anyhow::{bail, Result};
+use anyhow::{bail, ensure, Result};
 
 use crate::buffer::State;
 use crate::deck::Context;
 use crate::dut::Dut;
 use crate::ibis::{IvRow, ParsedModel, Table};
-use crate::iv::{self, Direction};
+use crate::iv::{self, List};
 use crate::surrogate::{interp_linear, tolerance};
 use crate::verify::Draw;
 
@@ -80,30 +80,54 @@ pub fn ratio(table_value: f64, fresh: f64) -> f64 {
     (table_value - fresh).abs() / tolerance(fresh)
 }
 
+// The worst ratio of one table over the fresh voltages, `fresh` giving the
+// fresh current at each of them
+fn worst_in(table: Table, rows: &[IvRow], vdd: f64, voltages: &[f64], fresh: impl Fn(usize) -> f64) -> Result<Worst> {
+    let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+    let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+    let mut found: Option<Worst> = None;
+    for (index, &voltage) in voltages.iter().enumerate() {
+        let fresh = fresh(index);
+        let table_value = interp_linear(&x, &y, to_pad(table, voltage, vdd))?;
+        let ratio = ratio(table_value, fresh);
+        if found.as_ref().is_none_or(|current| ratio > current.ratio) {
+            found = Some(Worst { table, voltage, table_value, fresh, ratio });
+        }
+    }
+    found.ok_or_else(|| anyhow::anyhow!("no fresh voltage to judge {} at", table.keyword()))
+}
+
 // Fresh currents per state on the pad axis -> the worst ratio of each table
 pub fn judge(model: &ParsedModel, vdd: f64, voltages: &[f64], high: &[f64], low: &[f64], z: &[f64]) -> Result<Vec<Worst>> {
     let split = split_of(model)?;
     let mut worst = Vec::new();
     for (table, rows) in tables(model) {
-        let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
-        let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
-        let mut found: Option<Worst> = None;
-        for (index, &voltage) in voltages.iter().enumerate() {
-            let (gnd, power) = iv::split_clamp(z[index], voltage, split);
-            let fresh = match table {
+        worst.push(worst_in(table, rows, vdd, voltages, |index| {
+            let (gnd, power) = iv::split_clamp(z[index], voltages[index], split);
+            match table {
                 Table::Pulldown => low[index] - z[index],
                 Table::Pullup => high[index] - z[index],
                 Table::GndClamp => gnd,
                 Table::PowerClamp => power,
-            };
-            let table_value = interp_linear(&x, &y, to_pad(table, voltage, vdd))?;
-            let ratio = ratio(table_value, fresh);
-            if found.as_ref().is_none_or(|current| ratio > current.ratio) {
-                found = Some(Worst { table, voltage, table_value, fresh, ratio });
             }
-        }
-        worst.push(found.expect("fresh voltages are never empty"));
+        })?);
     }
+    Ok(worst)
+}
+
+// A stage's tables against its meters: each side's current in its state less
+// the same meter's in high impedance
+pub fn judge_stage(model: &ParsedModel, vdd: f64, voltages: &[f64], pulldown: Option<(&[f64], &[f64])>, pullup: Option<(&[f64], &[f64])>) -> Result<Vec<Worst>> {
+    let mut worst = Vec::new();
+    for (table, rows, meter) in [(Table::Pulldown, &model.pulldown, pulldown), (Table::Pullup, &model.pullup, pullup)] {
+        match (rows.is_empty(), meter) {
+            (true, None) => {}
+            (false, Some((state, z))) => worst.push(worst_in(table, rows, vdd, voltages, |index| state[index] - z[index])?),
+            (false, None) => bail!("{} of {} has no meter to judge it by", table.keyword(), model.name),
+            (true, Some(_)) => bail!("{} has no {} for its meter", model.name, table.keyword()),
+        }
+    }
+    ensure!(!worst.is_empty(), "{} has no table to judge", model.name);
     Ok(worst)
 }
 
@@ -111,14 +135,43 @@ pub fn worst_of(worst: &[Worst]) -> Option<&Worst> {
     worst.iter().fold(None, |best: Option<&Worst>, item| if best.is_none_or(|best| item.ratio > best.ratio) { Some(item) } else { best })
 }
 
-pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool) -> Result<(Vec<f64>, Vec<f64>, Vec<f64>)> {
-    let states: Vec<State> = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
-    let (sweep, _) = iv::run_sweep(context, dut, "iv_fresh", voltages, &states, &iv::DC_SWEEP)?;
-    let z = sweep.get(State::Z, Direction::Up)?.clone();
+// Fresh currents per state, and each meter's in the state of its side and in
+// high impedance
+pub struct Fresh {
+    pub high: Vec<f64>,
+    pub low: Vec<f64>,
+    pub z: Vec<f64>,
+    pub meters: Vec<(Vec<f64>, Vec<f64>)>,
+}
+
+pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool, meters: &[(State, String)]) -> Result<Fresh> {
+    ensure!(io || meters.is_empty(), "an input buffer has no meters");
+    let of = |state: State| meters.iter().filter(|(side, _)| *side == state).map(|(_, meter)| meter.clone()).collect::<Vec<_>>();
+    let list = |state: State, meters: Vec<String>| List { state, voltages: voltages.to_vec(), meters };
+    let lists = if io {
+        vec![list(State::High, of(State::High)), list(State::Low, of(State::Low)), list(State::Z, meters.iter().map(|(_, meter)| meter.clone()).collect())]
+    } else {
+        vec![list(State::Z, Vec::new())]
+    };
+    let (mut reads, _) = iv::run_lists(context, dut, "iv_fresh", &lists)?;
+    let z = reads.pop().expect("the high-impedance state is always swept");
     if !io {
-        return Ok((vec![0.0; z.len()], vec![0.0; z.len()], z));
+        return Ok(Fresh { high: vec![0.0; z.pad.len()], low: vec![0.0; z.pad.len()], z: z.pad, meters: Vec::new() });
     }
-    Ok((sweep.get(State::High, Direction::Up)?.clone(), sweep.get(State::Low, Direction::Up)?.clone(), z))
+    let (low, high) = (reads.pop().expect("low state"), reads.pop().expect("high state"));
+    let (mut in_high, mut in_low) = (0, 0);
+    let mut found = Vec::new();
+    for (index, (state, _)) in meters.iter().enumerate() {
+        let own = if *state == State::High {
+            in_high += 1;
+            high.meters[in_high - 1].clone()
+        } else {
+            in_low += 1;
+            low.meters[in_low - 1].clone()
+        };
+        found.push((own, z.meters[index].clone()));
+    }
+    Ok(Fresh { high: high.pad, low: low.pad, z: z.pad, meters: found })
 }
 
 // ------------------------------------------------------------------
@@ -136,19 +189,33 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
     let mut overall: Option<f64> = None;
     for (buffer, model) in &models {
         let vdd = setting.corner.vdd;
-        let voltages = fresh_voltages(model, vdd)?;
+        let stages = crate::verify::scheduled_models(&setting.root, buffer, &setting.corner.name, model)?;
+        let mut voltages = fresh_voltages(model, vdd)?;
+        for (_, stage) in &stages {
+            voltages.extend(fresh_voltages(stage, vdd)?);
+        }
+        voltages.sort_by(f64::total_cmp);
+        voltages.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
         let context = setting.context(&buffer.short);
         let dut = setting.dut(buffer)?;
-        eprintln!("[iv] {} at {}: {} fresh voltages", buffer.short, setting.corner.name, voltages.len());
-        let (high, low, z) = simulate(&context, &dut, &voltages, buffer.is_io())?;
-        let worst = judge(model, vdd, &voltages, &high, &low, &z)?;
-        let mut lines = String::from("table,v_pad,table_a,fresh_a,ratio\n");
-        for item in &worst {
-            lines += &format!("{},{},{:e},{:e},{}\n", item.table.keyword(), item.voltage, item.table_value, item.fresh, item.ratio);
-            figures.push(Figure { name: format!("{}_{}_ratio", buffer.short, item.table.short_name()), value: item.ratio });
+        eprintln!("[iv] {} at {}: {} fresh voltages, {} stages", buffer.short, setting.corner.name, voltages.len(), stages.len());
+        let curves = iv::stage_curves(&buffer.stage);
+        let meters: Vec<(State, String)> = curves.iter().map(|curve| (curve.state, curve.meter.clone())).collect();
+        let fresh = simulate(&context, &dut, &voltages, buffer.is_io(), &meters)?;
+        let mut worst: Vec<(String, Worst)> = judge(model, vdd, &voltages, &fresh.high, &fresh.low, &fresh.z)?.into_iter().map(|item| (String::new(), item)).collect();
+        for (stage, stage_model) in &stages {
+            let side = |state: State| curves.iter().position(|curve| curve.stage == stage.name && curve.state == state).map(|index| (fresh.meters[index].0.as_slice(), fresh.meters[index].1.as_slice()));
+            let found = judge_stage(stage_model, vdd, &voltages, side(State::Low), side(State::High))?;
+            worst.extend(found.into_iter().map(|item| (format!("{}_", stage.name), item)));
+        }
+        let mut lines = String::from("stage,table,v_pad,table_a,fresh_a,ratio\n");
+        for (stage, item) in &worst {
+            lines += &format!("{},{},{},{:e},{:e},{}\n", stage.trim_end_matches('_'), item.table.keyword(), item.voltage, item.table_value, item.fresh, item.ratio);
+            figures.push(Figure { name: format!("{}_{stage}{}_ratio", buffer.short, item.table.short_name()), value: item.ratio });
         }
         std::fs::write(setting.folder.join(format!("iv_{}_worst.csv", buffer.short)), lines)?;
-        let model_worst = worst_of(&worst).expect("a model has tables").ratio;
+        let items: Vec<Worst> = worst.into_iter().map(|(_, item)| item).collect();
+        let model_worst = worst_of(&items).expect("a model has tables").ratio;
         figures.push(Figure { name: format!("{}_worst_ratio", buffer.short), value: model_worst });
         overall = Some(overall.map_or(model_worst, |current: f64| current.max(model_worst)));
     }
@@ -230,6 +297,39 @@ mod tests {
         let off = worst_of(&worst).unwrap();
         assert_eq!((off.table, off.voltage), (Table::Pullup, 0.0));
         assert!(off.ratio > 1.0);
+    }
+
+    // A stage whose pull-down is 10 % off at one point: found on that table,
+    // whichever side comes first; a side without its meter fails
+    #[test]
+    fn stage_tables_against_their_meters() {
+        let mut stage = model();
+        stage.gnd_clamp.clear();
+        stage.power_clamp.clear();
+        let voltages = [-1.5, 0.0, 2.25];
+        let at = |rows: &[IvRow], table: Table, pad: f64| {
+            let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+            let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+            interp_linear(&x, &y, to_pad(table, pad, 3.0)).unwrap()
+        };
+        let z = vec![1e-6; 3];
+        let mut low: Vec<f64> = voltages.iter().map(|&v| at(&stage.pulldown, Table::Pulldown, v) + 1e-6).collect();
+        let high: Vec<f64> = voltages.iter().map(|&v| at(&stage.pullup, Table::Pullup, v) + 1e-6).collect();
+        let clean = judge_stage(&stage, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).unwrap();
+        assert!(clean.iter().all(|item| item.ratio < 1e-4), "{clean:?}");
+        low[2] *= 1.1;
+        let off = judge_stage(&stage, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).unwrap();
+        let worst = worst_of(&off).unwrap();
+        assert_eq!((worst.table, worst.voltage), (Table::Pulldown, 2.25));
+        assert!(worst.ratio > 1.0);
+        let mut reversed = off.clone();
+        reversed.reverse();
+        assert_eq!(worst_of(&reversed).unwrap().table, Table::Pulldown);
+        assert!(judge_stage(&stage, 3.0, &voltages, None, Some((&high, &z))).is_err());
+        let mut one_sided = stage.clone();
+        one_sided.pullup.clear();
+        assert!(judge_stage(&one_sided, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).is_err());
+        assert_eq!(judge_stage(&one_sided, 3.0, &voltages, Some((&low, &z)), None).unwrap().len(), 1);
     }
 
     #[test]

@@ -10,7 +10,7 @@ pub mod ramp;
 use anyhow::{anyhow, bail, Context as _, Result};
 use std::path::{Path, PathBuf};
 
-use crate::buffer::Buffer;
+use crate::buffer::{Buffer, Stage};
 use crate::deck::{include_line, Context};
 use crate::dut::Dut;
 use crate::ibis::{self, ParsedModel};
@@ -81,6 +81,26 @@ pub fn declared_models(root: &Path, corner: &str) -> Result<Vec<(Buffer, ParsedM
     }
     if found.is_empty() {
         bail!("no model is declared at corner {corner}, so nothing was judged");
+    }
+    Ok(found)
+}
+
+// The scheduled model of each of the buffer's stages, read back from its
+// file; a file whose schedule and the description's stages differ fails
+pub fn scheduled_models(root: &Path, buffer: &Buffer, corner: &str, top: &ParsedModel) -> Result<Vec<(Stage, ParsedModel)>> {
+    let path = ibis_path(root, &buffer.short, corner);
+    let file = ibis::read(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
+    let mut found = Vec::new();
+    for stage in &buffer.stage {
+        let name = crate::stage::model_name(&top.name, &stage.name);
+        if !top.schedule.iter().any(|row| row.model.eq_ignore_ascii_case(&name)) {
+            bail!("{}: the schedule of {} names no model {name} for stage {}", path.display(), top.name, stage.name);
+        }
+        let model = file.model(&name).ok_or_else(|| anyhow!("{} holds no model {name}", path.display()))?;
+        found.push((stage.clone(), model));
+    }
+    if let Some(row) = top.schedule.iter().find(|row| !found.iter().any(|(_, model)| model.name.eq_ignore_ascii_case(&row.model))) {
+        bail!("{}: the schedule of {} names {}, which is no stage of {}", path.display(), top.name, row.model, buffer.short);
     }
     Ok(found)
 }
