@@ -16,6 +16,7 @@ pub mod netlist;
 pub mod report;
 pub mod spice;
 pub mod stage;
+pub mod subckt;
 pub mod interp;
 pub mod surrogate;
 pub mod verify;
