@@ -571,8 +571,10 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
     ];
     for (name, top, pulldown) in [("[Pulldown]", &extraction.pulldown, true), ("[Pullup]", &extraction.pullup, false)] {
         let tables: Vec<&[crate::ibis::IvRow]> = result.stages.iter().map(|stage| if pulldown { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
-        let (ratio, at) = stage::unmetered(top, &tables)?;
-        notes.push(format!("The stages' tables add up to {name} within {ratio:.3} of the iv tolerance (worst at {at:.4} V)."));
+        let vdd = unit.corner.vdd;
+        let (inside, _) = stage::unmetered(top, &tables, (0.0, vdd))?;
+        let (ratio, at) = stage::unmetered(top, &tables, (f64::NEG_INFINITY, f64::INFINITY))?;
+        notes.push(format!("The stages' tables add up to {name} within {inside:.3} of the iv tolerance inside the rails, and within {ratio:.3} over the whole range (worst at {at:.4} V on its axis)."));
     }
     Ok(notes)
 }

@@ -127,11 +127,12 @@ fn stage_text(unit: &Unit, extraction: &Extraction) -> String {
     let _ = writeln!(text, "  V-t rows (rising GND, falling VDD, rising VDD, falling GND): {}", rows.join(", "));
     for (name, top, side) in [("pulldown", &extraction.pulldown, true), ("pullup", &extraction.pullup, false)] {
         let tables: Vec<&[crate::ibis::IvRow]> = unit.stages.iter().map(|stage| if side { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
-        match crate::stage::unmetered(top, &tables) {
-            Ok((ratio, at)) => {
-                let _ = writeln!(text, "  stages against [{}]: worst {ratio:.3} of the iv tolerance, at {at:.4} V", if side { "Pulldown" } else { "Pullup" });
+        let inside = crate::stage::unmetered(top, &tables, (0.0, unit.corner.vdd));
+        match (crate::stage::unmetered(top, &tables, (f64::NEG_INFINITY, f64::INFINITY)), inside) {
+            (Ok((ratio, at)), Ok((within, _))) => {
+                let _ = writeln!(text, "  stages against [{}]: worst {within:.3} of the iv tolerance inside the rails, {ratio:.3} at {at:.4} V over the range", if side { "Pulldown" } else { "Pullup" });
             }
-            Err(error) => {
+            (Err(error), _) | (_, Err(error)) => {
                 let _ = writeln!(text, "  stages against the {name} table: {error:#}");
             }
         }

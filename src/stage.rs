@@ -161,10 +161,14 @@ pub fn sides<'a>(tables: &'a StageTables, meters: &[(String, State)], capacitanc
 }
 
 // How far the stages' tables of one side fall short of the buffer's table:
-// the worst |sum - table| against the iv tolerance, and where, on one grid
-pub fn unmetered(top: &[IvRow], stages: &[&[IvRow]]) -> Result<(f64, f64)> {
+// the worst |sum - table| against the iv tolerance, and where, on one grid,
+// over the rows whose voltage lies in `range`
+pub fn unmetered(top: &[IvRow], stages: &[&[IvRow]], range: (f64, f64)) -> Result<(f64, f64)> {
     let mut worst = (0.0, f64::NAN);
     for (index, row) in top.iter().enumerate() {
+        if row.voltage < range.0 || row.voltage > range.1 {
+            continue;
+        }
         let mut sum = 0.0;
         for rows in stages {
             let other = rows.get(index).ok_or_else(|| anyhow!("a stage table has {} rows, the buffer's {}", rows.len(), top.len()))?;
@@ -176,7 +180,7 @@ pub fn unmetered(top: &[IvRow], stages: &[&[IvRow]]) -> Result<(f64, f64)> {
             worst = (ratio, row.voltage);
         }
     }
-    ensure!(!worst.1.is_nan(), "the buffer's table has no rows");
+    ensure!(!worst.1.is_nan(), "the buffer's table has no rows from {} V to {} V", range.0, range.1);
     Ok(worst)
 }
 
@@ -350,14 +354,19 @@ mod tests {
         let top = vec![row(0.0, 0.0), row(1.0, 1.0e-3), row(2.0, 10e-3)];
         let first = vec![row(0.0, 0.0), row(1.0, 0.4e-3), row(2.0, 6e-3)];
         let second = vec![row(0.0, 0.0), row(1.0, 0.3e-3), row(2.0, 4e-3)];
-        let (ratio, at) = unmetered(&top, &[&first, &second]).unwrap();
+        let all = (f64::NEG_INFINITY, f64::INFINITY);
+        let (ratio, at) = unmetered(&top, &[&first, &second], all).unwrap();
         assert!((ratio - 1.5).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
-        let (ratio, at) = unmetered(&top, &[&second, &first]).unwrap();
+        let (ratio, at) = unmetered(&top, &[&second, &first], all).unwrap();
         assert!((ratio - 1.5).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
-        assert!(unmetered(&top, &[&first[..2]]).is_err());
+        // past 1 V the stages add up
+        let (ratio, at) = unmetered(&top, &[&first, &second], (1.5, 2.0)).unwrap();
+        assert!(ratio.abs() < 1e-9 && at == 2.0, "{ratio} {at}");
+        assert!(unmetered(&top, &[&first[..2]], all).is_err());
         let shifted = vec![row(0.0, 0.0), row(1.1, 0.4e-3), row(2.0, 6e-3)];
-        assert!(unmetered(&top, &[&shifted]).is_err());
-        assert!(unmetered(&[], &[]).is_err());
+        assert!(unmetered(&top, &[&shifted], all).is_err());
+        assert!(unmetered(&[], &[], all).is_err());
+        assert!(unmetered(&top, &[&first, &second], (3.0, 4.0)).is_err());
     }
 
     // A linear edge from 0 to 1 V over 1 ns: 20 % to 80 % takes 0.6 ns, dV is 0.6 V
