@@ -18,7 +18,10 @@ tests named in the last column. Findings P1 and
 P2 came from a probe of the landed tool, in which copies of
 ``samples/gpiov2_typ.ibs`` were edited and read with ``anvil parse``, and
 selections were given names that do not exist. Findings V1 to V4 were found while building
-the V-t waveforms, by the runs and tests named in the last column.
+the V-t waveforms, by the runs and tests named in the last column. Findings
+B1 to B8 were found while building the playback bench and the staged driver
+model, by the runs and tests named in the last column; the playback study
+(``doc/playback_study.rst``) gives the runs in full.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -283,3 +286,75 @@ part's pending row in ``signoff/pending``.
      - moderate
      - The writer indents such a line by one space.
      - ``ibis::writer::tests::bracket_at_a_line_start_stays_text``.
+   * - B1
+     - ngspice takes any node named ``gnd`` for its global ground, so a
+       subcircuit pin of that name held at 0.5 V was tied to 0 V.
+     - serious
+     - The subcircuit's ground pin is named ``vss``.
+     - ``tests/subckt.rs``, the settled levels with both rails 1 V above
+       node 0.
+   * - B2
+     - With one slope per V-t row in the coefficient solve, the two-waveform
+       model of ``samples/gpiov2_typ.ibs`` played back into its own fixtures
+       left its tables by up to 1.61 % of the swing.
+     - moderate
+     - Where a row changes the slope, Ku and Kd are solved with the slope of
+       each side, 1 fs apart (0.48 % worst).
+     - ``tests/subckt.rs``, playback into the four fixtures.
+   * - B3
+     - The two-waveform model missed the playback bound on 50 ohm to
+       VDD / 2: 1.33 at typ falling and 6.47 at max falling, and up to 3.27
+       on the scoring loads (run "pb0"). The driver turns on in three stages
+       whose I-V shapes differ (the strong_slow devices behind 250 ohm are
+       nearly linear, the strong units saturate), so no one pair of
+       coefficients holds the current on a load between the rails.
+     - serious
+     - Each stage is metered by the edit list, characterised with its own
+       tables and switching coefficients, and written as a scheduled model
+       of [Driver Schedule] (all delays 0).
+     - The playback_crossing row at every corner; run "pb2" of the playback
+       study.
+   * - B4
+     - A stage's meter carries the current of the capacitance behind it
+       (190 fF of C_comp's 606 fF at typ), which C_comp counts again, so a
+       study playback of max rising came to 0.76 of the bound where it
+       comes to 0.40 without the double count.
+     - moderate
+     - The capacitance behind each meter is read in the AC run of C_comp
+       and its current taken off before the coefficients are fitted.
+     - ``tests/ngspice.rs`` ``capacitance_behind_a_meter``;
+       ``stage::tests`` ``coefficients_come_back_with_the_capacitance_taken_off``.
+   * - B5
+     - The transistor pad into a T element (65 ohm, 1 ns, open) stops with
+       "timestep too small" once it has settled, at 17 to 24 ns, with any of
+       gear integration, the default ``trtol`` or a 1 Mohm far end.
+     - serious
+     - The line is ngspice's LTRA without loss.
+     - ``tests/playback.rs`` ``line_load_by_hand``; the line load in runs
+       "pb0" to "pb2".
+   * - B6
+     - The LTRA line's breakpoints give two time points that ``wrdata``
+       prints alike, which the sample reader refused as time going back.
+     - moderate
+     - The playback bench merges a row that repeats the time before it; the
+       characteriser's reader stays strict.
+     - ``vt::tests`` ``repeated_times_merge_where_asked``.
+   * - B7
+     - A playback figure counted from the data pin's edge would pass a
+       model 10 % slow in the modelled part (finding R8).
+     - moderate
+     - The bound counts from the trigger, the data edge plus D read from
+       [Notes], and the bench fails when the corners' files state two D.
+     - ``verify::playback::tests`` ``bound_counts_from_the_trigger``,
+       ``shift_read_from_notes``.
+   * - B8
+     - The staged model plays back its scheduled models, so the top-level
+       model's own V-t tables, which only a simulator without
+       [Driver Schedule] uses, are judged by the ramp bench's rules alone,
+       and one of them shifted by 1 ns would pass every bench.
+     - moderate
+     - None yet; the planted shift moves a stage's table, which the
+       playback bench plays. ``anvil playback --plain`` plays back the
+       top-level model alone and reports its figures.
+     - Listed as ``ibis:playback:top_level_tables`` in ``signoff/pending``.
+

@@ -43,6 +43,9 @@ enum Command {
         kit: String,
         #[arg(long = "corner")]
         corners: Vec<String>,
+        /// only these benches
+        #[arg(long = "bench")]
+        benches: Vec<String>,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
@@ -188,10 +191,12 @@ fn run(cli: Cli) -> Result<()> {
             }
             run_bench(&name, &setting)?;
         }
-        Command::Verify { kit, corners, jobs } => {
+        Command::Verify { kit, corners, benches, jobs } => {
             let root = project_root()?;
+            let known: Vec<String> = BENCHES.iter().map(|bench| bench.to_string()).collect();
+            characterize::check_names("bench", &benches, &known)?;
             for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
-                for bench in BENCHES {
+                for bench in BENCHES.iter().filter(|bench| benches.is_empty() || benches.iter().any(|name| name == *bench)) {
                     println!("# corner {corner}, bench {bench}");
                     run_bench(bench, &Setting::new(&root, &corner, header.clone(), cells.clone(), folder.join(bench), jobs)?)?;
                 }

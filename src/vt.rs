@@ -180,6 +180,22 @@ pub fn samples(text: &str) -> Result<(Vec<f64>, Vec<f64>)> {
     Ok((times, values.remove(0)))
 }
 
+// As samples, where a row that repeats the time before it replaces that row:
+// a line element's breakpoints give two time points that wrdata prints alike
+pub fn samples_merging_repeats(text: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+    let mut kept: Vec<&str> = Vec::new();
+    for line in text.lines().filter(|line| !line.trim().is_empty()) {
+        let time = line.split_whitespace().next();
+        if let Some(previous) = kept.last() {
+            if previous.split_whitespace().next() == time {
+                kept.pop();
+            }
+        }
+        kept.push(line);
+    }
+    samples(&kept.join("\n"))
+}
+
 // One waveform run, until the stop time, with the meters' currents
 pub fn simulate(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str, meters: &[String]) -> Result<(Samples, bool)> {
     let job = wave_job(context, dut, kind, vdd, stop, step, meters)?;
@@ -737,6 +753,15 @@ mod tests {
         // a tolerance too fine for 1000 rows is refused
         let noisy: Vec<f64> = volts.iter().enumerate().map(|(index, volt)| volt + if index % 2 == 0 { 0.01 } else { -0.01 }).collect();
         assert!(select_rows(&times, &noisy, t0, tolerance).unwrap_err().to_string().contains("more than 1000"));
+    }
+
+    #[test]
+    fn repeated_times_merge_where_asked() {
+        let text = "0 0.1\n1e-9 0.2\n1e-9 0.25\n2e-9 0.3\n";
+        assert!(samples(text).is_err());
+        assert_eq!(samples_merging_repeats(text).unwrap(), (vec![0.0, 1e-9, 2e-9], vec![0.1, 0.25, 0.3]));
+        assert!(samples_merging_repeats("0 0.1\n2e-9 0.2\n1e-9 0.3\n").is_err());
+        assert!(samples_merging_repeats("0 0.1\n0 0.2\n").is_err());
     }
 
     #[test]

@@ -147,16 +147,32 @@ impl Crossing {
     }
 }
 
-// Largest |model - pad| from `from` on, as a share of the swing
+// A series read linearly at a time no earlier than the last one read
+fn read_walking(series: &(Vec<f64>, Vec<f64>), cursor: &mut usize, time: f64) -> f64 {
+    while *cursor + 2 < series.0.len() && series.0[*cursor + 1] <= time {
+        *cursor += 1;
+    }
+    let (t0, t1) = (series.0[*cursor], series.0[*cursor + 1]);
+    let share = ((time - t0) / (t1 - t0)).clamp(0.0, 1.0);
+    series.1[*cursor] + share * (series.1[*cursor + 1] - series.1[*cursor])
+}
+
+// Largest |model - pad| from `from` on, as a share of the swing: both read
+// linearly at every sample of either, walked once in time order
 pub fn worst_difference(pad: &(Vec<f64>, Vec<f64>), model: &(Vec<f64>, Vec<f64>), from: f64, swing: f64) -> Result<f64> {
     ensure!(swing.abs() > 1e-3, "a swing of {swing} V is no edge");
-    let until = pad.0.last().copied().unwrap_or(0.0).min(model.0.last().copied().unwrap_or(0.0));
+    for (times, volts) in [pad, model] {
+        ensure!(times.len() >= 2 && times.len() == volts.len(), "{} samples of {} times", volts.len(), times.len());
+        ensure!(times.windows(2).all(|pair| pair[1] > pair[0]), "sample times do not increase");
+    }
+    let until = pad.0[pad.0.len() - 1].min(model.0[model.0.len() - 1]);
     let mut times: Vec<f64> = pad.0.iter().chain(&model.0).copied().filter(|&time| time >= from && time <= until).collect();
     ensure!(!times.is_empty(), "no samples between {from:e} and {until:e} s");
     times.sort_by(f64::total_cmp);
+    let (mut at_model, mut at_pad) = (0, 0);
     let mut worst: f64 = 0.0;
     for time in times {
-        worst = worst.max((interp_linear(&model.0, &model.1, time)? - interp_linear(&pad.0, &pad.1, time)?).abs());
+        worst = worst.max((read_walking(model, &mut at_model, time) - read_walking(pad, &mut at_pad, time)).abs());
     }
     Ok(worst / swing.abs())
 }
@@ -225,7 +241,7 @@ fn spice_render(context: &Context, template: &str, title: &str, mut values: BTre
 fn wave(context: &Context, job: &Job) -> Result<(f64, (Vec<f64>, Vec<f64>))> {
     let (measures, files, _) = context.runner.run_products(job, &[vt::WAVE_FILE])?;
     let text = std::fs::read_to_string(&files[0]).with_context(|| format!("reading {}", files[0].display()))?;
-    let samples = vt::samples(&text).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
+    let samples = vt::samples_merging_repeats(&text).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
     Ok((measures["t50"], samples))
 }
 
@@ -515,6 +531,12 @@ mod tests {
         let worst = worst_difference(&pad, &model, 0.0, 2.0).unwrap();
         assert!((worst - 0.3 / 2.0).abs() < 1e-12, "{worst}");
         assert!(worst_difference(&pad, &model, 0.0, 0.0).is_err());
+        // the pad's last interval holds the model's 1.75 ns sample: 1.75 V against 1.6 V
+        let late = (vec![0.0, 1.75e-9, 2e-9], vec![0.0, 1.6, 2.0]);
+        let worst = worst_difference(&pad, &late, 1.6e-9, 2.0).unwrap();
+        assert!((worst - 0.15 / 2.0).abs() < 1e-12, "{worst}");
+        let backwards = (vec![0.0, 2e-9, 1e-9], vec![0.0, 1.0, 2.0]);
+        assert!(worst_difference(&pad, &backwards, 0.0, 2.0).is_err());
         assert!(worst_difference(&pad, &model, 3e-9, 2.0).is_err());
     }
 

@@ -80,6 +80,27 @@ after the data edge, and its fitted time constant) as a finding. [Ramp] is
 dV/dt from 20 % to 80 % of the swing between the DC levels, rising into 50 ohm
 to ground and falling into 50 ohm to VDD.
 
+The driver of gpiov2 turns on in three stages whose I-V shapes differ: the
+strong_slow devices behind 250 ohm first, nearly linear, then the strong units
+on PD_H[2] and PU_H_N[2], then those on PD_H[3] and PU_H_N[3], whose gates the
+weak leg of the pre-driver finishes (the slow tail). Two waveforms cannot hold
+such a driver on a load between the rails, so each stage is written as a
+scheduled model of a [Driver Schedule], with all delays 0. A zero-volt meter
+of the edit list sits on each stage's devices, and `buffers/gpiov2.toml`
+names them. Each stage gets its own I-V tables from the same DC points (its
+own curves in the surrogate, on the grid of the buffer's tables), and its
+switching coefficients from its meter's current in the four waveform runs,
+less the current of the capacitance behind the meter (read in the AC run of
+C_comp), fitted over both fixtures of each edge. Its V-t tables are the
+waveforms that the stage alone, without C_comp or clamps, gives into each
+fixture with those coefficients, so that the two-fixture solve of any
+simulator gives them back. C_comp and the clamps stay with the top-level
+model, whose own tables and waveforms serve a simulator that does not read
+[Driver Schedule]. The V-t tables of every model run between the levels that
+its I-V tables give with the fixture: the simulated waveform's DC levels are
+moved onto them, by a few millivolts, and every sample with them along the
+swing, so that the coefficients start and end at 0 and 1.
+
 `anvil subckt` writes a model back out as a behavioural ngspice subcircuit, in
 which the pullup and pulldown tables are scaled by switching coefficients
 solved from the two waveforms of each edge at every row and started by the
@@ -92,13 +113,15 @@ transistor pad into the same load, with the data edge of the model placed at
 the trigger (the pad's data edge plus the common shift D read from [Notes]),
 and compares their 50 % crossings by `.measure` in the expected direction.
 
-Every written table is proved against fresh ngspice points by the iv bench,
-which `signoff` runs at each corner, beside the agreement bench (the ramp's
-capacitive current and the findings), the C_comp bench (the two methods) and
-the ramp bench, which simulates each [Ramp] edge afresh with a 10 ps step and
-`.measure`, and fails when a V-t table lasts longer than half the period,
-starts after leaving its initial level or ends more than 2 % from a fresh DC
-level. The buffers and their pin connections are
+Every written table, the stages' included, is proved against fresh ngspice
+points by the iv bench, which `signoff` runs at each corner and which reads
+each stage by its meter at the same points. Beside it run the agreement bench
+(the ramp's capacitive current and the findings), the C_comp bench (the two
+methods), the ramp bench, which simulates each [Ramp] edge afresh with a
+10 ps step and `.measure`, and fails when a V-t table lasts longer than half
+the period, starts after leaving its initial level or ends more than 2 % from
+a fresh DC level, and the playback bench, which fails when the corners' files
+of a buffer state two different D. The buffers and their pin connections are
 described in `buffers/`, and the corners are read from the locked limits file
 `signoff/anvil.limits.toml`.
 
@@ -142,7 +165,7 @@ The commands of `anvil` are given in the following table.
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
 | `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp` or `playback`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
-| `anvil verify` | the benches without signoff, with the kit's header (`--corner`) |
+| `anvil verify` | the benches without signoff, with the kit's header (`--corner`, `--bench`) |
 | `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`) |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
