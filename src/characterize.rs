@@ -18,7 +18,7 @@ use crate::netlist;
 use crate::report;
 use crate::spice::Runner;
 use crate::vt::{self, Kind, Simulated};
-use crate::{ccomp, stage, verify};
+use crate::{ccomp, loadline, stage, verify};
 
 pub struct Options {
     pub root: PathBuf,
@@ -516,6 +516,10 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit) -> Result<FileSpec> 
     if !result.stages.is_empty() {
         notes.extend(stage_notes(unit, result, extraction)?);
     }
+    if unit.buffer.is_io() {
+        let tables = vt::Tables { vdd: corner.vdd, pulldown: &extraction.pulldown, pullup: &extraction.pullup, gnd_clamp: &extraction.gnd_clamp, power_clamp: &extraction.power_clamp };
+        notes.extend(loadline_notes(&tables)?);
+    }
     Ok(FileSpec {
         file_name: format!("{}_{}.ibs", unit.buffer.short, corner.name),
         file_rev: "0.1".to_string(),
@@ -568,6 +572,34 @@ fn stage_spec(unit: &Unit, stage: &stage::StageModel) -> ModelSpec {
         waveforms: stage.waveforms.clone(),
         schedule: Vec::new(),
     }
+}
+
+// The load lines of the tables, for [Notes]
+fn loadline_notes(tables: &vt::Tables) -> Result<Vec<String>> {
+    let mut cases = Vec::new();
+    let mut findings = Vec::new();
+    for case in loadline::CASES {
+        let (solution, words) = loadline::tables_alone(tables, case)?;
+        cases.push(format!("{}: {words}", case.describe()));
+        if solution.multiple() {
+            findings.push(format!("Finding: {} has more than one operating point on these tables: {words}.", case.describe()));
+        }
+        for tangent in &solution.tangents {
+            findings.push(format!(
+                "Finding: {}: the tables come within {:.4} mA of the load line at {:.4} V without crossing it (iv tolerance {:.4} mA).",
+                case.describe(),
+                tangent.gap.abs() * 1e3,
+                tangent.at,
+                tangent.tolerance * 1e3
+            ));
+        }
+    }
+    let mut notes = vec![format!("Load lines against 50 ohm, solved on these tables segment by segment, with the clamps: {}.", cases.join("; "))];
+    if findings.is_empty() {
+        notes.push("No case has more than one operating point, and no row comes within the iv tolerance of its load line without crossing it. The load-line bench checks each point against the pad's own operating point.".to_string());
+    }
+    notes.extend(findings);
+    Ok(notes)
 }
 
 // The staged driver, for [Notes]

@@ -107,6 +107,37 @@ impl Dut {
             .collect()
     }
 
+    // Two copies across a load, the first high on node pad and the second low
+    // on node pad_b. They share every source that is the same in both states;
+    // the second has its own data source and its own open outputs.
+    pub fn pair_lines(&self) -> String {
+        let mut text = String::new();
+        let mut renamed: Vec<(String, String)> = vec![("pad".into(), "pad_b".into())];
+        for source in &self.sources {
+            text += &format!("{} {} 0 dc {}\n", source.name, source.node, source.high);
+            if source.high != source.low {
+                text += &format!("{}_b {}_b 0 dc {}\n", source.name, source.node, source.low);
+                renamed.push((source.node.clone(), format!("{}_b", source.node)));
+            }
+        }
+        let second: Vec<String> = self
+            .instance
+            .lines()
+            .map(|line| {
+                line.split(' ')
+                    .map(|word| match renamed.iter().find(|(from, _)| from == word) {
+                        Some((_, to)) => to.clone(),
+                        None if word.starts_with("open_") => format!("{word}_b"),
+                        None if word == "Xdut" => "Xdut_b".to_string(),
+                        None => word.to_string(),
+                    })
+                    .collect::<Vec<_>>()
+                    .join(" ")
+            })
+            .collect();
+        text + &self.instance + "\n" + &second.join("\n") + "\n"
+    }
+
     // Sources for an edge from one driven state to the other, with the data pin as a ramp.
     pub fn edge_lines(&self, to: State, t_in: f64, edge: f64) -> Result<String> {
         let data = self.data_source.as_ref().ok_or_else(|| anyhow::anyhow!("an input buffer has no edge"))?;
@@ -156,6 +187,17 @@ mod tests {
         assert_eq!(dut.data_source.as_deref(), Some("v_out"));
         assert!(dut.source_lines(State::Z).contains("v_oe_n n_oe_n 0 dc 1.8\n"));
         assert_eq!(dut.alter_lines(State::Low), "alter v_oe_n dc = 0\nalter v_out dc = 0\n");
+    }
+
+    // The second copy drives low on pad_b with its own data source and outputs
+    #[test]
+    fn pair_of_copies() {
+        let dut = Dut::from_buffer(&buffer(), &ports(), &typ()).unwrap();
+        let text = dut.pair_lines();
+        assert!(text.contains("v_out n_out 0 dc 1.8\nv_out_b n_out_b 0 dc 0\n"), "{text}");
+        assert!(text.contains("v_oe_n n_oe_n 0 dc 0\n") && !text.contains("v_oe_n_b"), "{text}");
+        assert!(text.ends_with("Xdut_b n_dm_2 open_tie_lo_b n_oe_n n_out_b pad_b open_tie_lo_b n_vddio n_enable_h\n+ n_vssio n_vssio open_amuxbus_a_b top\n"), "{text}");
+        assert!(text.contains("Xdut n_dm_2 open_tie_lo n_oe_n n_out pad open_tie_lo"));
     }
 
     #[test]

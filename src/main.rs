@@ -67,6 +67,11 @@ enum Command {
         #[arg(long, default_value_t = 2)]
         jobs: usize,
     },
+    /// Solve each model's tables against 50 ohm: every operating point of each case, and the near-tangent rows
+    Loadline {
+        #[arg(required = true)]
+        files: Vec<PathBuf>,
+    },
     /// Read an .ibs file, check that it writes back to the same bytes, and list its tables
     Parse { file: PathBuf },
     /// Write the behavioural buffer of an IBIS model as a SPICE subcircuit
@@ -120,7 +125,7 @@ fn print_figures(figures: &[verify::iv::Figure]) {
     }
 }
 
-const BENCHES: [&str; 5] = ["iv", "agreement", "ccomp", "ramp", "playback"];
+const BENCHES: [&str; 6] = ["iv", "agreement", "ccomp", "ramp", "playback", "loadline"];
 
 fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     match name {
@@ -129,6 +134,7 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
         "ccomp" => print_figures(&verify::ccomp::bench(setting)?),
         "ramp" => print_figures(&verify::ramp::bench(setting)?),
         "playback" => print_figures(&verify::playback::bench(setting, &[verify::playback::load("gate")?], false, false)?),
+        "loadline" => print_figures(&verify::loadline::bench(setting)?),
         other => bail!("there is no bench {other}; the benches are: {}", BENCHES.join(", ")),
     }
     Ok(())
@@ -229,6 +235,20 @@ fn run(cli: Cli) -> Result<()> {
             match output {
                 Some(path) => std::fs::write(&path, text).with_context(|| format!("writing {}", path.display()))?,
                 None => print!("{text}"),
+            }
+        }
+        Command::Loadline { files } => {
+            for file in files {
+                let parsed = ibis::read(&file)?;
+                let model = parsed.pin_model()?;
+                println!("{}: model {}", file.display(), model.name);
+                for case in anvil::loadline::CASES {
+                    let (solution, pads) = anvil::loadline::tables_alone(&anvil::loadline::tables_of(&model), case)?;
+                    println!("  {:<42} {}", case.describe(), pads);
+                    for tangent in &solution.tangents {
+                        println!("  {:<42} near-tangent at {:.4} V, gap {:.4} mA (tolerance {:.4} mA)", "", tangent.at, tangent.gap * 1e3, tangent.tolerance * 1e3);
+                    }
+                }
             }
         }
         Command::Parse { file } => {

@@ -60,3 +60,17 @@ fn subckt_goes_to_stdout() {
     assert!(text.contains("\n.subckt linear_typ pad in vdd vss\nBlevel level 0 V = v(in,vss) > 0.9 ? 1 : 0\n"), "{text}");
     assert!(text.ends_with("\n.ends linear_typ\n"));
 }
+
+#[test]
+fn loadline_of_a_missing_or_garbled_file_fails() {
+    refused(&["loadline", "tests/cases/loadline/no_such_file.ibs"], "reading tests/cases/loadline/no_such_file.ibs");
+    refused(&["loadline", "tests/cases/subckt/garbled.ibs"], "garbled.ibs: line 4");
+}
+
+#[test]
+fn loadline_lists_the_three_crossings() {
+    let output = anvil(&["loadline", "tests/cases/loadline/s_shape.ibs"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.contains("driven low into 50 ohm to VDD"), "{text}");
+}

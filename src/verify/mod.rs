@@ -5,6 +5,7 @@
 pub mod agreement;
 pub mod ccomp;
 pub mod iv;
+pub mod loadline;
 pub mod playback;
 pub mod ramp;
 

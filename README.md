@@ -120,8 +120,23 @@ each stage by its meter at the same points. Beside it run the agreement bench
 methods), the ramp bench, which simulates each [Ramp] edge afresh with a
 10 ps step and `.measure`, and fails when a V-t table lasts longer than half
 the period, starts after leaving its initial level or ends more than 2 % from
-a fresh DC level, and the playback bench, which fails when the corners' files
-of a buffer state two different D. The buffers and their pin connections are
+a fresh DC level, the playback bench, which fails when the corners' files
+of a buffer state two different D, and the load-line bench.
+
+The load-line check solves the tables of each driven state, with the clamps,
+against 50 ohm to GND and to VDD, and two copies of the buffer, one high and
+one low, across 50 ohm. The tables are piecewise linear, so each segment is
+solved exactly and every operating point is listed; a load line that runs
+along a segment is reported as that stretch. A row where the gap between the
+tables and the load line has a local minimum within the iv tolerance, without
+changing sign, is a near-tangent: the bench simulates nine fresh DC points of
+the pad across the two intervals around it, and a fresh crossing that lies
+farther from every table crossing than the tolerance over the gap's slope is
+a hidden operating point. Each operating point is then compared with a DC
+operating point of the transistor pad with the same load, started from the
+tables' point, in current at the pad's voltage against the iv tolerance. The
+characteriser writes the tables' operating points into [Notes], and a case
+with more than one is a finding there, never a reason to withhold a model. The buffers and their pin connections are
 described in `buffers/`, and the corners are read from the locked limits file
 `signoff/anvil.limits.toml`.
 
@@ -163,10 +178,11 @@ The commands of `anvil` are given in the following table.
 |---|---|
 | `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
-| `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp` or `playback`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
+| `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp`, `playback` or `loadline`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`, `--bench`) |
 | `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`) |
+| `anvil loadline FILE...` | solves each file's [Pin] model against 50 ohm segment by segment: driven high and low into 50 ohm to GND and to VDD, and two copies, one high and one low, across 50 ohm; lists every operating point and every near-tangent row |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
