@@ -19,7 +19,7 @@ P2 came from a probe of the landed tool, in which copies of
 ``samples/gpiov2_typ.ibs`` were edited and read with ``anvil parse``, and
 selections were given names that do not exist. Findings V1 to V4 were found while building
 the V-t waveforms, by the runs and tests named in the last column. Findings
-B1 to B8 were found while building the playback bench and the staged driver
+B1 to B9 were found while building the playback bench and the staged driver
 model, by the runs and tests named in the last column; the playback study
 (``doc/playback_study.rst``) gives the runs in full.
 
@@ -235,7 +235,8 @@ part's pending row in ``signoff/pending``.
        typ, measured), so the fault alone would add about 45 CPU-minutes.
      - moderate
      - The step is set for 1 ms, and the characteriser refuses a ramp
-       sampled more coarsely than 2 mV.
+       sampled more coarsely than its sample step (2 mV then, 10 mV since
+       finding B9).
      - ``tests/ramp.rs`` ``ramp_reads_both_end_rows`` (largest step);
        ``ramp::tests::span_and_step``; the fault's cost in CI.
    * - D5
@@ -357,4 +358,24 @@ part's pending row in ``signoff/pending``.
        playback bench plays. ``anvil playback --plain`` plays back the
        top-level model alone and reports its figures.
      - Listed as ``ibis:playback:top_level_tables`` in ``signoff/pending``.
+   * - B9
+     - On this session's machine CI used 6148 s of ngspice time to
+       characterise and 6578 s under signoff (run "ci16"), 212 CPU-minutes
+       against the budget of 100, and ended after 88 minutes on 8 cores.
+       The same V-t deck took 85 s alone here against 48 s in run "ci6".
+     - serious
+     - The slow ramps sample every 10 mV (a step of 0.97 us at typ), which
+       architecture section 12 names as the first saving: one 2 ms ramp took
+       117 s against 370 s (run "ramp1us", side by side). Proven at every
+       corner against run "ci16": findings at the table rows 0 at both,
+       iv_unseen 0.414, 0.249, 0.469 against 0.402, 0.254, 0.471, DC
+       operating points within 7 %, rounds 4, 3, 4 against 5, 3, 4. The
+       10 mV ramp brackets the receiver's switching at Vinh at typ (1.9108
+       to 1.9118 V), which the 2 mV ramp did not here and did at min before
+       this work, and moves Vinl at min by 8.5 mV. The budget is still
+       missed; the fixed sample and release run of section 12 come with the
+       second I/O pad.
+     - Run "ramp1us" (characterisation and ``anvil verify --bench iv`` at
+       every corner); CI's stage and ngspice times; listed as
+       ``ibis:budget:ci_time`` in ``signoff/pending``.
 
