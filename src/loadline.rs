@@ -281,7 +281,7 @@ pub fn tables_alone(tables: &Tables, case: Case) -> Result<(Solution, String)> {
             } else {
                 let mut parts: Vec<String> = Vec::new();
                 for &pad in &solution.points {
-                    parts.push(format!("{pad:.4} V, {:.4} mA", load.current(pad) * 1e3));
+                    parts.push(format!("{pad:.4} V, {} mA", milliamperes(load.current(pad))));
                 }
                 parts.extend(solution.along.iter().map(|(from, to)| format!("along the table from {from:.4} V to {to:.4} V")));
                 parts.join("; ")
@@ -294,13 +294,19 @@ pub fn tables_alone(tables: &Tables, case: Case) -> Result<(Solution, String)> {
             let found = pair(&high, &low, R_LOAD)?;
             let mut parts = Vec::new();
             for &b in &found.solution.points {
-                parts.push(format!("high pad {:.4} V, low pad {b:.4} V, {:.4} mA", pair_high_pad(&low, R_LOAD, b)?, low.at(b)? * 1e3));
+                parts.push(format!("high pad {:.4} V, low pad {b:.4} V, {} mA", pair_high_pad(&low, R_LOAD, b)?, milliamperes(low.at(b)?)));
             }
             parts.extend(found.solution.along.iter().map(|(from, to)| format!("along the tables for the low pad from {from:.4} V to {to:.4} V")));
             let words = if parts.is_empty() { describe(&found.solution) } else { parts.join("; ") };
             Ok((found.solution, words))
         }
     }
+}
+
+// A current in mA to 0.1 uA, without a sign on a zero
+fn milliamperes(amperes: f64) -> String {
+    let text = format!("{:.4}", amperes * 1e3);
+    if text.trim_start_matches('-').chars().all(|c| c == '0' || c == '.') { text.trim_start_matches('-').to_string() } else { text }
 }
 
 // abs(I_tables(V) - I_load(V)) / max(5 % of abs(I_load(V)), 0.2 mA) at the
@@ -407,6 +413,13 @@ mod tests {
     }
 
     // Unequal, at the limit and past it
+    #[test]
+    fn zero_current_has_no_sign() {
+        assert_eq!(milliamperes(-1e-12), "0.0000");
+        assert_eq!(milliamperes(-30.27391e-3), "-30.2739");
+        assert_eq!(milliamperes(51.43e-3), "51.4300");
+    }
+
     #[test]
     fn match_ratio_at_the_limit() {
         assert!((match_ratio(20e-3 + 1e-3, 20e-3) - 1.0).abs() < 1e-9);
