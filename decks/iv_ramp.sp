@@ -11,7 +11,7 @@
 
 * The pad ramps from 2 % of the range below -VDD to 2 % above 2 VDD in
 * ramp_half and back in another ramp_half, so that every table voltage is a
-* true crossing. The step limit gives a sample every 10 mV at 1 ms.
+* true crossing. The step limit gives a sample every 2 mV at 1 ms.
 .param ramp_half = 1m
 Vpad padsrc 0 pwl(0 {{low}} {ramp_half} {{high}} {2 * ramp_half} {{low}})
 Vmeas padsrc pad dc 0

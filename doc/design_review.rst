@@ -64,8 +64,11 @@ part's pending row in ``signoff/pending``.
      - Swapped rising and falling data can pass the t50 check.
      - serious
      - Playback starts from the settled level and measures t50 in its
-       expected direction. Comes with the playback bench.
-     - Not built yet (pending ``ibis:bench:playback``).
+       expected direction; a waveform that never crosses is measured at the
+       window's end.
+     - ``tests/playback.rs``; ``tests/subckt.rs`` (the swapped model jumps
+       the wrong way); the planted swap caught by playback_crossing at 19.87
+       to 19.93 in run "ci16".
    * - R5
      - A driven analog inout loads the pad through 150 ohm or less.
      - serious
@@ -79,7 +82,7 @@ part's pending row in ``signoff/pending``.
        stops.
      - moderate
      - The fault targets gpiov2's ``com_pddrvr_unit_2_5`` (0.6 to 1.2 um).
-     - Not built yet (pending ``ibis:fault:driver_length_doubled``).
+     - The planted fault caught by iv_unseen at 15.0 to 20.2 in run "ci16".
    * - R7
      - A clean clamp knee at -40 C (nVt about 24 mV) needed 7 rounds of
        halving, so [GND Clamp] was lost at max.
@@ -93,8 +96,8 @@ part's pending row in ``signoff/pending``.
    * - R8
      - The playback bound counted the copied shift D.
      - moderate
-     - Bound on t50_pad - t_trigger. Comes with the playback bench.
-     - Not built yet (pending ``ibis:bench:playback``).
+     - Bound on t50_pad - t_trigger (finding B7).
+     - ``verify::playback::tests`` ``bound_counts_from_the_trigger``.
    * - R9
      - The input-only model was never played back.
      - moderate
@@ -235,8 +238,7 @@ part's pending row in ``signoff/pending``.
        typ, measured), so the fault alone would add about 45 CPU-minutes.
      - moderate
      - The step is set for 1 ms, and the characteriser refuses a ramp
-       sampled more coarsely than its sample step (2 mV then, 10 mV since
-       finding B9).
+       sampled more coarsely than 2 mV.
      - ``tests/ramp.rs`` ``ramp_reads_both_end_rows`` (largest step);
        ``ramp::tests::span_and_step``; the fault's cost in CI.
    * - D5
@@ -361,21 +363,21 @@ part's pending row in ``signoff/pending``.
    * - B9
      - On this session's machine CI used 6148 s of ngspice time to
        characterise and 6578 s under signoff (run "ci16"), 212 CPU-minutes
-       against the budget of 100, and ended after 88 minutes on 8 cores.
-       The same V-t deck took 85 s alone here against 48 s in run "ci6".
+       against the budget of 100, and ended after 88 minutes on 8 cores; the
+       length fault's three iv benches alone took 44 minutes. The same V-t
+       deck took 85 s alone here against 48 s in run "ci6".
      - serious
-     - The slow ramps sample every 10 mV (a step of 0.97 us at typ), which
-       architecture section 12 names as the first saving: one 2 ms ramp took
-       117 s against 370 s (run "ramp1us", side by side). Proven at every
-       corner against run "ci16": findings at the table rows 0 at both,
-       iv_unseen 0.414, 0.249, 0.469 against 0.402, 0.254, 0.471, DC
-       operating points within 7 %, rounds 4, 3, 4 against 5, 3, 4. The
-       10 mV ramp brackets the receiver's switching at Vinh at typ (1.9108
-       to 1.9118 V), which the 2 mV ramp did not here and did at min before
-       this work, and moves Vinl at min by 8.5 mV. The budget is still
-       missed; the fixed sample and release run of section 12 come with the
-       second I/O pad.
-     - Run "ramp1us" (characterisation and ``anvil verify --bench iv`` at
-       every corner); CI's stage and ngspice times; listed as
+     - The 10 mV ramp step (0.97 us at typ), the first saving of
+       architecture section 12, was tried and not taken. It cut one 2 ms
+       ramp from 370 s to 117 s (run "ramp1us", side by side), and at every
+       corner kept the findings at the table rows (0), iv_unseen (0.414,
+       0.249, 0.469 against 0.402, 0.254, 0.471 in run "ci16") and the
+       guidance (DC operating points within 7 %, rounds 4, 3, 4 against 5,
+       3, 4). It failed the Schmitt-trigger check of Vinh and Vinl, which
+       read Vinh 1.3948 V against 1.4 V, past its 5 mV (run "ci17", tests
+       stage), moved Vinl at min by 8.5 mV, and bracketed a departure at Vinh
+       at typ that the 2 mV ramp did not. The ramps stay at 2 mV. The budget
+       is missed; the fixed sample and release run of section 12 come with
+       the second I/O pad.
+     - ``tests/ramp.rs`` ``schmitt_trigger_thresholds``; listed as
        ``ibis:budget:ci_time`` in ``signoff/pending``.
-

@@ -323,4 +323,18 @@ strong_slow [Pulldown]) and 0.25 at min.
 5 Cost
 ======
 
-COST_TEXT
+The staged model adds no simulation run to the characterisation: the meters
+are read in the same DC, AC and waveform runs, and each stage's curves take
+their points in the same DC runs (5 rounds at typ against 3 before, 177
+operating points against 167). The playback bench simulates the transistor
+pad twice per corner, 84 to 130 s each on this machine, and the behavioural
+buffer twice, 3 to 6 s each.
+
+The clean-clone CI run "ci16" (commit 26542e4) passed with SIGNOFF PASS and
+the three planted faults of this work caught on value: one stage's V-t table
+shifted by 1 ns at 6.89 to 16.76, rising and falling swapped at 19.87 to
+19.93, and the pull-down unit's length doubled by iv_unseen at 15.0 to 20.2.
+It took 88 minutes on 8 cores and 212 CPU-minutes of ngspice time, of which
+the length fault's three iv benches took 44 minutes. The 10 mV ramp step was
+tried and not taken (design review B9), and the budget that is missed stands
+in ``signoff/pending``.

@@ -13,7 +13,7 @@ use crate::spice::Job;
 use crate::surrogate::{self, interp_linear, Guide};
 
 pub const MARGIN: f64 = 0.02;
-pub const SAMPLE_STEP: f64 = 10e-3;
+pub const SAMPLE_STEP: f64 = 2e-3;
 pub const DESIGN_HALF: f64 = 1e-3;
 pub const GUARD_UA: f64 = 2.0;
 
@@ -38,7 +38,7 @@ pub fn span(vdd: f64) -> Span {
     Span { first, last, low: first - margin, high: last + margin }
 }
 
-// Time step for a sample every 10 mV at the deck's 1 ms, three digits, rounded down
+// Time step for a sample every 2 mV at the deck's 1 ms, three digits, rounded down
 pub fn step(vdd: f64) -> f64 {
     let range = span(vdd);
     let exact = SAMPLE_STEP * DESIGN_HALF / (range.high - range.low);
@@ -412,7 +412,7 @@ mod tests {
         let range = span(3.3);
         assert!((range.low + 3.3 + 0.198).abs() < 1e-12 && (range.high - 6.6 - 0.198).abs() < 1e-12);
         let step = step(3.3);
-        assert!(step <= 10e-3 * 1e-3 / 10.296 && step > 0.99 * 10e-3 * 1e-3 / 10.296, "{step}");
+        assert!(step <= 2e-3 * 1e-3 / 10.296 && step > 0.99 * 2e-3 * 1e-3 / 10.296, "{step}");
     }
 
     #[test]

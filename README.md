@@ -29,7 +29,7 @@ raw data is kept with it.
 
 Every curve is extracted two ways. A slow ramp of the pad, from 2 % below
 -VDD to 2 % above 2 VDD in 1 ms and back in 1 ms, sampled at least every
-10 mV, is run first, one run per state. It places round 0 of the DC points
+2 mV, is run first, one run per state. It places round 0 of the DC points
 where its curvature needs them, guides later points, and is compared with the
 DC tables. The DC points alone give the table values. Each DC point is an
 independent operating point of one sweep through the chosen voltages, and each
