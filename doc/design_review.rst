@@ -21,7 +21,9 @@ selections were given names that do not exist. Findings V1 to V4 were found whil
 the V-t waveforms, by the runs and tests named in the last column. Findings
 B1 to B9 were found while building the playback bench and the staged driver
 model, by the runs and tests named in the last column; the playback study
-(``doc/playback_study.rst``) gives the runs in full.
+(``doc/playback_study.rst``) gives the runs in full. Findings R17 and R19
+are those of the review of the changes after the first landing, section 3,
+that bear on the load-line check; they were built with it.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -381,3 +383,31 @@ part's pending row in ``signoff/pending``.
        the second I/O pad.
      - ``tests/ramp.rs`` ``schmitt_trigger_thresholds``; listed as
        ``ibis:budget:ci_time`` in ``signoff/pending``.
+   * - R17
+     - A near-tangent rule that flags any segment within tolerance of the
+       load line flags the row next to an ordinary crossing, and fresh
+       points there count the same crossing twice.
+     - serious
+     - Only a row where the gap has a local minimum in size without a sign
+       change is a near-tangent; a fresh crossing within the tolerance over
+       the gap's slope of a table crossing is that crossing.
+     - ``loadline::tests`` ``near_tangent_is_reported_with_its_gap`` (a
+       near-tangent at 0.1 mA and one at 1.0001 mA, just past 1 mA),
+       ``ordinary_crossing_near_a_row`` (a crossing 0.05 mA from a row
+       counts once, no near-tangent), ``crossing_at_a_row_counts_once``;
+       ``verify::loadline::tests``
+       ``same_point_within_tolerance_over_slope`` (0.099 V and 0.101 V from
+       a crossing at 0.1 V allowed). The gap arrays are written in the
+       tests, not kept as files in ``tests/cases``.
+   * - R19
+     - An operating voltage bounded by 5 % or 10 mV is tighter than the iv
+       tolerance at the low level, so a table that passes iv_unseen fails
+       the load line.
+     - moderate
+     - The operating point is judged in current, at the pad's operating
+       voltage, against the iv tolerance: loadline_match is the current
+       difference over the iv tolerance.
+     - ``loadline::tests`` ``match_ratio_at_the_limit`` (at 1.0 and just
+       past it, at 20 mA and at 1 mA); ``tests/loadline.rs``
+       ``weak_tables_miss_by_hand`` (tables at 0.9 times the driver's
+       current, ratio 2.0).

@@ -132,16 +132,16 @@ fn weak_tables_miss_by_hand() {
 }
 
 // gpiov2 at typ (a copy of the sample that anvil characterize wrote), driven
-// low into 50 ohm to VDD. [Pulldown] rows (0.6985 V, 50.1390 mA) and
-// (0.8411 V, 56.2854 mA) give 43.1024 mA/V and 20.0320 mA at 0 V; the load
-// gives 66 mA - 20 mA/V V; the clamps carry pA there. So
-// V = (66 - 20.0320) / 63.1024 = 0.728467 V and I = 51.4307 mA.
+// low into 50 ohm to VDD. [Pulldown] rows (0.6133 V, 45.7955 mA) and
+// (0.7425 V, 52.1727 mA) give 49.3591 mA/V and 15.5235 mA at 0 V; the load
+// gives 66 mA - 20 mA/V V; the clamps carry about 0.1 nA there. So
+// V = (66 - 15.5235) / 69.3591 = 0.727755 V and I = 51.4449 mA.
 #[test]
 fn operating_point_at_typ_against_two_rows_by_hand() {
     let model = ibis::read(&root().join("tests/cases/loadline/gpiov2_typ.ibs")).unwrap().pin_model().unwrap();
     let curve = Curve::of_model(&model, State::Low).unwrap();
     let solution = loadline::single(&curve, Load { resistance: 50.0, voltage: 3.3 }).unwrap();
     assert_eq!(solution.points.len(), 1, "{solution:?}");
-    assert!((solution.points[0] - 0.7284672).abs() < 1e-6, "{:?}", solution.points);
-    assert!(((3.3 - solution.points[0]) / 50.0 - 51.43066e-3).abs() < 1e-7);
+    assert!((solution.points[0] - 0.727755).abs() < 1e-6, "{:?}", solution.points);
+    assert!(((3.3 - solution.points[0]) / 50.0 - 51.4449e-3).abs() < 1e-7);
 }
