@@ -243,13 +243,18 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         let dut = setting.dut(buffer)?;
         for case in CASES {
             let judged = setting.runner.install(|| judge_case(&context, &dut, model, case)).with_context(|| format!("{} {}", context.label, case.describe()))?;
+            let tangents = if judged.solution.tangents.is_empty() {
+                String::from("none")
+            } else {
+                judged.solution.tangents.iter().map(|tangent| format!("{:.4} V gap {:.3} mA", tangent.at, tangent.gap * 1e3)).collect::<Vec<_>>().join(", ")
+            };
             eprintln!(
                 "[loadline] {} {}: tables {}, fresh {}, near-tangents {}",
                 context.label,
                 case.describe(),
                 loadline::describe(&judged.solution),
                 judged.fresh_count(),
-                judged.solution.tangents.iter().map(|tangent| format!("{:.4} V gap {:.3} mA", tangent.at, tangent.gap * 1e3)).collect::<Vec<_>>().join(", ")
+                tangents
             );
             let name = format!("{}_{}", buffer.short, case.name());
             for (figure, value) in [
