@@ -37,7 +37,7 @@ pub fn expand(deck: &str, kit_root: &Path, depth: usize) -> Result<String> {
     Ok(text)
 }
 
-fn include_target(line: &str) -> Option<String> {
+pub fn include_target(line: &str) -> Option<String> {
     include_parts(line).map(|(path, _)| path)
 }
 

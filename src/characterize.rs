@@ -101,8 +101,14 @@ struct Prepared {
     // Declared corners of the chosen I/O buffers that were not chosen: their
     // waveforms share the common shift
     others: Vec<Unit>,
-    netlist: PathBuf,
-    edits: Vec<String>,
+    netlists: Vec<netlist::CellNetlist>,
+}
+
+impl Prepared {
+    fn netlist(&self, cell: &str) -> &netlist::CellNetlist {
+        // prepare() wrote one for the cell of every unit
+        self.netlists.iter().find(|written| written.cell == cell).expect("a prepared netlist for every chosen cell")
+    }
 }
 
 fn prepare(options: &Options) -> Result<Prepared> {
@@ -121,20 +127,29 @@ fn prepare(options: &Options) -> Result<Prepared> {
         }
     }
 
-    let edits = netlist::prepare(root, &kit.io_netlist())?;
-    eprintln!("netlist: {} edits applied", edits.len());
-    let prepared = root.join(netlist::PREPARED);
-    let netlist_text = std::fs::read_to_string(&prepared)?;
+    let mut cells: Vec<String> = Vec::new();
+    for (buffer, _) in &chosen {
+        if !cells.contains(&buffer.cell) {
+            cells.push(buffer.cell.clone());
+        }
+    }
+    let netlists = netlist::prepare(root, &kit.io_netlist(), &cells)?;
+    let mut texts = Vec::new();
+    for written in &netlists {
+        eprintln!("netlist {}: {} edits applied", written.path.display(), written.edits.len());
+        texts.push((written.cell.clone(), std::fs::read_to_string(&written.path).with_context(|| format!("reading {}", written.path.display()))?));
+    }
 
     // units of work
     let unit = |(buffer, corner): (Buffer, Corner)| -> Result<Unit> {
-        let ports = netlist::ports(&netlist_text, &buffer.cell)?;
+        let text = &texts.iter().find(|(cell, _)| *cell == buffer.cell).expect("a prepared netlist for every chosen cell").1;
+        let ports = netlist::ports(text, &buffer.cell)?;
         let dut = Dut::from_buffer(&buffer, &ports, &corner)?;
         Ok(Unit { buffer, corner, dut })
     };
     let units = chosen.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
     let others = others.into_iter().map(unit).collect::<Result<Vec<Unit>>>()?;
-    Ok(Prepared { kit, units, others, netlist: prepared, edits })
+    Ok(Prepared { kit, units, others, netlists })
 }
 
 fn contexts<'a>(prepared: &Prepared, runner: &'a Runner, root: &Path) -> Vec<Context<'a>> {
@@ -146,7 +161,7 @@ fn unit_context<'a>(prepared: &Prepared, unit: &Unit, runner: &'a Runner, root: 
         runner,
         root: root.to_path_buf(),
         header: prepared.kit.header(&unit.corner),
-        netlist: include_line(&prepared.netlist),
+        netlist: include_line(&prepared.netlist(&unit.buffer.cell).path),
         label: format!("{}_{}{suffix}", unit.buffer.short, unit.corner.name),
     }
 }
@@ -303,7 +318,7 @@ pub fn run(options: &Options) -> Result<()> {
                     .with_context(|| format!("{}_{}: driver stages", unit.buffer.short, unit.corner.name))?;
             }
         }
-        report::write(root, result, &prepared.edits)?;
+        report::write(root, result, &prepared.netlist(&unit.buffer.cell).edits)?;
         let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
         if result.vt_miss.is_some() {
             let _ = std::fs::remove_file(&path);

@@ -22,7 +22,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Command {
-    /// Write build/netlist/sky130_fd_io.spice from the kit netlist and the edit list
+    /// Write build/netlist/CELL.spice for each declared cell from the kit netlist and the edit list
     Netlist {
         #[arg(long, default_value = kit::DEFAULT_KIT)]
         kit: String,
@@ -140,7 +140,18 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     Ok(())
 }
 
-// The kit's header and the prepared netlist at each chosen corner, for runs without signoff
+// The cells of the buffer descriptions, each once, in the descriptions' order
+fn declared_cells(root: &std::path::Path) -> Result<Vec<String>> {
+    let mut cells: Vec<String> = Vec::new();
+    for buffer in anvil::buffer::Buffer::load_all(root)? {
+        if !cells.contains(&buffer.cell) {
+            cells.push(buffer.cell);
+        }
+    }
+    Ok(cells)
+}
+
+// The kit's header and the prepared netlists at each chosen corner, for runs without signoff
 fn kit_settings(root: &std::path::Path, kit: &str, corners: &[String]) -> Result<Vec<(String, PathBuf, PathBuf, PathBuf)>> {
     let kit = Kit::open(kit)?;
     let all = kit::load_corners(root)?;
@@ -153,7 +164,8 @@ fn kit_settings(root: &std::path::Path, kit: &str, corners: &[String]) -> Result
         let header = folder.join("header.spice");
         std::fs::write(&header, kit.header(corner))?;
         let cells = folder.join("cells.spice");
-        std::fs::write(&cells, format!("{}\n", anvil::deck::include_line(&root.join(netlist::PREPARED))))?;
+        let lines: Vec<String> = declared_cells(root)?.iter().map(|cell| anvil::deck::include_line(&netlist::cell_netlist(root, cell))).collect();
+        std::fs::write(&cells, lines.join("\n") + "\n")?;
         settings.push((corner.name.clone(), header, cells, folder));
     }
     Ok(settings)
@@ -175,8 +187,11 @@ fn run(cli: Cli) -> Result<()> {
         Command::Netlist { kit } => {
             let root = project_root()?;
             let kit = Kit::open(&kit)?;
-            for line in netlist::prepare(&root, &kit.io_netlist())? {
-                eprintln!("edit {line}");
+            for written in netlist::prepare(&root, &kit.io_netlist(), &declared_cells(&root)?)? {
+                eprintln!("wrote {}", written.path.display());
+                for line in &written.edits {
+                    eprintln!("  edit {line}");
+                }
             }
         }
         Command::Characterize(selection) => characterize::run(&selection.options()?)?,

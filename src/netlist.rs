@@ -4,11 +4,24 @@
 
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
-use std::collections::BTreeMap;
-use std::path::Path;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
 
 pub const EDITS_FILE: &str = "kit/sky130_fd_io.edits.toml";
-pub const PREPARED: &str = "build/netlist/sky130_fd_io.spice";
+pub const NETLIST_DIR: &str = "build/netlist";
+
+// The prepared netlist of one cell
+pub fn cell_netlist(root: &Path, cell: &str) -> PathBuf {
+    root.join(NETLIST_DIR).join(format!("{cell}.spice"))
+}
+
+// What anvil netlist wrote for one cell, and the edits and meters inside it
+#[derive(Debug, Clone)]
+pub struct CellNetlist {
+    pub cell: String,
+    pub path: PathBuf,
+    pub edits: Vec<String>,
+}
 
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -227,31 +240,130 @@ pub fn describe(applied: &[Applied]) -> Vec<String> {
         .collect()
 }
 
-pub fn prepare(root: &Path, kit_netlist: &Path) -> Result<Vec<String>> {
+// Subcircuits and what they instantiate
+// Each .subckt as (name, first line, last line) and the subcircuits that its
+// X instances name, as the last word of the card that is no parameter.
+struct Subckt {
+    name: String,
+    first: usize,
+    last: usize,
+    children: Vec<String>,
+}
+
+fn subckts(lines: &[String]) -> Result<Vec<Subckt>> {
+    let mut found: Vec<Subckt> = Vec::new();
+    let mut open: Option<Subckt> = None;
+    for (first, last) in cards(lines) {
+        let words: Vec<&str> = lines[first..=last].iter().flat_map(|line| line.trim_start_matches('+').split_whitespace()).collect();
+        let head = words.first().map(|word| word.to_ascii_lowercase()).unwrap_or_default();
+        if head == ".subckt" {
+            let name = words.get(1).ok_or_else(|| anyhow!("line {}: .subckt without a name", first + 1))?;
+            if let Some(inner) = &open {
+                bail!("line {}: .subckt {name} opens inside .subckt {}", first + 1, inner.name);
+            }
+            open = Some(Subckt { name: name.to_string(), first, last, children: Vec::new() });
+        } else if head == ".ends" {
+            let mut done = open.take().ok_or_else(|| anyhow!("line {}: .ends outside any .subckt", first + 1))?;
+            done.last = last;
+            found.push(done);
+        } else if head.starts_with('x') {
+            if let Some(inner) = &mut open {
+                if let Some(child) = words.iter().rev().find(|word| !word.contains('=')) {
+                    inner.children.push(child.to_ascii_lowercase());
+                }
+            }
+        }
+    }
+    if let Some(inner) = open {
+        bail!(".subckt {} has no .ends", inner.name);
+    }
+    Ok(found)
+}
+
+// The names (lower case) of a cell's subcircuit and every subcircuit below it
+fn below(all: &[Subckt], cell: &str) -> Result<BTreeSet<String>> {
+    let known: BTreeMap<String, &Subckt> = all.iter().map(|subckt| (subckt.name.to_ascii_lowercase(), subckt)).collect();
+    let top = cell.to_ascii_lowercase();
+    if !known.contains_key(&top) {
+        bail!("the netlist has no .subckt {cell}");
+    }
+    let mut held = BTreeSet::new();
+    let mut waiting = vec![top];
+    while let Some(name) = waiting.pop() {
+        if let Some(subckt) = known.get(&name) {
+            if held.insert(name) {
+                waiting.extend(subckt.children.iter().cloned());
+            }
+        }
+    }
+    Ok(held)
+}
+
+// One cell's subcircuit and every subcircuit below it, in the netlist's
+// order, and nothing else. An instance of a name that the netlist does not
+// define is a device of the model library.
+pub fn extract(text: &str, cell: &str) -> Result<String> {
+    let lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let all = subckts(&lines)?;
+    let held = below(&all, cell)?;
+    let mut out = String::new();
+    for subckt in all.iter().filter(|subckt| held.contains(&subckt.name.to_ascii_lowercase())) {
+        for line in &lines[subckt.first..=subckt.last] {
+            out += line;
+            out.push('\n');
+        }
+    }
+    Ok(out)
+}
+
+// Writes build/netlist/CELL.spice for each cell from the kit netlist with
+// the edits and meters applied. An edit or meter in no subcircuit of any
+// cell is an error, as is one that matches no instance.
+pub fn prepare(root: &Path, kit_netlist: &Path, cells: &[String]) -> Result<Vec<CellNetlist>> {
     let edits_path = root.join(EDITS_FILE);
     let edits = parse_edits(&std::fs::read_to_string(&edits_path).with_context(|| format!("reading {}", edits_path.display()))?)
         .with_context(|| edits_path.display().to_string())?;
     let kit_text = std::fs::read_to_string(kit_netlist).with_context(|| format!("reading {}", kit_netlist.display()))?;
     let (text, applied) = apply(&kit_text, &edits.edits)?;
     let (text, placed) = place_meters(&text, &edits.meters)?;
-    let mut done = describe(&applied);
-    done.extend(placed.into_iter().map(|line| format!("meter {line}")));
-    let mut banner = String::from("* sky130_fd_io.spice: generated by anvil netlist from the kit netlist\n");
-    banner += &format!("* source {}\n", kit_netlist.display());
-    for line in &done {
-        banner += &format!("* edit {line}\n");
+    let lines: Vec<String> = text.lines().map(str::to_string).collect();
+    let all = subckts(&lines)?;
+    let mut held = Vec::new();
+    for cell in cells {
+        held.push(below(&all, cell).with_context(|| format!("cell {cell}"))?);
     }
-    let target = root.join(PREPARED);
-    std::fs::create_dir_all(target.parent().unwrap())?;
-    let fresh = banner + &text;
-    // Written aside and renamed, because characterisations of several
-    // corners side by side prepare the same file.
-    if std::fs::read_to_string(&target).ok().as_deref() != Some(fresh.as_str()) {
-        let aside = target.with_extension(format!("spice.{}", std::process::id()));
-        std::fs::write(&aside, fresh)?;
-        std::fs::rename(&aside, &target)?;
+    let inside = |subckt: &str| held.iter().map(|names| names.contains(&subckt.to_ascii_lowercase())).collect::<Vec<bool>>();
+    let mut done: Vec<(Vec<bool>, String)> = Vec::new();
+    for (edit, line) in applied.iter().zip(describe(&applied)) {
+        done.push((inside(&edit.subckt), line));
     }
-    Ok(done)
+    for (meter, line) in edits.meters.iter().zip(placed) {
+        done.push((inside(&meter.subckt), format!("meter {line}")));
+    }
+    if let Some((_, line)) = done.iter().find(|(within, _)| !within.contains(&true)) {
+        bail!("{}: {line} lies in no subcircuit of the declared cells ({})", edits_path.display(), cells.join(", "));
+    }
+    let mut written = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        let mine: Vec<String> = done.iter().filter(|(within, _)| within[index]).map(|(_, line)| line.clone()).collect();
+        let mut banner = format!("* {cell}.spice: generated by anvil netlist from the kit netlist, the cell and every subcircuit below it\n");
+        banner += &format!("* source {}\n", kit_netlist.display());
+        for line in &mine {
+            banner += &format!("* edit {line}\n");
+        }
+        let target = cell_netlist(root, cell);
+        std::fs::create_dir_all(target.parent().unwrap())?;
+        let fresh = banner + &extract(&text, cell)?;
+        // Written aside and renamed, because characterisations of several
+        // corners side by side prepare the same file.
+        if std::fs::read_to_string(&target).ok().as_deref() != Some(fresh.as_str()) {
+            let aside = target.with_extension(format!("spice.{}", std::process::id()));
+            std::fs::write(&aside, fresh)?;
+            std::fs::rename(&aside, &target)?;
+        }
+        written.push(CellNetlist { cell: cell.clone(), path: target, edits: mine });
+    }
+    Ok(written)
 }
 
 // Subcircuit ports
@@ -382,5 +494,70 @@ X1 PAD G1 0 0 nfet w=1
         assert!(parse_edits(&text("Vmeter_a", "")).is_err());
         let twice = text("Vmeter_a", "to read the current") + &text("VMETER_A", "to read it again");
         assert!(parse_edits(&twice).unwrap_err().to_string().contains("named twice"));
+    }
+
+    // Two cells that share one subcircuit; cell_b's own child sits between
+    // them in the file, and nfet is a device of the model library.
+    const HIERARCHY: &str = "\
+* kit netlist
+.SUBCKT shared A B
+X1 A B 0 0 nfet w=1
+.ENDS shared
+.SUBCKT only_b A
+Xs A 0
++ shared m=2
+.ENDS only_b
+.SUBCKT cell_a A B
+Xs A B shared
+.ENDS cell_a
+.SUBCKT cell_b A
+Xo A only_b
+.ENDS cell_b
+";
+
+    #[test]
+    fn cell_netlist_holds_its_subcircuits_in_order() {
+        assert_eq!(extract(HIERARCHY, "cell_a").unwrap(), ".SUBCKT shared A B\nX1 A B 0 0 nfet w=1\n.ENDS shared\n.SUBCKT cell_a A B\nXs A B shared\n.ENDS cell_a\n");
+        let b = extract(HIERARCHY, "CELL_B").unwrap();
+        assert!(b.starts_with(".SUBCKT shared A B\n") && b.contains(".SUBCKT only_b A\nXs A 0\n+ shared m=2\n.ENDS only_b\n.SUBCKT cell_b"), "{b}");
+        assert!(!b.contains("cell_a") && !b.contains("kit netlist"), "{b}");
+    }
+
+    #[test]
+    fn cell_netlist_of_a_missing_or_broken_netlist_fails() {
+        assert!(extract(HIERARCHY, "nokit_cell").unwrap_err().to_string().contains("no .subckt nokit_cell"));
+        assert!(extract(".SUBCKT cell_a A\nX1 A nfet\n", "cell_a").unwrap_err().to_string().contains("has no .ends"));
+        assert!(extract(".SUBCKT cell_a A\n.SUBCKT cell_b A\n.ENDS cell_b\n.ENDS cell_a\n", "cell_a").unwrap_err().to_string().contains("opens inside"));
+        assert!(extract(".ENDS cell_a\n", "cell_a").unwrap_err().to_string().contains("outside any .subckt"));
+    }
+
+    fn project(name: &str, edits: &str) -> PathBuf {
+        let root = std::env::temp_dir().join(format!("anvil-netlist-test-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(root.join("kit")).unwrap();
+        std::fs::write(root.join(EDITS_FILE), edits).unwrap();
+        std::fs::write(root.join("kit/kit.spice"), HIERARCHY).unwrap();
+        root
+    }
+
+    #[test]
+    fn each_cell_gets_its_own_file_with_its_own_edits() {
+        let root = project("split", "[[edit]]\nsubckt = \"only_b\"\ninstance = \"Xs\"\nset = { m = \"3\" }\nreason = \"a test of the split\"\n");
+        let written = prepare(&root, &root.join("kit/kit.spice"), &["cell_a".into(), "cell_b".into()]).unwrap();
+        assert_eq!(written.iter().map(|cell| cell.path.clone()).collect::<Vec<_>>(), vec![cell_netlist(&root, "cell_a"), cell_netlist(&root, "cell_b")]);
+        assert!(written[0].edits.is_empty() && written[1].edits.len() == 1, "{written:?}");
+        let b = std::fs::read_to_string(cell_netlist(&root, "cell_b")).unwrap();
+        assert!(b.contains("* edit only_b/Xs: m 2 -> 3") && b.contains("+ shared m=3"), "{b}");
+        assert!(!std::fs::read_to_string(cell_netlist(&root, "cell_a")).unwrap().contains("only_b"));
+        std::fs::remove_dir_all(root).unwrap();
+    }
+
+    #[test]
+    fn edit_outside_the_declared_cells_fails() {
+        let root = project("outside", "[[edit]]\nsubckt = \"only_b\"\ninstance = \"Xs\"\nset = { m = \"3\" }\nreason = \"a test of the split\"\n");
+        let error = prepare(&root, &root.join("kit/kit.spice"), &["cell_a".into()]).unwrap_err().to_string();
+        assert!(error.contains("only_b/Xs") && error.contains("lies in no subcircuit of the declared cells (cell_a)"), "{error}");
+        let error = prepare(&root, &root.join("kit/kit.spice"), &["nokit_cell".into()]).unwrap_err();
+        assert!(format!("{error:#}").contains("no .subckt nokit_cell"), "{error:#}");
+        std::fs::remove_dir_all(root).unwrap();
     }
 }

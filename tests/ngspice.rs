@@ -119,9 +119,37 @@ fn prepared_netlist(folder: &Path) -> PathBuf {
     let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
     let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
     let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
-    let path = folder.join("sky130_fd_io.spice");
-    std::fs::write(&path, text).unwrap();
+    let path = folder.join("sky130_fd_io__top_gpiov2.spice");
+    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_gpiov2").unwrap()).unwrap();
     path
+}
+
+// The cell's own netlist defines every subcircuit that its instances name,
+// other than the model library's devices, and no other cell's top level
+#[test]
+fn gpiov2_netlist_is_whole_and_holds_no_other_top_cell() {
+    let folder = scratch("cell_netlist");
+    let text = std::fs::read_to_string(prepared_netlist(&folder)).unwrap();
+    let mut defined = Vec::new();
+    let mut named = Vec::new();
+    let mut card = String::new();
+    for line in text.lines().chain(std::iter::once("*")) {
+        if let Some(rest) = line.strip_prefix('+') {
+            card += rest;
+            continue;
+        }
+        let words: Vec<String> = card.split_whitespace().map(str::to_ascii_lowercase).collect();
+        match words.first().map(String::as_str) {
+            Some(".subckt") => defined.push(words[1].clone()),
+            Some(head) if head.starts_with('x') => named.push(words.iter().rev().find(|word| !word.contains('=')).unwrap().clone()),
+            _ => {}
+        }
+        card = line.to_string();
+    }
+    assert!(defined.contains(&"sky130_fd_io__top_gpiov2".to_string()));
+    assert!(!defined.iter().any(|name| name.starts_with("sky130_fd_io__top_") && name != "sky130_fd_io__top_gpiov2"), "{defined:?}");
+    let missing: Vec<&String> = named.iter().filter(|name| !defined.contains(name) && !name.starts_with("sky130_fd_pr__")).collect();
+    assert!(missing.is_empty(), "{missing:?}");
 }
 
 // Spelled out here, apart from the shared deck code, so that a sign slip in the

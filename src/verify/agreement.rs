@@ -38,7 +38,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
     let mut currents = Vec::new();
     let mut counts = Vec::new();
     for (buffer, model) in &models {
-        let context = setting.context(&buffer.short);
+        let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         let probe = buffer.receiver_probe(&setting.corner)?;
         let (runs, simulated) = setting.runner.install(|| ramp::run_states(&context, &dut, vdd, buffer.is_io(), probe.as_ref()))?;

@@ -38,7 +38,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
     let mut figures = Vec::new();
     let mut differences = Vec::new();
     for (buffer, model) in &models {
-        let context = setting.context(&buffer.short);
+        let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         eprintln!("[ccomp] {} at {}", buffer.short, setting.corner.name);
         let (ac, charge) = setting

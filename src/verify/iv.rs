@@ -196,7 +196,7 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
         }
         voltages.sort_by(f64::total_cmp);
         voltages.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
-        let context = setting.context(&buffer.short);
+        let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         eprintln!("[iv] {} at {}: {} fresh voltages, {} stages", buffer.short, setting.corner.name, voltages.len(), stages.len());
         let curves = iv::stage_curves(&buffer.stage);

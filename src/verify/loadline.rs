@@ -239,7 +239,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             eprintln!("[loadline] {} at {} is an input model; it has no driver pair", buffer.short, setting.corner.name);
             continue;
         }
-        let context = setting.context(&buffer.short);
+        let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         for case in CASES {
             let judged = setting.runner.install(|| judge_case(&context, &dut, model, case)).with_context(|| format!("{} {}", context.label, case.describe()))?;

@@ -20,6 +20,8 @@ use crate::kit::{self, Corner};
 use crate::spice::Runner;
 
 // What a bench is given: under signoff, its header and netlist; alone, the kit's.
+// The netlist file includes one prepared netlist per cell, and each deck
+// includes only the one that holds its buffer's cell.
 pub struct Setting {
     pub root: PathBuf,
     pub corner: Corner,
@@ -27,7 +29,7 @@ pub struct Setting {
     pub netlist: PathBuf,
     pub folder: PathBuf,
     pub runner: Runner,
-    netlist_text: String,
+    cells: Vec<(PathBuf, String)>,
 }
 
 impl Setting {
@@ -40,26 +42,61 @@ impl Setting {
                 bail!("{} is missing", path.display());
             }
         }
-        let netlist_text = crate::cache::expand(&include_line(&netlist), &pdk_root, 0)?;
+        let cells = cell_files(&netlist, &pdk_root)?;
         std::fs::create_dir_all(&folder)?;
         let runner = Runner::new(folder.join("runs"), root.join("build/cache"), pdk_root, jobs)?;
-        Ok(Setting { root: root.to_path_buf(), corner, header, netlist, folder, runner, netlist_text })
+        Ok(Setting { root: root.to_path_buf(), corner, header, netlist, folder, runner, cells })
     }
 
-    pub fn context(&self, short: &str) -> Context<'_> {
-        Context {
+    fn cell_file(&self, buffer: &Buffer) -> Result<&(PathBuf, String)> {
+        holding(&self.cells, &self.netlist, &buffer.cell)
+    }
+
+    pub fn context(&self, buffer: &Buffer) -> Result<Context<'_>> {
+        let (path, _) = self.cell_file(buffer)?;
+        Ok(Context {
             runner: &self.runner,
             root: self.root.clone(),
             header: include_line(&self.header),
-            netlist: include_line(&self.netlist),
-            label: format!("{short}_{}", self.corner.name),
-        }
+            netlist: include_line(path),
+            label: format!("{}_{}", buffer.short, self.corner.name),
+        })
     }
 
     pub fn dut(&self, buffer: &Buffer) -> Result<Dut> {
-        let ports = crate::netlist::ports(&self.netlist_text, &buffer.cell)?;
+        let (_, text) = self.cell_file(buffer)?;
+        let ports = crate::netlist::ports(text, &buffer.cell)?;
         Dut::from_buffer(buffer, &ports, &self.corner)
     }
+}
+
+// The one netlist file that defines the cell
+fn holding<'a>(cells: &'a [(PathBuf, String)], netlist: &Path, cell: &str) -> Result<&'a (PathBuf, String)> {
+    let found: Vec<&(PathBuf, String)> = cells.iter().filter(|(_, text)| crate::netlist::ports(text, cell).is_ok()).collect();
+    match found.as_slice() {
+        [one] => Ok(one),
+        [] => bail!("no netlist that {} includes holds .subckt {cell}", netlist.display()),
+        more => bail!(
+            "{} netlists that {} includes hold .subckt {cell}: {}",
+            more.len(),
+            netlist.display(),
+            more.iter().map(|(path, _)| path.display().to_string()).collect::<Vec<_>>().join(", ")
+        ),
+    }
+}
+
+// The files that a netlist file includes, each with its expanded text, or
+// the file itself when it includes none
+fn cell_files(netlist: &Path, pdk_root: &Path) -> Result<Vec<(PathBuf, String)>> {
+    let text = std::fs::read_to_string(netlist).with_context(|| format!("reading {}", netlist.display()))?;
+    let included: Vec<PathBuf> = text.lines().filter_map(crate::cache::include_target).map(PathBuf::from).collect();
+    let paths = if included.is_empty() { vec![netlist.to_path_buf()] } else { included };
+    let mut cells = Vec::new();
+    for path in paths {
+        let expanded = crate::cache::expand(&include_line(&path), pdk_root, 0)?;
+        cells.push((path, expanded));
+    }
+    Ok(cells)
 }
 
 pub fn ibis_path(root: &Path, short: &str, corner: &str) -> PathBuf {
@@ -151,6 +188,32 @@ pub mod tests {
             waveforms: Vec::new(),
             schedule: Vec::new(),
         }
+    }
+
+    #[test]
+    fn each_cell_is_simulated_from_the_one_file_that_holds_it() {
+        let folder = std::env::temp_dir().join(format!("anvil-cells-test-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (a, b, c) = (folder.join("cell_a.spice"), folder.join("cell_b.spice"), folder.join("cell_c.spice"));
+        std::fs::write(&a, ".subckt shared x\n.ends shared\n.subckt cell_a x y\nX1 x shared\n.ends cell_a\n").unwrap();
+        std::fs::write(&b, ".subckt shared x\n.ends shared\n.subckt cell_b x\nX1 x shared\n.ends cell_b\n").unwrap();
+        std::fs::write(&c, ".subckt cell_b x\n.ends cell_b\n").unwrap();
+        let list = folder.join("cells.spice");
+        std::fs::write(&list, format!("* cells\n{}\n{}\n", include_line(&a), include_line(&b))).unwrap();
+        let cells = cell_files(&list, Path::new("/nokit")).unwrap();
+        assert_eq!(holding(&cells, &list, "cell_a").unwrap().0, a);
+        assert_eq!(holding(&cells, &list, "cell_b").unwrap().0, b);
+        assert!(holding(&cells, &list, "nokit_cell").unwrap_err().to_string().contains("no netlist that"));
+        assert!(holding(&cells, &list, "shared").unwrap_err().to_string().starts_with("2 netlists"));
+        std::fs::write(&list, format!("{}\n{}\n", include_line(&c), include_line(&b))).unwrap();
+        let cells = cell_files(&list, Path::new("/nokit")).unwrap();
+        assert!(holding(&cells, &list, "cell_b").unwrap_err().to_string().starts_with("2 netlists"));
+        // A netlist file that includes nothing is itself the one file
+        let cells = cell_files(&a, Path::new("/nokit")).unwrap();
+        assert_eq!(holding(&cells, &a, "cell_a").unwrap().0, a);
+        std::fs::write(&list, format!("{}\n", include_line(&folder.join("nokit_missing.spice")))).unwrap();
+        assert!(cell_files(&list, Path::new("/nokit")).is_err());
+        std::fs::remove_dir_all(folder).unwrap();
     }
 
     #[test]

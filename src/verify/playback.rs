@@ -440,7 +440,7 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
         let file = ibis::read(&ibis_path(&setting.root, &buffer.short, &setting.corner.name))?;
         let dut = setting.dut(buffer)?;
         for load in loads {
-            let context = setting.context(&buffer.short);
+            let context = setting.context(buffer)?;
             eprintln!("[playback] {} at {} into {}", buffer.short, setting.corner.name, load.about);
             let played = setting.runner.install(|| play(&context, &dut, &file, model, load, vdd, plain, currents))?;
             let prefix = if load.name == "gate" { buffer.short.clone() } else { format!("{}_{}", buffer.short, load.name) };

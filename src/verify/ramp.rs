@@ -222,7 +222,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         };
         let frequency = buffer.frequency.as_ref().ok_or_else(|| anyhow!("{} states no highest frequency, so its edge has no stop time", buffer.short))?;
         let stop = T_IN + frequency.half_period();
-        let context = setting.context(&buffer.short);
+        let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         eprintln!("[ramp] {} at {}", buffer.short, setting.corner.name);
         let (rising, falling) = setting.runner.install(|| measure_pad(&context, &dut, ramp.r_load, vdd, stop))?;

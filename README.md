@@ -16,7 +16,10 @@ the pad admittance at 10 MHz in high impedance. [Rising Waveform] and
 taken from two of them. Vinl and Vinh are read from the input path.
 
 The tool prepares the kit netlist with a short edit list
-(`kit/sky130_fd_io.edits.toml`), renders its own decks from the templates in
+(`kit/sky130_fd_io.edits.toml`) and writes one netlist per declared cell,
+`build/netlist/CELL.spice`, holding that cell's subcircuit and every
+subcircuit below it and nothing else; an edit outside every declared cell, or
+one that matches no instance, is an error. It renders its own decks from the templates in
 `decks/`, runs ngspice in batch mode on two workers, and reads the `.measure`
 results with a nom parser. A failed, missing or unparsed measure, a
 non-convergence or a non-zero exit fails the run, and no failed run is given a
@@ -176,7 +179,7 @@ The commands of `anvil` are given in the following table.
 
 | command | what it does |
 |---|---|
-| `anvil netlist` | writes `build/netlist/sky130_fd_io.spice` from the kit netlist and the edit list |
+| `anvil netlist` | writes `build/netlist/CELL.spice` for each declared cell from the kit netlist and the edit list |
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
 | `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp`, `playback` or `loadline`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
