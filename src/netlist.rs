@@ -15,7 +15,11 @@ pub const PREPARED: &str = "build/netlist/sky130_fd_io.spice";
 pub struct Edit {
     pub subckt: String,
     pub instance: String,
+    #[serde(default)]
     pub set: BTreeMap<String, String>,
+    // New first letter of the instance, to make an X call of a device model a primitive element
+    #[serde(default)]
+    pub element: Option<String>,
     pub reason: String,
 }
 
@@ -57,8 +61,13 @@ pub struct Applied {
 pub fn parse_edits(text: &str) -> Result<Edits> {
     let file: EditFile = toml::from_str(text).context("edit list")?;
     for edit in &file.edit {
-        if edit.set.is_empty() {
+        if edit.set.is_empty() && edit.element.is_none() {
             bail!("edit of {}/{} changes nothing", edit.subckt, edit.instance);
+        }
+        if let Some(letter) = &edit.element {
+            if letter.len() != 1 || !letter.chars().all(|c| c.is_ascii_alphabetic()) {
+                bail!("edit of {}/{}: element {letter} must be one letter", edit.subckt, edit.instance);
+            }
         }
         if edit.reason.split_whitespace().count() < 3 {
             bail!("edit of {}/{} needs a written reason", edit.subckt, edit.instance);
@@ -123,6 +132,12 @@ pub fn apply(kit_text: &str, edits: &[Edit]) -> Result<(String, Vec<Applied>)> {
                 continue;
             }
             matches += 1;
+            if let Some(letter) = &edit.element {
+                let line = &mut lines[first];
+                let start = line.len() - line.trim_start().len();
+                changes.push(("element".to_string(), line[start..start + 1].to_string(), letter.clone()));
+                line.replace_range(start..start + 1, letter);
+            }
             for (key, value) in &edit.set {
                 let mut found = false;
                 for line in &mut lines[first..=last] {
@@ -288,6 +303,7 @@ XI1 A B 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6
             subckt: subckt.into(),
             instance: instance.into(),
             set: set.iter().map(|(key, value)| (key.to_string(), value.to_string())).collect(),
+            element: None,
             reason: "the model has no bin here".into(),
         }
     }
@@ -309,6 +325,30 @@ XI1 A B 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6
     #[test]
     fn edit_of_missing_parameter_fails() {
         assert!(apply(KIT, &[edit("cell_b", "XI1", &[("nf", "2")])]).is_err());
+    }
+
+    // An X call of a resistor model becomes an R element, its values kept
+    #[test]
+    fn edit_changes_the_element() {
+        let kit = ".SUBCKT cell_r A B\nXRI26 A B sky130_fd_pr__res_generic_m1 W=0.4 L=0.01\n.ENDS cell_r\n";
+        let mut change = edit("cell_r", "XRI26", &[]);
+        change.element = Some("R".into());
+        let (text, applied) = apply(kit, &[change.clone()]).unwrap();
+        assert!(text.contains("\nRRI26 A B sky130_fd_pr__res_generic_m1 W=0.4 L=0.01\n"), "{text}");
+        assert_eq!(applied[0].changes, vec![("element".into(), "X".into(), "R".into())]);
+        change.set.insert("W".into(), "0.5".into());
+        let (text, _) = apply(kit, &[change]).unwrap();
+        assert!(text.contains("\nRRI26 A B sky130_fd_pr__res_generic_m1 W=0.5 L=0.01\n"), "{text}");
+    }
+
+    #[test]
+    fn edit_element_must_be_one_letter() {
+        let text = |element: &str| format!("[[edit]]\nsubckt = \"cell_r\"\ninstance = \"XRI26\"\nelement = \"{element}\"\nreason = \"a resistor model, not a subcircuit\"\n");
+        assert!(parse_edits(&text("R")).is_ok());
+        assert!(parse_edits(&text("RR")).is_err());
+        assert!(parse_edits(&text("1")).is_err());
+        assert!(parse_edits(&text("")).is_err());
+        assert!(parse_edits("[[edit]]\nsubckt = \"cell_r\"\ninstance = \"XRI26\"\nreason = \"a resistor model, not a subcircuit\"\n").unwrap_err().to_string().contains("changes nothing"));
     }
 
     #[test]
