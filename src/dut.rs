@@ -200,6 +200,20 @@ mod tests {
         assert!(text.contains("Xdut n_dm_2 open_tie_lo n_oe_n n_out pad open_tie_lo"));
     }
 
+    // Each description in buffers/ connects exactly the ports of its kit cell
+    #[test]
+    fn project_buffers_match_their_kit_cells() {
+        use anyhow::Context as _;
+        let root = std::path::Path::new(env!("CARGO_MANIFEST_DIR"));
+        let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
+        let text = std::fs::read_to_string(kit.io_netlist()).unwrap();
+        for buffer in Buffer::load_all(root).unwrap() {
+            let ports = crate::netlist::ports(&text, &buffer.cell).unwrap();
+            let dut = Dut::from_buffer(&buffer, &ports, &typ()).with_context(|| buffer.cell.clone()).unwrap();
+            assert_eq!(dut.data_source.is_some(), buffer.is_io(), "{}", buffer.short);
+        }
+    }
+
     #[test]
     fn edge_switches_only_data() {
         let dut = Dut::from_buffer(&buffer(), &ports(), &typ()).unwrap();
