@@ -23,7 +23,10 @@ B1 to B9 were found while building the playback bench and the staged driver
 model, by the runs and tests named in the last column; the playback study
 (``doc/playback_study.rst``) gives the runs in full. Findings R17 and R19
 are those of the review of the changes after the first landing, section 3,
-that bear on the load-line check; they were built with it.
+that bear on the load-line check; they were built with it. R15 of the same
+section is built in part with the second I/O pad: the per-cell netlists are
+built, the budget rule is not. Findings G1 to G3 were found while preparing
+the second I/O pad and by the project's CI run of the load-line commit.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -411,3 +414,43 @@ part's pending row in ``signoff/pending``.
        past it, at 20 mA and at 1 mA); ``tests/loadline.rs``
        ``weak_tables_miss_by_hand`` (tables at 0.9 times the driver's
        current, ratio 2.0).
+   * - R15
+     - One shared netlist puts every cell into every cache key, so the
+       length fault re-runs every pad's benches; the budget was priced at
+       1 s per 100 DC points.
+     - serious
+     - ``anvil netlist`` writes ``build/netlist/CELL.spice`` per declared
+       cell, holding the cell's subcircuit and every subcircuit below it;
+       each ``[[cell]]`` names its own, and each bench deck includes the one
+       file that holds its buffer's cell. The budget in ngspice time, the
+       sample and the release run are not built yet.
+     - ``netlist::tests`` ``cell_netlist_holds_its_subcircuits_in_order``,
+       ``each_cell_gets_its_own_file_with_its_own_edits``,
+       ``edit_outside_the_declared_cells_fails``; ``verify::tests``
+       ``each_cell_is_simulated_from_the_one_file_that_holds_it``;
+       ``tests/ngspice.rs`` ``gpiov2_netlist_is_whole_and_holds_no_other_top_cell``;
+       the budget part stays in ``ibis:budget:ci_time``.
+   * - G1
+     - ovtv2's hotswap block calls ``sky130_fd_pr__res_generic_m1`` and
+       ``m2`` as subcircuits, which the combined models define as R models,
+       and ngspice stops with "unknown subckt".
+     - serious
+     - An edit may change the element letter (``element = "R"``); the three
+       instances XRI26, XRI39 and XRI49 are edited with their reasons.
+     - ``netlist::tests`` ``edit_changes_the_element``, ``edit_element_must_be_one_letter``,
+       ``ovtv2_edit_matching_nothing_fails_with_its_name``.
+   * - G2
+     - A meter is tied to a subcircuit, not to a buffer, and
+       ``sky130_fd_io__gpio_pudrvr_strong`` is shared: gpiov2's pull-up
+       meters also sit in the netlists of the other cells that use it.
+     - minor
+     - None: a zero-volt source changes no current; each cell's netlist
+       lists the meters it holds.
+     - The banner of each ``build/netlist/CELL.spice``.
+   * - G3
+     - The load-line rows came without their ``[[bench]]``, so signoff
+       failed loadline_match as unmeasured (the project's CI run of the
+       load-line commit).
+     - serious
+     - The ``[[bench]]`` row of ``anvil bench loadline``.
+     - Run ci19 of the closing note of the load-line work.

@@ -283,6 +283,9 @@ impl Buffer {
     }
 
     pub fn check_ports(&self, ports: &[String]) -> Result<()> {
+        if let Some(twice) = self.pins.keys().find(|pin| self.supplies.contains_key(*pin)) {
+            bail!("{}: {twice} is named both as a supply and as a pin", self.short);
+        }
         for port in ports {
             if !self.pins.contains_key(port) && !self.supplies.contains_key(port) {
                 bail!("{}: port {port} of {} has no connection", self.short, self.cell);
@@ -485,5 +488,30 @@ mod tests {
         assert!(with("gates on the second net", "none").is_err());
         let input = DESCRIPTION.replace("model_type = \"I/O\"", "model_type = \"Input\"").replace("[frequency]\nhighest = 4e6\nreason  = \"a round figure for unit tests\"\n", "");
         assert!(parse(&(input + STAGES)).unwrap_err().to_string().contains("only a driver"));
+    }
+
+    // ovtv2 against the kit's subcircuit line, before any ngspice run
+    #[test]
+    fn ovtv2_pins_against_its_kit_cell() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
+        let ports = crate::netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_gpio_ovtv2").unwrap();
+        let text = std::fs::read_to_string(root.join("buffers/ovtv2.toml")).unwrap();
+        let parse = |text: &str| -> Result<Buffer> {
+            let buffer: Buffer = toml::from_str(text)?;
+            buffer.check_rules()?;
+            buffer.check_ports(&ports)?;
+            Ok(buffer)
+        };
+        parse(&text).unwrap();
+        let missing = text.replace("VINREF   = \"0\"\n", "");
+        assert_ne!(missing, text);
+        assert!(parse(&missing).unwrap_err().to_string().contains("port VINREF of sky130_fd_io__top_gpio_ovtv2 has no connection"));
+        let as_supply = text.replace("[supplies]\n", "[supplies]\nVINREF = \"0\"\n");
+        assert!(parse(&as_supply).unwrap_err().to_string().contains("VINREF is named both as a supply and as a pin"));
+        let twice = text.replace("VINREF   = \"0\"\n", "VINREF   = \"0\"\nVINREF   = \"vccd\"\n");
+        assert!(parse(&twice).is_err());
+        let foreign = text.replace("VINREF   = \"0\"\n", "VINREF   = \"0\"\nNOKIT_PIN = \"0\"\n");
+        assert!(parse(&foreign).unwrap_err().to_string().contains("NOKIT_PIN is no port"));
     }
 }

@@ -478,6 +478,18 @@ XI1 A B 0 0 sky130_fd_pr__esd_nfet_g5v0d10v5 m=1 w=5.4 l=0.6
     }
 
     #[test]
+    fn ovtv2_edit_matching_nothing_fails_with_its_name() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let text = std::fs::read_to_string(root.join(EDITS_FILE)).unwrap();
+        let wrong = text.replace("instance = \"XRI26\"", "instance = \"XRI96\"");
+        assert_ne!(wrong, text);
+        let edits = parse_edits(&wrong).unwrap();
+        let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
+        let error = apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap_err().to_string();
+        assert!(error.contains("edit of sky130_fd_io__gpio_ovtv2_hotswap_i2c_fix_leak_fix/XRI96 matches no instance"), "{error}");
+    }
+
+    #[test]
     fn project_edit_list_applies_to_kit() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let edits = parse_edits(&std::fs::read_to_string(root.join(EDITS_FILE)).unwrap()).unwrap();
