@@ -158,6 +158,17 @@ impl Buffer {
         paths.iter().map(|path| Buffer::load(path)).collect()
     }
 
+    // The cells of the descriptions, each once, in the descriptions' order
+    pub fn cells(buffers: &[Buffer]) -> Vec<String> {
+        let mut cells: Vec<String> = Vec::new();
+        for buffer in buffers {
+            if !cells.contains(&buffer.cell) {
+                cells.push(buffer.cell.clone());
+            }
+        }
+        cells
+    }
+
     pub fn is_io(&self) -> bool {
         self.model_type == "I/O"
     }

@@ -115,7 +115,8 @@ fn prepare(options: &Options) -> Result<Prepared> {
     let root = &options.root;
     let kit = Kit::open(&options.kit)?;
     let corners = kit::load_corners(root)?;
-    let chosen = select(&Buffer::load_all(root)?, &corners, &options.buffers, &options.corners)?;
+    let buffers = Buffer::load_all(root)?;
+    let chosen = select(&buffers, &corners, &options.buffers, &options.corners)?;
     let mut others = Vec::new();
     for (buffer, _) in chosen.iter().filter(|(buffer, _)| buffer.is_io()) {
         for name in &buffer.corners {
@@ -127,13 +128,10 @@ fn prepare(options: &Options) -> Result<Prepared> {
         }
     }
 
-    let mut cells: Vec<String> = Vec::new();
-    for (buffer, _) in &chosen {
-        if !cells.contains(&buffer.cell) {
-            cells.push(buffer.cell.clone());
-        }
-    }
-    let netlists = netlist::prepare(root, &kit.io_netlist(), &cells)?;
+    // Every described cell is prepared, not only the chosen ones, because the
+    // edit list is checked against all of them and fails on a meter of a cell
+    // that a --buffer choice left out.
+    let netlists = netlist::prepare(root, &kit.io_netlist(), &Buffer::cells(&buffers))?;
     let mut texts = Vec::new();
     for written in &netlists {
         eprintln!("netlist {}: {} edits applied", written.path.display(), written.edits.len());
@@ -812,6 +810,15 @@ mod tests {
     fn unknown_corner_is_named() {
         let error = chosen(&[], &["typ", "nocorner"]).unwrap_err().to_string();
         assert!(error.contains("unknown corner nocorner"), "{error}");
+    }
+
+    // Finding: --buffer ovtv2 stopped on gpiov2's meters
+    #[test]
+    fn every_described_cell_is_prepared() {
+        let mut buffers = buffers();
+        buffers[1].cell = "other_cell".into();
+        buffers[1].corners.clear();
+        assert_eq!(Buffer::cells(&buffers), [buffers[0].cell.clone(), "other_cell".to_string()]);
     }
 
     #[test]

@@ -140,15 +140,8 @@ fn run_bench(name: &str, setting: &Setting) -> Result<()> {
     Ok(())
 }
 
-// The cells of the buffer descriptions, each once, in the descriptions' order
 fn declared_cells(root: &std::path::Path) -> Result<Vec<String>> {
-    let mut cells: Vec<String> = Vec::new();
-    for buffer in anvil::buffer::Buffer::load_all(root)? {
-        if !cells.contains(&buffer.cell) {
-            cells.push(buffer.cell);
-        }
-    }
-    Ok(cells)
+    Ok(anvil::buffer::Buffer::cells(&anvil::buffer::Buffer::load_all(root)?))
 }
 
 // The kit's header and the prepared netlists at each chosen corner, for runs without signoff
