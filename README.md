@@ -15,6 +15,14 @@ the pad admittance at 10 MHz in high impedance. [Rising Waveform] and
 [Falling Waveform] are written into 50 ohm to ground and to VDD, and [Ramp] is
 taken from two of them. Vinl and Vinh are read from the input path.
 
+The buffers are described in `buffers/`, one file each. `gpiov2.toml`
+(sky130_fd_io__top_gpiov2, DM = 110, SLOW = 0) is characterised at typ, min
+and max. `ovtv2.toml` (sky130_fd_io__top_gpio_ovtv2, DM = 110, SLOW = 0,
+SLEW_CTL = 00) gives every pin from the kit's Verilog model, and its netlist
+is prepared with its own edits, but it declares no corner yet, so it is not
+characterised; it stands in `signoff/pending` with xres4v2, which is not
+described yet.
+
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`) and writes one netlist per declared cell,
 `build/netlist/CELL.spice`, holding that cell's subcircuit and every
