@@ -218,42 +218,80 @@ The repository is laid out as follows.
 
 ## 6 Figures
 
-The figures below come from one run of `.ci/run` on a clean clone (commit
-"Ramp bench checks each file's V-t tables", 2026-12-20, on this project's
-8-core machine, one characterisation process a corner with `--jobs 2` each):
-the characterisation reports in `build/report/`, the benches under
-`signoff run`, and the run logs. The unseen-point ratio is
+The figures below come from run ci19, one run of `.ci/run` on a clean clone
+of commit "The load-line bench under signoff" (2026-12-20, on this project's
+8-core machine, one characterisation process a corner with `--jobs 2` each,
+with up to two probe simulations of other work beside it): the
+characterisation reports in `build/report/`, the benches under `signoff run`,
+and the run logs. The unseen-point ratio is
 abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and the sign-off bound is
-1.0. The I-V, ramp and C_comp figures equal those of the clean-clone run of
-commit "Key signoff's numbers as the characteriser writes them", which the
-V-t work left unchanged.
+1.0.
 
 | figure | typ | min | max |
 |---|---|---|---|
 | ramp slope, largest step between samples | 10.296 V/ms, 1.997 mV | 9.360 V/ms, 1.994 mV | 11.232 V/ms, 1.999 mV |
 | C_comp times the ramp's slope (bound 2 uA) | 0.0062 uA | 0.0056 uA | 0.0069 uA |
 | findings at the table rows (DC and ramp, ramp halves) | 0 | 0 | 0 |
-| ramp departures bracketed between DC points | none | clamp, 1.7848 to 1.7858 V | none |
-| Vinh, Vinl (hysteresis) | 1.9118, 1.3128 V (0.599 V) | 1.7858, 1.2381 V (0.548 V) | 2.0173, 1.3806 V (0.637 V) |
-| DC points of pulldown, pullup, clamp (of them round 0) | 31, 30, 53 (19, 18, 39) | 27, 28, 55 (19, 20, 42) | 33, 31, 53 (20, 20, 37) |
-| DC rounds in all; of pulldown, pullup, clamp | 3; 3, 3, 3 | 3; 3, 2, 2 | 3; 3, 2, 3 |
-| DC operating points of high, low, high impedance | 30, 31, 106 | 28, 27, 102 | 31, 33, 109 |
-| table rows (sim, pred in [GND Clamp]) | 68 (38, 30) | 67 (40, 27) | 69 (36, 33) |
-| clamp split, V(pad) | 1.6500 V | 0.8929 V | 1.2000 V |
+| Vinh, Vinl (hysteresis) | 1.9118, 1.3128 V (0.599 V) | 1.7851, 1.2384 V (0.547 V) | 2.0177, 1.3809 V (0.637 V) |
+| DC points of pulldown, pullup, clamp (of them round 0) | 33, 30, 53 (18, 18, 39) | 27, 28, 51 (19, 21, 41) | 33, 31, 54 (20, 20, 39) |
+| DC points of the stages' pull-downs, strong_slow, fast, late | 20, 30, 31 | 19, 28, 28 | 23, 32, 31 |
+| DC points of the stages' pull-ups, strong_slow, fast, late | 18, 27, 27 | 21, 27, 27 | 20, 27, 27 |
+| DC rounds in all | 5 | 3 | 4 |
+| DC operating points of high, low, high impedance | 32, 35, 110 | 28, 28, 99 | 31, 36, 113 |
+| table rows (sim, pred in [GND Clamp]) | 74 (40, 34) | 72 (39, 33) | 76 (38, 38) |
+| clamp split, V(pad) | 1.6500 V | 1.5000 V | 2.0178 V |
 | C_comp, AC at 10 MHz (written) | 0.6064 pF | 0.6026 pF | 0.6128 pF |
-| C_comp, charge of a 1 V/ns ramp of 0.5 V | 0.6105 pF (+0.68 %) | 0.6165 pF (+2.30 %) | 0.6148 pF (+0.33 %) |
+| C_comp, charge of a 1 V/ns ramp of 0.5 V (ccomp_methods) | 0.6105 pF (+0.68 %) | 0.6165 pF (+2.30 %) | 0.6148 pF (+0.33 %) |
 | V-t settling to 2 %, rising to GND, falling to VDD (t from the shifted t = 0) | 52.27, 61.72 ns | 75.07, 110.38 ns | 35.14, 35.00 ns |
 | V-t settling, rising to VDD, falling to GND | 0.83, 0.75 ns | 1.23, 1.07 ns | 0.58, 0.51 ns |
 | slow tail: share left 10 ns after the edge, time constant, rising to GND | 15.1 %, 21.0 ns | 12.3 %, 36.1 ns | 16.2 %, 12.1 ns |
 | slow tail, falling to VDD | 15.8 %, 25.5 ns | 35.7 %, 40.9 ns | 10.7 %, 15.4 ns |
-| V-t rows: rising GND, falling VDD, rising VDD, falling GND | 24, 22, 14, 17 | 23, 20, 14, 16 | 22, 20, 15, 16 |
-| last V-t value against the level of the written I-V tables, rising GND, falling VDD | +2.8, -2.8 mV | -8.3, +26.8 mV | +12.7, -0.0 mV |
-| [Ramp] dV/dt rising, falling (written) | 0.4766, 0.2763 V/ns | 0.3113, 0.1083 V/ns | 0.2205, 0.5300 V/ns |
-| [Ramp] against the ramp bench's fresh 10 ps edge, rising, falling (bound 5 %) | 0.223, 0.022 % | 0.013, 0.165 % | 0.022, 0.000 % |
-| ngspice time of the characteriser: ramps, DC, V-t, C_comp | 523, 96, 179, 21 s | 509, 100, 183, 23 s | 607, 128, 226, 31 s |
-| fresh voltages of the iv bench | 213 | 211 | 215 |
-| ngspice time of the iv bench; of the ramp bench's two edges | 265 s; 23 s | 291 s; 36 s | 422 s; 34 s |
-| iv worst ratio (table) | 0.248 ([Pullup]) | 0.250 ([POWER Clamp]) | 0.273 ([Pullup]) |
+| top-level V-t rows: rising GND, falling VDD, rising VDD, falling GND | 24, 22, 14, 17 | 24, 20, 14, 16 | 22, 20, 15, 16 |
+| [Ramp] dV/dt rising, falling (written) | 0.4766, 0.2763 V/ns | 0.3113, 0.1083 V/ns | 0.2206, 0.5300 V/ns |
+| ramp_edge: [Ramp] and V-t tables against the ramp bench's fresh 10 ps edge (bound 5 %) | 0.231 % | 0.163 % | 0.039 % |
+| fresh voltages of the iv bench | 225 | 221 | 229 |
+| iv_unseen: worst ratio of the four tables | 0.247 ([Pulldown]) | 0.251 ([POWER Clamp]) | 0.273 ([Pullup]) |
+| iv_unseen: worst ratio with the stages' tables (written figure) | 0.402 (strong_slow [Pulldown]) | 0.254 (late [Pulldown]) | 0.471 (strong_slow [Pulldown]) |
+| ramp_guard: C_comp times the slope (bound 2 uA) | 0.006243 uA | 0.005641 uA | 0.006883 uA |
+
+The driver turns on in three stages (`buffers/gpiov2.toml`), each metered in
+the netlist and written as a scheduled model of [Driver Schedule] with its own
+I-V tables and waveform pairs (architecture section 7.4, design review B1 to
+B7). The same run gives these figures for them.
+
+| stage figure | typ | min | max |
+|---|---|---|---|
+| capacitance behind each meter, pull-downs then pull-ups (fF) | 6.1, 12.3, 61.4, 17.5, 31.3, 40.7 | 6.0, 12.0, 59.9, 17.6, 31.4, 40.8 | 6.3, 12.6, 63.1, 17.5, 31.2, 40.5 |
+| stage dV/dt rising, falling (V/ns): strong_slow | 1.4242, 0.8465 | 0.7134, 0.4313 | 2.5995, 1.5632 |
+| fast | 0.7448, 0.7015 | 0.3561, 0.3566 | 1.4444, 1.2604 |
+| late | 0.0257, 0.1054 | 0.0174, 0.0421 | 0.0447, 0.2166 |
+| Ku and Kd ranges over the four waveforms, all stages | -0.040 to 1.099 | -0.035 to 1.127 | -0.046 to 1.083 |
+| stages' sum against [Pulldown], [Pullup] inside the rails (share of the iv tolerance) | 0.003, 0.000 | 0.034, 0.014 | 0.003, 0.000 |
+
+The model played back as a behavioural buffer (`anvil subckt`) against the
+transistor pad, both into 50 ohm to VDD / 2 (playback_crossing, bound 1.0),
+and the load-line check of every pullup and pulldown pair against 50 ohm
+(loadline_match, bound 1.0; loadline_points, a finding), gave these figures.
+The ratio of a crossing is abs(t50_model - t50_pad) / max(5 % of
+(t50_pad - t_trigger), 2 ps); that of an operating point is the current
+difference at the pad's own voltage over the iv tolerance.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| t50 of pad and model, rising (ns after the trigger) | 0.6567, 0.6663 | 1.0345, 1.0352 | 0.4202, 0.4299 |
+| t50 of pad and model, falling | 1.8619, 1.8641 | 2.8869, 2.8850 | 1.1922, 1.1959 |
+| playback ratio rising, falling | 0.292, 0.023 | 0.013, 0.013 | 0.460, 0.063 |
+| worst voltage difference over the edge, share of the swing, rising, falling | 3.2 %, 4.9 % | 3.9 %, 4.3 % | 4.9 %, 5.4 % |
+| operating point, driven high into 50 ohm to GND: tables, pad | 1.5152, 1.5189 V | 1.1173, 1.1160 V | 2.0097, 2.0104 V |
+| driven low into 50 ohm to VDD: tables, pad | 0.7278, 0.7269 V | 0.9568, 0.9510 V | 0.5731, 0.5723 V |
+| one copy high and one low across 50 ohm, low pad: tables, pad | 0.3386, 0.3393 V | 0.3649, 0.3651 V | 0.3219, 0.3212 V |
+| driven high into VDD, driven low into GND | 3.3, 0 V | 3.0, 0 V | 3.6, 0 V |
+| loadline_match (worst case) | 0.148 (pair) | 0.101 (low into VDD) | 0.059 (pair) |
+| cases with more than one operating point; near-tangent rows | 0; none | 0; none | 0; none |
+
+Each of the five cases of a corner has one operating point in the tables and
+one from the fresh points; no row is a near-tangent, so no fresh points
+around a row were simulated.
 
 The V-t tables of gpiov2 share one common shift D = 0.4509 ns at every corner:
 t = 0 lies D after the start of the data pin's edge, where the max falling
@@ -264,7 +302,7 @@ a departure. Each table runs 124.549 ns, within half the period of the stated
 4 MHz (125 ns), which `buffers/gpiov2.toml` states because the slowest
 waveform, min falling into 50 ohm to VDD, settles 110.8 ns after the data edge
 (run "vtprobe" of 2026-12-20, twelve 200 ns transients with a 100 ps step
-limit; 110.38 ns after t = 0 in the run above). Where the fast part of an edge
+limit; 110.38 ns after t = 0 in run ci19). Where the fast part of an edge
 ends below 80 % of the swing, the 80 % point of [Ramp] falls in the slow tail
 (min falling to VDD, max rising to GND), and [Notes] says so; [Ramp] rising at
 max is then slower than at typ. The waveform runs use a 100 ps step limit with
@@ -273,21 +311,29 @@ against 1.9174 ns with a fixed 5 ps step, 1.9135 ns with 20 ps and 1.8664 ns
 with 100 ps and the default `trtol` (run "vtconv", 12 ns transients of decks
 edited outside the tool).
 
-The same run took 29 s to build, 30 s for the tests, 564 s to characterise the
-three corners side by side and 502 s for `signoff run`, 1125 s in all. Its
-ngspice time was 2625 s for the characterisation and 1178 s under signoff,
-63 minutes against the budget of 100 CPU-minutes of architecture section 12.
-Each ngspice process runs on one thread, so the wall time that its log records
-bounds its CPU time. The four waveforms and two level runs of a corner cost
-179 to 226 s (33 to 51 s a waveform, 8 to 17 s a level run); each process
-takes the other corners' waveforms from the cache, so the twelve are
-simulated once. The slow ramps and their reads cost 1639 s here. The agreement and C_comp
-benches render the characteriser's decks with signoff's header and take their
-runs from the cache, so under signoff the iv bench, the ramp bench's edges and
-the planted faults simulate. All three planted faults were caught on value:
-pulldown sign flipped by iv_unseen (40.2 at max), currents in mA written as A
-by iv_unseen (20253 at max), and the ramp raised to nanoseconds by ramp_guard
-(564 to 688 uA).
+Run ci19 took 63 s to build, 105 s for the tests, 1397 s to characterise the
+three corners side by side and 3335 s for `signoff run` (1099 s for the
+benches, 2234 s for the planted faults), 4900 s in all. Its ngspice time was
+6682 s for the characterisation (typ 2161, min 2080, max 2441 s) and 6177 s
+under signoff, 214 CPU-minutes against the budget of 100 CPU-minutes of
+architecture section 12; the budget is missed and stands in
+`signoff/pending`. Probe simulations of other work shared the machine during
+the run: run ci18 of the same models (commit "Load-line notes in the
+samples") took 5159 s of ngspice time to characterise and 1106 s of wall
+time. Each ngspice process runs on one thread, so the wall time that its
+log records bounds its CPU time. The slow ramps cost 3 times 442 to 486 s at
+typ; each characterisation process takes the other corners' waveforms from
+the cache, so the twelve are simulated once. The agreement and C_comp benches
+render the characteriser's decks with signoff's header and take their runs
+from the cache, so under signoff the iv bench, the ramp bench's edges, the
+playback and load-line benches and the planted faults simulate. All six
+planted faults were caught on value: pulldown sign flipped by iv_unseen (40.25
+at max), currents in mA written as A by iv_unseen (20290 at max), the ramp
+raised to nanoseconds by ramp_guard (688 uA at max), one V-t curve shifted by
+1 ns by playback_crossing (16.76 at max), rising and falling waveform pairs
+exchanged by playback_crossing (19.93 at min), and the pull-down unit's
+channel length doubled by iv_unseen (20.16 at min; this fault re-runs the iv
+bench at every corner and took 2227 s).
 
 The ramp's guidance is compared with the even 25-point start of the DC
 points by `anvil guidance`, which runs both surrogates on the same netlist in
