@@ -25,8 +25,9 @@ model, by the runs and tests named in the last column; the playback study
 are those of the review of the changes after the first landing, section 3,
 that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
-built, the budget rule is not. Findings G1 to G3 were found while preparing
-the second I/O pad and by the project's CI run of the load-line commit.
+built, the budget rule is not. Findings G1 to G4 were found while preparing
+the second I/O pad and by the CI runs of that work and of the load-line
+commit.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -454,3 +455,11 @@ part's pending row in ``signoff/pending``.
      - serious
      - The ``[[bench]]`` row of ``anvil bench loadline``.
      - Run ci19 of the closing note of the load-line work.
+   * - G4
+     - The length fault's patch takes the edit list's last lines as its
+       context, so ovtv2's meters, added at the end of the list, kept it
+       from applying; signoff reported the fault as an error (run ci20).
+     - moderate
+     - The patch is written again against the new list, with the same
+       deliberate edit.
+     - The faults check of ``signoff run`` (run ci21).

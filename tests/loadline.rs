@@ -78,6 +78,17 @@ fn linear_model() -> ParsedModel {
     }
 }
 
+// The driver of 25 ohm behind a source that follows the data pin
+fn driver_context<'a>(runner: &'a anvil::spice::Runner, label: &str) -> Context<'a> {
+    Context {
+        runner,
+        root: root(),
+        header: "* no device models\n.option reltol=1e-4".into(),
+        netlist: ".subckt drv pad data\nRdrv pad mid 25\nEdrv mid 0 data 0 1\n.ends drv".into(),
+        label: label.into(),
+    }
+}
+
 fn driver() -> Dut {
     Dut { sources: vec![Source { name: "v_out".into(), node: "n_out".into(), high: 3.3, low: 0.0, z: 0.0 }], instance: "Xdut pad n_out drv".into(), data_source: Some("v_out".into()) }
 }
@@ -90,13 +101,7 @@ fn driver() -> Dut {
 fn operating_points_against_a_plain_driver() {
     let folder = scratch("loadline_driver");
     let runner = runner(&folder);
-    let context = Context {
-        runner: &runner,
-        root: root(),
-        header: "* no device models\n.option reltol=1e-4".into(),
-        netlist: ".subckt drv pad data\nRdrv pad mid 25\nEdrv mid 0 data 0 1\n.ends drv".into(),
-        label: "loadline".into(),
-    };
+    let context = driver_context(&runner, "loadline");
     let model = linear_model();
     let high = judge_case(&context, &driver(), &model, Case::Single { state: State::High, to_vdd: false }).unwrap();
     assert_eq!((high.solution.count(), high.confirmed, high.hidden.len()), (1, 1, 0), "{high:?}");
@@ -116,13 +121,7 @@ fn operating_points_against_a_plain_driver() {
 fn weak_tables_miss_by_hand() {
     let folder = scratch("loadline_weak");
     let runner = runner(&folder);
-    let context = Context {
-        runner: &runner,
-        root: root(),
-        header: "* no device models\n.option reltol=1e-4".into(),
-        netlist: ".subckt drv pad data\nRdrv pad mid 25\nEdrv mid 0 data 0 1\n.ends drv".into(),
-        label: "loadline_weak".into(),
-    };
+    let context = driver_context(&runner, "loadline_weak");
     let mut model = linear_model();
     model.pullup.iter_mut().for_each(|row| row.typ *= 0.9);
     let high = judge_case(&context, &driver(), &model, Case::Single { state: State::High, to_vdd: false }).unwrap();
