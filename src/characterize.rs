@@ -106,8 +106,8 @@ struct Prepared {
 
 impl Prepared {
     fn netlist(&self, cell: &str) -> &netlist::CellNetlist {
-        // prepare() wrote one for the cell of every unit
-        self.netlists.iter().find(|written| written.cell == cell).expect("a prepared netlist for every chosen cell")
+        // prepare() wrote one for every described cell
+        self.netlists.iter().find(|written| written.cell == cell).expect("a prepared netlist for every described cell")
     }
 }
 
@@ -132,16 +132,14 @@ fn prepare(options: &Options) -> Result<Prepared> {
     // edit list is checked against all of them and fails on a meter of a cell
     // that a --buffer choice left out.
     let netlists = netlist::prepare(root, &kit.io_netlist(), &Buffer::cells(&buffers))?;
-    let mut texts = Vec::new();
     for written in &netlists {
         eprintln!("netlist {}: {} edits applied", written.path.display(), written.edits.len());
-        texts.push((written.cell.clone(), std::fs::read_to_string(&written.path).with_context(|| format!("reading {}", written.path.display()))?));
     }
 
     // units of work
     let unit = |(buffer, corner): (Buffer, Corner)| -> Result<Unit> {
-        let text = &texts.iter().find(|(cell, _)| *cell == buffer.cell).expect("a prepared netlist for every chosen cell").1;
-        let ports = netlist::ports(text, &buffer.cell)?;
+        let written = netlists.iter().find(|written| written.cell == buffer.cell).expect("a prepared netlist for every described cell");
+        let ports = netlist::ports(&written.text, &buffer.cell)?;
         let dut = Dut::from_buffer(&buffer, &ports, &corner)?;
         Ok(Unit { buffer, corner, dut })
     };

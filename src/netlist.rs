@@ -21,6 +21,8 @@ pub struct CellNetlist {
     pub cell: String,
     pub path: PathBuf,
     pub edits: Vec<String>,
+    // The file's text as written
+    pub text: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -320,7 +322,10 @@ fn below(all: &[Subckt], cell: &str) -> Result<BTreeSet<String>> {
 pub fn extract(text: &str, cell: &str) -> Result<String> {
     let lines: Vec<String> = text.lines().map(str::to_string).collect();
     let all = subckts(&lines)?;
-    let held = below(&all, cell)?;
+    Ok(held_text(&lines, &all, &below(&all, cell)?))
+}
+
+fn held_text(lines: &[String], all: &[Subckt], held: &BTreeSet<String>) -> String {
     let mut out = String::new();
     for subckt in all.iter().filter(|subckt| held.contains(&subckt.name.to_ascii_lowercase())) {
         for line in &lines[subckt.first..=subckt.last] {
@@ -328,7 +333,7 @@ pub fn extract(text: &str, cell: &str) -> Result<String> {
             out.push('\n');
         }
     }
-    Ok(out)
+    out
 }
 
 // Writes build/netlist/CELL.spice for each cell from the kit netlist with
@@ -368,15 +373,15 @@ pub fn prepare(root: &Path, kit_netlist: &Path, cells: &[String]) -> Result<Vec<
         }
         let target = cell_netlist(root, cell);
         std::fs::create_dir_all(target.parent().unwrap())?;
-        let fresh = banner + &extract(&text, cell)?;
+        let fresh = banner + &held_text(&lines, &all, &held[index]);
         // Written aside and renamed, because characterisations of several
         // corners side by side prepare the same file.
         if std::fs::read_to_string(&target).ok().as_deref() != Some(fresh.as_str()) {
             let aside = target.with_extension(format!("spice.{}", std::process::id()));
-            std::fs::write(&aside, fresh)?;
+            std::fs::write(&aside, &fresh)?;
             std::fs::rename(&aside, &target)?;
         }
-        written.push(CellNetlist { cell: cell.clone(), path: target, edits: mine });
+        written.push(CellNetlist { cell: cell.clone(), path: target, edits: mine, text: fresh });
     }
     Ok(written)
 }
@@ -598,6 +603,8 @@ Xo A only_b
         assert_eq!(written.iter().map(|cell| cell.path.clone()).collect::<Vec<_>>(), vec![cell_netlist(&root, "cell_a"), cell_netlist(&root, "cell_b")]);
         assert!(written[0].edits.is_empty() && written[1].edits.len() == 1, "{written:?}");
         let b = std::fs::read_to_string(cell_netlist(&root, "cell_b")).unwrap();
+        assert_eq!(b, written[1].text);
+        assert!(written[0].text.ends_with(&extract(HIERARCHY, "cell_a").unwrap()));
         assert!(b.contains("* edit only_b/Xs: m 2 -> 3") && b.contains("+ shared m=3"), "{b}");
         assert!(!std::fs::read_to_string(cell_netlist(&root, "cell_a")).unwrap().contains("only_b"));
         std::fs::remove_dir_all(root).unwrap();
