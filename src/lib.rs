@@ -14,6 +14,7 @@ pub mod kit;
 pub mod loadline;
 pub mod ramp;
 pub mod netlist;
+pub mod release;
 pub mod report;
 pub mod spice;
 pub mod stage;

@@ -92,6 +92,16 @@ enum Command {
         #[arg(required = true)]
         folders: Vec<PathBuf>,
     },
+    /// Print the Markdown report of a release run from signoff's report.json and bench logs
+    ReleaseReport {
+        report: PathBuf,
+        /// the commit that the run was made on; by default git rev-parse HEAD
+        #[arg(long)]
+        commit: Option<String>,
+        /// the date of the run, as printed
+        #[arg(long)]
+        date: String,
+    },
 }
 
 #[derive(Args)]
@@ -235,6 +245,18 @@ fn run(cli: Cli) -> Result<()> {
                     println!("  {corner:<6} {runs:>4} runs {seconds:>9.1} s");
                 }
             }
+        }
+        Command::ReleaseReport { report, commit, date } => {
+            let root = project_root()?;
+            let shorts: Vec<String> = anvil::buffer::Buffer::load_all(&root)?.into_iter().map(|buffer| buffer.short).collect();
+            let corners: Vec<String> = kit::load_corners(&root)?.into_iter().map(|corner| corner.name).collect();
+            let run = anvil::release::read(&report, &shorts, &corners)?;
+            let commit = match commit {
+                Some(commit) => commit,
+                None => anvil::release::head_commit(&root)?,
+            };
+            anvil::release::check_commit(&commit)?;
+            print!("{}", anvil::release::markdown(&run, &corners, &commit, &date));
         }
         Command::Subckt { file, model, threshold, output } => {
             let parsed = ibis::read(&file)?;
