@@ -14,7 +14,7 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use crate::kit::Corner;
+use crate::kit::{self, Corner};
 
 pub const STATES: [State; 3] = [State::High, State::Low, State::Z];
 
@@ -53,6 +53,10 @@ pub struct Buffer {
     pub pad: String,
     pub data: String,
     pub corners: Vec<String>,
+    // Corners whose models are characterised and judged but not written, each
+    // with its reason (the measured error and the run that measured it)
+    #[serde(default)]
+    pub withheld: BTreeMap<String, String>,
     pub supplies: BTreeMap<String, String>,
     pub pins: BTreeMap<String, Connection>,
     #[serde(default)]
@@ -155,7 +159,40 @@ impl Buffer {
         if paths.is_empty() {
             bail!("buffers/ holds no description");
         }
-        paths.iter().map(|path| Buffer::load(path)).collect()
+        let locked = kit::load_corners(root)?;
+        let mut buffers = Vec::new();
+        for path in &paths {
+            let buffer = Buffer::load(path)?;
+            buffer.check_corners(&locked).with_context(|| path.display().to_string())?;
+            buffers.push(buffer);
+        }
+        Ok(buffers)
+    }
+
+    // The corners whose models are characterised, declared first, each with
+    // whether its model is written
+    pub fn characterised(&self) -> Vec<(String, bool)> {
+        self.corners.iter().map(|name| (name.clone(), true)).chain(self.withheld.keys().map(|name| (name.clone(), false))).collect()
+    }
+
+    pub fn is_withheld(&self, corner: &str) -> bool {
+        self.withheld.contains_key(corner)
+    }
+
+    pub fn check_corners(&self, locked: &[Corner]) -> Result<()> {
+        for (name, written) in self.characterised() {
+            if !locked.iter().any(|corner| corner.name == name) {
+                let names: Vec<&str> = locked.iter().map(|corner| corner.name.as_str()).collect();
+                bail!(
+                    "{}: {} corner {name} is no locked corner of {}; the corners are: {}",
+                    self.short,
+                    if written { "declared" } else { "withheld" },
+                    kit::LIMITS_FILE,
+                    names.join(", ")
+                );
+            }
+        }
+        Ok(())
     }
 
     // The cells of the descriptions, each once, in the descriptions' order
@@ -183,6 +220,14 @@ impl Buffer {
         }
         if !self.short.chars().all(|c| c.is_ascii_lowercase() || c.is_ascii_digit() || c == '_') {
             bail!("short name {} must be lowercase letters, digits and _", self.short);
+        }
+        for (corner, reason) in &self.withheld {
+            if self.corners.contains(corner) {
+                bail!("corner {corner} is both declared (corners) and withheld ([withheld]); its model is either written or withheld");
+            }
+            if reason.trim().is_empty() {
+                bail!("withheld corner {corner} has an empty reason; give the measured error and the run that measured it");
+            }
         }
         if self.source.split_whitespace().count() < 3 {
             bail!("the source of the pin connections must be named");

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// characterize.rs: every declared model, from netlist to .ibs
+// characterize.rs: every declared and withheld model, from netlist to .ibs
 // ------------------------------------------------------------------
 
 use anyhow::{anyhow, Context as _, Result};
@@ -16,6 +16,7 @@ use crate::ramp::{self, Ramp, Ramps};
 use crate::kit::{self, Corner, Kit};
 use crate::netlist;
 use crate::report;
+use crate::sample::Sample;
 use crate::spice::Runner;
 use crate::vt::{self, Kind, Simulated};
 use crate::{ccomp, loadline, stage, verify};
@@ -26,6 +27,7 @@ pub struct Options {
     pub jobs: usize,
     pub buffers: Vec<String>,
     pub corners: Vec<String>,
+    pub sample: Option<Sample>,
 }
 
 enum Task {
@@ -65,8 +67,8 @@ pub fn check_names(kind: &str, asked: &[String], known: &[String]) -> Result<()>
     Ok(())
 }
 
-// Declared buffer and corner pairs that the selection asks for
-pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], asked_corners: &[String]) -> Result<Vec<(Buffer, Corner)>> {
+// Declared and withheld buffer and corner pairs that the selection asks for
+pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], asked_corners: &[String], sample: Option<&Sample>) -> Result<Vec<(Buffer, Corner)>> {
     let buffer_names: Vec<String> = buffers.iter().map(|buffer| buffer.short.clone()).collect();
     let corner_names: Vec<String> = corners.iter().map(|corner| corner.name.clone()).collect();
     check_names("buffer", asked_buffers, &buffer_names)?;
@@ -77,19 +79,26 @@ pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], 
         if !asked_buffers.is_empty() && !asked_buffers.contains(&buffer.short) {
             continue;
         }
-        for name in &buffer.corners {
-            if asked_corners.is_empty() || asked_corners.contains(name) {
-                chosen.push((buffer.clone(), kit::find_corner(corners, name)?.clone()));
+        for (name, _) in verify::chosen_corners(buffer, sample) {
+            if asked_corners.is_empty() || asked_corners.contains(&name) {
+                chosen.push((buffer.clone(), kit::find_corner(corners, &name)?.clone()));
             }
         }
     }
     if chosen.is_empty() {
-        let declared: Vec<String> = buffers.iter().map(|buffer| format!("{} at {}", buffer.short, buffer.corners.join(", "))).collect();
+        let characterised: Vec<String> = buffers
+            .iter()
+            .map(|buffer| {
+                let names: Vec<String> = buffer.characterised().into_iter().map(|(name, written)| if written { name } else { format!("{name} (withheld)") }).collect();
+                format!("{} at {}", buffer.short, if names.is_empty() { "none".to_string() } else { names.join(", ") })
+            })
+            .collect();
         return Err(anyhow!(
-            "no declared model matches --buffer {} --corner {}; declared are {}",
+            "no declared or withheld model matches --buffer {} --corner {}{}; characterised are {}",
             if asked_buffers.is_empty() { "(any)".to_string() } else { asked_buffers.join(",") },
             if asked_corners.is_empty() { "(any)".to_string() } else { asked_corners.join(",") },
-            declared.join("; ")
+            sample.map_or(String::new(), |sample| format!(" --sample {}", sample.path.display())),
+            characterised.join("; ")
         ));
     }
     Ok(chosen)
@@ -98,8 +107,8 @@ pub fn select(buffers: &[Buffer], corners: &[Corner], asked_buffers: &[String], 
 struct Prepared {
     kit: Kit,
     units: Vec<Unit>,
-    // Declared corners of the chosen I/O buffers that were not chosen: their
-    // waveforms share the common shift
+    // Declared and withheld corners of the chosen I/O buffers that were not
+    // chosen: their waveforms share the common shift
     others: Vec<Unit>,
     netlists: Vec<netlist::CellNetlist>,
 }
@@ -116,14 +125,14 @@ fn prepare(options: &Options) -> Result<Prepared> {
     let kit = Kit::open(&options.kit)?;
     let corners = kit::load_corners(root)?;
     let buffers = Buffer::load_all(root)?;
-    let chosen = select(&buffers, &corners, &options.buffers, &options.corners)?;
+    let chosen = select(&buffers, &corners, &options.buffers, &options.corners, options.sample.as_ref())?;
     let mut others = Vec::new();
     for (buffer, _) in chosen.iter().filter(|(buffer, _)| buffer.is_io()) {
-        for name in &buffer.corners {
-            let taken = chosen.iter().any(|(chosen_buffer, corner)| chosen_buffer.short == buffer.short && &corner.name == name);
-            let listed = others.iter().any(|(other, corner): &(Buffer, Corner)| other.short == buffer.short && &corner.name == name);
+        for (name, _) in buffer.characterised() {
+            let taken = chosen.iter().any(|(chosen_buffer, corner)| chosen_buffer.short == buffer.short && corner.name == name);
+            let listed = others.iter().any(|(other, corner): &(Buffer, Corner)| other.short == buffer.short && corner.name == name);
             if !taken && !listed {
-                others.push((buffer.clone(), kit::find_corner(&corners, name)?.clone()));
+                others.push((buffer.clone(), kit::find_corner(&corners, &name)?.clone()));
             }
         }
     }
@@ -226,7 +235,12 @@ pub fn run(options: &Options) -> Result<()> {
     // assemble per buffer and corner
     let mut results: Vec<report::Unit> = units
         .iter()
-        .map(|unit| report::Unit { short: unit.buffer.short.clone(), corner: unit.corner.clone(), ..Default::default() })
+        .map(|unit| report::Unit {
+            short: unit.buffer.short.clone(),
+            corner: unit.corner.clone(),
+            withheld: unit.buffer.withheld.get(&unit.corner.name).cloned(),
+            ..Default::default()
+        })
         .collect();
     let mut waves: Vec<Waves> = units.iter().map(|_| Waves::default()).collect();
     let mut failures = Vec::new();
@@ -277,7 +291,7 @@ pub fn run(options: &Options) -> Result<()> {
         }
     }
 
-    // One common shift per buffer, over every declared corner
+    // One common shift per buffer, over every declared and withheld corner
     let mut misses = Vec::new();
     let mut written: Vec<Option<vt::Waves>> = units.iter().map(|_| None).collect();
     let mut shorts: Vec<String> = units.iter().filter(|unit| unit.buffer.is_io()).map(|unit| unit.buffer.short.clone()).collect();
@@ -315,7 +329,9 @@ pub fn run(options: &Options) -> Result<()> {
             }
         }
         report::write(root, result, &prepared.netlist(&unit.buffer.cell).edits)?;
-        let path = verify::ibis_path(root, &unit.buffer.short, &unit.corner.name);
+        let written = result.withheld.is_none();
+        let path = verify::model_path(root, &unit.buffer.short, &unit.corner.name, written);
+        let _ = std::fs::remove_file(verify::model_path(root, &unit.buffer.short, &unit.corner.name, !written));
         if result.vt_miss.is_some() {
             let _ = std::fs::remove_file(&path);
             eprintln!("left out {}: {}", path.display(), result.vt_miss.as_deref().unwrap_or_default());
@@ -335,7 +351,7 @@ pub fn run(options: &Options) -> Result<()> {
     report::write_summary(root, &report::summary_name(&options.buffers, &options.corners), &results, &totals)?;
     if !misses.is_empty() {
         return Err(anyhow!(
-            "these models miss the V-t window and are left out of the written models; list each in signoff/pending and take it out of its buffer's corners until it passes:\n  {}",
+            "these models miss the V-t window and are left out of the written models; list each in signoff/pending and take it out of its buffer's corners and [withheld] until it passes:\n  {}",
             misses.join("\n  ")
         ));
     }
@@ -639,7 +655,7 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
 fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
     let set = &waves.set;
     let frequency = unit.buffer.frequency.as_ref().map_or(0.0, |frequency| frequency.highest);
-    let corners = unit.buffer.corners.join(", ");
+    let corners = unit.buffer.characterised().into_iter().map(|(name, _)| name).collect::<Vec<_>>().join(", ");
     let mut notes = vec![
         format!(
             "V-t tables: the pad into 50 ohm to GND and to VDD, without package or fixture capacitance, the data pin switched by a 10 ps edge. All V-t tables of {} ({corners}) are shifted by one common D = {:.4} ns: t = 0 lies D after the start of the data pin's edge, where the earliest of them leaves its initial value by {} % of its swing, so none departs by 1 % before t = 0.",
@@ -781,7 +797,7 @@ mod tests {
     }
 
     fn chosen(asked_buffers: &[&str], asked_corners: &[&str]) -> Result<Vec<(String, String)>> {
-        let pairs = select(&buffers(), &corners(), &names(asked_buffers), &names(asked_corners))?;
+        let pairs = select(&buffers(), &corners(), &names(asked_buffers), &names(asked_corners), None)?;
         Ok(pairs.into_iter().map(|(buffer, corner)| (buffer.short, corner.name)).collect())
     }
 

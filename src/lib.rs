@@ -15,6 +15,7 @@ pub mod loadline;
 pub mod ramp;
 pub mod netlist;
 pub mod report;
+pub mod sample;
 pub mod spice;
 pub mod stage;
 pub mod subckt;

@@ -10,6 +10,7 @@ use std::process::ExitCode;
 use anvil::characterize::{self, project_root};
 use anvil::kit::{self, Kit};
 use anvil::verify::{self, Setting};
+use anvil::sample::Sample;
 use anvil::subckt;
 use anvil::{ibis, netlist};
 
@@ -27,7 +28,7 @@ enum Command {
         #[arg(long, default_value = kit::DEFAULT_KIT)]
         kit: String,
     },
-    /// Characterise every declared buffer and corner and write build/ibis/*.ibs
+    /// Characterise every declared and withheld buffer and corner and write build/ibis/*.ibs and build/withheld/*.ibs
     Characterize(Selection),
     /// DC points and rounds per curve with and without the ramp's guidance, on the same netlist
     Guidance(Selection),
@@ -36,6 +37,9 @@ enum Command {
         name: String,
         #[arg(long, default_value_t = 1)]
         jobs: usize,
+        /// judge only the models of this sample file
+        #[arg(long)]
+        sample: Option<PathBuf>,
     },
     /// Run the benches without signoff, with the kit's header, at the given corners
     Verify {
@@ -48,6 +52,9 @@ enum Command {
         benches: Vec<String>,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
+        /// judge only the models of this sample file
+        #[arg(long)]
+        sample: Option<PathBuf>,
     },
     /// Play the written models back against the transistor pad into the named loads, with the kit's header
     Playback {
@@ -107,12 +114,21 @@ struct Selection {
     /// only these corners
     #[arg(long = "corner")]
     corners: Vec<String>,
+    /// only the models of this sample file (signoff/sample.toml)
+    #[arg(long)]
+    sample: Option<PathBuf>,
 }
 
 impl Selection {
     fn options(self) -> Result<characterize::Options> {
-        Ok(characterize::Options { root: project_root()?, kit: self.kit, jobs: self.jobs, buffers: self.buffers, corners: self.corners })
+        let root = project_root()?;
+        let sample = load_sample(&root, self.sample.as_deref())?;
+        Ok(characterize::Options { root, kit: self.kit, jobs: self.jobs, buffers: self.buffers, corners: self.corners, sample })
     }
+}
+
+fn load_sample(root: &std::path::Path, path: Option<&std::path::Path>) -> Result<Option<Sample>> {
+    path.map(|path| Sample::load(root, path)).transpose()
 }
 
 fn environment(name: &str) -> Result<String> {
@@ -189,8 +205,9 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Characterize(selection) => characterize::run(&selection.options()?)?,
         Command::Guidance(selection) => characterize::compare_guidance(&selection.options()?)?,
-        Command::Bench { name, jobs } => {
+        Command::Bench { name, jobs, sample } => {
             let root = project_root()?;
+            let sample = load_sample(&root, sample.as_deref())?;
             let setting = Setting::new(
                 &root,
                 &environment("SIGNOFF_CORNER")?,
@@ -198,6 +215,7 @@ fn run(cli: Cli) -> Result<()> {
                 PathBuf::from(environment("SIGNOFF_NETLIST")?),
                 PathBuf::from(environment("SIGNOFF_DIR")?),
                 jobs,
+                sample,
             )?;
             let told: f64 = environment("SIGNOFF_VDD")?.parse().context("SIGNOFF_VDD")?;
             if (told - setting.corner.vdd).abs() > 1e-9 {
@@ -205,14 +223,15 @@ fn run(cli: Cli) -> Result<()> {
             }
             run_bench(&name, &setting)?;
         }
-        Command::Verify { kit, corners, benches, jobs } => {
+        Command::Verify { kit, corners, benches, jobs, sample } => {
             let root = project_root()?;
             let known: Vec<String> = BENCHES.iter().map(|bench| bench.to_string()).collect();
             characterize::check_names("bench", &benches, &known)?;
+            let sample = load_sample(&root, sample.as_deref())?;
             for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
                 for bench in BENCHES.iter().filter(|bench| benches.is_empty() || benches.iter().any(|name| name == *bench)) {
                     println!("# corner {corner}, bench {bench}");
-                    run_bench(bench, &Setting::new(&root, &corner, header.clone(), cells.clone(), folder.join(bench), jobs)?)?;
+                    run_bench(bench, &Setting::new(&root, &corner, header.clone(), cells.clone(), folder.join(bench), jobs, sample.clone())?)?;
                 }
             }
         }
@@ -222,7 +241,7 @@ fn run(cli: Cli) -> Result<()> {
             let loads = loads.iter().map(|name| verify::playback::load(name)).collect::<Result<Vec<_>>>()?;
             for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
                 println!("# corner {corner}, playback into {}", loads.iter().map(|load| load.name).collect::<Vec<_>>().join(", "));
-                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs)?, &loads, plain, currents)?);
+                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs, None)?, &loads, plain, currents)?);
             }
         }
         Command::Cost { folders } => {

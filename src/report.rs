@@ -23,6 +23,8 @@ pub struct Unit {
     pub ramps: Option<Ramps>,
     pub vt: Option<crate::vt::Waves>,
     pub vt_miss: Option<String>,
+    // The reason of a withheld model, which goes to build/withheld/
+    pub withheld: Option<String>,
     pub stages: Vec<crate::stage::StageModel>,
     pub processes: usize,
 }
@@ -209,10 +211,19 @@ pub fn summary_name(buffers: &[String], corners: &[String]) -> String {
 
 pub fn write_summary(root: &Path, name: &str, units: &[Unit], totals: &Totals) -> Result<()> {
     let mut text = String::new();
-    let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}", "buffer", "corner", "DC ops", "rounds", "rows", "C_comp_pF", "processes");
+    let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9} {:>10}  {}", "buffer", "corner", "DC ops", "rounds", "rows", "C_comp_pF", "processes", "model");
     for unit in units {
         let (points, rounds, rows) = unit.extraction.as_ref().map_or((0, 0, 0), |extraction| (extraction.state_points.iter().map(|(_, count)| count).sum(), extraction.run.rounds, extraction.gnd_clamp.len()));
-        let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9.4} {:>10}", unit.short, unit.corner.name, points, rounds, rows, unit.ccomp.unwrap_or(0.0) * 1e12, unit.processes);
+        let model = match (&unit.vt_miss, &unit.withheld) {
+            (Some(_), _) => "left out",
+            (None, Some(_)) => "withheld",
+            (None, None) => "written",
+        };
+        let _ = writeln!(text, "{:<10} {:<6} {:>7} {:>7} {:>5} {:>9.4} {:>10}  {model}", unit.short, unit.corner.name, points, rounds, rows, unit.ccomp.unwrap_or(0.0) * 1e12, unit.processes);
+    }
+    let withheld: Vec<String> = units.iter().filter_map(|unit| unit.withheld.as_ref().map(|reason| format!("  {} at {}: {reason}", unit.short, unit.corner.name))).collect();
+    if !withheld.is_empty() {
+        let _ = writeln!(text, "\nWithheld models (build/withheld/), judged by the benches but not gated:\n{}", withheld.join("\n"));
     }
     let _ = writeln!(
         text,

@@ -74,3 +74,12 @@ fn loadline_lists_the_three_crossings() {
     let text = String::from_utf8_lossy(&output.stdout);
     assert!(text.contains("driven low into 50 ohm to VDD"), "{text}");
 }
+
+// The sample is checked against the project's own descriptions before any run
+#[test]
+fn sample_of_other_buffers_or_garbled_is_refused() {
+    let other = "tests/cases/sample/good.toml: buffer drive is described by no buffers/*.toml; the buffers are: gpiov2, ovtv2";
+    refused(&["characterize", "--sample", "tests/cases/sample/good.toml"], other);
+    refused(&["verify", "--corner", "typ", "--sample", "tests/cases/sample/good.toml"], other);
+    refused(&["bench", "iv", "--sample", "tests/cases/sample/garbled.toml"], "tests/cases/sample/garbled.toml: TOML parse error");
+}

@@ -8,7 +8,7 @@ use crate::ibis::ParsedModel;
 use crate::ramp::{self, Curves, Ramp};
 use crate::interp::rows_linear as at;
 use crate::verify::iv::Figure;
-use crate::verify::Setting;
+use crate::verify::{worst_written, Setting};
 
 // The file's curves on the pad axis at the rows of [GND Clamp]
 pub fn file_curves(model: &ParsedModel, vdd: f64) -> Result<Curves> {
@@ -27,17 +27,13 @@ pub fn file_curves(model: &ParsedModel, vdd: f64) -> Result<Curves> {
     Ok(curves)
 }
 
-pub fn worst(values: &[f64]) -> Option<f64> {
-    values.iter().copied().fold(None, |best: Option<f64>, value| Some(best.map_or(value, |best| best.max(value))))
-}
-
 pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
-    let models = crate::verify::declared_models(&setting.root, &setting.corner.name)?;
+    let models = crate::verify::judged_models(setting)?;
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut currents = Vec::new();
     let mut counts = Vec::new();
-    for (buffer, model) in &models {
+    for crate::verify::Model { buffer, parsed: model, written, .. } in &models {
         let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         let probe = buffer.receiver_probe(&setting.corner)?;
@@ -54,10 +50,12 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         figures.push(Figure { name: format!("{}_largest_step_mv", buffer.short), value: largest_step * 1e3 });
         figures.push(Figure { name: format!("{}_capacitive_ua", buffer.short), value: capacitive });
         figures.push(Figure { name: format!("{}_findings", buffer.short), value: differences.len() as f64 });
-        currents.push(capacitive);
-        counts.push(differences.len() as f64);
+        currents.push((*written, capacitive));
+        counts.push((*written, differences.len() as f64));
     }
-    let (Some(capacitive), Some(findings)) = (worst(&currents), worst(&counts)) else { bail!("no model was judged") };
+    let (Some(capacitive), Some(findings)) = (worst_written(&currents), worst_written(&counts)) else {
+        bail!("no written model at corner {} was judged, so nothing is gated", setting.corner.name)
+    };
     figures.push(Figure { name: "capacitive_ua".into(), value: capacitive });
     figures.push(Figure { name: "findings".into(), value: findings });
     Ok(figures)
@@ -84,12 +82,5 @@ mod tests {
         let mut bare = model();
         bare.power_clamp.clear();
         assert!(file_curves(&bare, 3.0).is_err());
-    }
-
-    #[test]
-    fn worst_in_both_orders() {
-        assert_eq!(worst(&[0.3, 2.5]), Some(2.5));
-        assert_eq!(worst(&[2.5, 0.3]), Some(2.5));
-        assert_eq!(worst(&[]), None);
     }
 }

@@ -6,7 +6,7 @@ use anyhow::{bail, Context as _, Result};
 
 use crate::ccomp;
 use crate::verify::iv::Figure;
-use crate::verify::{declared_models, Setting};
+use crate::verify::{judged_models, worst_written, Model, Setting};
 
 // The file holds the AC value, so only its rounding may separate the two.
 pub const FILE_PCT: f64 = 1.0;
@@ -33,11 +33,11 @@ pub fn check_file(label: &str, ac: f64, file: f64) -> Result<f64> {
 // ------------------------------------------------------------------
 
 pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
-    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let models = judged_models(setting)?;
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut differences = Vec::new();
-    for (buffer, model) in &models {
+    for Model { buffer, parsed: model, written, .. } in &models {
         let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
         eprintln!("[ccomp] {} at {}", buffer.short, setting.corner.name);
@@ -50,9 +50,9 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         for (name, value) in [("ac_pf", ac * 1e12), ("charge_pf", charge * 1e12), ("file_pf", model.c_comp * 1e12), ("pct", difference)] {
             figures.push(Figure { name: format!("{}_{name}", buffer.short), value });
         }
-        differences.push(difference);
+        differences.push((*written, difference));
     }
-    let Some(worst) = worst_of(&differences) else { bail!("no model was judged") };
+    let Some(worst) = worst_written(&differences) else { bail!("no written model at corner {} was judged, so nothing is gated", setting.corner.name) };
     figures.push(Figure { name: "worst_pct".into(), value: worst });
     Ok(figures)
 }

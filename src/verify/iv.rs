@@ -184,12 +184,12 @@ pub struct Figure {
 }
 
 pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
-    let models = crate::verify::declared_models(&setting.root, &setting.corner.name)?;
+    let models = crate::verify::judged_models(setting)?;
     let mut figures = Vec::new();
-    let mut overall: Option<f64> = None;
-    for (buffer, model) in &models {
+    let mut worst_models = Vec::new();
+    for crate::verify::Model { buffer, parsed: model, written, path } in &models {
         let vdd = setting.corner.vdd;
-        let stages = crate::verify::scheduled_models(&setting.root, buffer, &setting.corner.name, model)?;
+        let stages = crate::verify::scheduled_models(path, buffer, model)?;
         let mut voltages = fresh_voltages(model, vdd)?;
         for (_, stage) in &stages {
             voltages.extend(fresh_voltages(stage, vdd)?);
@@ -217,9 +217,9 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
         let items: Vec<Worst> = worst.into_iter().map(|(_, item)| item).collect();
         let model_worst = worst_of(&items).expect("a model has tables").ratio;
         figures.push(Figure { name: format!("{}_worst_ratio", buffer.short), value: model_worst });
-        overall = Some(overall.map_or(model_worst, |current: f64| current.max(model_worst)));
+        worst_models.push((*written, model_worst));
     }
-    let Some(overall) = overall else { bail!("no model was judged") };
+    let Some(overall) = crate::verify::worst_written(&worst_models) else { bail!("no written model at corner {} was judged, so nothing is gated", setting.corner.name) };
     figures.push(Figure { name: "worst_ratio".into(), value: overall });
     Ok(figures)
 }

@@ -15,7 +15,7 @@ use crate::spice::Job;
 use crate::surrogate::tolerance;
 use crate::verify::ccomp::worst_of;
 use crate::verify::iv::Figure;
-use crate::verify::{declared_models, Setting};
+use crate::verify::{judged_models, worst_written, Model, Setting};
 
 // Fresh points across the two intervals around a near-tangent row
 pub const FRESH: usize = 9;
@@ -229,12 +229,12 @@ pub fn judge_case(context: &Context, dut: &Dut, model: &ParsedModel, case: Case)
 // ------------------------------------------------------------------
 
 pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
-    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let models = judged_models(setting)?;
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
     let mut multiple = 0;
     let mut report = String::from("buffer,case,table_points,fresh_points,tangents,pad_v_tables,pad_v_fresh,ratio\n");
-    for (buffer, model) in &models {
+    for Model { buffer, parsed: model, written, .. } in &models {
         if !model.model_type.drives() {
             eprintln!("[loadline] {} at {} is an input model; it has no driver pair", buffer.short, setting.corner.name);
             continue;
@@ -269,7 +269,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             }
             if let Some(worst) = judged.worst() {
                 figures.push(Figure { name: format!("{name}_ratio"), value: worst });
-                ratios.push(worst);
+                ratios.push((*written, worst));
             }
             if let Some((table, fresh, _)) = judged.points.first() {
                 figures.push(Figure { name: format!("{name}_v_pad"), value: *fresh });
@@ -278,11 +278,11 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             if judged.points.is_empty() {
                 bail!("{} {}: {}", context.label, case.describe(), loadline::describe(&judged.solution));
             }
-            multiple += usize::from(judged.multiple());
+            multiple += usize::from(*written && judged.multiple());
         }
     }
     std::fs::write(setting.folder.join("loadline.csv"), report)?;
-    let Some(worst) = worst_of(&ratios) else { bail!("no driver model at corner {} was judged", setting.corner.name) };
+    let Some(worst) = worst_written(&ratios) else { bail!("no written driver model at corner {} was judged, so nothing is gated", setting.corner.name) };
     figures.push(Figure { name: "multiple_cases".into(), value: multiple as f64 });
     figures.push(Figure { name: "worst_ratio".into(), value: worst });
     Ok(figures)

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------
-// mod.rs: benches that prove the written models
+// mod.rs: benches that judge the characterised models
 // ------------------------------------------------------------------
 
 pub mod agreement;
@@ -17,6 +17,7 @@ use crate::deck::{include_line, Context};
 use crate::dut::Dut;
 use crate::ibis::{self, ParsedModel};
 use crate::kit::{self, Corner};
+use crate::sample::Sample;
 use crate::spice::Runner;
 
 // What a bench is given: under signoff, its header and netlist; alone, the kit's.
@@ -29,11 +30,13 @@ pub struct Setting {
     pub netlist: PathBuf,
     pub folder: PathBuf,
     pub runner: Runner,
+    // Only the sample's models are judged when one is given
+    pub sample: Option<Sample>,
     cells: Vec<(PathBuf, String)>,
 }
 
 impl Setting {
-    pub fn new(root: &Path, corner_name: &str, header: PathBuf, netlist: PathBuf, folder: PathBuf, jobs: usize) -> Result<Setting> {
+    pub fn new(root: &Path, corner_name: &str, header: PathBuf, netlist: PathBuf, folder: PathBuf, jobs: usize, sample: Option<Sample>) -> Result<Setting> {
         let corners = kit::load_corners(root)?;
         let corner = kit::find_corner(&corners, corner_name)?.clone();
         let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| anyhow!("PDK_ROOT is not set"))?);
@@ -45,7 +48,7 @@ impl Setting {
         let cells = cell_files(&netlist, &pdk_root)?;
         std::fs::create_dir_all(&folder)?;
         let runner = Runner::new(folder.join("runs"), root.join("build/cache"), pdk_root, jobs)?;
-        Ok(Setting { root: root.to_path_buf(), corner, header, netlist, folder, runner, cells })
+        Ok(Setting { root: root.to_path_buf(), corner, header, netlist, folder, runner, sample, cells })
     }
 
     fn cell_file(&self, buffer: &Buffer) -> Result<&(PathBuf, String)> {
@@ -99,33 +102,75 @@ fn cell_files(netlist: &Path, pdk_root: &Path) -> Result<Vec<(PathBuf, String)>>
     Ok(cells)
 }
 
-pub fn ibis_path(root: &Path, short: &str, corner: &str) -> PathBuf {
-    root.join("build/ibis").join(format!("{short}_{corner}.ibs"))
+// ------------------------------------------------------------------
+// Models to judge
+// ------------------------------------------------------------------
+
+// A written model goes to build/ibis/, a withheld one to build/withheld/
+pub fn model_path(root: &Path, short: &str, corner: &str, written: bool) -> PathBuf {
+    let folder = if written { "build/ibis" } else { "build/withheld" };
+    root.join(folder).join(format!("{short}_{corner}.ibs"))
 }
 
-// Every model that a buffer description declares at this corner, read back from its file.
-pub fn declared_models(root: &Path, corner: &str) -> Result<Vec<(Buffer, ParsedModel)>> {
-    let mut found = Vec::new();
-    for buffer in Buffer::load_all(root)? {
-        if !buffer.corners.iter().any(|name| name == corner) {
-            continue;
-        }
-        let path = ibis_path(root, &buffer.short, corner);
-        let file = ibis::read(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
-        let model = file.pin_model().with_context(|| format!("{} names no one model by its [Pin]", path.display()))?;
-        found.push((buffer, model));
-    }
+// The characterised corners of a buffer that the sample holds (all of them
+// without a sample), each with whether its model is written
+pub fn chosen_corners(buffer: &Buffer, sample: Option<&Sample>) -> Vec<(String, bool)> {
+    buffer.characterised().into_iter().filter(|(corner, _)| sample.is_none_or(|sample| sample.holds(&buffer.short, corner))).collect()
+}
+
+// The buffers whose models are judged at a corner, each with whether its
+// model is written; a corner without a written model fails
+pub fn listed(buffers: &[Buffer], corner: &str, sample: Option<&Sample>) -> Result<Vec<(Buffer, bool)>> {
+    let found: Vec<(Buffer, bool)> = buffers
+        .iter()
+        .filter_map(|buffer| chosen_corners(buffer, sample).into_iter().find(|(name, _)| name == corner).map(|(_, written)| (buffer.clone(), written)))
+        .collect();
+    let within = sample.map_or(String::new(), |sample| format!(" in the sample {}", sample.path.display()));
     if found.is_empty() {
-        bail!("no model is declared at corner {corner}, so nothing was judged");
+        bail!("no model is declared or withheld at corner {corner}{within}, so nothing was judged");
+    }
+    if !found.iter().any(|(_, written)| *written) {
+        let withheld: Vec<&str> = found.iter().map(|(buffer, _)| buffer.short.as_str()).collect();
+        bail!("no written model at corner {corner}{within} (withheld: {}), so nothing is gated", withheld.join(", "));
     }
     Ok(found)
 }
 
+// A model that a bench judges, read back from its file
+pub struct Model {
+    pub buffer: Buffer,
+    pub parsed: ParsedModel,
+    pub written: bool,
+    pub path: PathBuf,
+}
+
+pub fn judged_models(setting: &Setting) -> Result<Vec<Model>> {
+    let corner = &setting.corner.name;
+    let mut found = Vec::new();
+    for (buffer, written) in listed(&Buffer::load_all(&setting.root)?, corner, setting.sample.as_ref())? {
+        let path = model_path(&setting.root, &buffer.short, corner, written);
+        let kind = if written { "declared" } else { "withheld" };
+        let file = ibis::read(&path).with_context(|| format!("{kind} model {} cannot be read", path.display()))?;
+        let parsed = file.pin_model().with_context(|| format!("{} names no one model by its [Pin]", path.display()))?;
+        if !written {
+            eprintln!("{} is withheld ({}): judged, not gated", path.display(), buffer.withheld[corner]);
+        }
+        found.push(Model { buffer, parsed, written, path });
+    }
+    Ok(found)
+}
+
+// The gated figure: the worst over the written models. A withheld model's
+// value is printed beside it and never moves it.
+pub fn worst_written(values: &[(bool, f64)]) -> Option<f64> {
+    let written: Vec<f64> = values.iter().filter(|(written, _)| *written).map(|(_, value)| *value).collect();
+    ccomp::worst_of(&written)
+}
+
 // The scheduled model of each of the buffer's stages, read back from its
 // file; a file whose schedule and the description's stages differ fails
-pub fn scheduled_models(root: &Path, buffer: &Buffer, corner: &str, top: &ParsedModel) -> Result<Vec<(Stage, ParsedModel)>> {
-    let path = ibis_path(root, &buffer.short, corner);
-    let file = ibis::read(&path).with_context(|| format!("declared model {} cannot be read", path.display()))?;
+pub fn scheduled_models(path: &Path, buffer: &Buffer, top: &ParsedModel) -> Result<Vec<(Stage, ParsedModel)>> {
+    let file = ibis::read(path).with_context(|| format!("model {} cannot be read", path.display()))?;
     let mut found = Vec::new();
     for stage in &buffer.stage {
         let name = crate::stage::model_name(&top.name, &stage.name);

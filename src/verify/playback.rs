@@ -4,7 +4,7 @@
 
 use anyhow::{anyhow, bail, ensure, Context as _, Result};
 use std::collections::BTreeMap;
-use std::path::Path;
+use std::path::PathBuf;
 
 use crate::buffer::State;
 use crate::deck::{number, Context};
@@ -13,9 +13,8 @@ use crate::ibis::{self, IbisFile, IvRow, ParsedModel};
 use crate::interp::{interp_linear, rows_linear};
 use crate::spice::Job;
 use crate::subckt::Driver;
-use crate::verify::ccomp::worst_of;
 use crate::verify::iv::Figure;
-use crate::verify::{declared_models, ibis_path, Setting};
+use crate::verify::{chosen_corners, judged_models, model_path, worst_written, Model, Setting};
 use crate::vt::{self, EDGE, T_IN};
 
 // Bound: 5 % of (t50_pad - t_trigger), or 2 ps
@@ -327,11 +326,10 @@ pub fn figures(short: &str, played: &Played) -> Vec<Figure> {
     figures
 }
 
-// Every declared model of a buffer states the same D
-pub fn check_shared_shift(root: &Path, short: &str, corners: &[String]) -> Result<f64> {
+// Every model of a buffer states the same D, written or withheld
+pub fn check_shared_shift(short: &str, files: &[(String, PathBuf)]) -> Result<f64> {
     let mut found: Option<(String, f64)> = None;
-    for corner in corners {
-        let path = ibis_path(root, short, corner);
+    for (corner, path) in files {
         let file = ibis::read(&path).with_context(|| format!("{} cannot be read", path.display()))?;
         let shift = common_shift(&notes_text(&file)).with_context(|| path.display().to_string())?;
         match &found {
@@ -344,7 +342,7 @@ pub fn check_shared_shift(root: &Path, short: &str, corners: &[String]) -> Resul
             ),
         }
     }
-    found.map(|(_, shift)| shift).ok_or_else(|| anyhow!("{short} declares no corner"))
+    found.map(|(_, shift)| shift).ok_or_else(|| anyhow!("{short} has no model to compare"))
 }
 
 // ------------------------------------------------------------------
@@ -427,17 +425,24 @@ pub fn current_windows(load: &Load, vdd: f64, samples: &(Vec<f64>, Vec<f64>), tr
 // ------------------------------------------------------------------
 
 pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> Result<Vec<Figure>> {
-    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let models = judged_models(setting)?;
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
-    for (buffer, model) in &models {
+    for Model { buffer, parsed: model, written, path } in &models {
         if !model.model_type.drives() {
             eprintln!("[playback] {} at {} is an input model; its playback is not built", buffer.short, setting.corner.name);
             continue;
         }
-        check_shared_shift(&setting.root, &buffer.short, &buffer.corners)?;
-        let file = ibis::read(&ibis_path(&setting.root, &buffer.short, &setting.corner.name))?;
+        let files: Vec<(String, PathBuf)> = chosen_corners(buffer, setting.sample.as_ref())
+            .into_iter()
+            .map(|(corner, written)| {
+                let path = model_path(&setting.root, &buffer.short, &corner, written);
+                (corner, path)
+            })
+            .collect();
+        check_shared_shift(&buffer.short, &files)?;
+        let file = ibis::read(path)?;
         let dut = setting.dut(buffer)?;
         for load in loads {
             let context = setting.context(buffer)?;
@@ -459,12 +464,12 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
                 }
             }
             if load.name == "gate" {
-                ratios.extend(played.edges.iter().map(|edge| edge.ratio));
+                ratios.extend(played.edges.iter().map(|edge| (*written, edge.ratio)));
             }
         }
     }
     if loads.iter().any(|load| load.name == "gate") {
-        let Some(worst) = worst_of(&ratios) else { bail!("no I/O model at corner {} was played back, so nothing was judged", setting.corner.name) };
+        let Some(worst) = worst_written(&ratios) else { bail!("no written I/O model at corner {} was played back, so nothing is gated", setting.corner.name) };
         figures.push(Figure { name: "worst_ratio".into(), value: worst });
     }
     Ok(figures)
@@ -480,6 +485,7 @@ fn figures_of(prefix: &str, played: &Played) -> Vec<Figure> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::verify::ccomp::worst_of;
 
     fn crossing(pad: f64, model: f64) -> Crossing {
         Crossing { rising: true, trigger: 1.4509e-9, pad, model }

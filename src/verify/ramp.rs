@@ -11,9 +11,8 @@ use crate::deck::{number, Context};
 use crate::dut::Dut;
 use crate::ibis::{Ramp, Waveform};
 use crate::spice::Job;
-use crate::verify::ccomp::worst_of;
 use crate::verify::iv::Figure;
-use crate::verify::{declared_models, Setting};
+use crate::verify::{judged_models, worst_written, Model, Setting};
 use crate::vt::{self, Fixture, EDGE, T_IN};
 
 // Finer than the characteriser's step, so that its time resolution is checked too
@@ -211,11 +210,11 @@ impl Levels {
 // ------------------------------------------------------------------
 
 pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
-    let models = declared_models(&setting.root, &setting.corner.name)?;
+    let models = judged_models(setting)?;
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut departures_pct = Vec::new();
-    for (buffer, model) in &models {
+    for Model { buffer, parsed: model, written, .. } in &models {
         let Some(ramp) = &model.ramp else {
             eprintln!("[ramp] {} at {} has no [Ramp]", buffer.short, setting.corner.name);
             continue;
@@ -233,14 +232,14 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
                 figures.push(Figure { name: format!("{}_{name}_{figure}", buffer.short), value });
             }
         }
-        departures_pct.extend(pct);
+        departures_pct.extend(pct.map(|value| (*written, value)));
 
         let checked = check_waveforms(&context.label, &model.waveforms, &Levels::of_edges(&rising, &falling), vdd, ramp.r_load, frequency.half_period())?;
         for (figure, value) in [("vt_start_pct", checked.start_pct), ("vt_end_pct", checked.end_pct), ("vt_window_ns", checked.window * 1e9)] {
             figures.push(Figure { name: format!("{}_{figure}", buffer.short), value });
         }
     }
-    let Some(worst) = worst_of(&departures_pct) else { bail!("no model at corner {} has a [Ramp], so nothing was judged", setting.corner.name) };
+    let Some(worst) = worst_written(&departures_pct) else { bail!("no written model at corner {} has a [Ramp], so nothing is gated", setting.corner.name) };
     figures.push(Figure { name: "worst_pct".into(), value: worst });
     Ok(figures)
 }
@@ -248,6 +247,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::verify::ccomp::worst_of;
 
     fn edge(start: f64, end: f64, t20: f64, t80: f64) -> Edge {
         Edge { start, end, t20, t80 }

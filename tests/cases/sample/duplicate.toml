@@ -1,0 +1,15 @@
+# ------------------------------------------------------------------
+# duplicate.toml: drive at typ in two entries
+# ------------------------------------------------------------------
+
+[[model]]
+buffer  = "drive"
+corners = ["typ", "min"]
+
+[[model]]
+buffer  = "spare"
+corners = ["max"]
+
+[[model]]
+buffer  = "drive"
+corners = ["typ"]

@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------
+# duplicate_corner.toml: drive at min twice in one entry
+# ------------------------------------------------------------------
+
+[[model]]
+buffer  = "drive"
+corners = ["typ", "min", "min"]
+
+[[model]]
+buffer  = "spare"
+corners = ["max"]

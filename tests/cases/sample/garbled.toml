@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------
+# garbled.toml: not TOML
+# ------------------------------------------------------------------
+
+[[model]
+buffer  = "drive
+corners = ["typ", "min"]

@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------
+# no_model.toml: no [[model]] at all
+# ------------------------------------------------------------------
+
