@@ -4,7 +4,10 @@
 
 use std::path::{Path, PathBuf};
 
+use anvil::buffer::Buffer;
 use anvil::sample::Sample;
+
+const FLAG: &str = "--sample signoff/sample.toml";
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -75,4 +78,59 @@ fn sample_without_an_io_model_at_a_corner_fails() {
     assert!(error.contains("no written model of Model_type I/O at corner min"), "{error}");
     let error = refused("withheld_io_at_max.toml");
     assert!(error.contains("no written model of Model_type I/O at corner max"), "{error}");
+}
+
+// ------------------------------------------------------------------
+// The project's sample
+// ------------------------------------------------------------------
+
+#[test]
+fn project_sample_validates_and_its_written_models_are_committed() {
+    let sample = Sample::load(&root(), Path::new("signoff/sample.toml")).unwrap();
+    let buffers = Buffer::load_all(&root()).unwrap();
+    for (short, corner) in &sample.models {
+        let buffer = buffers.iter().find(|buffer| &buffer.short == short).unwrap();
+        if buffer.is_withheld(corner) {
+            continue;
+        }
+        let path = root().join("samples").join(format!("{short}_{corner}.ibs"));
+        assert!(path.is_file(), "{} is not committed", path.display());
+        anvil::ibis::read(&path).unwrap();
+    }
+}
+
+// CI builds and judges the sample alone, and compares each written model with its committed copy
+#[test]
+fn ci_configuration_follows_the_sample() {
+    let text = std::fs::read_to_string(root().join("signoff/anvil.toml")).unwrap();
+    let config: toml::Table = toml::from_str(&text).unwrap();
+    let entries = |key: &str| config.get(key).and_then(|value| value.as_array()).cloned().unwrap_or_else(|| panic!("signoff/anvil.toml has no [[{key}]]"));
+    let field = |entry: &toml::Value, key: &str| entry.get(key).and_then(|value| value.as_str()).map(str::to_string);
+
+    for bench in entries("bench") {
+        let command = field(&bench, "command").unwrap();
+        assert!(command.contains(FLAG), "[[bench]] {command}");
+    }
+    for fault in entries("fault") {
+        if let Some(build) = field(&fault, "build").filter(|build| build.contains("anvil characterize")) {
+            assert!(build.contains(FLAG), "[[fault]] {build}");
+        }
+    }
+    let script = std::fs::read_to_string(root().join(".ci/run")).unwrap();
+    let calls: Vec<&str> = script.lines().filter(|line| line.contains("anvil characterize")).collect();
+    assert!(!calls.is_empty());
+    assert!(calls.iter().all(|line| line.contains(FLAG)), "{calls:?}");
+
+    let mut rebuilt: Vec<(String, String)> = entries("rebuilt").iter().map(|entry| (field(entry, "committed").unwrap(), field(entry, "built").unwrap())).collect();
+    rebuilt.sort();
+    let sample = Sample::load(&root(), Path::new("signoff/sample.toml")).unwrap();
+    let buffers = Buffer::load_all(&root()).unwrap();
+    let mut expected: Vec<(String, String)> = sample
+        .models
+        .iter()
+        .filter(|(short, corner)| !buffers.iter().any(|buffer| &buffer.short == short && buffer.is_withheld(corner)))
+        .map(|(short, corner)| (format!("samples/{short}_{corner}.ibs"), format!("build/ibis/{short}_{corner}.ibs")))
+        .collect();
+    expected.sort();
+    assert_eq!(rebuilt, expected);
 }
