@@ -16,6 +16,7 @@ pub mod ramp;
 pub mod netlist;
 pub mod release;
 pub mod report;
+pub mod sample;
 pub mod spice;
 pub mod stage;
 pub mod subckt;
