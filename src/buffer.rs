@@ -65,6 +65,37 @@ pub struct Buffer {
     pub receiver: Option<Receiver>,
     #[serde(default)]
     pub stage: Vec<Stage>,
+    #[serde(default)]
+    pub dc: Option<Dc>,
+}
+
+// How each DC point of the pad is solved
+#[derive(Debug, Clone, Copy, Default, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum OperatingPoint {
+    // Newton from coarse gmin steps
+    #[default]
+    Newton,
+    // ngspice's transient operating point from rest, before any Newton step
+    Transient,
+}
+
+impl OperatingPoint {
+    // The first control line of a DC run
+    pub fn control_line(self) -> &'static str {
+        match self {
+            OperatingPoint::Newton => "",
+            OperatingPoint::Transient => "optran 0 0 0 100n 10u 0\n",
+        }
+    }
+}
+
+// A DC method other than the default, with its reason
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Dc {
+    pub operating_point: OperatingPoint,
+    pub reason: String,
 }
 
 // A driver stage: the output devices whose gates one pre-driver net drives,
@@ -81,6 +112,10 @@ pub struct Stage {
 }
 
 impl Buffer {
+    pub fn operating_point(&self) -> OperatingPoint {
+        self.dc.as_ref().map_or(OperatingPoint::Newton, |dc| dc.operating_point)
+    }
+
     // Every stage meter, pull-downs first, in the order the stage curves take
     pub fn meters(&self) -> Vec<String> {
         [State::Low, State::High].into_iter().flat_map(|state| self.stage.iter().filter_map(move |stage| stage.current(state))).collect()
@@ -311,6 +346,11 @@ impl Buffer {
                 bail!("stage {} needs a written reason", stage.name);
             }
         }
+        if let Some(dc) = &self.dc {
+            if dc.reason.split_whitespace().count() < 3 {
+                bail!("the DC method needs its reason");
+            }
+        }
         if let Some(receiver) = &self.receiver {
             if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
                 bail!("receiver pin {} must be an output of the cell, given as \"open\"", receiver.pin);
@@ -456,6 +496,20 @@ mod tests {
         assert_eq!(buffer.node("AMUXBUS_A", State::Low, &typ()).unwrap(), Node::Open);
         assert_eq!(buffer.node("PAD", State::Low, &typ()).unwrap(), Node::Pad);
         assert_eq!(buffer.node("VDDIO", State::Low, &typ()).unwrap(), Node::Driven(3.3));
+    }
+
+    // The DC method: Newton unless a written reason asks for the transient operating point
+    #[test]
+    fn dc_method_and_its_reason() {
+        assert_eq!(parse(DESCRIPTION).unwrap().operating_point(), OperatingPoint::Newton);
+        let asked = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"the pad has several solutions\"\n");
+        assert_eq!(parse(&asked).unwrap().operating_point(), OperatingPoint::Transient);
+        let bare = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"several\"\n");
+        assert!(parse(&bare).unwrap_err().to_string().contains("DC method needs its reason"));
+        let unknown = format!("{DESCRIPTION}\n[dc]\noperating_point = \"nokit\"\nreason = \"the pad has several solutions\"\n");
+        assert!(parse(&unknown).is_err());
+        assert_eq!(OperatingPoint::Newton.control_line(), "");
+        assert!(OperatingPoint::Transient.control_line().starts_with("optran 0 0 0 "));
     }
 
     #[test]

@@ -5,7 +5,7 @@
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::{node_name, Buffer, Node, State, STATES};
+use crate::buffer::{node_name, Buffer, Node, OperatingPoint, State, STATES};
 use crate::kit::Corner;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -36,6 +36,7 @@ pub struct Dut {
     pub sources: Vec<Source>,
     pub instance: String,
     pub data_source: Option<String>,
+    pub operating_point: OperatingPoint,
 }
 
 impl Dut {
@@ -92,7 +93,7 @@ impl Dut {
             width += node.len() + 1;
         }
         let data_source = buffer.is_io().then(|| format!("v_{}", node_name(&buffer.data)));
-        Ok(Dut { sources, instance, data_source })
+        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point() })
     }
 
     pub fn source_lines(&self, state: State) -> String {

@@ -58,7 +58,7 @@ pub fn sweep_lines(dut: &Dut, count: usize, states: &[State], directions: &[Dire
         bail!("a DC sweep needs points, states and directions");
     }
     let last = count.max(2) - 1;
-    let mut sweeps = String::new();
+    let mut sweeps = String::from(dut.operating_point.control_line());
     let mut expect = Vec::new();
     for &state in states {
         sweeps += &format!("* state {}\n", state.name());
@@ -130,7 +130,7 @@ pub fn list_lines(dut: &Dut, lists: &[List]) -> Result<(String, Vec<f64>, Vec<Ve
         bail!("a DC sweep needs points");
     }
     let last = voltages.len().max(2) - 1;
-    let mut sweeps = String::new();
+    let mut sweeps = String::from(dut.operating_point.control_line());
     let mut names = Vec::new();
     let mut offset = 0;
     for list in lists {
@@ -427,6 +427,7 @@ pub fn grid(extraction: &Extraction) -> Vec<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::buffer::OperatingPoint;
 
     #[test]
     fn initial_points_cover_the_range() {
@@ -446,7 +447,7 @@ mod tests {
 
     fn three_state_dut() -> Dut {
         let source = |name: &str, high: f64, low: f64, z: f64| crate::dut::Source { name: name.into(), node: format!("n_{name}"), high, low, z };
-        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()) }
+        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()), operating_point: OperatingPoint::Newton }
     }
 
     // Finding D1: one sweep per state, each reading every point once
@@ -492,6 +493,22 @@ mod tests {
         assert!(lines.contains("meas dc z_up_2_m0 find i(v.xdut.vmeter_a) at=2\n"), "{lines}");
         assert!(!lines.contains("z_up_2_m1"));
         assert_eq!(names[0], ["low_up_0", "low_up_1"]);
+    }
+
+    // A buffer on the transient operating point asks for it before its first
+    // sweep; one on Newton's gets the deck it always had
+    #[test]
+    fn transient_operating_point_leads_the_control_lines() {
+        let lists = [list(State::High, &[0.0, 1.0], &[]), list(State::Z, &[2.0], &[])];
+        let newton = list_lines(&three_state_dut(), &lists).unwrap().0;
+        assert!(newton.starts_with("* state high\n"), "{newton}");
+        assert!(!newton.contains("optran"));
+        let transient = Dut { operating_point: OperatingPoint::Transient, ..three_state_dut() };
+        let lines = list_lines(&transient, &lists).unwrap().0;
+        assert_eq!(lines, format!("optran 0 0 0 100n 10u 0\n{newton}"));
+        let swept = sweep_lines(&transient, 3, &[State::Low, State::Z], &DC_SWEEP).unwrap().0;
+        assert_eq!(swept.matches("optran").count(), 1);
+        assert!(swept.starts_with("optran 0 0 0 100n 10u 0\n* state low\n"), "{swept}");
     }
 
     #[test]

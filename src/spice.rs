@@ -97,13 +97,34 @@ const FAILURES: &[&str] = &[
     "fatal",
 ];
 
-pub fn parse_output(stdout: &str, stderr: &str, expected: &[String]) -> Result<Measures> {
+const TRANSIENT_OP_STARTED: &str = "transient op started";
+const TRANSIENT_OP_FINISHED: &str = "transient op finished successfully";
+
+// A deck that asks for ngspice's transient operating point (optran) expects
+// its notes; in any other deck the transient operating point is a fallback
+// after Newton, gmin and source steps have failed, and fails the run.
+pub fn asks_transient_op(deck: &str) -> bool {
+    deck.lines().any(|line| line.trim_start().to_ascii_lowercase().starts_with("optran "))
+}
+
+pub fn parse_output(stdout: &str, stderr: &str, expected: &[String], transient_op: bool) -> Result<Measures> {
     let mut problems = Vec::new();
+    let (mut started, mut finished) = (0usize, 0usize);
     for line in stdout.lines().chain(stderr.lines()) {
         let lower = line.trim().to_ascii_lowercase();
+        if transient_op && lower.contains(TRANSIENT_OP_STARTED) {
+            started += 1;
+            continue;
+        }
+        if lower.contains(TRANSIENT_OP_FINISHED) {
+            finished += 1;
+        }
         if lower.starts_with("error") || FAILURES.iter().any(|pattern| lower.contains(pattern)) {
             problems.push(line.trim().to_string());
         }
+    }
+    if started != finished {
+        problems.push(format!("{started} transient operating points started and {finished} finished"));
     }
     let mut measures = Measures::new();
     for line in stdout.lines() {
@@ -224,7 +245,7 @@ impl Runner {
         if !output.status.success() {
             bail!("{}: ngspice exited with {} after {seconds:.1} s; see {}", job.label, output.status, folder.join(RUN_LOG).display());
         }
-        let measures = parse_output(&stdout, &stderr, &job.expect)
+        let measures = parse_output(&stdout, &stderr, &job.expect, asks_transient_op(&job.deck))
             .with_context(|| format!("{}: see {}", job.label, folder.join(RUN_LOG).display()))?;
         for (name, path) in products.iter().zip(&kept) {
             let written = folder.join(name);
@@ -341,39 +362,55 @@ mod tests {
     #[test]
     fn measures_are_read() {
         let stdout = "Note: something\nhigh_up_0           =  -3.329214e+00\nt50 =   3.65019e-09 at= 1.0e-09\n";
-        let measures = parse_output(stdout, "", &names(&["high_up_0", "t50"])).unwrap();
+        let measures = parse_output(stdout, "", &names(&["high_up_0", "t50"]), false).unwrap();
         assert_eq!(measures["high_up_0"], -3.329214);
         assert_eq!(measures["t50"], 3.65019e-9);
     }
 
     #[test]
     fn empty_output_fails() {
-        assert!(parse_output("", "", &names(&["high_up_0"])).is_err());
+        assert!(parse_output("", "", &names(&["high_up_0"]), false).is_err());
     }
 
     #[test]
     fn missing_measure_fails() {
-        assert!(parse_output("a = 1\n", "", &names(&["a", "b"])).is_err());
+        assert!(parse_output("a = 1\n", "", &names(&["a", "b"]), false).is_err());
     }
 
     #[test]
     fn failed_measure_fails() {
         let stdout = "a = 1\n meas dc b find i(vmeas) at=3 failed!\n";
-        assert!(parse_output(stdout, "", &names(&["a"])).is_err());
-        assert!(parse_output("a = 1\n", "Error: measure  b  find(AT) : out of interval\n", &names(&["a"])).is_err());
+        assert!(parse_output(stdout, "", &names(&["a"]), false).is_err());
+        assert!(parse_output("a = 1\n", "Error: measure  b  find(AT) : out of interval\n", &names(&["a"]), false).is_err());
     }
 
     #[test]
     fn unparsed_result_line_fails() {
-        assert!(parse_output("a = 1.2.3\n", "", &names(&["a"])).is_err());
-        assert!(parse_output("a = nan\n", "", &names(&["a"])).is_err());
-        assert!(parse_output("a = 1 and more\n", "", &names(&["a"])).is_err());
+        assert!(parse_output("a = 1.2.3\n", "", &names(&["a"]), false).is_err());
+        assert!(parse_output("a = nan\n", "", &names(&["a"]), false).is_err());
+        assert!(parse_output("a = 1 and more\n", "", &names(&["a"]), false).is_err());
+    }
+
+    // The transient operating point passes only in a deck that asks for it,
+    // and only when every one that started finished
+    #[test]
+    fn transient_operating_point_only_where_asked() {
+        let stderr = "Note: Transient op started\nNote: Transient op finished successfully\nNote: Transient op started\nNote: Transient op finished successfully\n";
+        assert_eq!(parse_output("a = 1\n", stderr, &names(&["a"]), true).unwrap()["a"], 1.0);
+        assert!(parse_output("a = 1\n", stderr, &names(&["a"]), false).is_err());
+        let unfinished = "Note: Transient op started\nNote: Transient op finished successfully\nNote: Transient op started\n";
+        let error = parse_output("a = 1\n", unfinished, &names(&["a"]), true).unwrap_err().to_string();
+        assert!(error.contains("2 transient operating points started and 1 finished"), "{error}");
+        assert!(parse_output("a = 1\n", "Note: Transient op started\nWarning: Transient op failed\n", &names(&["a"]), true).is_err());
+        assert!(parse_output("a = 1\n", "Note: Transient op started\ndoAnalyses: iteration limit reached\nNote: Transient op finished successfully\n", &names(&["a"]), true).is_err());
+        assert!(asks_transient_op("* deck\n.control\noptran 0 0 0 100n 10u 0\ndc vidx 0 3 1\n.endc\n"));
+        assert!(!asks_transient_op("* deck mentions optran in a comment\n.control\ndc vidx 0 3 1\n.endc\n"));
     }
 
     #[test]
     fn non_convergence_fails() {
         for line in ["doAnalyses: iteration limit reached", "run simulation(s) aborted", "Error: Timestep too small"] {
-            assert!(parse_output("a = 1\n", line, &names(&["a"])).is_err(), "{line}");
+            assert!(parse_output("a = 1\n", line, &names(&["a"]), false).is_err(), "{line}");
         }
     }
 
@@ -423,6 +460,6 @@ mod tests {
     fn tolerated_notes_pass() {
         let stderr = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n";
         let stdout = "Total analysis time (seconds) = 7.5\na = 1\n";
-        assert_eq!(parse_output(stdout, stderr, &names(&["a"])).unwrap()["a"], 1.0);
+        assert_eq!(parse_output(stdout, stderr, &names(&["a"]), false).unwrap()["a"], 1.0);
     }
 }
