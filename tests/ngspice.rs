@@ -4,7 +4,8 @@
 
 use std::path::{Path, PathBuf};
 
-use anvil::buffer::State;
+use anvil::buffer::{OperatingPoint, State};
+use anvil::dut::Dut;
 use anvil::iv::{self, Direction};
 use anvil::kit::Kit;
 use anvil::vt::{self, Simulated};
@@ -32,6 +33,39 @@ fn dc_sweep_of_resistor_reads_current_into_pad() {
     }
     let (_, simulated) = iv::run_sweep(&context, &dut, "dc", &voltages, &[State::Z], &[Direction::Up, Direction::Down]).unwrap();
     assert!(!simulated, "the second run comes from the cache");
+}
+
+// A node with positive feedback behind the pad: x = 2 tanh(2 x) has a
+// stable root near 2 V and an unstable one at 0, which a 1 uA bias moves to
+// -0.33 mV. The transient operating point settles on the stable root from
+// rest; Newton from gmin steps lands on the unstable one.
+#[test]
+fn transient_operating_point_settles_on_the_stable_solution() {
+    let folder = scratch("bistable");
+    let runner = runner(&folder);
+    let context = context(&runner, "bistable");
+    let instance = "Rpad pad x 1meg\nRx x 0 1k\nCx x 0 1n\nBx 0 x I = 2m*tanh(v(x)/0.5)\nIbias 0 x 1u";
+    let lists = [iv::List { state: State::Z, voltages: vec![0.0, 1.0], meters: Vec::new() }];
+
+    // The stable root at each pad voltage, by bisection
+    let stable = |pad: f64| {
+        let residual = |x: f64| 2e-3 * (2.0 * x).tanh() + 1e-6 + (pad - x) / 1e6 - x / 1e3;
+        let (mut low, mut high) = (1.0, 3.0);
+        for _ in 0..60 {
+            let middle = 0.5 * (low + high);
+            if residual(middle) > 0.0 { low = middle } else { high = middle }
+        }
+        0.5 * (low + high)
+    };
+
+    let transient = Dut { operating_point: OperatingPoint::Transient, ..plain_dut(instance, None) };
+    let (reads, _) = iv::run_lists(&context, &transient, "transient", &lists).unwrap();
+    for (pad, current) in [0.0, 1.0].iter().zip(&reads[0].pad) {
+        let expected = (pad - stable(*pad)) / 1e6;
+        assert!((current - expected).abs() < 0.01 * expected.abs(), "{pad} V: {current} A against {expected} A");
+    }
+    let (reads, _) = iv::run_lists(&context, &plain_dut(instance, None), "newton", &lists).unwrap();
+    assert!(reads[0].pad[0].abs() < 1e-9, "Newton gave {} A at 0 V", reads[0].pad[0]);
 }
 
 #[test]
