@@ -7,7 +7,7 @@
 {{netlist}}
 
 * The waveform runs' settings: a 100 ps step limit with trtol = 1
-.option trtol=1
+.option trtol=1{{integration}}
 
 * supplies and control pins, the data pin switched at t_in
 {{sources}}

@@ -18,7 +18,7 @@ Vfixture fixture 0 dc {{v_fixture}}
 * crossings
 * autostop ends the run once both crossings are measured. noacct keeps the
 * run statistics off stdout, where their lines would read as results.
-.option autostop noacct
+.option autostop noacct{{integration}}
 .tran {{step}} {{stop}} 0 {{step}}
 .measure tran t20 when v(pad)={{v20}} {{edge}}=1
 .measure tran t80 when v(pad)={{v80}} {{edge}}=1

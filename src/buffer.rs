@@ -67,6 +67,8 @@ pub struct Buffer {
     pub stage: Vec<Stage>,
     #[serde(default)]
     pub dc: Option<Dc>,
+    #[serde(default)]
+    pub transient: Option<Transient>,
 }
 
 // How each DC point of the pad is solved
@@ -88,6 +90,33 @@ impl OperatingPoint {
             OperatingPoint::Transient => "optran 0 0 0 100n 10u 0\n",
         }
     }
+}
+
+// How the transistor edges are integrated
+#[derive(Debug, Clone, Copy, Default, Deserialize, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Integration {
+    #[default]
+    Trap,
+    Gear,
+}
+
+impl Integration {
+    // Appended to the edge decks' option line
+    pub fn option(self) -> &'static str {
+        match self {
+            Integration::Trap => "",
+            Integration::Gear => " method=gear",
+        }
+    }
+}
+
+// An integration method other than the default, with its reason
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Transient {
+    pub integration: Integration,
+    pub reason: String,
 }
 
 // A DC method other than the default, with its reason
@@ -114,6 +143,10 @@ pub struct Stage {
 impl Buffer {
     pub fn operating_point(&self) -> OperatingPoint {
         self.dc.as_ref().map_or(OperatingPoint::Newton, |dc| dc.operating_point)
+    }
+
+    pub fn integration(&self) -> Integration {
+        self.transient.as_ref().map_or(Integration::Trap, |transient| transient.integration)
     }
 
     // Every stage meter, pull-downs first, in the order the stage curves take
@@ -351,6 +384,11 @@ impl Buffer {
                 bail!("the DC method needs its reason");
             }
         }
+        if let Some(transient) = &self.transient {
+            if transient.reason.split_whitespace().count() < 3 {
+                bail!("the integration method needs its reason");
+            }
+        }
         if let Some(receiver) = &self.receiver {
             if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
                 bail!("receiver pin {} must be an output of the cell, given as \"open\"", receiver.pin);
@@ -498,15 +536,22 @@ mod tests {
         assert_eq!(buffer.node("VDDIO", State::Low, &typ()).unwrap(), Node::Driven(3.3));
     }
 
-    // The DC method: Newton unless a written reason asks for the transient operating point
+    // The DC and integration methods: the defaults unless a written reason asks for another
     #[test]
-    fn dc_method_and_its_reason() {
+    fn solver_methods_and_their_reasons() {
         assert_eq!(parse(DESCRIPTION).unwrap().operating_point(), OperatingPoint::Newton);
         let asked = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"the pad has several solutions\"\n");
         assert_eq!(parse(&asked).unwrap().operating_point(), OperatingPoint::Transient);
         let bare = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"several\"\n");
         assert!(parse(&bare).unwrap_err().to_string().contains("DC method needs its reason"));
         let unknown = format!("{DESCRIPTION}\n[dc]\noperating_point = \"nokit\"\nreason = \"the pad has several solutions\"\n");
+        assert!(parse(&unknown).is_err());
+        let gear = format!("{DESCRIPTION}\n[transient]\nintegration = \"gear\"\nreason = \"trap stops at the edge\"\n");
+        assert_eq!(parse(&gear).unwrap().integration(), Integration::Gear);
+        assert_eq!(parse(DESCRIPTION).unwrap().integration(), Integration::Trap);
+        let bare = format!("{DESCRIPTION}\n[transient]\nintegration = \"gear\"\nreason = \"stops\"\n");
+        assert!(parse(&bare).unwrap_err().to_string().contains("integration method needs its reason"));
+        let unknown = format!("{DESCRIPTION}\n[transient]\nintegration = \"euler\"\nreason = \"trap stops at the edge\"\n");
         assert!(parse(&unknown).is_err());
         assert_eq!(OperatingPoint::Newton.control_line(), "");
         assert!(OperatingPoint::Transient.control_line().starts_with("optran 0 0 0 "));

@@ -5,7 +5,7 @@
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::{node_name, Buffer, Node, OperatingPoint, State, STATES};
+use crate::buffer::{node_name, Buffer, Integration, Node, OperatingPoint, State, STATES};
 use crate::kit::Corner;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -37,6 +37,7 @@ pub struct Dut {
     pub instance: String,
     pub data_source: Option<String>,
     pub operating_point: OperatingPoint,
+    pub integration: Integration,
 }
 
 impl Dut {
@@ -93,7 +94,7 @@ impl Dut {
             width += node.len() + 1;
         }
         let data_source = buffer.is_io().then(|| format!("v_{}", node_name(&buffer.data)));
-        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point() })
+        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point(), integration: buffer.integration() })
     }
 
     pub fn source_lines(&self, state: State) -> String {

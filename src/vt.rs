@@ -133,6 +133,7 @@ pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, s
     values.insert("r_fixture", number(fixture.resistance));
     values.insert("v_fixture", number(fixture.voltage));
     values.insert("dut", dut.instance.clone());
+    values.insert("integration", dut.integration.option().to_string());
     values.insert("step", format!("{STEP:e}"));
     values.insert("stop", format!("{stop:e}"));
     let deck = context.render("vt.sp", "edge into fixture", values)?;

@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use anvil::buffer::{OperatingPoint, State};
+use anvil::buffer::{Integration, OperatingPoint, State};
 use anvil::dut::Dut;
 use anvil::iv::{self, Direction};
 use anvil::kit::Kit;
@@ -66,6 +66,28 @@ fn transient_operating_point_settles_on_the_stable_solution() {
     }
     let (reads, _) = iv::run_lists(&context, &plain_dut(instance, None), "newton", &lists).unwrap();
     assert!(reads[0].pad[0].abs() < 1e-9, "Newton gave {} A at 0 V", reads[0].pad[0]);
+}
+
+// The waveform, ramp-bench and playback edges carry a buffer's integration
+// method on their option line; trap leaves the line as it always was
+#[test]
+fn edge_decks_carry_the_integration_method() {
+    let folder = scratch("integration");
+    let runner = runner(&folder);
+    let context = context(&runner, "integration");
+    let trap = plain_dut("R1 pad 0 1k", Some((0.0, 1.8)));
+    let gear = Dut { integration: Integration::Gear, ..trap.clone() };
+    let fixture = vt::KINDS[1].fixture(3.3);
+    let load = anvil::verify::playback::load("gate").unwrap();
+    for (dut, line) in [(&trap, ".option trtol=1\n"), (&gear, ".option trtol=1 method=gear\n")] {
+        let wave = vt::wave_job(&context, dut, vt::KINDS[1], 3.3, 100e-9, "wave", &[]).unwrap().deck;
+        assert!(wave.contains(line), "{wave}");
+        let pad = anvil::verify::playback::pad_job(&context, dut, &load, 3.3, true, 1.65, 100e-9).unwrap().deck;
+        assert!(pad.contains(line), "{pad}");
+    }
+    let edge = |dut: &Dut| anvil::verify::ramp::edge_job(&context, dut, fixture, State::Low, 3.3, 0.4, 100e-9).unwrap().deck;
+    assert!(edge(&trap).contains(".option autostop noacct\n"));
+    assert!(edge(&gear).contains(".option autostop noacct method=gear\n"));
 }
 
 #[test]

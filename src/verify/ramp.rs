@@ -63,6 +63,7 @@ pub fn edge_job(context: &Context, dut: &Dut, fixture: Fixture, to: State, start
     values.insert("r_fixture", number(fixture.resistance));
     values.insert("v_fixture", number(fixture.voltage));
     values.insert("dut", dut.instance.clone());
+    values.insert("integration", dut.integration.option().to_string());
     values.insert("step", picoseconds(STEP));
     values.insert("stop", nanoseconds(stop));
     values.insert("v20", number(v20));
