@@ -27,7 +27,8 @@ that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
-commit.
+commit, and G5 and G6 by the probe runs of gpio_ovtv2. R18 and R23 of section
+3 are built with the withheld models and CI's sample.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -423,14 +424,41 @@ part's pending row in ``signoff/pending``.
      - ``anvil netlist`` writes ``build/netlist/CELL.spice`` per declared
        cell, holding the cell's subcircuit and every subcircuit below it;
        each ``[[cell]]`` names its own, and each bench deck includes the one
-       file that holds its buffer's cell. The budget in ngspice time, the
-       sample and the release run are not built yet.
+       file that holds its buffer's cell. CI keeps a fixed sample
+       (``signoff/sample.toml``) and ``.ci/release`` proves the whole set,
+       but no release run has been made, and the sample holds gpiov2 at max
+       until ovtv2 is characterised.
      - ``netlist::tests`` ``cell_netlist_holds_its_subcircuits_in_order``,
        ``each_cell_gets_its_own_file_with_its_own_edits``,
        ``edit_outside_the_declared_cells_fails``; ``verify::tests``
        ``each_cell_is_simulated_from_the_one_file_that_holds_it``;
        ``tests/ngspice.rs`` ``gpiov2_netlist_is_whole_and_holds_no_other_top_cell``;
        the budget part stays in ``ibis:budget:ci_time``.
+   * - R18
+     - A buffer and corner that misses is withheld, and a bench that judged
+       no model fails, so with gpiov2 alone one miss at min failed every
+       accuracy row at min.
+     - serious
+     - A description lists withheld corners with their measured errors.
+       They are characterised into ``build/withheld/`` and judged by every
+       bench, which prints their figures; the gated figure is the worst
+       over the written models, and a corner without a written model fails.
+     - ``tests/withheld.rs`` ``withheld_worse_figure_does_not_move_the_gate``
+       (the worse withheld figure first, last and between),
+       ``every_bench_fails_at_a_corner_with_only_a_withheld_model``,
+       ``pending_rows_follow_the_withheld_models``.
+   * - R23
+     - A CI sample of gpiov2 at typ, gpio_ovtv2 at max and xres4v2 at min
+       leaves min without an I/O model, while every bench runs at every
+       locked corner.
+     - serious
+     - The sample is a fixed file, ``signoff/sample.toml``. It must name
+       described corners once each and hold a written I/O model at every
+       locked corner.
+     - ``tests/sample.rs`` ``sample_without_an_io_model_at_a_corner_fails``,
+       ``unknown_buffer_fails``, ``corner_neither_declared_nor_withheld_fails``,
+       ``duplicate_model_fails``, ``unknown_key_or_garbled_file_fails``,
+       ``project_sample_validates_and_its_written_models_are_committed``.
    * - G1
      - ovtv2's hotswap block calls ``sky130_fd_pr__res_generic_m1`` and
        ``m2`` as subcircuits, which the combined models define as R models,
@@ -463,3 +491,31 @@ part's pending row in ``signoff/pending``.
      - The patch is written again against the new list, with the same
        deliberate edit.
      - The faults check of ``signoff run`` (run ci21).
+   * - G5
+     - Driven high above VDDIO, ovtv2's pad has more than one DC solution.
+       At typ and 4.733 V Newton from gmin steps gave 24.16 mA, where the
+       slow ramp gives 4.296 mA, and round 0 fell back to ngspice's
+       transient operating point at 3, 1 and 6 points at typ, min and max,
+       which failed the run (run "ovtv2c").
+     - serious
+     - A description may ask, with its reason, for the transient operating
+       point before any Newton step (``optran 0 0 0 100n 10u 0``); ovtv2
+       does. From 4.64 to 6.6 V it is within 0.1 % of the ramp at typ (run
+       "ovdc"). A deck that does not ask still fails on a transient
+       operating point, and one that asks fails unless every one finished.
+     - ``tests/ngspice.rs``
+       ``transient_operating_point_settles_on_the_stable_solution`` (a
+       bistable node against its roots by bisection); ``spice::tests``
+       ``transient_operating_point_only_where_asked``; ``iv::tests``
+       ``transient_operating_point_leads_the_control_lines``.
+   * - G6
+     - With trap and ``trtol = 1``, both falling waveforms of ovtv2 at min
+       stop with "timestep too small" at 1.01 ns, on a meter's branch, 10 ps
+       after the data edge ends (run "ovtv2c").
+     - serious
+     - A description may ask, with its reason, for gear integration of the
+       edges, in the characteriser's and the benches' decks alike; ovtv2
+       does. Gear with ``trtol = 1`` completes the falling edge at min in
+       3.5 minutes (run "ovvt").
+     - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``;
+       ``buffer::tests`` ``solver_methods_and_their_reasons``.

@@ -19,7 +19,8 @@ The buffers are described in `buffers/`, one file each. `gpiov2.toml`
 (sky130_fd_io__top_gpiov2, DM = 110, SLOW = 0) is characterised at typ, min
 and max. `ovtv2.toml` (sky130_fd_io__top_gpio_ovtv2, DM = 110, SLOW = 0,
 SLEW_CTL = 00) gives every pin from the kit's Verilog model, and its netlist
-is prepared with its own edits, but it declares no corner yet, so it is not
+is prepared with its own edits. It asks for the transient operating point and
+gear integration (below), but it declares no corner yet, so it is not
 characterised; it stands in `signoff/pending` with xres4v2, which is not
 described yet.
 
@@ -44,7 +45,14 @@ Every curve is extracted two ways. A slow ramp of the pad, from 2 % below
 where its curvature needs them, guides later points, and is compared with the
 DC tables. The DC points alone give the table values. Each DC point is an
 independent operating point of one sweep through the chosen voltages, and each
-curve keeps its own points. The high-impedance state is simulated at every
+curve keeps its own points. Where the pad has more than one DC solution,
+Newton can converge on one that no transient reaches, so a description may
+ask, with its reason, for ngspice's transient operating point
+(`optran 0 0 0 100n 10u 0`), which starts every point from rest and settles
+on a stable solution. ovtv2 asks for it: driven high above VDDIO, Newton gave
+24.16 mA at 4.733 V at typ, where the slow ramp and the transient operating
+point both give 4.296 mA. In any other deck a transient operating point is
+ngspice's last fallback, and it fails the run. The high-impedance state is simulated at every
 curve's points, because the driver curves are differences with it.
 
 The surrogate interpolates the DC points with a monotone cubic
@@ -74,7 +82,11 @@ ground and to VDD, rising and falling, without package or fixture capacitance,
 the data pin switched by a 10 ps edge. Each runs until half the period of the
 buffer's highest stated frequency, which `buffers/SHORT.toml` gives with its
 reason (the kit states none; gpiov2 states 4 MHz, because its slowest waveform
-settles 110 ns after the edge), with a 100 ps step limit and `trtol = 1`. The
+settles 110 ns after the edge), with a 100 ps step limit and `trtol = 1`.
+The edges are integrated by trap, or by gear where the description asks with
+its reason; ovtv2 asks, because with trap its falling edges at min stop with
+"timestep too small" 10 ps after the data edge. The benches' transistor
+edges take the same method. The
 DC operating point of the pad with its fixture in the new state is the final
 level; a waveform settles when it stays within 2 % of its swing of it. All
 waveforms of one buffer, at every declared corner, are shifted by one common
@@ -165,8 +177,8 @@ job on the default kit (sky130A) and writes `build/ibis/*.ibs` with reports in
     cargo build --release && target/release/anvil characterize
     cargo test --release
 
-`.ci/run` runs both, characterises every declared model afresh with the
-corners side by side (one process a corner, two workers each, a log each in
+`.ci/run` runs both, characterises CI's sample (`signoff/sample.toml`, section
+3) afresh with the corners side by side (one process a corner, two workers each, a log each in
 `build/log/`), and then runs the sign-off. It prints each stage's time and the
 ngspice time that the characterisation and the benches used.
 
@@ -180,6 +192,30 @@ ngspice time that the characterisation and the benches used.
 Only a last line of `SIGNOFF PASS` is signed off. Items that are not built or
 not met yet stand in `signoff/pending`, one row each with its reason, and CI
 prints that list. An accuracy row never stands there.
+
+A buffer's description declares the corners whose models are written
+(`corners`), and may list others under `[withheld]`, each with its measured
+error. A withheld model is characterised into `build/withheld/` and judged by
+every bench, which prints its figures, but the gated figure of each bench is
+the worst over the written models, and a corner without a written model
+fails. Every withheld model stands in `signoff/pending` as
+`ibis:CELL/CORNER`, and a test keeps the two lists equal.
+
+CI characterises and proves a fixed sample, `signoff/sample.toml`, because
+the whole set would exceed the budget of 100 CPU-minutes of ngspice time.
+`anvil characterize`, `anvil bench` and `anvil verify` take it with
+`--sample`, and a sample must name described corners once each and hold a
+written I/O model at every locked corner. Until ovtv2 is characterised the
+sample holds gpiov2 at typ, min and max. The whole set is proved by a release
+run:
+
+    .ci/release
+
+It characterises every declared and withheld model, runs
+`signoff run signoff/anvil_release.toml` (the same cells, benches and rows as
+CI, no planted faults, every sample compared) and writes `reports/release.md`
+with `anvil release-report`: the verdict, the commit, the rows' figures and
+each model's figures per corner. No release run has been made yet.
 
 ## 4 Commands
 
@@ -197,6 +233,10 @@ The commands of `anvil` are given in the following table.
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
+| `anvil release-report REPORT` | the Markdown report of a release run from signoff's `report.json` and the bench logs beside it (`--commit`, `--date`) |
+
+`anvil characterize`, `anvil bench`, `anvil guidance` and `anvil verify` take
+`--sample FILE`, which narrows them to the models that the file lists.
 
 The parser reads IBIS 4.2 files of one component. It refuses, with the line,
 every keyword or subparameter that it does not read (an IBIS 4.2 keyword such
@@ -222,7 +262,8 @@ The repository is laid out as follows.
 | `src/` | the tool: kit and netlist, decks and ngspice runs, surrogate, I-V, C_comp and ramp extraction, IBIS writer and parser, benches |
 | `decks/` | SPICE deck templates |
 | `buffers/`, `kit/` | buffer descriptions and netlist edits |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations of CI (`anvil.toml`) and of the release run (`anvil_release.toml`), CI's sample, locked limits and the pending list |
+| `reports/` | the report of the last release run (none yet) |
 | `samples/` | the `.ibs` files of the last characterisation, generated by `anvil characterize`; signoff checks that they equal the ones just built |
 | `tests/cases/`, `tests/faults/` | the project's own test inputs and planted faults |
 | `doc/design_review.rst` | the design review table |
