@@ -27,7 +27,7 @@ that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
-commit, and G5 and G6 by the probe runs of gpio_ovtv2. R18 and R23 of section
+commit, and G5 to G7 by the probe runs of gpio_ovtv2. R18 and R23 of section
 3 are built with the withheld models and CI's sample.
 
 The following table gives each failing case, its severity, the fix or the
@@ -515,7 +515,20 @@ part's pending row in ``signoff/pending``.
      - serious
      - A description may ask, with its reason, for gear integration of the
        edges, in the characteriser's and the benches' decks alike; ovtv2
-       does. Gear with ``trtol = 1`` completes the falling edge at min in
-       3.5 minutes (run "ovvt").
+       does. Gear with ``trtol = 1`` completes the falling edge into 50 ohm
+       to VDD at min in 3.5 minutes, within 0.049 % of the swing of trap
+       with a 10 ps step limit (27.7 minutes), and its t50 is 2.4 ps later
+       (run "ovvt").
      - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``;
        ``buffer::tests`` ``solver_methods_and_their_reasons``.
+   * - G7
+     - A V-t window whose stop time has more than 7 digits (1.8 MHz:
+       278.7778 ns) fails every waveform run, because ngspice's measure
+       reads its time to 7 digits and finds it past the run's end (run
+       "ovtdc", every waveform of ovtv2 at typ).
+     - serious
+     - The stop time is taken down to a whole picosecond, which keeps the
+       window within half the period; gpiov2's 126 ns stays as it was.
+     - ``tests/ngspice.rs`` ``waveform_window_of_an_odd_frequency_runs``
+       (fails without the fix); ``vt::tests``
+       ``stop_time_on_whole_picoseconds``.

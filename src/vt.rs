@@ -125,7 +125,15 @@ pub fn levels(context: &Context, dut: &Dut, fixture: Fixture, step: &str) -> Res
     Ok(((levels["level_low"], levels["level_high"]), simulated))
 }
 
+// ngspice's measure reads its time to 7 digits, so a stop time with more
+// would lie past the run's end. The stop is taken down to a whole
+// picosecond, which keeps the window within half the period.
+pub fn stop_time(stop: f64) -> f64 {
+    (stop * 1e12 + 1e-6).floor() / 1e12
+}
+
 pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str, meters: &[String]) -> Result<Job> {
+    let stop = stop_time(stop);
     let fixture = kind.fixture(vdd);
     let mut values = BTreeMap::new();
     values.insert("meters", meters.iter().map(|meter| format!(" {meter}")).collect::<String>());
@@ -200,6 +208,7 @@ pub fn samples_merging_repeats(text: &str) -> Result<(Vec<f64>, Vec<f64>)> {
 // One waveform run, until the stop time, with the meters' currents
 pub fn simulate(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, step: &str, meters: &[String]) -> Result<(Samples, bool)> {
     let job = wave_job(context, dut, kind, vdd, stop, step, meters)?;
+    let stop = stop_time(stop);
     let (_, files, simulated) = context.runner.run_products(&job, &[WAVE_FILE])?;
     let text = std::fs::read_to_string(&files[0]).with_context(|| format!("reading {}", files[0].display()))?;
     let (times, mut values) = columns(&text, 1 + meters.len()).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
@@ -606,6 +615,16 @@ mod tests {
         let times = grid(20001, 100e-9);
         let volts = rc(&times, start, end - start, t_on, tau);
         Simulated { kind, fixture: kind.fixture(3.3), start, end, times, volts, meters: Vec::new() }
+    }
+
+    // Whole picoseconds, taken down, and a round stop kept as it was
+    #[test]
+    fn stop_time_on_whole_picoseconds() {
+        assert_eq!(stop_time(1.26e-7), 1.26e-7);
+        assert_eq!(stop_time(T_IN + 0.5 / 1.8e6), 2.78777e-7);
+        assert_eq!(format!("{:e}", stop_time(T_IN + 0.5 / 1.8e6)), "2.78777e-7");
+        assert_eq!(stop_time(2.0000009e-7), 2e-7);
+        assert_eq!(stop_time(1.999999e-7), 1.99999e-7);
     }
 
     #[test]

@@ -85,9 +85,26 @@ fn edge_decks_carry_the_integration_method() {
         let pad = anvil::verify::playback::pad_job(&context, dut, &load, 3.3, true, 1.65, 100e-9).unwrap().deck;
         assert!(pad.contains(line), "{pad}");
     }
+    // A window of 1.8 MHz ends on a whole picosecond; 4 MHz keeps its stop
+    let wave = vt::wave_job(&context, &trap, vt::KINDS[1], 3.3, vt::T_IN + 0.5 / 1.8e6, "wave", &[]).unwrap().deck;
+    assert!(wave.contains("tran 1e-10 2.78777e-7\nmeas tran v_last find v(pad) at=2.78777e-7\n"), "{wave}");
+    let wave = vt::wave_job(&context, &trap, vt::KINDS[1], 3.3, vt::T_IN + 0.5 / 4e6, "wave", &[]).unwrap().deck;
+    assert!(wave.contains("tran 1e-10 1.26e-7\n"), "{wave}");
     let edge = |dut: &Dut| anvil::verify::ramp::edge_job(&context, dut, fixture, State::Low, 3.3, 0.4, 100e-9).unwrap().deck;
     assert!(edge(&trap).contains(".option autostop noacct\n"));
     assert!(edge(&gear).contains(".option autostop noacct method=gear\n"));
+}
+
+// A window whose stop time has more digits than ngspice's measure reads
+// (1.8 MHz) still ends on its last sample
+#[test]
+fn waveform_window_of_an_odd_frequency_runs() {
+    let folder = scratch("window");
+    let runner = runner(&folder);
+    let context = context(&runner, "window");
+    let dut = plain_dut("R1 pad n_out 100\nC1 pad 0 1p", Some((0.0, 1.8)));
+    let (samples, _) = vt::simulate(&context, &dut, vt::KINDS[1], 3.3, vt::T_IN + 0.5 / 1.8e6, "wave", &[]).unwrap();
+    assert_eq!(*samples.times.last().unwrap(), 2.78777e-7);
 }
 
 #[test]
