@@ -372,6 +372,17 @@ pub fn split_clamp(z: f64, voltage: f64, split: f64) -> (f64, f64) {
 
 type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<StageTables>);
 
+// Row voltages on the 0.1 mV grid. Two rows closer than that, which a knee
+// full of DC points can give, fall on one grid voltage and are kept once.
+pub fn snap_rows(voltages: impl Iterator<Item = f64>) -> Result<Vec<f64>> {
+    let mut grid: Vec<f64> = voltages.map(|voltage| surrogate::to_grid(voltage, surrogate::RESOLUTION)).collect();
+    grid.dedup();
+    if let Some(pair) = grid.windows(2).find(|pair| !(pair[0] < pair[1])) {
+        bail!("table rows run backwards: {} V before {} V", pair[0], pair[1]);
+    }
+    Ok(grid)
+}
+
 // Rows on one grid for every table, the stages' too, so that they stay aligned
 fn tables(curves: &[GuidedCurve], own: usize, companions: &[StageCurve], stages: &[Stage], split: f64, vdd: f64, io: bool) -> Result<Tables> {
     let value = |curve: &Pchip, voltage: f64| curve.eval(voltage).expect("rows lie inside the simulated range");
@@ -392,7 +403,7 @@ fn tables(curves: &[GuidedCurve], own: usize, companions: &[StageCurve], stages:
     // the split is always a row, so each clamp table is zero exactly beyond it
     let below = surrogate::select_rows(&references, &anchors, -vdd, split, MAX_ROWS)?;
     let above = surrogate::select_rows(&references, &anchors, split, 2.0 * vdd, MAX_ROWS + 1 - below.len())?;
-    let grid: Vec<f64> = below.into_iter().chain(above.into_iter().skip(1)).map(|(voltage, _)| surrogate::to_grid(voltage, surrogate::RESOLUTION)).collect();
+    let grid = snap_rows(below.into_iter().chain(above.into_iter().skip(1)).map(|(voltage, _)| voltage))?;
     if grid.len() > MAX_ROWS {
         bail!("the tables need {} rows, more than {MAX_ROWS}", grid.len());
     }
@@ -518,6 +529,17 @@ mod tests {
         let names: Vec<String> = curves.iter().map(StageCurve::name).collect();
         assert_eq!(names, ["pulldown first", "pullup first", "pullup second"]);
         assert_eq!(curves[2].meter, "i(v.xdut.xb.vpu)");
+    }
+
+    // Rows 0.04 mV apart share a grid voltage and are kept once; rows out of
+    // order fail
+    #[test]
+    fn rows_on_the_grid_once_each() {
+        let grid = snap_rows([4.8397, 4.83981, 4.83984, 4.8403].into_iter()).unwrap();
+        assert_eq!(grid.len(), 3, "{grid:?}");
+        assert!((grid[1] - 4.8398).abs() < 1e-9);
+        assert!(snap_rows([1.0, 0.5].into_iter()).is_err());
+        assert!(snap_rows([1.0, f64::NAN].into_iter()).is_err());
     }
 
     #[test]
