@@ -27,7 +27,7 @@ that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
-commit, and G5 to G7 by the probe runs of gpio_ovtv2. R18 and R23 of section
+commit, and G5 to G9 by the probe runs of gpio_ovtv2. R18 and R23 of section
 3 are built with the withheld models and CI's sample.
 
 The following table gives each failing case, its severity, the fix or the
@@ -518,7 +518,10 @@ part's pending row in ``signoff/pending``.
        does. Gear with ``trtol = 1`` completes the falling edge into 50 ohm
        to VDD at min in 3.5 minutes, within 0.049 % of the swing of trap
        with a 10 ps step limit (27.7 minutes), and its t50 is 2.4 ps later
-       (run "ovvt").
+       (run "ovvt"). The remedy is not whole: with gear, ovtv2's rising edge
+       into 50 ohm to ground at max stops the same way at 1.01 ns (run
+       "probe3"), and trap with ``itl4 = 100`` still stops at min (run
+       "ovvt2"), so ovtv2 is not characterised (``ibis:gpio_ovtv2``).
      - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``;
        ``buffer::tests`` ``solver_methods_and_their_reasons``.
    * - G7
@@ -532,3 +535,24 @@ part's pending row in ``signoff/pending``.
      - ``tests/ngspice.rs`` ``waveform_window_of_an_odd_frequency_runs``
        (fails without the fix); ``vt::tests``
        ``stop_time_on_whole_picoseconds``.
+   * - G8
+     - Table rows are snapped to a 0.1 mV grid after they are chosen, and
+       at ovtv2's knee at typ two rows fell on one voltage, so the DC-ramp
+       comparison refused the grid ("[Pulldown]: voltages are not
+       increasing", run "ovtdc").
+     - serious
+     - Rows that fall on one grid voltage are kept once, and rows out of
+       order fail. The same DC points at typ pass the comparison (run
+       "probe3").
+     - ``iv::tests`` ``rows_on_the_grid_once_each``.
+   * - G9
+     - ovtv2's I-V surrogate exceeds its budget of 80 DC points for one
+       curve: at min the pull-down (79 simulated, 15 more asked for after 6
+       rounds, run "probe2"), at max the pull-up (75 simulated, 9 more
+       asked for after 3 rounds, run "ovtdc"). At typ it stops after 6
+       rounds.
+     - serious
+     - None yet: the intervals that keep asking for points are not
+       analysed. The budget is not raised.
+     - Listed as ``ibis:gpio_ovtv2/min`` and ``ibis:gpio_ovtv2/max`` in
+       ``signoff/pending``.

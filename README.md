@@ -85,8 +85,8 @@ reason (the kit states none; gpiov2 states 4 MHz, because its slowest waveform
 settles 110 ns after the edge), with a 100 ps step limit and `trtol = 1`.
 The edges are integrated by trap, or by gear where the description asks with
 its reason; ovtv2 asks, because with trap its falling edges at min stop with
-"timestep too small" 10 ps after the data edge. The benches' transistor
-edges take the same method. The
+"timestep too small" 10 ps after the data edge (with gear its rising edge at
+max still does). The benches' transistor edges take the same method. The
 DC operating point of the pad with its fixture in the new state is the final
 level; a waveform settles when it stays within 2 % of its swing of it. All
 waveforms of one buffer, at every declared corner, are shifted by one common
