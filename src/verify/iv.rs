@@ -187,9 +187,9 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
     let models = crate::verify::judged_models(setting)?;
     let mut figures = Vec::new();
     let mut worst_models = Vec::new();
-    for crate::verify::Model { buffer, parsed: model, written, path } in &models {
+    for crate::verify::Model { buffer, file, parsed: model, written, path } in &models {
         let vdd = setting.corner.vdd;
-        let stages = crate::verify::scheduled_models(path, buffer, model)?;
+        let stages = crate::verify::scheduled_models(file, path, buffer, model)?;
         let mut voltages = fresh_voltages(model, vdd)?;
         for (_, stage) in &stages {
             voltages.extend(fresh_voltages(stage, vdd)?);

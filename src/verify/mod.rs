@@ -139,6 +139,7 @@ pub fn listed(buffers: &[Buffer], corner: &str, sample: Option<&Sample>) -> Resu
 // A model that a bench judges, read back from its file
 pub struct Model {
     pub buffer: Buffer,
+    pub file: ibis::IbisFile,
     pub parsed: ParsedModel,
     pub written: bool,
     pub path: PathBuf,
@@ -155,7 +156,7 @@ pub fn judged_models(setting: &Setting) -> Result<Vec<Model>> {
         if !written {
             eprintln!("{} is withheld ({}): judged, not gated", path.display(), buffer.withheld[corner]);
         }
-        found.push(Model { buffer, parsed, written, path });
+        found.push(Model { buffer, file, parsed, written, path });
     }
     Ok(found)
 }
@@ -169,8 +170,7 @@ pub fn worst_written(values: &[(bool, f64)]) -> Option<f64> {
 
 // The scheduled model of each of the buffer's stages, read back from its
 // file; a file whose schedule and the description's stages differ fails
-pub fn scheduled_models(path: &Path, buffer: &Buffer, top: &ParsedModel) -> Result<Vec<(Stage, ParsedModel)>> {
-    let file = ibis::read(path).with_context(|| format!("model {} cannot be read", path.display()))?;
+pub fn scheduled_models(file: &ibis::IbisFile, path: &Path, buffer: &Buffer, top: &ParsedModel) -> Result<Vec<(Stage, ParsedModel)>> {
     let mut found = Vec::new();
     for stage in &buffer.stage {
         let name = crate::stage::model_name(&top.name, &stage.name);

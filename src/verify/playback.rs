@@ -430,7 +430,7 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
-    for Model { buffer, parsed: model, written, path } in &models {
+    for Model { buffer, file, parsed: model, written, .. } in &models {
         if !model.model_type.drives() {
             eprintln!("[playback] {} at {} is an input model; its playback is not built", buffer.short, setting.corner.name);
             continue;
@@ -443,12 +443,11 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
             })
             .collect();
         check_shared_shift(&buffer.short, &files)?;
-        let file = ibis::read(path)?;
         let dut = setting.dut(buffer)?;
         for load in loads {
             let context = setting.context(buffer)?;
             eprintln!("[playback] {} at {} into {}", buffer.short, setting.corner.name, load.about);
-            let played = setting.runner.install(|| play(&context, &dut, &file, model, load, vdd, plain, currents))?;
+            let played = setting.runner.install(|| play(&context, &dut, file, model, load, vdd, plain, currents))?;
             let prefix = if load.name == "gate" { buffer.short.clone() } else { format!("{}_{}", buffer.short, load.name) };
             figures.extend(figures_of(&prefix, &played));
             for edge in played.edges.iter().filter(|edge| !edge.windows.is_empty()) {
