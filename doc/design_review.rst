@@ -550,9 +550,30 @@ part's pending row in ``signoff/pending``.
        curve: at min the pull-down (79 simulated, 15 more asked for after 6
        rounds, run "probe2"), at max the pull-up (75 simulated, 9 more
        asked for after 3 rounds, run "ovtdc"). At typ it stops after 6
-       rounds.
+       rounds. With the transient operating point the points of one sweep
+       are not independent, because each starts from the state that the
+       point before it left. At min 5.6628 V in the low state reads
+       21.27 mA as a sweep's first point and 21.64 mA as its second, so
+       from 5.5 to 6.0 V the pull-down's DC points lie anywhere from 18.6
+       to 25.1 mA against 20.6 to 21.7 mA on the upward ramp, and the
+       rounds from 4 on chase them. At max the first point of each high-state sweep
+       lands on another solution (4.0694 V: 16.985 mA, then 16.313 mA,
+       ramp 16.294 mA), and two points a round chase it. A step bracketed
+       as a finding also raises its neighbour's indicator, to 26.1 beside
+       the pull-down's step from 58.6 to 39.2 mA at 4.301 V at min and to
+       146.9 beside its step from 89.6 to 44.5 mA at 5.364 V at max, which
+       cost 9 and 14 points on stretches that agree with the ramp.
      - serious
-     - None yet: the intervals that keep asking for points are not
-       analysed. The budget is not raised.
+     - Proposed, and it changes architecture section 5.2: with the
+       transient operating point every DC point is solved alone from rest
+       by its own ``op``, which repeats to the digit (21.2745 mA three
+       times at min, 16.9847 mA after 10 and 40 us at max, run "g9"), at
+       about 40 s a point against 14 s in a sweep at min. A step bracketed
+       as a finding ends the indicator's quadratic fit and the cubic's
+       slopes on either side. Neither changes a gpiov2 point, because
+       gpiov2 uses Newton and has no finding at any corner. The budgets
+       are not raised.
      - Listed as ``ibis:gpio_ovtv2/min`` and ``ibis:gpio_ovtv2/max`` in
-       ``signoff/pending``.
+       ``signoff/pending``; the tests come with the fix (one voltage read
+       twice in a transient operating point list gives one current, and a
+       bracketed step leaves its neighbours' indicators below 0.25).
