@@ -6,8 +6,8 @@
 {{header}}
 {{netlist}}
 
-* The waveform runs' settings: a 100 ps step limit with trtol = 1
-.option trtol=1{{integration}}
+* The waveform runs' settings: a 100 ps step limit with the buffer's trtol
+.option trtol={{trtol}}{{integration}}
 
 * supplies and control pins, the data pin switched at t_in
 {{sources}}

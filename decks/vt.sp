@@ -6,9 +6,10 @@
 {{header}}
 {{netlist}}
 
-* The step limit keeps the slow tail sampled; trtol = 1 gives the edge the
-* fine steps that a fixed 10 ps limit would (within 0.3 % of dt 20-80)
-.option trtol=1{{integration}}
+* The step limit keeps the slow tail sampled; trtol = 1, unless the buffer
+* asks for another, gives the edge the fine steps that a fixed 10 ps limit
+* would (within 0.3 % of dt 20-80)
+.option trtol={{trtol}}{{integration}}
 
 * supplies and control pins, the data pin switched at t_in
 {{sources}}

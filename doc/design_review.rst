@@ -514,16 +514,21 @@ part's pending row in ``signoff/pending``.
        after the data edge ends (run "ovtv2c").
      - serious
      - A description may ask, with its reason, for gear integration of the
-       edges, in the characteriser's and the benches' decks alike; ovtv2
-       does. Gear with ``trtol = 1`` completes the falling edge into 50 ohm
-       to VDD at min in 3.5 minutes, within 0.049 % of the swing of trap
-       with a 10 ps step limit (27.7 minutes), and its t50 is 2.4 ps later
-       (run "ovvt"). The remedy is not whole: with gear, ovtv2's rising edge
-       into 50 ohm to ground at max stops the same way at 1.01 ns (run
-       "probe3"), and trap with ``itl4 = 100`` still stops at min (run
-       "ovvt2"), so ovtv2 is not characterised (``ibis:gpio_ovtv2``).
-     - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``;
-       ``buffer::tests`` ``solver_methods_and_their_reasons``.
+       edges, in the characteriser's and the benches' decks alike, or for
+       another ``trtol`` of the waveform and playback edges. Gear with
+       ``trtol = 1`` completes the falling edge into 50 ohm to VDD at min,
+       within 0.049 % of the swing of trap with a 10 ps step limit (run
+       "ovvt"), but stops ovtv2's rising edge into 50 ohm to ground at max
+       at 1.01 ns (run "probe3"), and trap with ``itl4 = 100`` still stops
+       at min (run "ovvt2"). ovtv2 asks for trap with ngspice's own
+       ``trtol = 7``: it completes that rising edge at max within 0.316 %
+       of the swing of trap with ``trtol = 1`` and ``itl4 = 100``, t20,
+       t50 and t80 within 0.73 ps (run "ovvt2" D), and all twelve
+       waveforms of ovtv2 complete with it (run "ovt3").
+     - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``
+       (trtol = 7 on the waveform and playback edges, the ramp bench's
+       edge unchanged); ``buffer::tests``
+       ``solver_methods_and_their_reasons``.
    * - G7
      - A V-t window whose stop time has more than 7 digits (1.8 MHz:
        278.7778 ns) fails every waveform run, because ngspice's measure

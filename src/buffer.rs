@@ -111,11 +111,17 @@ impl Integration {
     }
 }
 
-// An integration method other than the default, with its reason
+// The waveform runs' truncation-error tolerance unless a buffer asks for another
+pub const TRTOL: f64 = 1.0;
+
+// An integration method or a waveform trtol other than the default, with its reason
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Transient {
+    #[serde(default)]
     pub integration: Integration,
+    #[serde(default)]
+    pub trtol: Option<f64>,
     pub reason: String,
 }
 
@@ -147,6 +153,10 @@ impl Buffer {
 
     pub fn integration(&self) -> Integration {
         self.transient.as_ref().map_or(Integration::Trap, |transient| transient.integration)
+    }
+
+    pub fn trtol(&self) -> f64 {
+        self.transient.as_ref().and_then(|transient| transient.trtol).unwrap_or(TRTOL)
     }
 
     // Every stage meter, pull-downs first, in the order the stage curves take
@@ -385,6 +395,14 @@ impl Buffer {
             }
         }
         if let Some(transient) = &self.transient {
+            if transient.integration == Integration::Trap && transient.trtol.is_none() {
+                bail!("[transient] asks for neither another integration method nor another trtol");
+            }
+            if let Some(trtol) = transient.trtol {
+                if !trtol.is_finite() || trtol <= 0.0 {
+                    bail!("trtol {trtol} is not a positive number");
+                }
+            }
             if transient.reason.split_whitespace().count() < 3 {
                 bail!("the integration method needs its reason");
             }
@@ -553,6 +571,17 @@ mod tests {
         assert!(parse(&bare).unwrap_err().to_string().contains("integration method needs its reason"));
         let unknown = format!("{DESCRIPTION}\n[transient]\nintegration = \"euler\"\nreason = \"trap stops at the edge\"\n");
         assert!(parse(&unknown).is_err());
+        assert_eq!(parse(DESCRIPTION).unwrap().trtol(), 1.0);
+        assert_eq!(parse(&gear).unwrap().trtol(), 1.0);
+        let trtol = format!("{DESCRIPTION}\n[transient]\ntrtol = 7\nreason = \"trap stops at the edge\"\n");
+        assert_eq!(parse(&trtol).unwrap().trtol(), 7.0);
+        assert_eq!(parse(&trtol).unwrap().integration(), Integration::Trap);
+        for bad in ["0", "-1", "nan"] {
+            let text = format!("{DESCRIPTION}\n[transient]\ntrtol = {bad}\nreason = \"trap stops at the edge\"\n");
+            assert!(parse(&text).unwrap_err().to_string().contains("not a positive number"), "{bad}");
+        }
+        let empty = format!("{DESCRIPTION}\n[transient]\nreason = \"trap stops at the edge\"\n");
+        assert!(parse(&empty).unwrap_err().to_string().contains("neither another integration method nor another trtol"));
         assert_eq!(OperatingPoint::Newton.control_line(), "");
         assert!(OperatingPoint::Transient.control_line().starts_with("optran 0 0 0 "));
     }

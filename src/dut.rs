@@ -38,6 +38,7 @@ pub struct Dut {
     pub data_source: Option<String>,
     pub operating_point: OperatingPoint,
     pub integration: Integration,
+    pub trtol: f64,
 }
 
 impl Dut {
@@ -94,7 +95,7 @@ impl Dut {
             width += node.len() + 1;
         }
         let data_source = buffer.is_io().then(|| format!("v_{}", node_name(&buffer.data)));
-        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point(), integration: buffer.integration() })
+        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point(), integration: buffer.integration(), trtol: buffer.trtol() })
     }
 
     pub fn source_lines(&self, state: State) -> String {

@@ -458,7 +458,7 @@ mod tests {
 
     fn three_state_dut() -> Dut {
         let source = |name: &str, high: f64, low: f64, z: f64| crate::dut::Source { name: name.into(), node: format!("n_{name}"), high, low, z };
-        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()), operating_point: OperatingPoint::Newton, integration: Default::default() }
+        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()), operating_point: OperatingPoint::Newton, integration: Default::default(), trtol: crate::buffer::TRTOL }
     }
 
     // Finding D1: one sweep per state, each reading every point once

@@ -182,9 +182,10 @@ fn vt_text(waves: &crate::vt::Waves) -> String {
             edge.dv / edge.dt() * 1e-9
         );
     }
-    let _ = writeln!(text, "  first departures by 1 % of the swing over the whole set, on the table's axis");
-    for (name, at) in &waves.departures {
-        let _ = writeln!(text, "    {name:<34} {:.4} ns", at * 1e9);
+    let _ = writeln!(text, "  first departures by 1 % of the swing and settling to 2 % over the whole set, on the table's axis");
+    for (name, at, settled) in &waves.departures {
+        let settled = settled.map_or("not settled".to_string(), |time| format!("settled {:.3} ns", time * 1e9));
+        let _ = writeln!(text, "    {name:<34} {:.4} ns   {settled}", at * 1e9);
     }
     text
 }

@@ -16,8 +16,9 @@ pub const R_LOAD: f64 = 50.0;
 // The data pin's 10 ps edge starts at T_IN
 pub const T_IN: f64 = 1e-9;
 pub const EDGE: f64 = 10e-12;
-// Step limit of the waveform runs; the deck sets trtol = 1, so that the
-// edge gets fine steps from the truncation error and the tail coarse ones
+// Step limit of the waveform runs; the deck sets the buffer's trtol (1 unless
+// it asks for another), so that the edge gets fine steps from the truncation
+// error and the tail coarse ones
 pub const STEP: f64 = 100e-12;
 // Shares of the swing: a departure, the settled band, the row tolerance
 pub const DEPARTURE: f64 = 0.01;
@@ -142,6 +143,7 @@ pub fn wave_job(context: &Context, dut: &Dut, kind: Kind, vdd: f64, stop: f64, s
     values.insert("v_fixture", number(fixture.voltage));
     values.insert("dut", dut.instance.clone());
     values.insert("integration", dut.integration.option().to_string());
+    values.insert("trtol", number(dut.trtol));
     values.insert("step", format!("{STEP:e}"));
     values.insert("stop", format!("{stop:e}"));
     let deck = context.render("vt.sp", "edge into fixture", values)?;
@@ -590,7 +592,8 @@ pub struct Waves {
     pub written: Vec<Written>,
     pub edges: (Edge, Edge),
     pub ramp: Ramp,
-    pub departures: Vec<(String, f64)>,
+    // every waveform of the set: its first departure and its settling on the table's axis
+    pub departures: Vec<(String, f64, Option<f64>)>,
 }
 
 // The fitted tail at the 80 % point, as a share of the swing; 0.2 or more puts the point in the tail

@@ -69,7 +69,8 @@ fn transient_operating_point_settles_on_the_stable_solution() {
 }
 
 // The waveform, ramp-bench and playback edges carry a buffer's integration
-// method on their option line; trap leaves the line as it always was
+// method on their option line, the waveform and playback edges its trtol;
+// trap with trtol = 1 leaves the line as it always was
 #[test]
 fn edge_decks_carry_the_integration_method() {
     let folder = scratch("integration");
@@ -77,9 +78,10 @@ fn edge_decks_carry_the_integration_method() {
     let context = context(&runner, "integration");
     let trap = plain_dut("R1 pad 0 1k", Some((0.0, 1.8)));
     let gear = Dut { integration: Integration::Gear, ..trap.clone() };
+    let loose = Dut { trtol: 7.0, ..trap.clone() };
     let fixture = vt::KINDS[1].fixture(3.3);
     let load = anvil::verify::playback::load("gate").unwrap();
-    for (dut, line) in [(&trap, ".option trtol=1\n"), (&gear, ".option trtol=1 method=gear\n")] {
+    for (dut, line) in [(&trap, ".option trtol=1\n"), (&gear, ".option trtol=1 method=gear\n"), (&loose, ".option trtol=7\n")] {
         let wave = vt::wave_job(&context, dut, vt::KINDS[1], 3.3, 100e-9, "wave", &[]).unwrap().deck;
         assert!(wave.contains(line), "{wave}");
         let pad = anvil::verify::playback::pad_job(&context, dut, &load, 3.3, true, 1.65, 100e-9).unwrap().deck;
@@ -93,6 +95,8 @@ fn edge_decks_carry_the_integration_method() {
     let edge = |dut: &Dut| anvil::verify::ramp::edge_job(&context, dut, fixture, State::Low, 3.3, 0.4, 100e-9).unwrap().deck;
     assert!(edge(&trap).contains(".option autostop noacct\n"));
     assert!(edge(&gear).contains(".option autostop noacct method=gear\n"));
+    // The ramp bench's edge keeps ngspice's own trtol whatever the buffer asks
+    assert!(edge(&loose).contains(".option autostop noacct\n"));
 }
 
 // A window whose stop time has more digits than ngspice's measure reads

@@ -202,6 +202,7 @@ pub fn pad_job(context: &Context, dut: &Dut, load: &Load, vdd: f64, rising: bool
     values.insert("load", load.lines(vdd));
     values.insert("dut", dut.instance.clone());
     values.insert("integration", dut.integration.option().to_string());
+    values.insert("trtol", number(dut.trtol));
     values.insert("step", format!("{PAD_STEP:e}"));
     values.insert("stop", format!("{stop:e}"));
     values.insert("v50", number(v50));
