@@ -427,7 +427,9 @@ part's pending row in ``signoff/pending``.
        file that holds its buffer's cell. CI keeps a fixed sample
        (``signoff/sample.toml``) and ``.ci/release`` proves the whole set,
        but no release run has been made, and the sample holds gpiov2 at max
-       until ovtv2 is characterised.
+       until ovtv2 is characterised at max (G9). ovtv2 at typ is
+       characterised and withheld; both cells are ``[[cell]]`` rows of both
+       configurations, and the release configuration's benches judge it.
      - ``netlist::tests`` ``cell_netlist_holds_its_subcircuits_in_order``,
        ``each_cell_gets_its_own_file_with_its_own_edits``,
        ``edit_outside_the_declared_cells_fails``; ``verify::tests``
@@ -567,7 +569,11 @@ part's pending row in ``signoff/pending``.
        as a finding also raises its neighbour's indicator, to 26.1 beside
        the pull-down's step from 58.6 to 39.2 mA at 4.301 V at min and to
        146.9 beside its step from 89.6 to 44.5 mA at 5.364 V at max, which
-       cost 9 and 14 points on stretches that agree with the ramp.
+       cost 9 and 14 points on stretches that agree with the ramp. At typ
+       the surrogate finishes, but the model misses iv_unseen, 5.044 at
+       4.83985 V, at a step of the pull-down from 74.9 to 40.2 mA between
+       4.8397 and 4.8399 V, inside the range where the two ramp halves
+       differ (run "ovt3v"), so it is withheld.
      - serious
      - Proposed, and it changes architecture section 5.2: with the
        transient operating point every DC point is solved alone from rest
@@ -578,7 +584,7 @@ part's pending row in ``signoff/pending``.
        slopes on either side. Neither changes a gpiov2 point, because
        gpiov2 uses Newton and has no finding at any corner. The budgets
        are not raised.
-     - Listed as ``ibis:gpio_ovtv2/min`` and ``ibis:gpio_ovtv2/max`` in
-       ``signoff/pending``; the tests come with the fix (one voltage read
+     - Listed as ``ibis:gpio_ovtv2/typ``, ``ibis:gpio_ovtv2/min`` and
+       ``ibis:gpio_ovtv2/max`` in ``signoff/pending``; the tests come with the fix (one voltage read
        twice in a transient operating point list gives one current, and a
        bracketed step leaves its neighbours' indicators below 0.25).

@@ -20,9 +20,11 @@ The buffers are described in `buffers/`, one file each. `gpiov2.toml`
 and max. `ovtv2.toml` (sky130_fd_io__top_gpio_ovtv2, DM = 110, SLOW = 0,
 SLEW_CTL = 00) gives every pin from the kit's Verilog model, and its netlist
 is prepared with its own edits. It asks for the transient operating point and
-gear integration (below), but it declares no corner yet, so it is not
-characterised; it stands in `signoff/pending` with xres4v2, which is not
-described yet.
+for trap with ngspice's own `trtol = 7` (below). It declares no corner: at
+typ it is characterised but withheld, because its table misses iv_unseen at a
+step of the pull-down above VDDIO, and at min and max its I-V surrogate runs
+out of points (design review G9). All three stand in `signoff/pending`, with
+xres4v2, which is not described yet.
 
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`) and writes one netlist per declared cell,
@@ -48,10 +50,13 @@ independent operating point of one sweep through the chosen voltages, and each
 curve keeps its own points. Where the pad has more than one DC solution,
 Newton can converge on one that no transient reaches, so a description may
 ask, with its reason, for ngspice's transient operating point
-(`optran 0 0 0 100n 10u 0`), which starts every point from rest and settles
-on a stable solution. ovtv2 asks for it: driven high above VDDIO, Newton gave
-24.16 mA at 4.733 V at typ, where the slow ramp and the transient operating
-point both give 4.296 mA. In any other deck a transient operating point is
+(`optran 0 0 0 100n 10u 0`), which starts the sweep's first point from rest
+and settles on a stable solution. ovtv2 asks for it: driven high above VDDIO,
+Newton gave 24.16 mA at 4.733 V at typ, where the slow ramp and the transient
+operating point both give 4.296 mA. Each later point of the sweep starts from
+the state that the point before left, so where the pad holds a slow state the
+points are not independent; at min and max this is what keeps ovtv2's
+surrogate asking for points (design review G9). In any other deck a transient operating point is
 ngspice's last fallback, and it fails the run. The high-impedance state is simulated at every
 curve's points, because the driver curves are differences with it.
 
@@ -82,11 +87,15 @@ ground and to VDD, rising and falling, without package or fixture capacitance,
 the data pin switched by a 10 ps edge. Each runs until half the period of the
 buffer's highest stated frequency, which `buffers/SHORT.toml` gives with its
 reason (the kit states none; gpiov2 states 4 MHz, because its slowest waveform
-settles 110 ns after the edge), with a 100 ps step limit and `trtol = 1`.
-The edges are integrated by trap, or by gear where the description asks with
-its reason; ovtv2 asks, because with trap its falling edges at min stop with
-"timestep too small" 10 ps after the data edge (with gear its rising edge at
-max still does). The benches' transistor edges take the same method. The
+settles 110 ns after the edge; ovtv2 states 1.8 MHz, because its falling edge
+into 50 ohm to VDD at min settles 250.8 ns after it, run "ovt3"), with a
+100 ps step limit and `trtol = 1`. The edges are integrated by trap, or by
+gear, or with another `trtol`, where the description asks with its reason.
+ovtv2 asks for trap with ngspice's own `trtol = 7`, because with `trtol = 1`
+its falling edges at min stop with "timestep too small" 10 ps after the data
+edge, and with gear its rising edge at max does; with `trtol = 7` that edge
+stays within 0.316 % of the swing of a `trtol = 1` run that completes (run
+"ovvt2" D). The benches' transistor edges take the same method. The
 DC operating point of the pad with its fixture in the new state is the final
 level; a waveform settles when it stays within 2 % of its swing of it. All
 waveforms of one buffer, at every declared corner, are shifted by one common
@@ -205,8 +214,9 @@ CI characterises and proves a fixed sample, `signoff/sample.toml`, because
 the whole set would exceed the budget of 100 CPU-minutes of ngspice time.
 `anvil characterize`, `anvil bench` and `anvil verify` take it with
 `--sample`, and a sample must name described corners once each and hold a
-written I/O model at every locked corner. Until ovtv2 is characterised the
-sample holds gpiov2 at typ, min and max. The whole set is proved by a release
+written I/O model at every locked corner. Until ovtv2 is characterised at
+max the sample holds gpiov2 at typ, min and max; ovtv2's withheld model at
+typ is judged by the release run alone. The whole set is proved by a release
 run:
 
     .ci/release
@@ -264,7 +274,7 @@ The repository is laid out as follows.
 | `buffers/`, `kit/` | buffer descriptions and netlist edits |
 | `signoff/` | sign-off configurations of CI (`anvil.toml`) and of the release run (`anvil_release.toml`), CI's sample, locked limits and the pending list |
 | `reports/` | the report of the last release run (none yet) |
-| `samples/` | the `.ibs` files of the last characterisation, generated by `anvil characterize`; signoff checks that they equal the ones just built |
+| `samples/` | the `.ibs` files of the last characterisation of every written model, generated by `anvil characterize`; signoff checks that they equal the ones just built, CI those of its sample and the release run all |
 | `tests/cases/`, `tests/faults/` | the project's own test inputs and planted faults |
 | `doc/design_review.rst` | the design review table |
 
@@ -386,6 +396,55 @@ raised to nanoseconds by ramp_guard (688 uA at max), one V-t curve shifted by
 exchanged by playback_crossing (19.93 at min), and the pull-down unit's
 channel length doubled by iv_unseen (20.16 at min; this fault re-runs the iv
 bench at every corner and took 2227 s).
+
+ovtv2 is characterised at typ, and its model is withheld. Its figures come
+from run "ovt3", `anvil characterize --buffer ovtv2` at typ, min and max side
+by side (2026-12-21, one process a corner with `--jobs 2`, beside CI run
+ci27), then at typ alone from the cache, and from run "ovt3v", `anvil verify
+--corner typ` on that model. The model misses iv_unseen, so it is withheld
+(`[withheld]` in `buffers/ovtv2.toml`). At min and max the surrogate ran out
+of points (design review G9), so no model was written there; their waveforms
+were simulated, and the whole set's settling gives the stated 1.8 MHz.
+
+| ovtv2 figure | typ |
+|---|---|
+| ramp slope, largest step between samples | 10.296 V/ms, 1.997 mV |
+| C_comp times the ramp's slope (ramp_guard, bound 2 uA) | 0.0096 uA |
+| findings at the table rows (DC and ramp, ramp halves) | 5, between 2.0 and 4.9 V (in [Notes]) |
+| Vinh, Vinl (hysteresis) | 2.0082, 1.3623 V (0.646 V) |
+| DC points of pulldown, pullup, clamp (of them round 0) | 64, 63, 65 (33, 37, 23) |
+| DC points of the stages' pull-downs, strong_slow, fast, late | 35, 57, 58 |
+| DC points of the stages' pull-ups, strong_slow, fast, late | 37, 50, 51 |
+| DC rounds in all; operating points of high, low, high impedance | 6; 75, 73, 205 |
+| table rows (sim, pred in [GND Clamp]); clamp split | 85 (25, 60); 1.0041 V |
+| C_comp, AC at 10 MHz (written); by charge (ccomp_methods) | 0.9338 pF; 0.9468 pF (+1.40 %) |
+| common shift D; table window | 0.5875 ns; 277.190 ns |
+| V-t settling to 2 %, rising to GND, falling to VDD, rising to VDD, falling to GND | 18.33, 142.01, 0.85, 0.69 ns |
+| slow tail, rising to GND; falling to VDD | 3.7 %, 14.3 ns; 34.6 %, 44.0 ns |
+| [Ramp] dV/dt rising, falling (written) | 0.7339, 0.0477 V/ns |
+| ramp_edge: [Ramp] rising, falling; V-t start, end (bound 5 %) | 0.049 %, 0.161 %; 0.752 %, 0.259 % |
+| t50 of pad and model, rising; falling (ns after the trigger) | 0.6054, 0.6229; 2.0448, 2.0400 |
+| playback ratio rising, falling (playback_crossing, bound 1.0) | 0.579, 0.047 |
+| operating point, driven high into 50 ohm to GND: tables, pad | 1.3398, 1.3364 V |
+| driven low into 50 ohm to VDD; pair, low pad: tables, pad | 0.4000, 0.3990 V; 0.1627, 0.1626 V |
+| loadline_match (worst case); multiple points; near-tangents | 0.064 (high into GND); 0; none |
+| fresh voltages of the iv bench (operating points, in one process) | 247 (741, 100 minutes beside other runs) |
+| iv_unseen, worst ratio (bound 1.0): missed | 5.044 (fast stage's [Pulldown] at 4.83985 V) |
+| iv_unseen of the four tables | [Pulldown] 4.617 at 4.8398 V, [Pullup] 0.407, [GND Clamp] 0.239, [POWER Clamp] 0.158 |
+
+Settling to 2 % on the table's axis of the set of all three corners (common
+shift 0.4470 ns), falling into 50 ohm to VDD, is 142.145, 250.780 and
+78.877 ns at typ, min and max, and rising into 50 ohm to GND 18.472, 6.525
+and 18.888 ns; the other six edges settle within 1.4 ns. The window at
+1.8 MHz is 277.331 ns. The falling edge into 50 ohm to VDD is slow at every
+corner, because the late stage's PD_H[3] creeps up for 200 ns ([Notes]).
+
+The iv miss lies at a step of the pull-down: the DC points give 74.9 mA at
+4.8397 V and 40.2 mA at 4.8399 V, so the table's row pair gives 57.49 mA at
+4.8398 V, where the fresh point gives 74.75 mA. The two ramp halves differ
+there from 4.748 to 4.842 V (87.5 against 43.8 mA), so the pad holds two
+states, and which one a DC point reaches depends on where its solve starts
+(design review G9).
 
 The ramp's guidance is compared with the even 25-point start of the DC
 points by `anvil guidance`, which runs both surrogates on the same netlist in
