@@ -526,7 +526,9 @@ part's pending row in ``signoff/pending``.
        ``trtol = 7``: it completes that rising edge at max within 0.316 %
        of the swing of trap with ``trtol = 1`` and ``itl4 = 100``, t20,
        t50 and t80 within 0.73 ps (run "ovvt2" D), and all twelve
-       waveforms of ovtv2 complete with it (run "ovt3").
+       waveforms of ovtv2 complete with it (run "ovt3"). At typ its four
+       waveforms stay within 0.54 % of the swing of trap with
+       ``trtol = 1`` (run "ovtdc"), t20 and t50 within 1.7 ps.
      - ``tests/ngspice.rs`` ``edge_decks_carry_the_integration_method``
        (trtol = 7 on the waveform and playback edges, the ramp bench's
        edge unchanged); ``buffer::tests``

@@ -73,6 +73,9 @@ enum Command {
         currents: bool,
         #[arg(long, default_value_t = 2)]
         jobs: usize,
+        /// judge only the models of this sample file
+        #[arg(long)]
+        sample: Option<PathBuf>,
     },
     /// Solve each model's tables against 50 ohm: every operating point of each case, and the near-tangent rows
     Loadline {
@@ -245,13 +248,14 @@ fn run(cli: Cli) -> Result<()> {
                 }
             }
         }
-        Command::Playback { kit, corners, loads, plain, currents, jobs } => {
+        Command::Playback { kit, corners, loads, plain, currents, jobs, sample } => {
             let root = project_root()?;
+            let sample = load_sample(&root, sample.as_deref())?;
             let loads = if loads.is_empty() { vec!["gate".to_string()] } else { loads };
             let loads = loads.iter().map(|name| verify::playback::load(name)).collect::<Result<Vec<_>>>()?;
             for (corner, header, cells, folder) in kit_settings(&root, &kit, &corners)? {
                 println!("# corner {corner}, playback into {}", loads.iter().map(|load| load.name).collect::<Vec<_>>().join(", "));
-                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs, None)?, &loads, plain, currents)?);
+                print_figures(&verify::playback::bench(&Setting::new(&root, &corner, header, cells, folder.join("playback"), jobs, sample.clone())?, &loads, plain, currents)?);
             }
         }
         Command::Cost { folders } => {

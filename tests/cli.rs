@@ -82,4 +82,6 @@ fn sample_of_other_buffers_or_garbled_is_refused() {
     refused(&["characterize", "--sample", "tests/cases/sample/good.toml"], other);
     refused(&["verify", "--corner", "typ", "--sample", "tests/cases/sample/good.toml"], other);
     refused(&["bench", "iv", "--sample", "tests/cases/sample/garbled.toml"], "tests/cases/sample/garbled.toml: TOML parse error");
+    refused(&["playback", "--corner", "typ", "--sample", "tests/cases/sample/good.toml"], other);
+    refused(&["playback", "--corner", "typ", "--sample", "tests/cases/sample/garbled.toml"], "tests/cases/sample/garbled.toml: TOML parse error");
 }

@@ -95,7 +95,8 @@ ovtv2 asks for trap with ngspice's own `trtol = 7`, because with `trtol = 1`
 its falling edges at min stop with "timestep too small" 10 ps after the data
 edge, and with gear its rising edge at max does; with `trtol = 7` that edge
 stays within 0.316 % of the swing of a `trtol = 1` run that completes (run
-"ovvt2" D). The benches' transistor edges take the same method. The
+"ovvt2" D), and the four typ waveforms within 0.54 % (runs "ovtdc" and
+"ovt3"). The benches' transistor edges take the same method. The
 DC operating point of the pad with its fixture in the new state is the final
 level; a waveform settles when it stays within 2 % of its swing of it. All
 waveforms of one buffer, at every declared corner, are shifted by one common
@@ -238,15 +239,16 @@ The commands of `anvil` are given in the following table.
 | `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp`, `playback` or `loadline`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`, `--bench`) |
-| `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`) |
+| `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`, `--sample`) |
 | `anvil loadline FILE...` | solves each file's [Pin] model against 50 ohm segment by segment: driven high and low into 50 ohm to GND and to VDD, and two copies, one high and one low, across 50 ohm; lists every operating point and every near-tangent row |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
 | `anvil release-report REPORT` | the Markdown report of a release run from signoff's `report.json` and the bench logs beside it (`--commit`, `--date`) |
 
-`anvil characterize`, `anvil bench`, `anvil guidance` and `anvil verify` take
-`--sample FILE`, which narrows them to the models that the file lists.
+`anvil characterize`, `anvil bench`, `anvil guidance`, `anvil verify` and
+`anvil playback` take `--sample FILE`, which narrows them to the models that
+the file lists.
 
 The parser reads IBIS 4.2 files of one component. It refuses, with the line,
 every keyword or subparameter that it does not read (an IBIS 4.2 keyword such
