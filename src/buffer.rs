@@ -292,7 +292,7 @@ impl Buffer {
         pin.starts_with("PAD_A_") || pin.starts_with("AMUXBUS_")
     }
 
-    fn check_rules(&self) -> Result<()> {
+    pub(crate) fn check_rules(&self) -> Result<()> {
         if !["I/O", "Input"].contains(&self.model_type.as_str()) {
             bail!("model_type {} is neither I/O nor Input", self.model_type);
         }

@@ -654,7 +654,6 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
     Ok(notes)
 }
 
-// The V-t tables' shift, window and findings, for [Notes]
 // The mode and the netlist edits of the buffer's cell
 fn description_notes(buffer: &Buffer, edits: &[String]) -> Vec<String> {
     let mut notes = vec![format!("Mode: {}.", buffer.source)];
@@ -691,6 +690,7 @@ fn edge_notes(buffer: &Buffer) -> Vec<String> {
     notes
 }
 
+// The V-t tables' shift, window and findings, for [Notes]
 fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
     let set = &waves.set;
     let frequency = unit.buffer.frequency.as_ref().map_or(0.0, |frequency| frequency.highest);
@@ -785,7 +785,9 @@ mod tests {
 
     fn buffer(extra: &str) -> Buffer {
         let text = format!("{}{extra}", include_str!("../tests/cases/buffer/small.toml"));
-        toml::from_str(&text).unwrap()
+        let buffer: Buffer = toml::from_str(&text).unwrap();
+        buffer.check_rules().unwrap();
+        buffer
     }
 
     // [Notes] carry the mode, every edit, the frequency's basis and the methods with their reasons
