@@ -28,7 +28,12 @@ section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
 commit, and G5 to G9 by the probe runs of gpio_ovtv2. R18 and R23 of section
-3 are built with the withheld models and CI's sample.
+3 are built with the withheld models and CI's sample. R16 of section 3 and
+R20 to R22 and R24 of section 4 were built with the slow ramp's thresholds,
+the playback bench and the budget rule, and stand at the end of the table
+with what covers them. R28 of section 5, and B10, which the committed
+samples showed, were built with the stages' shares of the driver tables, and B11
+was found by a probe of the meters' paths in that work.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -590,3 +595,116 @@ part's pending row in ``signoff/pending``.
        ``ibis:gpio_ovtv2/max`` in ``signoff/pending``; the tests come with the fix (one voltage read
        twice in a transient operating point list gives one current, and a
        bracketed step leaves its neighbours' indicators below 0.25).
+   * - R16
+     - Vinl and Vinh from DC sweeps are arbitrary, because under ngspice's
+       HSPICE compatibility every DC point is solved afresh, so inside a
+       hysteresis band neighbouring points land on either branch. A Schmitt
+       trigger swept point by point gave a hysteresis of -0.198 V.
+     - serious
+     - Vinh and Vinl are read where the receiver's output crosses half its
+       supply on the upward and downward halves of the slow ramp in high
+       impedance, and the hysteresis is reported.
+     - ``tests/ramp.rs`` ``schmitt_trigger_thresholds`` (a deck with
+       thresholds of 1.4 V up and 1.0 V down); Vinh, Vinl and the
+       hysteresis per corner in ``build/report/`` and the README.
+   * - R20
+     - The fidelity work could close with gpiov2 at 1.9 to 5.5 times the
+       playback bound, the models still written and the miss parked on a
+       pending row that no check fails.
+     - serious
+     - The playback bench came under signoff with the staged driver, and
+       playback_crossing gates every written model at every corner. A model
+       that misses is withheld and listed with its ratio, and only written
+       models have samples.
+     - The playback bench under ``signoff run`` in runs ci19 (0.292, 0.013
+       and 0.460 at typ, min and max) and ci21 (worst 0.460);
+       ``tests/withheld.rs``
+       ``withheld_worse_figure_does_not_move_the_gate``.
+   * - R21
+     - A remedy could be shaped on the loads that score it: the diagnosis
+       read the pad current on the scoring loads, and a schedule delay
+       moves t50 freely per edge and corner.
+     - serious
+     - The loads were fixed before any remedy (``doc/playback_study.rst``,
+       section 1): 30 and 150 ohm to VDD / 2 for the diagnosis, the gate
+       load and four scoring loads run once per remedy. Every schedule delay
+       is 0, and the stages' coefficients come from the four fixture runs
+       and their meters alone.
+     - The playback study's runs, each named with the commit of its models;
+       the playback bench under ``signoff run`` in runs ci19 and ci21.
+   * - R22
+     - A partial fix leaves a corner missing. With gpiov2 the only I/O
+       model, withholding it stops every bench at that corner, and the
+       planted faults lose their model.
+     - serious
+     - The gate at all three corners was the exit condition of the fidelity
+       work, and no partial fix landed. No bound was moved.
+     - Runs ci19 and ci21: playback_crossing passed at typ, min and max,
+       and every planted fault was caught on value.
+   * - R24
+     - The budget left out the length fault, whose netlist change re-runs
+       the iv bench of the cell at every corner, so gpiov2 alone could
+       reach 108 to 121 CPU-minutes.
+     - serious
+     - Every issue states its measured effect on the budget, the planted
+       faults included, and CI prints the ngspice time of each stage
+       (``anvil cost``). The budget is not met yet.
+     - ``ibis:budget:ci_time`` in ``signoff/pending``, with the measured
+       figures of its runs; the length fault took 2227 s in run ci19.
+   * - B10
+     - A simulator that reads [Driver Schedule] adds the scheduled models
+       and ignores the top-level [Pullup] and [Pulldown]. The committed
+       samples' stage tables, each its own meter's current, added up to
+       -44.97 mA against [Pullup]'s -38.97 mA with the pad at -VDD at typ,
+       3.08, 3.40 and 2.62 tolerances off at typ, min and max, and the
+       pull-downs 1.17, 1.33 and 0.92 off at 2 VDD. No bench judged that
+       sum.
+     - serious
+     - Each stage's table is its share of the buffer's table, in
+       proportion to its meter's current, so the stages add up to it at
+       every row. The iv bench judges each share and the stages' sum
+       against the fresh driver current, and both enter iv_unseen.
+     - ``verify::iv::tests`` ``stages_sum_against_the_fresh_current``,
+       ``shares_equal_to_the_tables_pass``; the stages' sum per corner
+       (``gpiov2_stages_sum_pulldown_ratio`` and ``_pullup_ratio``) in the
+       iv bench of the CI run of this work.
+   * - R28
+     - A stages' sum off the buffer's table cannot be mended by giving the
+       residual to one stage (6 mA at -VDD is 2.7 tolerances of that
+       stage's own judgement), and a refusal in the characteriser would
+       leave no model to withhold.
+     - serious
+     - The residual is shared in proportion to the meters, and where the
+       meters add up to less than 0.2 mA each stage keeps its own current.
+       The meters' own sum against the buffer's table is a reported figure
+       per corner, in the run report, the [Notes] and the iv bench's log,
+       and never stops a characterisation.
+     - ``stage::tests`` ``shares_of_a_residual_by_hand`` (three unequal
+       meters, a 6 mA residual, off the grid and in the last interval),
+       ``meters_summing_to_nearly_zero``; ``report::tests``
+       ``meters_off_the_table_are_reported`` (0.26 of the tolerance);
+       ``verify::iv::tests`` ``share_just_past_the_bound`` (1.001 fails,
+       0.999 passes, the worse stage first and last),
+       ``shares_refuse_bad_input``; ``verify::tests``
+       ``scheduled_model_missing_from_the_file_fails_with_its_name``.
+   * - B11
+     - The proportional share puts the strong_slow node's junction current
+       on every stage. Both strong_slow devices sit on one node, 422 ohm
+       behind the pad (``Xresd_q0`` and ``Xres_q0`` of
+       ``sky130_fd_io__gpiov2_odrvr_sub``). With the pad at -VDD in high
+       impedance the pull-down's drain junction draws 5.67 mA there, and
+       when the pull-up drives, the node rises to +0.668 V and that current
+       stops, on the pull-down's meter. So the pull-up meters read 6.00 mA
+       more than the pad, and the fast and late shares miss their own
+       currents by 2.67 of the tolerance at typ, the strong_slow pull-down
+       by 25.55 at 2 VDD (probe run "meterpath").
+     - moderate
+     - None yet. The stages' sum, which a simulator adds, is exact by
+       construction, and inside the rails meters and pad agree within
+       1 uA, so the edges are unchanged. Proposed, and it changes
+       architecture section 7.4: a stage's current is the change on both of
+       its meters, which at -VDD adds up to -39.15 mA against the pad's
+       -38.97 mA (0.09 of the tolerance; the weak leg, which has no meter,
+       holds the rest).
+     - ``tests/misses.rs`` ``shares_against_the_stages_node_currents``, a
+       listed miss; ``ibis:stages:node_share`` in ``signoff/pending``.

@@ -641,15 +641,15 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
             result.stages.len(),
             list.join("; ")
         ),
-        "Each stage's I-V tables come from the same DC points, read by a zero-volt meter on its devices, on the grid of this model's tables. Its switching coefficients are its meter's current in the four waveform runs, less what the capacitance behind the meter draws, against its table at the pad's voltage, fitted over both fixtures of each edge. Its V-t tables are the waveforms that the stage alone, without C_comp or clamps, gives into each fixture with those coefficients, so that solving the two fixtures gives them back.".to_string(),
+        "Each stage's I-V tables are its share of this model's [Pulldown] and [Pullup], row by row, in proportion to its meter's current (driven less high impedance) from the same DC points, so that the stages add up to this model's tables. Where the meters together carry less than 0.2 mA, each stage keeps its own meter's current. Its switching coefficients are its meter's current in the four waveform runs, less what the capacitance behind the meter draws, against its table at the pad's voltage, fitted over both fixtures of each edge. Its V-t tables are the waveforms that the stage alone, without C_comp or clamps, gives into each fixture with those coefficients, so that solving the two fixtures gives them back.".to_string(),
         "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule].".to_string(),
     ];
-    for (name, top, pulldown) in [("[Pulldown]", &extraction.pulldown, true), ("[Pullup]", &extraction.pullup, false)] {
-        let tables: Vec<&[crate::ibis::IvRow]> = result.stages.iter().map(|stage| if pulldown { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
-        let vdd = unit.corner.vdd;
-        let (inside, _) = stage::unmetered(top, &tables, (0.0, vdd))?;
-        let (ratio, at) = stage::unmetered(top, &tables, (f64::NEG_INFINITY, f64::INFINITY))?;
-        notes.push(format!("The stages' tables add up to {name} within {inside:.3} of the iv tolerance inside the rails, and within {ratio:.3} over the whole range (worst at {at:.4} V on its axis)."));
+    let tables: Vec<iv::StageTables> = result.stages.iter().map(|stage| stage.tables.clone()).collect();
+    for sum in report::stage_sums(&extraction.pulldown, &extraction.pullup, &extraction.meters, &tables)? {
+        notes.push(format!(
+            "The meters together read {:.3} of the iv tolerance off {} at worst (at {:.4} V on its axis), and the stages' tables add up to it within {:.3}.",
+            sum.meters.0, sum.keyword, sum.meters.1, sum.stages.0
+        ));
     }
     Ok(notes)
 }

@@ -227,7 +227,10 @@ pub struct Extraction {
     pub pullup: Vec<IvRow>,
     pub gnd_clamp: Vec<IvRow>,
     pub power_clamp: Vec<IvRow>,
+    // each stage's share of [Pulldown] and [Pullup], as written
     pub stages: Vec<StageTables>,
+    // each stage's meter current on the same grid
+    pub meters: Vec<StageTables>,
     pub processes: usize,
     pub sweeps: usize,
     pub state_points: Vec<(State, usize)>,
@@ -361,8 +364,8 @@ pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<
 
     let clamp = &run.curves[names.len() - 1];
     let split = surrogate::argmin_abs_between(&clamp.voltages, &clamp.values, 0.0, vdd).context("clamp split")?;
-    let (pulldown, pullup, gnd_clamp, power_clamp, stage_tables) = tables(&run.curves, names.len(), &companions, stages, split, vdd, io)?;
-    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, stages: stage_tables, processes, sweeps, state_points })
+    let Tables { pulldown, pullup, gnd_clamp, power_clamp, stages: stage_tables, meters } = tables(&run.curves, names.len(), &companions, stages, split, vdd, io)?;
+    Ok(Extraction { run, split, pulldown, pullup, gnd_clamp, power_clamp, stages: stage_tables, meters, processes, sweeps, state_points })
 }
 
 // The clamp current below the split belongs to [GND Clamp], above it to [POWER Clamp].
@@ -370,7 +373,14 @@ pub fn split_clamp(z: f64, voltage: f64, split: f64) -> (f64, f64) {
     if voltage <= split { (z, 0.0) } else { (0.0, z) }
 }
 
-type Tables = (Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<IvRow>, Vec<StageTables>);
+struct Tables {
+    pulldown: Vec<IvRow>,
+    pullup: Vec<IvRow>,
+    gnd_clamp: Vec<IvRow>,
+    power_clamp: Vec<IvRow>,
+    stages: Vec<StageTables>,
+    meters: Vec<StageTables>,
+}
 
 // Row voltages on the 0.1 mV grid. Two rows closer than that, which a knee
 // full of DC points can give, fall on one grid voltage and are kept once.
@@ -415,19 +425,44 @@ fn tables(curves: &[GuidedCurve], own: usize, companions: &[StageCurve], stages:
     let gnd_clamp = pad_axis(references[0], clamp);
     let power_clamp = supply_axis(references[1], clamp);
     if !io {
-        return Ok((Vec::new(), Vec::new(), gnd_clamp, power_clamp, Vec::new()));
+        return Ok(Tables { pulldown: Vec::new(), pullup: Vec::new(), gnd_clamp, power_clamp, stages: Vec::new(), meters: Vec::new() });
     }
-    let mut stage_tables: Vec<StageTables> = stages.iter().map(|stage| StageTables { name: stage.name.clone(), pulldown: Vec::new(), pullup: Vec::new() }).collect();
+    let mut meter_tables: Vec<StageTables> = stages.iter().map(|stage| StageTables { name: stage.name.clone(), pulldown: Vec::new(), pullup: Vec::new() }).collect();
     for (index, curve) in companions.iter().enumerate() {
         let reference = references[4 + index];
-        let tables = stage_tables.iter_mut().find(|tables| tables.name == curve.stage).expect("every curve belongs to a stage");
+        let tables = meter_tables.iter_mut().find(|tables| tables.name == curve.stage).expect("every curve belongs to a stage");
         if curve.state == State::High {
             tables.pullup = supply_axis(reference, &curves[own + index]);
         } else {
             tables.pulldown = pad_axis(reference, &curves[own + index]);
         }
     }
-    Ok((pad_axis(references[2], &curves[0]), supply_axis(references[3], &curves[1]), gnd_clamp, power_clamp, stage_tables))
+    let (pulldown, pullup) = (pad_axis(references[2], &curves[0]), supply_axis(references[3], &curves[1]));
+    let stage_tables = shared(&pulldown, &pullup, &meter_tables)?;
+    Ok(Tables { pulldown, pullup, gnd_clamp, power_clamp, stages: stage_tables, meters: meter_tables })
+}
+
+// The stages' written tables: each side's meters share out the buffer's table
+pub fn shared(pulldown: &[IvRow], pullup: &[IvRow], meters: &[StageTables]) -> Result<Vec<StageTables>> {
+    let mut stages: Vec<StageTables> = meters.iter().map(|stage| StageTables { name: stage.name.clone(), pulldown: Vec::new(), pullup: Vec::new() }).collect();
+    for (top, low) in [(pulldown, true), (pullup, false)] {
+        let side = |tables: &StageTables| if low { tables.pulldown.clone() } else { tables.pullup.clone() };
+        let metered: Vec<usize> = (0..meters.len()).filter(|&index| !side(&meters[index]).is_empty()).collect();
+        if metered.is_empty() {
+            continue;
+        }
+        let rows: Vec<Vec<IvRow>> = metered.iter().map(|&index| side(&meters[index])).collect();
+        let parts: Vec<&[IvRow]> = rows.iter().map(Vec::as_slice).collect();
+        let shares = crate::stage::share_tables(top, &parts).with_context(|| format!("the stages' {} tables", if low { "pull-down" } else { "pull-up" }))?;
+        for (index, table) in metered.into_iter().zip(shares) {
+            if low {
+                stages[index].pulldown = table;
+            } else {
+                stages[index].pullup = table;
+            }
+        }
+    }
+    Ok(stages)
 }
 
 // The grid of the written tables, on the pad axis

@@ -2,12 +2,13 @@
 // report.rs: run reports of the characteriser
 // ------------------------------------------------------------------
 
-use anyhow::Result;
+use anyhow::{Context as _, Result};
 use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::ramp::Ramps;
-use crate::iv::Extraction;
+use crate::ibis::IvRow;
+use crate::iv::{Extraction, StageTables};
 use crate::buffer::State;
 use crate::kit::Corner;
 
@@ -127,16 +128,16 @@ fn stage_text(unit: &Unit, extraction: &Extraction) -> String {
     }
     let rows: Vec<String> = unit.stages.iter().map(|stage| format!("{} {}", stage.tables.name, stage.waveforms.iter().map(|wave| wave.rows.len().to_string()).collect::<Vec<_>>().join("/"))).collect();
     let _ = writeln!(text, "  V-t rows (rising GND, falling VDD, rising VDD, falling GND): {}", rows.join(", "));
-    for (name, top, side) in [("pulldown", &extraction.pulldown, true), ("pullup", &extraction.pullup, false)] {
-        let tables: Vec<&[crate::ibis::IvRow]> = unit.stages.iter().map(|stage| if side { stage.tables.pulldown.as_slice() } else { stage.tables.pullup.as_slice() }).filter(|rows| !rows.is_empty()).collect();
-        let inside = crate::stage::unmetered(top, &tables, (0.0, unit.corner.vdd));
-        match (crate::stage::unmetered(top, &tables, (f64::NEG_INFINITY, f64::INFINITY)), inside) {
-            (Ok((ratio, at)), Ok((within, _))) => {
-                let _ = writeln!(text, "  stages against [{}]: worst {within:.3} of the iv tolerance inside the rails, {ratio:.3} at {at:.4} V over the range", if side { "Pulldown" } else { "Pullup" });
+    let tables: Vec<StageTables> = unit.stages.iter().map(|stage| stage.tables.clone()).collect();
+    match stage_sums(&extraction.pulldown, &extraction.pullup, &extraction.meters, &tables) {
+        Ok(sums) => {
+            for sum in sums {
+                let _ = writeln!(text, "  meters' sum against {:<11} worst {:.3} of the iv tolerance at {:.4} V on its axis", sum.keyword, sum.meters.0, sum.meters.1);
+                let _ = writeln!(text, "  stages' sum against {:<11} worst {:.3} of the iv tolerance at {:.4} V on its axis", sum.keyword, sum.stages.0, sum.stages.1);
             }
-            (Err(error), _) | (_, Err(error)) => {
-                let _ = writeln!(text, "  stages against the {name} table: {error:#}");
-            }
+        }
+        Err(error) => {
+            let _ = writeln!(text, "  stages against the driver tables: {error:#}");
         }
     }
     text
@@ -238,9 +239,59 @@ pub fn write_summary(root: &Path, name: &str, units: &[Unit], totals: &Totals) -
     Ok(())
 }
 
+// One side's meters and written stage tables against the buffer's table:
+// (worst ratio to the iv tolerance, voltage on the table's axis)
+#[derive(Debug)]
+pub struct StageSum {
+    pub keyword: &'static str,
+    pub meters: (f64, f64),
+    pub stages: (f64, f64),
+}
+
+pub fn stage_sums(pulldown: &[IvRow], pullup: &[IvRow], meters: &[StageTables], stages: &[StageTables]) -> Result<Vec<StageSum>> {
+    let mut sums = Vec::new();
+    for (keyword, top, low) in [("[Pulldown]", pulldown, true), ("[Pullup]", pullup, false)] {
+        let side = |tables: &[StageTables]| -> Vec<Vec<IvRow>> { tables.iter().map(|table| if low { table.pulldown.clone() } else { table.pullup.clone() }).filter(|rows| !rows.is_empty()).collect() };
+        let (metered, written) = (side(meters), side(stages));
+        if written.is_empty() && metered.is_empty() {
+            continue;
+        }
+        let all = (f64::NEG_INFINITY, f64::INFINITY);
+        let (metered, written): (Vec<&[IvRow]>, Vec<&[IvRow]>) = (metered.iter().map(Vec::as_slice).collect(), written.iter().map(Vec::as_slice).collect());
+        let meters = crate::stage::sum_against(top, &metered, all).with_context(|| format!("the meters against {keyword}"))?;
+        let stages = crate::stage::sum_against(top, &written, all).with_context(|| format!("the stages against {keyword}"))?;
+        sums.push(StageSum { keyword, meters, stages });
+    }
+    Ok(sums)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn row(voltage: f64, typ: f64) -> IvRow {
+        IvRow { voltage, typ, min: None, max: None, simulated: true }
+    }
+
+    // Meters that miss [Pulldown] by 0.26 of the tolerance at 1 V (0.052 mA
+    // of 0.2 mA) are reported with their ratio, never refused, and the
+    // stages' shares still add up
+    #[test]
+    fn meters_off_the_table_are_reported() {
+        let top = vec![row(0.0, 0.0), row(1.0, 1.0e-3), row(2.0, 10e-3)];
+        let meters = vec![
+            StageTables { name: "first".into(), pulldown: vec![row(0.0, 0.0), row(1.0, 0.452e-3), row(2.0, 6e-3)], pullup: Vec::new() },
+            StageTables { name: "second".into(), pulldown: vec![row(0.0, 0.0), row(1.0, 0.6e-3), row(2.0, 4e-3)], pullup: Vec::new() },
+        ];
+        let stages = crate::iv::shared(&top, &[], &meters).unwrap();
+        let sums = stage_sums(&top, &[], &meters, &stages).unwrap();
+        assert_eq!(sums.len(), 1);
+        assert_eq!(sums[0].keyword, "[Pulldown]");
+        assert!((sums[0].meters.0 - 0.26).abs() < 1e-9 && sums[0].meters.1 == 1.0, "{:?}", sums[0]);
+        assert!(sums[0].stages.0 < 1e-9, "{:?}", sums[0]);
+        let short = vec![StageTables { name: "first".into(), pulldown: vec![row(0.0, 0.0)], pullup: Vec::new() }];
+        assert!(stage_sums(&top, &[], &short, &stages).is_err());
+    }
 
     #[test]
     fn summary_is_named_by_selection() {

@@ -160,17 +160,59 @@ pub fn sides<'a>(tables: &'a StageTables, meters: &[(String, State)], capacitanc
     Ok(found)
 }
 
-// How far the stages' tables of one side fall short of the buffer's table:
-// the worst |sum - table| against the iv tolerance, and where, on one grid,
-// over the rows whose voltage lies in `range`
-pub fn unmetered(top: &[IvRow], stages: &[&[IvRow]], range: (f64, f64)) -> Result<(f64, f64)> {
+// ------------------------------------------------------------------
+// Shares of the buffer's driver tables
+// ------------------------------------------------------------------
+
+// Each stage's share of the buffer's driver current, in proportion to its
+// meter's current. Where the meters together carry less than the tolerance's
+// floor, their proportions mean nothing, so each stage keeps its own current.
+pub fn shares(total: f64, meters: &[f64]) -> Vec<f64> {
+    let sum: f64 = meters.iter().sum();
+    if sum.abs() <= crate::surrogate::ABSOLUTE_TOLERANCE {
+        return meters.to_vec();
+    }
+    meters.iter().map(|meter| total * meter / sum).collect()
+}
+
+// The stages' tables of one side from their meters' tables, row by row, so
+// that they add up to the buffer's table. A share row is simulated only where
+// the buffer's row and every meter's row are.
+pub fn share_tables(top: &[IvRow], meters: &[&[IvRow]]) -> Result<Vec<Vec<IvRow>>> {
+    ensure!(!meters.is_empty(), "no stage meters to share the table by");
+    for rows in meters {
+        ensure!(rows.len() == top.len(), "a stage meter's table has {} rows, the buffer's {}", rows.len(), top.len());
+    }
+    let mut tables: Vec<Vec<IvRow>> = meters.iter().map(|_| Vec::with_capacity(top.len())).collect();
+    for (index, row) in top.iter().enumerate() {
+        let mut currents = Vec::with_capacity(meters.len());
+        for rows in meters {
+            let meter = &rows[index];
+            ensure!((meter.voltage - row.voltage).abs() < 1e-9, "a stage meter's row {} lies at {} V, the buffer's at {} V", index + 1, meter.voltage, row.voltage);
+            currents.push(meter.typ);
+        }
+        let sum: f64 = currents.iter().sum();
+        let floor = sum.abs() <= crate::surrogate::ABSOLUTE_TOLERANCE;
+        let all_simulated = row.simulated && meters.iter().all(|rows| rows[index].simulated);
+        for ((table, share), rows) in tables.iter_mut().zip(shares(row.typ, &currents)).zip(meters) {
+            let simulated = if floor { rows[index].simulated } else { all_simulated };
+            table.push(IvRow { voltage: row.voltage, typ: share, min: None, max: None, simulated });
+        }
+    }
+    Ok(tables)
+}
+
+// How far tables of one side add up to the buffer's table: the worst
+// |sum - table| against the iv tolerance, and where, on one grid, over the
+// rows whose voltage lies in `range`
+pub fn sum_against(top: &[IvRow], parts: &[&[IvRow]], range: (f64, f64)) -> Result<(f64, f64)> {
     let mut worst = (0.0, f64::NAN);
     for (index, row) in top.iter().enumerate() {
         if row.voltage < range.0 || row.voltage > range.1 {
             continue;
         }
         let mut sum = 0.0;
-        for rows in stages {
+        for rows in parts {
             let other = rows.get(index).ok_or_else(|| anyhow!("a stage table has {} rows, the buffer's {}", rows.len(), top.len()))?;
             ensure!((other.voltage - row.voltage).abs() < 1e-9, "a stage table's row {} lies at {} V, the buffer's at {} V", index + 1, other.voltage, row.voltage);
             sum += other.typ;
@@ -350,23 +392,96 @@ mod tests {
 
     // Two stages that make up the table but for 0.3 mA at 1 V: 1.5 tolerances of 0.2 mA
     #[test]
-    fn unmetered_share_by_hand() {
+    fn sum_against_by_hand() {
         let top = vec![row(0.0, 0.0), row(1.0, 1.0e-3), row(2.0, 10e-3)];
         let first = vec![row(0.0, 0.0), row(1.0, 0.4e-3), row(2.0, 6e-3)];
         let second = vec![row(0.0, 0.0), row(1.0, 0.3e-3), row(2.0, 4e-3)];
         let all = (f64::NEG_INFINITY, f64::INFINITY);
-        let (ratio, at) = unmetered(&top, &[&first, &second], all).unwrap();
+        let (ratio, at) = sum_against(&top, &[&first, &second], all).unwrap();
         assert!((ratio - 1.5).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
-        let (ratio, at) = unmetered(&top, &[&second, &first], all).unwrap();
+        let (ratio, at) = sum_against(&top, &[&second, &first], all).unwrap();
         assert!((ratio - 1.5).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
         // past 1 V the stages add up
-        let (ratio, at) = unmetered(&top, &[&first, &second], (1.5, 2.0)).unwrap();
+        let (ratio, at) = sum_against(&top, &[&first, &second], (1.5, 2.0)).unwrap();
         assert!(ratio.abs() < 1e-9 && at == 2.0, "{ratio} {at}");
-        assert!(unmetered(&top, &[&first[..2]], all).is_err());
+        assert!(sum_against(&top, &[&first[..2]], all).is_err());
         let shifted = vec![row(0.0, 0.0), row(1.1, 0.4e-3), row(2.0, 6e-3)];
-        assert!(unmetered(&top, &[&shifted], all).is_err());
-        assert!(unmetered(&[], &[], all).is_err());
-        assert!(unmetered(&top, &[&first, &second], (3.0, 4.0)).is_err());
+        assert!(sum_against(&top, &[&shifted], all).is_err());
+        assert!(sum_against(&[], &[], all).is_err());
+        assert!(sum_against(&top, &[&first, &second], (3.0, 4.0)).is_err());
+    }
+
+    fn flagged(voltage: f64, typ: f64, simulated: bool) -> IvRow {
+        IvRow { voltage, typ, min: None, max: None, simulated }
+    }
+
+    // Finding R28. Three unequal meters whose sum is 6 mA off the buffer's
+    // -36 mA at -3 V: each stage gets its proportion of -36 mA there, 6/42,
+    // 12/42 and 24/42 of it. At 0.5 V the meters add up to 0.12 mA, within
+    // the 0.2 mA floor, so each keeps its own current.
+    #[test]
+    fn shares_of_a_residual_by_hand() {
+        let top = vec![flagged(-3.0, -36e-3, true), flagged(-1.0, -16e-3, true), flagged(0.5, 0.10e-3, true), flagged(2.0, 40e-3, true), flagged(6.0, 66e-3, true)];
+        let first = vec![flagged(-3.0, -6e-3, true), flagged(-1.0, -2.5e-3, true), flagged(0.5, 0.04e-3, true), flagged(2.0, 5e-3, true), flagged(6.0, 9e-3, true)];
+        let second = vec![flagged(-3.0, -12e-3, true), flagged(-1.0, -4.5e-3, false), flagged(0.5, 0.03e-3, false), flagged(2.0, 12e-3, true), flagged(6.0, 21e-3, true)];
+        let third = vec![flagged(-3.0, -24e-3, true), flagged(-1.0, -9e-3, true), flagged(0.5, 0.05e-3, true), flagged(2.0, 23e-3, true), flagged(6.0, 36e-3, true)];
+        let all = (f64::NEG_INFINITY, f64::INFINITY);
+        let (ratio, at) = sum_against(&top, &[&first, &second, &third], all).unwrap();
+        assert!((ratio - 6e-3 / 1.8e-3).abs() < 1e-9 && at == -3.0, "{ratio} {at}");
+
+        let shared = share_tables(&top, &[&first, &second, &third]).unwrap();
+        let expected = [-36e-3 * 6.0 / 42.0, -36e-3 * 12.0 / 42.0, -36e-3 * 24.0 / 42.0];
+        for (table, value) in shared.iter().zip(expected) {
+            assert!((table[0].typ - value).abs() < 1e-12, "{} against {value}", table[0].typ);
+        }
+        assert!((shared[0][0].typ + 5.142857e-3).abs() < 1e-9);
+        let parts: Vec<&[IvRow]> = shared.iter().map(Vec::as_slice).collect();
+        let (ratio, _) = sum_against(&top, &parts, all).unwrap();
+        assert!((ratio - 0.02 / 0.2).abs() < 1e-9, "{ratio}");
+        for index in [0, 1, 3, 4] {
+            let sum: f64 = shared.iter().map(|table| table[index].typ).sum();
+            assert!((sum - top[index].typ).abs() < 1e-12, "row {index}: {sum}");
+        }
+        assert_eq!([shared[0][2].typ, shared[1][2].typ, shared[2][2].typ], [0.04e-3, 0.03e-3, 0.05e-3]);
+
+        // a share is simulated only where every current behind it is
+        assert!(shared.iter().all(|table| table[0].simulated && !table[1].simulated));
+        assert_eq!([shared[0][2].simulated, shared[1][2].simulated, shared[2][2].simulated], [true, false, true]);
+
+        // off the grid, the stages add up to the buffer's table as it is read
+        let first_at = rows_linear(&shared[0], -2.0).unwrap();
+        assert!((first_at - 0.5 * (-36e-3 * 6.0 / 42.0 - 2.5e-3)).abs() < 1e-12, "{first_at}");
+        for voltage in [-2.0, -0.4, 1.1, 4.0, 5.9] {
+            let sum: f64 = shared.iter().map(|table| rows_linear(table, voltage).unwrap()).sum();
+            let whole = rows_linear(&top, voltage).unwrap();
+            let floor_gap = if voltage > -1.0 && voltage < 2.0 { 0.02e-3 } else { 1e-12 };
+            assert!((sum - whole).abs() <= floor_gap, "at {voltage} V: {sum} against {whole}");
+        }
+        // last interval: halfway from 2 V to 6 V each stage holds its own mean
+        let last: Vec<f64> = shared.iter().map(|table| rows_linear(table, 4.0).unwrap()).collect();
+        for (value, expected) in last.iter().zip([7e-3, 16.5e-3, 29.5e-3]) {
+            assert!((value - expected).abs() < 1e-12, "{value} against {expected}");
+        }
+
+        // missing or garbled input
+        assert!(share_tables(&top, &[]).is_err());
+        assert!(share_tables(&top, &[&first[..4]]).is_err());
+        let mut moved = first.clone();
+        moved[3].voltage = 2.5;
+        assert!(share_tables(&top, &[&moved, &second]).is_err());
+    }
+
+    // Meters that add up to nearly nothing keep their own currents, whatever
+    // their signs; just past the floor they share the whole
+    #[test]
+    fn meters_summing_to_nearly_zero() {
+        assert_eq!(shares(0.1e-3, &[0.05e-3, -0.01e-3, 0.15e-3]), vec![0.05e-3, -0.01e-3, 0.15e-3]);
+        assert_eq!(shares(-0.3e-3, &[-0.1e-3, -0.09e-3]), vec![-0.1e-3, -0.09e-3]);
+        assert_eq!(shares(2e-3, &[5e-3, -4.9e-3]), vec![5e-3, -4.9e-3]);
+        let past = shares(0.3e-3, &[0.05e-3, 0.1501e-3]);
+        assert!((past.iter().sum::<f64>() - 0.3e-3).abs() < 1e-15, "{past:?}");
+        assert!((past[0] - 0.3e-3 * 0.05 / 0.2001).abs() < 1e-15, "{past:?}");
+        assert!(shares(1e-3, &[]).is_empty());
     }
 
     // A linear edge from 0 to 1 V over 1 ns: 20 % to 80 % takes 0.6 ns, dV is 0.6 V

@@ -16,7 +16,7 @@ pub const RESOLUTION: f64 = 1e-4;
 pub const BRACKET: f64 = 10e-3;
 
 const RELATIVE_TOLERANCE: f64 = 0.05;
-const ABSOLUTE_TOLERANCE: f64 = 2e-4;
+pub const ABSOLUTE_TOLERANCE: f64 = 2e-4;
 const SAME_VOLTAGE: f64 = 1e-9;
 const ROW_SAMPLES: usize = 32;
 const ROW_SEARCH_LIMIT: usize = 4096;

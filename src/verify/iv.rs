@@ -115,20 +115,62 @@ pub fn judge(model: &ParsedModel, vdd: f64, voltages: &[f64], high: &[f64], low:
     Ok(worst)
 }
 
-// A stage's tables against its meters: each side's current in its state less
-// the same meter's in high impedance
-pub fn judge_stage(model: &ParsedModel, vdd: f64, voltages: &[f64], pulldown: Option<(&[f64], &[f64])>, pullup: Option<(&[f64], &[f64])>) -> Result<Vec<Worst>> {
+// One side of every stage at the fresh voltages: the stage's table and its
+// meter's driver current (driven state less high impedance) at each voltage
+pub struct Metered<'a> {
+    pub stage: &'a str,
+    pub rows: &'a [IvRow],
+    pub current: Vec<f64>,
+}
+
+// The stages of one side against the fresh driver current: each stage's
+// table against its share of it, and the stages' sum against the whole, as
+// a simulator that reads [Driver Schedule] adds them
+pub fn judge_shares(table: Table, stages: &[Metered], vdd: f64, voltages: &[f64], driver: &[f64]) -> Result<Vec<(String, Worst)>> {
+    ensure!(!stages.is_empty(), "no stage has a {} to judge", table.keyword());
+    ensure!(driver.len() == voltages.len(), "{} fresh driver currents for {} voltages", driver.len(), voltages.len());
+    for stage in stages {
+        ensure!(stage.current.len() == voltages.len(), "stage {}: {} meter currents for {} voltages", stage.stage, stage.current.len(), voltages.len());
+    }
+    let share = |index: usize| {
+        let meters: Vec<f64> = stages.iter().map(|stage| stage.current[index]).collect();
+        crate::stage::shares(driver[index], &meters)
+    };
     let mut worst = Vec::new();
-    for (table, rows, meter) in [(Table::Pulldown, &model.pulldown, pulldown), (Table::Pullup, &model.pullup, pullup)] {
-        match (rows.is_empty(), meter) {
-            (true, None) => {}
-            (false, Some((state, z))) => worst.push(worst_in(table, rows, vdd, voltages, |index| state[index] - z[index])?),
-            (false, None) => bail!("{} of {} has no meter to judge it by", table.keyword(), model.name),
-            (true, Some(_)) => bail!("{} has no {} for its meter", model.name, table.keyword()),
+    for (number, stage) in stages.iter().enumerate() {
+        worst.push((stage.stage.to_string(), worst_in(table, stage.rows, vdd, voltages, |index| share(index)[number])?));
+    }
+
+    let first = stages[0].rows;
+    let mut sum: Vec<IvRow> = first.to_vec();
+    for stage in &stages[1..] {
+        ensure!(stage.rows.len() == first.len(), "{} of stage {} has {} rows, that of stage {} {}", table.keyword(), stage.stage, stage.rows.len(), stages[0].stage, first.len());
+        for (total, row) in sum.iter_mut().zip(stage.rows) {
+            ensure!((total.voltage - row.voltage).abs() < 1e-9, "{} of stage {} has a row at {} V where that of stage {} has {} V", table.keyword(), stage.stage, row.voltage, stages[0].stage, total.voltage);
+            total.typ += row.typ;
         }
     }
-    ensure!(!worst.is_empty(), "{} has no table to judge", model.name);
+    worst.push((STAGES_SUM.to_string(), worst_in(table, &sum, vdd, voltages, |index| driver[index])?));
     Ok(worst)
+}
+
+// The name of the stages' sum among the stages' figures
+pub const STAGES_SUM: &str = "stages_sum";
+
+// The meters' own sum against the fresh driver current, reported only:
+// (worst ratio, pad voltage)
+pub fn meters_against(stages: &[Metered], voltages: &[f64], driver: &[f64]) -> Result<(f64, f64)> {
+    ensure!(!stages.is_empty(), "no meters to add up");
+    ensure!(driver.len() == voltages.len(), "{} fresh driver currents for {} voltages", driver.len(), voltages.len());
+    let mut worst: Option<(f64, usize)> = None;
+    for (index, &total) in driver.iter().enumerate() {
+        let sum: f64 = stages.iter().map(|stage| stage.current.get(index).copied().ok_or_else(|| anyhow::anyhow!("stage {} has no meter current at point {index}", stage.stage))).sum::<Result<f64>>()?;
+        let ratio = ratio(sum, total);
+        if worst.is_none_or(|(found, _)| ratio > found) {
+            worst = Some((ratio, index));
+        }
+    }
+    worst.map(|(ratio, index)| (ratio, voltages[index])).ok_or_else(|| anyhow::anyhow!("no fresh driver current to add the meters against"))
 }
 
 pub fn worst_of(worst: &[Worst]) -> Option<&Worst> {
@@ -174,6 +216,26 @@ pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool, meters
     Ok(Fresh { high: high.pad, low: low.pad, z: z.pad, meters: found })
 }
 
+// Every stage's table of one side with its meter's fresh driver current. A
+// table without its meter, or a meter without its table, fails.
+fn side_of<'a>(stages: &'a [(crate::buffer::Stage, ParsedModel)], curves: &[iv::StageCurve], meters: &[(Vec<f64>, Vec<f64>)], state: State, table: Table) -> Result<Vec<Metered<'a>>> {
+    let mut side = Vec::new();
+    for (stage, model) in stages {
+        let rows = table.rows(model);
+        let meter = curves.iter().position(|curve| curve.stage == stage.name && curve.state == state);
+        match (rows.is_empty(), meter) {
+            (true, None) => {}
+            (false, Some(index)) => {
+                let (own, z) = meters.get(index).ok_or_else(|| anyhow::anyhow!("no fresh current of meter {} of stage {}", curves[index].meter, stage.name))?;
+                side.push(Metered { stage: &stage.name, rows, current: own.iter().zip(z).map(|(own, z)| own - z).collect() });
+            }
+            (false, None) => bail!("{} of {} has no meter to judge it by", table.keyword(), model.name),
+            (true, Some(_)) => bail!("{} has no {} for its meter", model.name, table.keyword()),
+        }
+    }
+    Ok(side)
+}
+
 // ------------------------------------------------------------------
 // Bench
 // ------------------------------------------------------------------
@@ -203,15 +265,27 @@ pub fn bench(setting: &crate::verify::Setting) -> Result<Vec<Figure>> {
         let meters: Vec<(State, String)> = curves.iter().map(|curve| (curve.state, curve.meter.clone())).collect();
         let fresh = simulate(&context, &dut, &voltages, buffer.is_io(), &meters)?;
         let mut worst: Vec<(String, Worst)> = judge(model, vdd, &voltages, &fresh.high, &fresh.low, &fresh.z)?.into_iter().map(|item| (String::new(), item)).collect();
-        for (stage, stage_model) in &stages {
-            let side = |state: State| curves.iter().position(|curve| curve.stage == stage.name && curve.state == state).map(|index| (fresh.meters[index].0.as_slice(), fresh.meters[index].1.as_slice()));
-            let found = judge_stage(stage_model, vdd, &voltages, side(State::Low), side(State::High))?;
-            worst.extend(found.into_iter().map(|item| (format!("{}_", stage.name), item)));
+        let mut meter_sums = Vec::new();
+        if !stages.is_empty() {
+            for (state, table) in [(State::Low, Table::Pulldown), (State::High, Table::Pullup)] {
+                let driven = if state == State::Low { &fresh.low } else { &fresh.high };
+                let driver: Vec<f64> = driven.iter().zip(&fresh.z).map(|(own, z)| own - z).collect();
+                let side = side_of(&stages, &curves, &fresh.meters, state, table)?;
+                if side.is_empty() {
+                    continue;
+                }
+                worst.extend(judge_shares(table, &side, vdd, &voltages, &driver)?.into_iter().map(|(stage, item)| (format!("{stage}_"), item)));
+                meter_sums.push((table, meters_against(&side, &voltages, &driver)?));
+            }
         }
         let mut lines = String::from("stage,table,v_pad,table_a,fresh_a,ratio\n");
         for (stage, item) in &worst {
             lines += &format!("{},{},{},{:e},{:e},{}\n", stage.trim_end_matches('_'), item.table.keyword(), item.voltage, item.table_value, item.fresh, item.ratio);
             figures.push(Figure { name: format!("{}_{stage}{}_ratio", buffer.short, item.table.short_name()), value: item.ratio });
+        }
+        for (table, (ratio, at)) in &meter_sums {
+            eprintln!("[iv] {} at {}: the meters' sum against the fresh {} current, worst {ratio:.4} of the tolerance at {at:.4} V (reported)", buffer.short, setting.corner.name, table.keyword());
+            figures.push(Figure { name: format!("{}_meters_sum_{}_ratio", buffer.short, table.short_name()), value: *ratio });
         }
         std::fs::write(setting.folder.join(format!("iv_{}_worst.csv", buffer.short)), lines)?;
         let items: Vec<Worst> = worst.into_iter().map(|(_, item)| item).collect();
@@ -299,37 +373,120 @@ mod tests {
         assert!(off.ratio > 1.0);
     }
 
-    // A stage whose pull-down is 10 % off at one point: found on that table,
-    // whichever side comes first; a side without its meter fails
+    // Three stages whose tables are exactly their shares of the fresh
+    // current; the meters read 10 % more than the pad at -3 V, as at -VDD,
+    // and 2 % more elsewhere
+    fn stage_rows() -> Vec<Vec<IvRow>> {
+        let row = crate::verify::tests::row;
+        vec![
+            vec![row(-3.0, -10e-3, true), row(0.0, 0.0, true), row(3.0, 8e-3, false), row(6.0, 14e-3, true)],
+            vec![row(-3.0, -30e-3, true), row(0.0, 0.0, true), row(3.0, 20e-3, true), row(6.0, 33e-3, true)],
+            vec![row(-3.0, -60e-3, true), row(0.0, 0.0, true), row(3.0, 41e-3, true), row(6.0, 70e-3, true)],
+        ]
+    }
+
+    const SHARE_VOLTAGES: [f64; 4] = [-3.0, -1.5, 2.25, 4.5];
+
+    fn at(rows: &[IvRow], pad: f64) -> f64 {
+        let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
+        let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
+        interp_linear(&x, &y, pad).unwrap()
+    }
+
+    fn fresh_of(rows: &[Vec<IvRow>]) -> (Vec<f64>, Vec<Vec<f64>>) {
+        let driver: Vec<f64> = SHARE_VOLTAGES.iter().map(|&v| rows.iter().map(|table| at(table, v)).sum()).collect();
+        let meters: Vec<Vec<f64>> = rows.iter().map(|table| SHARE_VOLTAGES.iter().map(|&v| if v == -3.0 { 1.1 } else { 1.02 } * at(table, v)).collect()).collect();
+        (driver, meters)
+    }
+
+    // The first stage's meter at -3 V made to claim a share of `ratio`
+    // tolerances more than its table: with D = -100 mA and the other meters
+    // at M = -99 mA, a share s needs a meter of s M / (D - s)
+    fn judged(ratio: f64, order: &[usize]) -> Vec<(String, Worst)> {
+        let rows = stage_rows();
+        let (driver, mut meters) = fresh_of(&rows);
+        let share = -10e-3 / (1.0 - 0.05 * ratio);
+        meters[0][0] = share * -99e-3 / (driver[0] - share);
+        let names = ["strong_slow", "fast", "late"];
+        let stages: Vec<Metered> = order.iter().map(|&index| Metered { stage: names[index], rows: &rows[index], current: meters[index].clone() }).collect();
+        judge_shares(Table::Pulldown, &stages, 3.0, &SHARE_VOLTAGES, &driver).unwrap()
+    }
+
     #[test]
-    fn stage_tables_against_their_meters() {
-        let mut stage = model();
-        stage.gnd_clamp.clear();
-        stage.power_clamp.clear();
-        let voltages = [-1.5, 0.0, 2.25];
-        let at = |rows: &[IvRow], table: Table, pad: f64| {
-            let x: Vec<f64> = rows.iter().map(|row| row.voltage).collect();
-            let y: Vec<f64> = rows.iter().map(|row| row.typ).collect();
-            interp_linear(&x, &y, to_pad(table, pad, 3.0)).unwrap()
-        };
-        let z = vec![1e-6; 3];
-        let mut low: Vec<f64> = voltages.iter().map(|&v| at(&stage.pulldown, Table::Pulldown, v) + 1e-6).collect();
-        let high: Vec<f64> = voltages.iter().map(|&v| at(&stage.pullup, Table::Pullup, v) + 1e-6).collect();
-        let clean = judge_stage(&stage, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).unwrap();
-        assert!(clean.iter().all(|item| item.ratio < 1e-4), "{clean:?}");
-        low[2] *= 1.1;
-        let off = judge_stage(&stage, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).unwrap();
-        let worst = worst_of(&off).unwrap();
-        assert_eq!((worst.table, worst.voltage), (Table::Pulldown, 2.25));
-        assert!(worst.ratio > 1.0);
-        let mut reversed = off.clone();
-        reversed.reverse();
-        assert_eq!(worst_of(&reversed).unwrap().table, Table::Pulldown);
-        assert!(judge_stage(&stage, 3.0, &voltages, None, Some((&high, &z))).is_err());
-        let mut one_sided = stage.clone();
-        one_sided.pullup.clear();
-        assert!(judge_stage(&one_sided, 3.0, &voltages, Some((&low, &z)), Some((&high, &z))).is_err());
-        assert_eq!(judge_stage(&one_sided, 3.0, &voltages, Some((&low, &z)), None).unwrap().len(), 1);
+    fn shares_equal_to_the_tables_pass() {
+        let rows = stage_rows();
+        let (driver, meters) = fresh_of(&rows);
+        let stages: Vec<Metered> = (0..3).map(|index| Metered { stage: "any", rows: &rows[index], current: meters[index].clone() }).collect();
+        let worst = judge_shares(Table::Pulldown, &stages, 3.0, &SHARE_VOLTAGES, &driver).unwrap();
+        assert_eq!(worst.len(), 4);
+        assert!(worst.iter().all(|(_, item)| item.ratio < 1e-9), "{worst:?}");
+        assert_eq!(worst[3].0, STAGES_SUM);
+        let (ratio, voltage) = meters_against(&stages, &SHARE_VOLTAGES, &driver).unwrap();
+        assert!((ratio - 10.0 / 5.0).abs() < 1e-9 && voltage == -3.0, "{ratio} {voltage}");
+    }
+
+    // Finding R28: a share off by just over the bound fails and one just
+    // under passes, whether the worse stage comes first or last
+    #[test]
+    fn share_just_past_the_bound() {
+        for order in [[0, 1, 2], [2, 1, 0]] {
+            let over = judged(1.001, &order);
+            let (stage, worst) = over.iter().fold(None, |best: Option<&(String, Worst)>, item| if best.is_none_or(|best| item.1.ratio > best.1.ratio) { Some(item) } else { best }).unwrap();
+            assert_eq!((stage.as_str(), worst.voltage), ("strong_slow", -3.0), "{over:?}");
+            assert!(worst.ratio > 1.0 && worst.ratio < 1.002, "{}", worst.ratio);
+            let items: Vec<Worst> = over.iter().map(|(_, item)| item.clone()).collect();
+            assert!(worst_of(&items).unwrap().ratio > 1.0);
+
+            let under = judged(0.999, &order);
+            let items: Vec<Worst> = under.iter().map(|(_, item)| item.clone()).collect();
+            let worst = worst_of(&items).unwrap();
+            assert!(worst.ratio < 1.0 && worst.ratio > 0.998, "{}", worst.ratio);
+        }
+    }
+
+    // The sum of the stages' tables against the fresh current: a stage
+    // table 10 % off at 3 V shows in its own ratio and in the sum's
+    #[test]
+    fn stages_sum_against_the_fresh_current() {
+        let mut rows = stage_rows();
+        let (driver, meters) = fresh_of(&rows);
+        rows[1][2].typ *= 1.1;
+        let stages: Vec<Metered> = (0..3).map(|index| Metered { stage: ["a", "b", "c"][index], rows: &rows[index], current: meters[index].clone() }).collect();
+        let worst = judge_shares(Table::Pulldown, &stages, 3.0, &SHARE_VOLTAGES, &driver).unwrap();
+        let sum = &worst.iter().find(|(stage, _)| stage == STAGES_SUM).unwrap().1;
+        // at 2.25 V: tables 6, 16.5 and 30.75 mA, fresh 51.75 mA
+        assert_eq!(sum.voltage, 2.25);
+        assert!((sum.ratio - 1.5e-3 / (0.05 * 51.75e-3)).abs() < 1e-9, "{}", sum.ratio);
+        assert!(worst.iter().find(|(stage, _)| stage == "b").unwrap().1.ratio > 1.0);
+    }
+
+    // Missing or garbled input fails
+    #[test]
+    fn shares_refuse_bad_input() {
+        let rows = stage_rows();
+        let (driver, meters) = fresh_of(&rows);
+        let stages: Vec<Metered> = (0..3).map(|index| Metered { stage: "any", rows: &rows[index], current: meters[index].clone() }).collect();
+        assert!(judge_shares(Table::Pulldown, &[], 3.0, &SHARE_VOLTAGES, &driver).is_err());
+        assert!(judge_shares(Table::Pulldown, &stages, 3.0, &SHARE_VOLTAGES, &driver[..3]).is_err());
+        let short = [Metered { stage: "short", rows: &rows[0], current: meters[0][..2].to_vec() }];
+        assert!(judge_shares(Table::Pulldown, &short, 3.0, &SHARE_VOLTAGES, &driver).is_err());
+        let mut moved = rows[1].clone();
+        moved[2].voltage = 2.5;
+        let misaligned = [Metered { stage: "a", rows: &rows[0], current: meters[0].clone() }, Metered { stage: "b", rows: &moved, current: meters[1].clone() }];
+        assert!(judge_shares(Table::Pulldown, &misaligned, 3.0, &SHARE_VOLTAGES, &driver).is_err());
+        assert!(meters_against(&[], &SHARE_VOLTAGES, &driver).is_err());
+        assert!(meters_against(&short, &SHARE_VOLTAGES, &driver).is_err());
+    }
+
+    // The meters' sum picks its worst voltage in either order of the points
+    #[test]
+    fn meters_sum_worst_in_both_orders() {
+        let rows = stage_rows();
+        let stage = |current: Vec<f64>| Metered { stage: "a", rows: &rows[0], current };
+        let (ratio, at) = meters_against(&[stage(vec![1.0e-3, 2.6e-3])], &[0.0, 1.0], &[1.0e-3, 2.0e-3]).unwrap();
+        assert!((ratio - 3.0).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
+        let (ratio, at) = meters_against(&[stage(vec![2.6e-3, 1.0e-3])], &[1.0, 0.0], &[2.0e-3, 1.0e-3]).unwrap();
+        assert!((ratio - 3.0).abs() < 1e-9 && at == 1.0, "{ratio} {at}");
     }
 
     #[test]

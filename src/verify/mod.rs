@@ -261,6 +261,27 @@ pub mod tests {
         std::fs::remove_dir_all(folder).unwrap();
     }
 
+    // The parser's schedule case with its stages named as the writer names
+    // them; a stage of the description that the file lacks fails with its name
+    #[test]
+    fn scheduled_model_missing_from_the_file_fails_with_its_name() {
+        let text = include_str!("../../tests/cases/ibis/schedule.ibs").replace("small_fast", "small_typ_fast").replace("small_slow", "small_typ_slow");
+        let file = crate::ibis::parser::parse(&text).unwrap();
+        let top = file.model("small_typ").unwrap();
+        let path = Path::new("schedule.ibs");
+        let with_stages = |names: &[&str]| -> Buffer {
+            let mut buffer: Buffer = toml::from_str(include_str!("../../tests/cases/buffer/small.toml")).unwrap();
+            buffer.stage = names.iter().map(|name| crate::buffer::Stage { name: name.to_string(), pulldown: Some(format!("Vpd_{name}")), pullup: None, reason: "a stage for the test".into() }).collect();
+            buffer
+        };
+        let found = scheduled_models(&file, path, &with_stages(&["fast", "slow"]), &top).unwrap();
+        assert_eq!(found.iter().map(|(_, model)| model.name.as_str()).collect::<Vec<_>>(), ["small_typ_fast", "small_typ_slow"]);
+        let missing = scheduled_models(&file, path, &with_stages(&["fast", "slow", "late"]), &top).unwrap_err().to_string();
+        assert!(missing.contains("names no model small_typ_late for stage late"), "{missing}");
+        let extra = scheduled_models(&file, path, &with_stages(&["fast"]), &top).unwrap_err().to_string();
+        assert!(extra.contains("names small_typ_slow, which is no stage of top"), "{extra}");
+    }
+
     #[test]
     fn draws_repeat_and_stay_in_range() {
         let first: Vec<f64> = { let mut draw = Draw::new(7); (0..100).map(|_| draw.next_unit()).collect() };

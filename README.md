@@ -120,8 +120,15 @@ weak leg of the pre-driver finishes (the slow tail). Two waveforms cannot hold
 such a driver on a load between the rails, so each stage is written as a
 scheduled model of a [Driver Schedule], with all delays 0. A zero-volt meter
 of the edit list sits on each stage's devices, and `buffers/gpiov2.toml`
-names them. Each stage gets its own I-V tables from the same DC points (its
-own curves in the surrogate, on the grid of the buffer's tables), and its
+names them. Each meter's current, driven state less high impedance, is a
+curve of its own in the surrogate, read from the same DC points and put on
+the grid of the buffer's tables. A simulator that reads [Driver Schedule]
+adds the scheduled models and ignores the top-level [Pulldown] and [Pullup]
+(IBIS 4.2 specification, keyword [Driver Schedule]), so each stage's table is
+its share of the buffer's table, in proportion to its meter's current at that
+row, and the stages add up to [Pulldown] and [Pullup] at every row. Where the
+meters together carry less than 0.2 mA, each stage keeps its own meter's
+current. Each stage gets its
 switching coefficients from its meter's current in the four waveform runs,
 less the current of the capacitance behind the meter (read in the AC run of
 C_comp), fitted over both fixtures of each edge. Its V-t tables are the
@@ -133,6 +140,31 @@ model, whose own tables and waveforms serve a simulator that does not read
 its I-V tables give with the fixture: the simulated waveform's DC levels are
 moved onto them, by a few millivolts, and every sample with them along the
 swing, so that the coefficients start and end at 0 and 1.
+
+Beyond the rails the meters together read more than the pad's driver
+current: at typ with the pad at -VDD the pull-up meters add up to
+-44.97 mA against -38.97 mA at the pad, and at 2 VDD the pull-down meters to
+98.67 mA against 93.20 mA. The difference is the strong_slow stage's other
+device. Both strong_slow devices sit on one node (`strong_slow_pad` of
+`sky130_fd_io__gpiov2_odrvr_sub`), 422 ohm from the pad through `Xresd_q0`
+(249 ohm) and `Xres_q0` (173 ohm). In high impedance with the pad at -VDD
+that node lies at -0.774 V, and the strong_slow pull-down's drain junction
+draws 5.67 mA through the resistors, which is part of the clamp current.
+Driven high, the pull-up lifts the node to +0.668 V and the junction turns
+off, so that change of 5.82 mA shows on the pull-down's meter, not on the
+pull-ups', and the pad sees only the net change. At 2 VDD the strong_slow
+pull-up's drain junction to its n-well does the same (5.44 mA). The weak leg
+behind `Xres_weak_q0`, which has no meter, gives the last 0.18 mA and
+0.03 mA. The driver devices' own junctions (reverse biased at both ends)
+and the path from the pad to the fast and late units, which has no series
+resistance, add nothing: the ampere-level clamp currents are the same in
+the driven state and in high impedance. At 0, 1.65 and 3.3 V the two agree
+within 1 uA, and at 5.0 V the pull-downs differ by 2.05 mA for the same
+cause. These figures come from DC sweeps of a copy of the prepared
+netlist with zero-volt meters added on the weak leg and the unmetered
+branches (probe run "meterpath", typ only). The proportional share gives
+part of the strong_slow node's junction current to the fast and late
+stages; this stands in `signoff/pending` as `ibis:stages:node_share`.
 
 `anvil subckt` writes a model back out as a behavioural ngspice subcircuit, in
 which the pullup and pulldown tables are scaled by switching coefficients
@@ -147,8 +179,12 @@ the trigger (the pad's data edge plus the common shift D read from [Notes]),
 and compares their 50 % crossings by `.measure` in the expected direction.
 
 Every written table, the stages' included, is proved against fresh ngspice
-points by the iv bench, which `signoff` runs at each corner and which reads
-each stage by its meter at the same points. Beside it run the agreement bench
+points by the iv bench, which `signoff` runs at each corner. It judges each
+stage against its share of the fresh driver current, taken in proportion to
+the stages' meters at the same point, and the stages' sum against the fresh
+driver current itself, as a simulator that reads [Driver Schedule] adds them.
+It prints the meters' own sum against the fresh driver current beside them,
+as a reported figure. Beside it run the agreement bench
 (the ramp's capacitive current and the findings), the C_comp bench (the two
 methods), the ramp bench, which simulates each [Ramp] edge afresh with a
 10 ps step and `.measure`, and fails when a V-t table lasts longer than half
@@ -315,7 +351,7 @@ abs(table - fresh) / max(5 % of abs(fresh), 0.2 mA), and the sign-off bound is
 | ramp_edge: [Ramp] and V-t tables against the ramp bench's fresh 10 ps edge (bound 5 %) | 0.231 % | 0.163 % | 0.039 % |
 | fresh voltages of the iv bench | 225 | 221 | 229 |
 | iv_unseen: worst ratio of the four tables | 0.247 ([Pulldown]) | 0.251 ([POWER Clamp]) | 0.273 ([Pullup]) |
-| iv_unseen: worst ratio with the stages' tables (written figure) | 0.402 (strong_slow [Pulldown]) | 0.254 (late [Pulldown]) | 0.471 (strong_slow [Pulldown]) |
+| iv_unseen: worst ratio with each stage's tables its own meter's current (written figure) | 0.402 (strong_slow [Pulldown]) | 0.254 (late [Pulldown]) | 0.471 (strong_slow [Pulldown]) |
 | ramp_guard: C_comp times the slope (bound 2 uA) | 0.006243 uA | 0.005641 uA | 0.006883 uA |
 
 The driver turns on in three stages (`buffers/gpiov2.toml`), each metered in
@@ -330,7 +366,30 @@ B7). The same run gives these figures for them.
 | fast | 0.7448, 0.7015 | 0.3561, 0.3566 | 1.4444, 1.2604 |
 | late | 0.0257, 0.1054 | 0.0174, 0.0421 | 0.0447, 0.2166 |
 | Ku and Kd ranges over the four waveforms, all stages | -0.040 to 1.099 | -0.035 to 1.127 | -0.046 to 1.083 |
-| stages' sum against [Pulldown], [Pullup] inside the rails (share of the iv tolerance) | 0.003, 0.000 | 0.034, 0.014 | 0.003, 0.000 |
+
+Since run "sh1" (2026-12-21, `anvil characterize` of the sample at every
+corner and `anvil verify --bench iv` with the kit's header, on this project's
+8-core machine) each stage's tables are its share of [Pulldown] and [Pullup].
+That run gives the figures below as shares of the iv tolerance, over the
+table rows from the characterisation and over the iv bench's fresh voltages
+from the bench. The voltages are those of the pad. A share row is `sim`
+only where the buffer's row and every meter's row are, which marks 17, 14
+and 11 more stage rows `pred` at typ, min and max, all at voltages where
+another table already has a `pred` row. The bench therefore simulates the
+same 225, 221 and 229 fresh voltages as before, and the CI budget is
+unchanged.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| meters' sum against [Pulldown] at the rows (reported) | 1.174 at 6.6 V | 1.327 at 6.0 V | 0.920 at 6.857 V |
+| meters' sum against [Pullup] at the rows (reported) | 3.081 at -3.3 V | 3.405 at -3.0 V | 2.622 at -3.6 V |
+| stages' sum against [Pulldown], [Pullup] at the rows | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.000 |
+| meters' sum against the fresh pull-down current (reported) | 1.169 at 6.526 V | 1.278 at 5.814 V | 0.922 at 7.028 V |
+| meters' sum against the fresh pull-up current (reported) | 2.981 at -3.201 V | 3.265 at -2.910 V | 2.562 at -3.492 V |
+| stages' sum against the fresh pull-down, pull-up current | 0.247, 0.243 | 0.246, 0.247 | 0.248, 0.273 |
+| shares of the pull-down: strong_slow, fast, late | 0.401, 0.253, 0.253 | 0.194, 0.256, 0.256 | 0.470, 0.302, 0.264 |
+| shares of the pull-up: strong_slow, fast, late | 0.307, 0.233, 0.233 | 0.136, 0.230, 0.230 | 0.140, 0.358, 0.358 |
+| iv_unseen: worst ratio of every table, the stages' included | 0.401 (strong_slow [Pulldown]) | 0.256 (late [Pulldown]) | 0.470 (strong_slow [Pulldown]) |
 
 The model played back as a behavioural buffer (`anvil subckt`) against the
 transistor pad, both into 50 ohm to VDD / 2 (playback_crossing, bound 1.0),
