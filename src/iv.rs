@@ -219,6 +219,13 @@ pub struct StageTables {
     pub pullup: Vec<IvRow>,
 }
 
+impl StageTables {
+    // The pull-down's table for the low side, the pull-up's for the high
+    pub fn side(&self, low: bool) -> &[IvRow] {
+        if low { &self.pulldown } else { &self.pullup }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct Extraction {
     pub run: GuidedRun,
@@ -446,13 +453,11 @@ fn tables(curves: &[GuidedCurve], own: usize, companions: &[StageCurve], stages:
 pub fn shared(pulldown: &[IvRow], pullup: &[IvRow], meters: &[StageTables]) -> Result<Vec<StageTables>> {
     let mut stages: Vec<StageTables> = meters.iter().map(|stage| StageTables { name: stage.name.clone(), pulldown: Vec::new(), pullup: Vec::new() }).collect();
     for (top, low) in [(pulldown, true), (pullup, false)] {
-        let side = |tables: &StageTables| if low { tables.pulldown.clone() } else { tables.pullup.clone() };
-        let metered: Vec<usize> = (0..meters.len()).filter(|&index| !side(&meters[index]).is_empty()).collect();
+        let metered: Vec<usize> = (0..meters.len()).filter(|&index| !meters[index].side(low).is_empty()).collect();
         if metered.is_empty() {
             continue;
         }
-        let rows: Vec<Vec<IvRow>> = metered.iter().map(|&index| side(&meters[index])).collect();
-        let parts: Vec<&[IvRow]> = rows.iter().map(Vec::as_slice).collect();
+        let parts: Vec<&[IvRow]> = metered.iter().map(|&index| meters[index].side(low)).collect();
         let shares = crate::stage::share_tables(top, &parts).with_context(|| format!("the stages' {} tables", if low { "pull-down" } else { "pull-up" }))?;
         for (index, table) in metered.into_iter().zip(shares) {
             if low {

@@ -248,16 +248,15 @@ pub struct StageSum {
     pub stages: (f64, f64),
 }
 
-pub fn stage_sums(pulldown: &[IvRow], pullup: &[IvRow], meters: &[StageTables], stages: &[StageTables]) -> Result<Vec<StageSum>> {
+pub fn stage_sums<'a>(pulldown: &[IvRow], pullup: &[IvRow], meters: &'a [StageTables], stages: &'a [StageTables]) -> Result<Vec<StageSum>> {
     let mut sums = Vec::new();
     for (keyword, top, low) in [("[Pulldown]", pulldown, true), ("[Pullup]", pullup, false)] {
-        let side = |tables: &[StageTables]| -> Vec<Vec<IvRow>> { tables.iter().map(|table| if low { table.pulldown.clone() } else { table.pullup.clone() }).filter(|rows| !rows.is_empty()).collect() };
+        let side = |tables: &'a [StageTables]| -> Vec<&'a [IvRow]> { tables.iter().map(|table| table.side(low)).filter(|rows| !rows.is_empty()).collect() };
         let (metered, written) = (side(meters), side(stages));
         if written.is_empty() && metered.is_empty() {
             continue;
         }
         let all = (f64::NEG_INFINITY, f64::INFINITY);
-        let (metered, written): (Vec<&[IvRow]>, Vec<&[IvRow]>) = (metered.iter().map(Vec::as_slice).collect(), written.iter().map(Vec::as_slice).collect());
         let meters = crate::stage::sum_against(top, &metered, all).with_context(|| format!("the meters against {keyword}"))?;
         let stages = crate::stage::sum_against(top, &written, all).with_context(|| format!("the stages against {keyword}"))?;
         sums.push(StageSum { keyword, meters, stages });

@@ -117,6 +117,7 @@ pub fn judge(model: &ParsedModel, vdd: f64, voltages: &[f64], high: &[f64], low:
 
 // One side of every stage at the fresh voltages: the stage's table and its
 // meter's driver current (driven state less high impedance) at each voltage
+#[derive(Debug)]
 pub struct Metered<'a> {
     pub stage: &'a str,
     pub rows: &'a [IvRow],
@@ -476,6 +477,29 @@ mod tests {
         assert!(judge_shares(Table::Pulldown, &misaligned, 3.0, &SHARE_VOLTAGES, &driver).is_err());
         assert!(meters_against(&[], &SHARE_VOLTAGES, &driver).is_err());
         assert!(meters_against(&short, &SHARE_VOLTAGES, &driver).is_err());
+    }
+
+    // A stage's table without its meter, or a meter without its table, fails
+    #[test]
+    fn stage_side_needs_its_meter() {
+        let stage = |name: &str, pulldown: Option<&str>| crate::buffer::Stage { name: name.into(), pulldown: pulldown.map(String::from), pullup: None, reason: "a stage for the test".into() };
+        let mut model = crate::verify::tests::model();
+        model.pullup.clear();
+        let curves = iv::stage_curves(&[stage("first", Some("Vpd_first"))]);
+        let meters = vec![(vec![2e-3, 3e-3], vec![1e-3, 1e-3])];
+        let stages = vec![(stage("first", Some("Vpd_first")), model.clone())];
+        let side = side_of(&stages, &curves, &meters, State::Low, Table::Pulldown).unwrap();
+        assert_eq!((side.len(), side[0].current.clone()), (1, vec![1e-3, 2e-3]));
+        assert!(side_of(&stages, &curves, &meters, State::High, Table::Pullup).unwrap().is_empty());
+
+        let unmetered = vec![(stage("first", None), model.clone())];
+        let refusal = side_of(&unmetered, &[], &meters, State::Low, Table::Pulldown).unwrap_err().to_string();
+        assert!(refusal.contains("has no meter to judge it by"), "{refusal}");
+        let mut bare = model.clone();
+        bare.pulldown.clear();
+        let refusal = side_of(&[(stage("first", Some("Vpd_first")), bare)], &curves, &meters, State::Low, Table::Pulldown).unwrap_err().to_string();
+        assert!(refusal.contains("has no [Pulldown] for its meter"), "{refusal}");
+        assert!(side_of(&stages, &curves, &[], State::Low, Table::Pulldown).is_err());
     }
 
     // The meters' sum picks its worst voltage in either order of the points
