@@ -692,16 +692,17 @@ part's pending row in ``signoff/pending``.
        on every stage. Both strong_slow devices sit on one node, 422 ohm
        behind the pad (``Xresd_q0`` and ``Xres_q0`` of
        ``sky130_fd_io__gpiov2_odrvr_sub``). With the pad at -VDD in high
-       impedance the pull-down's drain junction draws 5.67 mA there, and
-       when the pull-up drives, the node rises to +0.668 V and that current
-       stops, on the pull-down's meter. So the pull-up meters read 6.00 mA
+       impedance the pull-down's meter carries 5.82 mA from ground to the
+       pad there (5.67 mA of it in the drain junction), and when the pull-up
+       drives, the node rises to +0.668 V and that current stops, on the
+       pull-down's meter. So the pull-up meters read 6.00 mA
        more than the pad, and the fast and late shares miss their own
        currents by 2.67 of the tolerance at typ, the strong_slow pull-down
        by 25.55 at 2 VDD (probe run "meterpath").
      - moderate
      - None yet. The stages' sum, which a simulator adds, is exact by
-       construction, and inside the rails meters and pad agree within
-       1 uA, so the edges are unchanged. Proposed, and it changes
+       construction, and at 0, 1.65 and 3.3 V meters and pad agree within
+       1 uA, so the edges are barely touched. Proposed, and it changes
        architecture section 7.4: a stage's current is the change on both of
        its meters, which at -VDD adds up to -39.15 mA against the pad's
        -38.97 mA (0.09 of the tolerance; the weak leg, which has no meter,

@@ -148,11 +148,12 @@ current: at typ with the pad at -VDD the pull-up meters add up to
 device. Both strong_slow devices sit on one node (`strong_slow_pad` of
 `sky130_fd_io__gpiov2_odrvr_sub`), 422 ohm from the pad through `Xresd_q0`
 (249 ohm) and `Xres_q0` (173 ohm). In high impedance with the pad at -VDD
-that node lies at -0.774 V, and the strong_slow pull-down's drain junction
-draws 5.67 mA through the resistors, which is part of the clamp current.
-Driven high, the pull-up lifts the node to +0.668 V and the junction turns
-off, so that change of 5.82 mA shows on the pull-down's meter, not on the
-pull-ups', and the pad sees only the net change. At 2 VDD the strong_slow
+that node lies at -0.774 V, and the strong_slow pull-down's meter carries
+5.82 mA from ground through the resistors to the pad (5.67 mA in its drain
+junction, 0.15 mA in its channel), which is part of the clamp current.
+Driven high, the pull-up lifts the node to +0.668 V and that current stops,
+so its change shows on the pull-down's meter, not on the pull-ups', and the
+pad sees only the net change. At 2 VDD the strong_slow
 pull-up's drain junction to its n-well does the same (5.44 mA). The weak leg
 behind `Xres_weak_q0`, which has no meter, gives the last 0.18 mA and
 0.03 mA. The driver devices' own junctions (reverse biased at both ends)
