@@ -168,11 +168,15 @@ pub fn sides<'a>(tables: &'a StageTables, meters: &[(String, State)], capacitanc
 // meter's current. Where the meters together carry less than the tolerance's
 // floor, their proportions mean nothing, so each stage keeps its own current.
 pub fn shares(total: f64, meters: &[f64]) -> Vec<f64> {
-    let sum: f64 = meters.iter().sum();
-    if sum.abs() <= crate::surrogate::ABSOLUTE_TOLERANCE {
+    if on_floor(meters) {
         return meters.to_vec();
     }
+    let sum: f64 = meters.iter().sum();
     meters.iter().map(|meter| total * meter / sum).collect()
+}
+
+fn on_floor(meters: &[f64]) -> bool {
+    meters.iter().sum::<f64>().abs() <= crate::surrogate::ABSOLUTE_TOLERANCE
 }
 
 // The stages' tables of one side from their meters' tables, row by row, so
@@ -191,8 +195,7 @@ pub fn share_tables(top: &[IvRow], meters: &[&[IvRow]]) -> Result<Vec<Vec<IvRow>
             ensure!((meter.voltage - row.voltage).abs() < 1e-9, "a stage meter's row {} lies at {} V, the buffer's at {} V", index + 1, meter.voltage, row.voltage);
             currents.push(meter.typ);
         }
-        let sum: f64 = currents.iter().sum();
-        let floor = sum.abs() <= crate::surrogate::ABSOLUTE_TOLERANCE;
+        let floor = on_floor(&currents);
         let all_simulated = row.simulated && meters.iter().all(|rows| rows[index].simulated);
         for ((table, share), rows) in tables.iter_mut().zip(shares(row.typ, &currents)).zip(meters) {
             let simulated = if floor { rows[index].simulated } else { all_simulated };
