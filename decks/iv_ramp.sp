@@ -11,7 +11,7 @@
 
 * The pad ramps from 2 % of the range below -VDD to 2 % above 2 VDD in
 * ramp_half and back in another ramp_half, so that every table voltage is a
-* true crossing. The step limit gives a sample every 2 mV at 1 ms.
+* true crossing. The step limit gives a sample every {{sample_mv}} mV at 1 ms.
 .param ramp_half = 1m
 Vpad padsrc 0 pwl(0 {{low}} {ramp_half} {{high}} {2 * ramp_half} {{low}})
 Vmeas padsrc pad dc 0
@@ -30,8 +30,7 @@ meas tran t_up_first when v(pad)={{first}} rise=1
 meas tran t_up_last when v(pad)={{last}} rise=1
 meas tran t_down_last when v(pad)={{last}} fall=1
 meas tran t_down_first when v(pad)={{first}} fall=1
-{{probes}}
-write ramp.raw v(pad) i(vmeas){{vectors}}
-wrdata ramp.txt v(pad) i(vmeas){{vectors}}
+write ramp.raw v(pad) i(vmeas)
+wrdata ramp.txt v(pad) i(vmeas)
 .endc
 .end

@@ -69,6 +69,8 @@ pub struct Buffer {
     pub dc: Option<Dc>,
     #[serde(default)]
     pub transient: Option<Transient>,
+    #[serde(default)]
+    pub ramp: Option<RampSteps>,
 }
 
 // How each DC point of the pad is solved
@@ -133,6 +135,30 @@ pub struct Dc {
     pub reason: String,
 }
 
+// Table ramps sampled more coarsely than the default 2 mV, state by state
+// where the coarser step was proved, with the run that proved it
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct RampSteps {
+    #[serde(default)]
+    pub high_mv: Option<f64>,
+    #[serde(default)]
+    pub low_mv: Option<f64>,
+    #[serde(default)]
+    pub z_mv: Option<f64>,
+    pub reason: String,
+}
+
+impl RampSteps {
+    fn of(&self, state: State) -> Option<f64> {
+        match state {
+            State::High => self.high_mv,
+            State::Low => self.low_mv,
+            State::Z => self.z_mv,
+        }
+    }
+}
+
 // A driver stage: the output devices whose gates one pre-driver net drives,
 // each side read by a meter of the edit list (its path below the cell)
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -157,6 +183,15 @@ impl Buffer {
 
     pub fn trtol(&self) -> f64 {
         self.transient.as_ref().and_then(|transient| transient.trtol).unwrap_or(TRTOL)
+    }
+
+    // Largest pad step between samples of one state's table ramp, in volts
+    pub fn ramp_step(&self, state: State) -> f64 {
+        self.ramp.as_ref().and_then(|steps| steps.of(state)).map_or(crate::ramp::DEFAULT_STEP, |millivolts| millivolts * 1e-3)
+    }
+
+    pub fn ramp_steps(&self) -> crate::ramp::Steps {
+        crate::ramp::Steps { high: self.ramp_step(State::High), low: self.ramp_step(State::Low), z: self.ramp_step(State::Z) }
     }
 
     // Every stage meter, pull-downs first, in the order the stage curves take
@@ -407,6 +442,20 @@ impl Buffer {
                 bail!("the integration method needs its reason");
             }
         }
+        if let Some(steps) = &self.ramp {
+            let given: Vec<(State, f64)> = STATES.iter().filter_map(|&state| steps.of(state).map(|millivolts| (state, millivolts))).collect();
+            if given.is_empty() {
+                bail!("[ramp] names no state's step");
+            }
+            for (state, millivolts) in given {
+                if !(millivolts.is_finite() && millivolts > 0.0 && millivolts * 1e-3 <= crate::ramp::MAX_STEP * (1.0 + 1e-9)) {
+                    bail!("the {} ramp's step of {millivolts} mV is not above 0 and at most {} mV", state.name(), crate::ramp::MAX_STEP * 1e3);
+                }
+            }
+            if steps.reason.split_whitespace().count() < 3 {
+                bail!("the ramp steps need their reason");
+            }
+        }
         if let Some(receiver) = &self.receiver {
             if self.pins.get(&receiver.pin) != Some(&Connection::Expression("open".into())) {
                 bail!("receiver pin {} must be an output of the cell, given as \"open\"", receiver.pin);
@@ -584,6 +633,28 @@ mod tests {
         assert!(parse(&empty).unwrap_err().to_string().contains("neither another integration method nor another trtol"));
         assert_eq!(OperatingPoint::Newton.control_line(), "");
         assert!(OperatingPoint::Transient.control_line().starts_with("optran 0 0 0 "));
+    }
+
+    // Table ramps: 2 mV unless a state's coarser step, at most 10 mV, is given with its reason
+    #[test]
+    fn ramp_steps_and_their_reason() {
+        let plain = parse(DESCRIPTION).unwrap();
+        assert_eq!(plain.ramp_steps(), crate::ramp::Steps { high: 2e-3, low: 2e-3, z: 2e-3 });
+        let coarse = format!("{DESCRIPTION}\n[ramp]\nhigh_mv = 10\nlow_mv = 5\nreason = \"proved at every corner\"\n");
+        let steps = parse(&coarse).unwrap().ramp_steps();
+        assert_eq!((steps.high, steps.low, steps.z), (10e-3, 5e-3, 2e-3));
+        let past = format!("{DESCRIPTION}\n[ramp]\nhigh_mv = 10.01\nreason = \"proved at every corner\"\n");
+        assert!(parse(&past).unwrap_err().to_string().contains("at most 10 mV"));
+        for bad in ["0", "-2", "nan"] {
+            let text = format!("{DESCRIPTION}\n[ramp]\nz_mv = {bad}\nreason = \"proved at every corner\"\n");
+            assert!(parse(&text).is_err(), "{bad}");
+        }
+        let bare = format!("{DESCRIPTION}\n[ramp]\nlow_mv = 10\nreason = \"proved\"\n");
+        assert!(parse(&bare).unwrap_err().to_string().contains("need their reason"));
+        let empty = format!("{DESCRIPTION}\n[ramp]\nreason = \"proved at every corner\"\n");
+        assert!(parse(&empty).unwrap_err().to_string().contains("names no state"));
+        let unknown = format!("{DESCRIPTION}\n[ramp]\nhigh = 10\nreason = \"proved at every corner\"\n");
+        assert!(parse(&unknown).is_err());
     }
 
     #[test]

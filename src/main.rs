@@ -32,6 +32,17 @@ enum Command {
     Characterize(Selection),
     /// DC points and rounds per curve with and without the ramp's guidance, on the same netlist
     Guidance(Selection),
+    /// Table ramps at a coarser step in the named states against the 2 mV ramps, per buffer and corner
+    RampStep {
+        #[command(flatten)]
+        selection: Selection,
+        /// the coarser step between samples, in mV
+        #[arg(long, default_value_t = 10.0)]
+        mv: f64,
+        /// high, low or z; each named state ramps at the coarser step
+        #[arg(long = "state", required = true)]
+        states: Vec<String>,
+    },
     /// Run one bench under signoff ($SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR)
     Bench {
         name: String,
@@ -218,6 +229,10 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Characterize(selection) => characterize::run(&selection.options()?)?,
         Command::Guidance(selection) => characterize::compare_guidance(&selection.options()?)?,
+        Command::RampStep { selection, mv, states } => {
+            let states = states.iter().map(|name| anvil::buffer::STATES.into_iter().find(|state| state.name() == name).ok_or_else(|| anyhow!("unknown state {name}; the states are high, low and z"))).collect::<Result<Vec<_>>>()?;
+            characterize::compare_ramp_steps(&selection.options()?, mv, &states)?
+        }
         Command::Bench { name, jobs, sample } => {
             let root = project_root()?;
             let sample = load_sample(&root, sample.as_deref())?;

@@ -13,12 +13,38 @@ use crate::spice::Job;
 use crate::surrogate::{self, interp_linear, Guide};
 
 pub const MARGIN: f64 = 0.02;
-pub const SAMPLE_STEP: f64 = 2e-3;
+pub const DEFAULT_STEP: f64 = 2e-3;
+pub const MAX_STEP: f64 = 10e-3;
+pub const THRESHOLD_STEP: f64 = 2e-3;
 pub const DESIGN_HALF: f64 = 1e-3;
 pub const GUARD_UA: f64 = 2.0;
 
 const RAW: &str = "ramp.raw";
 const SAMPLES: &str = "ramp.txt";
+
+// Largest pad step between samples of each state's table ramp, in volts
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Steps {
+    pub high: f64,
+    pub low: f64,
+    pub z: f64,
+}
+
+impl Default for Steps {
+    fn default() -> Steps {
+        Steps { high: DEFAULT_STEP, low: DEFAULT_STEP, z: DEFAULT_STEP }
+    }
+}
+
+impl Steps {
+    pub fn of(&self, state: State) -> f64 {
+        match state {
+            State::High => self.high,
+            State::Low => self.low,
+            State::Z => self.z,
+        }
+    }
+}
 
 // ------------------------------------------------------------------
 // Range and step
@@ -38,12 +64,17 @@ pub fn span(vdd: f64) -> Span {
     Span { first, last, low: first - margin, high: last + margin }
 }
 
-// Time step for a sample every 2 mV at the deck's 1 ms, three digits, rounded down
-pub fn step(vdd: f64) -> f64 {
-    let range = span(vdd);
-    let exact = SAMPLE_STEP * DESIGN_HALF / (range.high - range.low);
+// Time step for a pad step of `sample` over `swing` in the deck's 1 ms, three digits, rounded down
+pub fn time_step(swing: f64, sample: f64) -> f64 {
+    let exact = sample * DESIGN_HALF / swing;
     let scale = 10f64.powf(exact.log10().floor() - 2.0);
-    (exact / scale).floor() * scale
+    let rounded = (exact / scale + 1e-9).floor() * scale;
+    format!("{rounded:.2e}").parse().expect("a formatted number reads back")
+}
+
+pub fn step(vdd: f64, sample: f64) -> f64 {
+    let range = span(vdd);
+    time_step(range.high - range.low, sample)
 }
 
 // ------------------------------------------------------------------
@@ -53,17 +84,9 @@ pub fn step(vdd: f64) -> f64 {
 // Node of the receiver's output and the level it switches at
 pub type Probe = (String, f64);
 
-pub fn job(context: &Context, dut: &Dut, vdd: f64, state: State, probe: Option<&Probe>) -> Result<Job> {
+pub fn job(context: &Context, dut: &Dut, vdd: f64, state: State, sample: f64) -> Result<Job> {
     let range = span(vdd);
-    let mut expect: Vec<String> = ["t_up_first", "t_up_last", "t_down_last", "t_down_first"].iter().map(|name| name.to_string()).collect();
-    let mut probes = String::new();
-    let mut vectors = String::new();
-    if let Some((node, level)) = probe {
-        probes += &format!("meas tran vinh find v(pad) when v({node})={} rise=1\n", number(*level));
-        probes += &format!("meas tran vinl find v(pad) when v({node})={} fall=1\n", number(*level));
-        vectors = format!(" v({node})");
-        expect.extend(["vinh".to_string(), "vinl".to_string()]);
-    }
+    let expect: Vec<String> = ["t_up_first", "t_up_last", "t_down_last", "t_down_first"].iter().map(|name| name.to_string()).collect();
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(state));
     values.insert("dut", dut.instance.clone());
@@ -71,9 +94,8 @@ pub fn job(context: &Context, dut: &Dut, vdd: f64, state: State, probe: Option<&
     values.insert("high", number(range.high));
     values.insert("first", number(range.first));
     values.insert("last", number(range.last));
-    values.insert("step", format!("{:e}", step(vdd)));
-    values.insert("probes", probes);
-    values.insert("vectors", vectors);
+    values.insert("step", format!("{:e}", step(vdd, sample)));
+    values.insert("sample_mv", number(sample * 1e3));
     let deck = context.render("iv_ramp.sp", &format!("slow ramp, state {}", state.name()), values)?;
     Ok(Job { label: context.job_label(&format!("ramp_{}", state.name())), deck, expect })
 }
@@ -100,9 +122,9 @@ pub struct Ramp {
     pub down: Half,
     pub slope_up: f64,
     pub slope_down: f64,
+    // the step asked for and the largest one taken, in volts
+    pub sample: f64,
     pub largest_step: f64,
-    pub thresholds: Option<Thresholds>,
-    pub receiver_crossings: Option<(usize, usize)>,
 }
 
 impl Ramp {
@@ -112,28 +134,24 @@ impl Ramp {
     }
 }
 
-pub fn run(context: &Context, dut: &Dut, vdd: f64, state: State, probe: Option<&Probe>) -> Result<(Ramp, bool)> {
-    let job = job(context, dut, vdd, state, probe)?;
+pub fn run(context: &Context, dut: &Dut, vdd: f64, state: State, sample: f64) -> Result<(Ramp, bool)> {
+    let job = job(context, dut, vdd, state, sample)?;
     let (measures, files, simulated) = context.runner.run_products(&job, &[RAW, SAMPLES])?;
     let range = span(vdd);
     let slope_up = slope(range.last - range.first, measures["t_up_first"], measures["t_up_last"]).context("upward half")?;
     let slope_down = slope(range.last - range.first, measures["t_down_last"], measures["t_down_first"]).context("downward half")?;
     let text = std::fs::read_to_string(&files[1]).with_context(|| format!("reading {}", files[1].display()))?;
-    let columns = samples(&text, probe.map(|(node, _)| node.as_str())).with_context(|| format!("{}: {}", job.label, files[1].display()))?;
-    let largest_step = columns.windows(2).map(|pair| (pair[1].1 - pair[0].1).abs()).fold(0.0, f64::max);
+    let columns = samples(&text, None).with_context(|| format!("{}: {}", job.label, files[1].display()))?;
+    let largest_step = largest_step(&columns);
     let (up, down) = halves(&columns)?;
-    let (thresholds, receiver_crossings) = match probe {
-        Some((_, level)) => (Some(Thresholds { vinh: measures["vinh"], vinl: measures["vinl"] }), Some((crossings(&up.receiver, *level, true), crossings(&down.receiver, *level, false)))),
-        None => (None, None),
-    };
-    Ok((Ramp { state, raw: files[0].clone(), up, down, slope_up, slope_down, largest_step, thresholds, receiver_crossings }, simulated))
+    Ok((Ramp { state, raw: files[0].clone(), up, down, slope_up, slope_down, sample, largest_step }, simulated))
 }
 
-// One ramp per state, side by side on the calling pool; the probe goes on the high-impedance ramp
-pub fn run_states(context: &Context, dut: &Dut, vdd: f64, io: bool, probe: Option<&Probe>) -> Result<(Vec<Ramp>, usize)> {
+// One ramp per state, side by side on the calling pool
+pub fn run_states(context: &Context, dut: &Dut, vdd: f64, io: bool, steps: &Steps) -> Result<(Vec<Ramp>, usize)> {
     use rayon::prelude::*;
     let states = if io { vec![State::High, State::Low, State::Z] } else { vec![State::Z] };
-    let outcomes: Vec<Result<(Ramp, bool)>> = states.par_iter().map(|&state| run(context, dut, vdd, state, if state == State::Z { probe } else { None })).collect();
+    let outcomes: Vec<Result<(Ramp, bool)>> = states.par_iter().map(|&state| run(context, dut, vdd, state, steps.of(state))).collect();
     let mut runs = Vec::new();
     let mut processes = 0;
     for outcome in outcomes {
@@ -142,6 +160,10 @@ pub fn run_states(context: &Context, dut: &Dut, vdd: f64, io: bool, probe: Optio
         runs.push(ramp);
     }
     Ok((runs, processes))
+}
+
+fn largest_step(rows: &[(f64, f64, f64, f64)]) -> f64 {
+    rows.windows(2).map(|pair| (pair[1].1 - pair[0].1).abs()).fold(0.0, f64::max)
 }
 
 fn slope(rise: f64, start: f64, end: f64) -> Result<f64> {
@@ -388,18 +410,83 @@ pub fn guard(ccomp: f64, slope: f64) -> Result<f64> {
     Ok(current)
 }
 
-// The receiver must switch once on each half, upward then downward, for its thresholds to hold
-pub fn check_thresholds(ramp: &Ramp) -> Result<()> {
-    if let Some((rises, falls)) = ramp.receiver_crossings {
-        ensure!(rises == 1 && falls == 1, "the receiver crosses half its supply {rises} times upward on the rising half and {falls} times downward on the falling half, not once each");
+// A table ramp sampled no more coarsely than its state's step, which is never past 10 mV
+pub fn check_samples(ramp: &Ramp) -> Result<()> {
+    ensure!(ramp.sample > 0.0 && ramp.sample <= MAX_STEP * (1.0 + 1e-9), "the {} ramp asks for {:.3} mV between samples, more than {} mV", ramp.state.name(), ramp.sample * 1e3, MAX_STEP * 1e3);
+    if ramp.largest_step > ramp.sample * (1.0 + 1e-6) {
+        bail!("the {} ramp steps {:.3} mV between samples, more than its {} mV", ramp.state.name(), ramp.largest_step * 1e3, number(ramp.sample * 1e3));
     }
     Ok(())
 }
 
-pub fn check_samples(ramp: &Ramp) -> Result<()> {
-    if ramp.largest_step > SAMPLE_STEP * (1.0 + 1e-6) {
-        bail!("the {} ramp steps {:.3} mV between samples, more than {} mV", ramp.state.name(), ramp.largest_step * 1e3, SAMPLE_STEP * 1e3);
+// ------------------------------------------------------------------
+// Input thresholds
+// ------------------------------------------------------------------
+
+// The pad from ground to VDD in 1 ms and back in 1 ms, receiver enabled
+#[derive(Debug, Clone)]
+pub struct ThresholdRamp {
+    pub vdd: f64,
+    pub level: f64,
+    pub up: Half,
+    pub down: Half,
+    pub largest_step: f64,
+    pub thresholds: Thresholds,
+}
+
+pub fn threshold_job(context: &Context, dut: &Dut, vdd: f64, probe: &Probe) -> Result<Job> {
+    let (node, level) = probe;
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.source_lines(State::Z));
+    values.insert("dut", dut.instance.clone());
+    values.insert("vdd", number(vdd));
+    values.insert("step", format!("{:e}", time_step(vdd, THRESHOLD_STEP)));
+    values.insert("sample_mv", number(THRESHOLD_STEP * 1e3));
+    values.insert("node", node.clone());
+    values.insert("level", number(*level));
+    let deck = context.render("vin_ramp.sp", "input thresholds, state z", values)?;
+    Ok(Job { label: context.job_label("vin_ramp"), deck, expect: vec!["vinh".to_string(), "vinl".to_string()] })
+}
+
+pub fn run_thresholds(context: &Context, dut: &Dut, vdd: f64, probe: &Probe) -> Result<(ThresholdRamp, bool)> {
+    let job = threshold_job(context, dut, vdd, probe)?;
+    let (measures, files, simulated) = context.runner.run_products(&job, &[SAMPLES])?;
+    let text = std::fs::read_to_string(&files[0]).with_context(|| format!("reading {}", files[0].display()))?;
+    let columns = samples(&text, Some(&probe.0)).with_context(|| format!("{}: {}", job.label, files[0].display()))?;
+    let (up, down) = halves(&columns)?;
+    let thresholds = Thresholds { vinh: measures["vinh"], vinl: measures["vinl"] };
+    Ok((ThresholdRamp { vdd, level: probe.1, up, down, largest_step: largest_step(&columns), thresholds }, simulated))
+}
+
+// Pad voltage where the receiver first crosses its level along a half as it ran in time
+fn crossing_voltage(half: &Half, level: f64, upward: bool) -> Option<f64> {
+    let order: Vec<usize> = if upward { (0..half.voltages.len()).collect() } else { (0..half.voltages.len()).rev().collect() };
+    order.windows(2).find_map(|pair| {
+        let (before, after) = (half.receiver[pair[0]], half.receiver[pair[1]]);
+        let crosses = if upward { before < level && after >= level } else { before > level && after <= level };
+        crosses.then(|| {
+            let (from, to) = (half.voltages[pair[0]], half.voltages[pair[1]]);
+            from + (to - from) * (level - before) / (after - before)
+        })
+    })
+}
+
+// Both halves cover ground to VDD at 2 mV or finer, the receiver switches
+// once on each, and Vinh and Vinl lie where it does on their own half
+pub fn check_threshold_ramp(ramp: &ThresholdRamp) -> Result<()> {
+    ensure!(ramp.largest_step <= THRESHOLD_STEP * (1.0 + 1e-6), "the threshold ramp steps {:.3} mV between samples, more than {} mV", ramp.largest_step * 1e3, THRESHOLD_STEP * 1e3);
+    for (name, half) in [("upward", &ramp.up), ("downward", &ramp.down)] {
+        let (Some(&low), Some(&high)) = (half.voltages.first(), half.voltages.last()) else { bail!("the {name} half of the threshold ramp is empty") };
+        ensure!(low <= 1e-6 && high >= ramp.vdd - 1e-6, "the {name} half of the threshold ramp runs from {low:.4} V to {high:.4} V, not from ground to VDD ({} V)", ramp.vdd);
+        ensure!(half.receiver.len() == half.voltages.len(), "the {name} half holds no receiver sample for every pad sample");
     }
+    let (rises, falls) = (crossings(&ramp.up.receiver, ramp.level, true), crossings(&ramp.down.receiver, ramp.level, false));
+    ensure!(rises == 1 && falls == 1, "the receiver crosses half its supply {rises} times upward on the rising half and {falls} times downward on the falling half, not once each");
+    let up = crossing_voltage(&ramp.up, ramp.level, true).expect("one upward crossing was counted");
+    let down = crossing_voltage(&ramp.down, ramp.level, false).expect("one downward crossing was counted");
+    let Thresholds { vinh, vinl } = ramp.thresholds;
+    ensure!((vinh - up).abs() <= THRESHOLD_STEP, "Vinh {vinh:.4} V is not where the receiver switches on the upward half ({up:.4} V)");
+    ensure!((vinl - down).abs() <= THRESHOLD_STEP, "Vinl {vinl:.4} V is not where the receiver switches on the downward half ({down:.4} V)");
     Ok(())
 }
 
@@ -411,8 +498,55 @@ mod tests {
     fn span_and_step() {
         let range = span(3.3);
         assert!((range.low + 3.3 + 0.198).abs() < 1e-12 && (range.high - 6.6 - 0.198).abs() < 1e-12);
-        let step = step(3.3);
-        assert!(step <= 2e-3 * 1e-3 / 10.296 && step > 0.99 * 2e-3 * 1e-3 / 10.296, "{step}");
+        let fine = step(3.3, 2e-3);
+        assert!(fine <= 2e-3 * 1e-3 / 10.296 && fine > 0.99 * 2e-3 * 1e-3 / 10.296, "{fine}");
+        assert_eq!(format!("{:e}", step(3.3, 10e-3)), "9.71e-7");
+        assert_eq!(format!("{:e}", step(3.6, 10e-3)), "8.9e-7");
+        assert_eq!(format!("{:e}", time_step(3.3, 2e-3)), "6.06e-7");
+    }
+
+    fn table_ramp(sample: f64, largest_step: f64) -> Ramp {
+        Ramp { state: State::High, raw: PathBuf::new(), up: Half::default(), down: Half::default(), slope_up: 1.0, slope_down: 1.0, sample, largest_step }
+    }
+
+    #[test]
+    fn table_ramp_just_past_its_step() {
+        assert!(check_samples(&table_ramp(10e-3, 10e-3)).is_ok());
+        assert!(check_samples(&table_ramp(10e-3, 10.001e-3)).is_err());
+        assert!(check_samples(&table_ramp(2e-3, 2.001e-3)).is_err());
+        assert!(check_samples(&table_ramp(10.001e-3, 1e-3)).is_err(), "a step past 10 mV is refused before any sample");
+    }
+
+    // Schmitt-like receiver: up at 1.4 V, down at 1.0 V, samples every 2 mV
+    fn threshold_ramp(vdd: f64, top: f64) -> ThresholdRamp {
+        let count = (top / 2e-3).round() as usize;
+        let voltages: Vec<f64> = (0..=count).map(|index| index as f64 * top / count as f64).collect();
+        let up = Half { voltages: voltages.clone(), currents: vec![0.0; voltages.len()], receiver: voltages.iter().map(|&voltage| if voltage >= 1.4 { 1.8 } else { 0.0 }).collect() };
+        let down = Half { voltages: voltages.clone(), currents: vec![0.0; voltages.len()], receiver: voltages.iter().map(|&voltage| if voltage > 1.0 { 1.8 } else { 0.0 }).collect() };
+        let largest_step = top / count as f64;
+        ThresholdRamp { vdd, level: 0.9, up, down, largest_step, thresholds: Thresholds { vinh: 1.399, vinl: 0.999 } }
+    }
+
+    #[test]
+    fn threshold_ramp_covers_ground_to_vdd_at_two_millivolts() {
+        assert!(check_threshold_ramp(&threshold_ramp(1.8, 1.8)).is_ok());
+        let short = threshold_ramp(1.8, 1.7);
+        assert!(check_threshold_ramp(&short).unwrap_err().to_string().contains("not from ground to VDD"));
+        let coarse = ThresholdRamp { largest_step: 2.001e-3, ..threshold_ramp(1.8, 1.8) };
+        assert!(check_threshold_ramp(&coarse).is_err());
+        let mut late = threshold_ramp(1.8, 1.8);
+        late.down.voltages[0] = 0.01;
+        assert!(check_threshold_ramp(&late).is_err(), "a downward half that stops short of ground");
+    }
+
+    #[test]
+    fn thresholds_read_on_the_wrong_half_fail() {
+        let mut swapped = threshold_ramp(1.8, 1.8);
+        swapped.thresholds = Thresholds { vinh: 0.999, vinl: 1.399 };
+        assert!(check_threshold_ramp(&swapped).unwrap_err().to_string().contains("Vinh"));
+        let mut off = threshold_ramp(1.8, 1.8);
+        off.thresholds.vinl = 1.003;
+        assert!(check_threshold_ramp(&off).is_err(), "Vinl 3 mV from the downward crossing");
     }
 
     #[test]
@@ -450,15 +584,14 @@ mod tests {
 
     #[test]
     fn receiver_that_switches_twice_fails() {
-        let mut rows = samples(SAMPLES, Some("open_in")).unwrap();
-        rows[1].3 = 1.8;
-        let (up, down) = halves(&rows).unwrap();
-        let ramp = Ramp { state: State::Z, raw: PathBuf::new(), up: up.clone(), down, slope_up: 1.0, slope_down: 1.0, largest_step: 0.0, thresholds: None, receiver_crossings: Some((crossings(&up.receiver, 0.9, true), 1)) };
-        assert!(check_thresholds(&ramp).is_ok(), "one clean rise");
-        let twice = Ramp { receiver_crossings: Some((2, 1)), ..ramp.clone() };
-        assert!(check_thresholds(&twice).is_err());
-        let never = Ramp { receiver_crossings: Some((1, 0)), ..ramp };
-        assert!(check_thresholds(&never).is_err());
+        let clean = threshold_ramp(1.8, 1.8);
+        assert!(check_threshold_ramp(&clean).is_ok(), "one clean rise");
+        let mut twice = clean.clone();
+        twice.up.receiver[100] = 1.8;
+        assert!(check_threshold_ramp(&twice).is_err());
+        let mut never = clean;
+        never.down.receiver.iter_mut().for_each(|value| *value = 1.8);
+        assert!(check_threshold_ramp(&never).is_err());
     }
 
     #[test]

@@ -41,12 +41,15 @@ pub fn text(unit: &Unit, edits: &[String]) -> String {
     if let Some(ramps) = &unit.ramps {
         let _ = writeln!(text, "\nSlow ramp (1 ms up, 1 ms down, one run per state)");
         let _ = writeln!(text, "  slope               {:.4} V/ms, largest step between samples {:.4} mV", ramps.slope() * 1e-3, ramps.largest_step() * 1e3);
+        for run in &ramps.runs {
+            let _ = writeln!(text, "  state {:<13} samples every {} mV or less, largest step {:.4} mV", run.state.name(), crate::deck::number(run.sample * 1e3), run.largest_step * 1e3);
+        }
         if let Some(farads) = unit.ccomp {
             let _ = writeln!(text, "  C_comp x slope      {:.5} uA (bound {} uA)", farads * ramps.slope() * 1e6, crate::ramp::GUARD_UA);
         }
         match ramps.thresholds {
             Some(thresholds) => {
-                let _ = writeln!(text, "  Vinh (upward)       {:.4} V", thresholds.vinh);
+                let _ = writeln!(text, "  Vinh (upward)       {:.4} V, on a ramp of its own from ground to VDD, {} mV samples", thresholds.vinh, crate::deck::number(crate::ramp::THRESHOLD_STEP * 1e3));
                 let _ = writeln!(text, "  Vinl (downward)     {:.4} V", thresholds.vinl);
                 let _ = writeln!(text, "  hysteresis          {:.4} V", thresholds.vinh - thresholds.vinl);
             }

@@ -20,7 +20,7 @@ fn ramp_reads_both_end_rows() {
     let folder = scratch("ends");
     let runner = runner(&folder);
     let context = context(&runner, "ends");
-    let (runs, simulated) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, None).unwrap();
+    let (runs, simulated) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, &ramp::Steps::default()).unwrap();
     assert_eq!(simulated, 1);
     let voltages = [-3.3, 0.5, 6.6];
     let (up, down) = ramp::read_at(&context, &runs[0], &voltages).unwrap();
@@ -28,9 +28,9 @@ fn ramp_reads_both_end_rows() {
         assert!((up[index] - voltage / 1e3).abs() < 1e-8, "up at {voltage} V: {}", up[index]);
         assert!((down[index] - voltage / 1e3).abs() < 1e-8, "down at {voltage} V: {}", down[index]);
     }
-    assert!(runs[0].largest_step <= ramp::SAMPLE_STEP * (1.0 + 1e-6), "{} V between samples", runs[0].largest_step);
+    assert!(runs[0].largest_step <= ramp::DEFAULT_STEP * (1.0 + 1e-6), "{} V between samples", runs[0].largest_step);
     ramp::check_samples(&runs[0]).unwrap();
-    let (_, again) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, None).unwrap();
+    let (_, again) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.3, false, &ramp::Steps::default()).unwrap();
     assert_eq!(again, 0, "the second run comes from the cache with its files");
 }
 
@@ -40,7 +40,7 @@ fn capacitive_current_matches_hand_calculation() {
     let folder = scratch("capacitor");
     let runner = runner(&folder);
     let context = context(&runner, "capacitor");
-    let (runs, _) = ramp::run_states(&context, &plain_dut("C1 pad 0 10p", None), 3.3, false, None).unwrap();
+    let (runs, _) = ramp::run_states(&context, &plain_dut("C1 pad 0 10p", None), 3.3, false, &ramp::Steps::default()).unwrap();
     let slope = 1.04 * 9.9 / 1e-3;
     assert!((runs[0].slope_up - slope).abs() < 1e-3 * slope && (runs[0].slope_down - slope).abs() < 1e-3 * slope, "{} and {} V/s", runs[0].slope_up, runs[0].slope_down);
     let hand = 10e-12 * slope;
@@ -54,20 +54,37 @@ fn capacitive_current_matches_hand_calculation() {
     assert!((current - hand * 1e6).abs() < 0.01 * hand * 1e6);
 }
 
-// Vinh on the way up at 1.4 V, Vinl on the way down at 1.0 V
+// Vinh on the way up at 1.4 V, Vinl on the way down at 1.0 V, on the
+// threshold deck of its own (ground to VDD and back, 2 mV samples)
 #[test]
 fn schmitt_trigger_thresholds() {
     let folder = scratch("schmitt");
     let runner = runner(&folder);
     let context = context(&runner, "schmitt");
     let probe = ("out".to_string(), 0.9);
-    let (runs, _) = ramp::run_states(&context, &plain_dut(&case("schmitt.sp"), None), 1.8, false, Some(&probe)).unwrap();
-    let thresholds = runs[0].thresholds.expect("the probe gives thresholds");
-    println!("Schmitt trigger: Vinh {:.4} V, Vinl {:.4} V", thresholds.vinh, thresholds.vinl);
+    let (found, _) = ramp::run_thresholds(&context, &plain_dut(&case("schmitt.sp"), None), 1.8, &probe).unwrap();
+    let thresholds = found.thresholds;
+    println!("Schmitt trigger: Vinh {:.4} V, Vinl {:.4} V, largest step {:.4} mV", thresholds.vinh, thresholds.vinl, found.largest_step * 1e3);
     assert!((thresholds.vinh - 1.4).abs() < 5e-3, "Vinh {}", thresholds.vinh);
     assert!((thresholds.vinl - 1.0).abs() < 5e-3, "Vinl {}", thresholds.vinl);
-    assert_eq!(runs[0].receiver_crossings, Some((1, 1)));
-    ramp::check_thresholds(&runs[0]).unwrap();
+    ramp::check_threshold_ramp(&found).unwrap();
+
+    let mut swapped = found.clone();
+    swapped.thresholds = anvil::ramp::Thresholds { vinh: thresholds.vinl, vinl: thresholds.vinh };
+    assert!(ramp::check_threshold_ramp(&swapped).is_err(), "Vinh read on the downward half");
+}
+
+// A table ramp at 10 mV samples keeps every step within 10 mV
+#[test]
+fn table_ramp_at_ten_millivolts() {
+    let folder = scratch("coarse");
+    let runner = runner(&folder);
+    let context = context(&runner, "coarse");
+    let steps = ramp::Steps { high: 10e-3, low: 10e-3, z: 10e-3 };
+    let (runs, _) = ramp::run_states(&context, &plain_dut("R1 pad 0 1k", None), 3.6, false, &steps).unwrap();
+    println!("10 mV ramp at VDD 3.6 V: largest step {:.4} mV", runs[0].largest_step * 1e3);
+    assert!(runs[0].largest_step <= 10e-3 * (1.0 + 1e-6) && runs[0].largest_step > 8e-3, "{} V between samples", runs[0].largest_step);
+    ramp::check_samples(&runs[0]).unwrap();
 }
 
 // Finding R2 and the direction check: a window where the two halves of the
@@ -80,7 +97,7 @@ fn window_of_two_states_is_a_finding_and_the_table_is_written() {
     let context = context(&runner, "window");
     let dut = plain_dut(&case("window.sp"), None);
     let vdd = 1.8;
-    let (runs, _) = ramp::run_states(&context, &dut, vdd, false, None).unwrap();
+    let (runs, _) = ramp::run_states(&context, &dut, vdd, false, &ramp::Steps::default()).unwrap();
     let guide = ramp::guide(&runs[0].up, None, -vdd, 2.0 * vdd).unwrap();
     let extraction = iv::extract(&context, &dut, vdd, false, Some(vec![guide]), "", &[]).unwrap();
     assert!(extraction.gnd_clamp.len() >= 2 && extraction.power_clamp.len() == extraction.gnd_clamp.len());

@@ -99,6 +99,24 @@ fn project_sample_validates_and_its_written_models_are_committed() {
     }
 }
 
+// CI's sample: gpiov2 at every corner; a buffer whose DC points are solved
+// from a transient operating point, as gpio_ovtv2's are, costs too much for
+// CI and is proved by the release run alone (architecture section 12)
+#[test]
+fn ci_sample_is_gpiov2_at_every_corner_without_costly_points() {
+    let sample = Sample::load(&root(), Path::new("signoff/sample.toml")).unwrap();
+    let buffers = Buffer::load_all(&root()).unwrap();
+    let mut io: Vec<(String, String)> = sample.models.iter().filter(|(short, _)| buffers.iter().any(|buffer| &buffer.short == short && buffer.is_io())).cloned().collect();
+    io.sort();
+    let wanted: Vec<(String, String)> = ["max", "min", "typ"].iter().map(|corner| ("gpiov2".to_string(), corner.to_string())).collect();
+    assert_eq!(io, wanted);
+    for (short, corner) in &sample.models {
+        let buffer = buffers.iter().find(|buffer| &buffer.short == short).unwrap();
+        assert_eq!(buffer.operating_point(), anvil::buffer::OperatingPoint::Newton, "{short} at {corner} solves its DC points from a transient operating point");
+        assert!(buffer.is_io() || corner == "typ", "the input model is sampled at typ only, not {short} at {corner}");
+    }
+}
+
 // CI builds and judges the sample alone, and compares each written model with its committed copy
 #[test]
 fn ci_configuration_follows_the_sample() {

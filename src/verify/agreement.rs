@@ -36,8 +36,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
     for crate::verify::Model { buffer, parsed: model, written, .. } in &models {
         let context = setting.context(buffer)?;
         let dut = setting.dut(buffer)?;
-        let probe = buffer.receiver_probe(&setting.corner)?;
-        let (runs, simulated) = setting.runner.install(|| ramp::run_states(&context, &dut, vdd, buffer.is_io(), probe.as_ref()))?;
+        let (runs, simulated) = setting.runner.install(|| ramp::run_states(&context, &dut, vdd, buffer.is_io(), &buffer.ramp_steps()))?;
         eprintln!("[agreement] {} at {}: {} ramps, {simulated} simulated afresh", buffer.short, setting.corner.name, runs.len());
         let slope = runs.iter().map(Ramp::slope).fold(0.0, f64::max);
         let largest_step = runs.iter().map(|run| run.largest_step).fold(0.0, f64::max);

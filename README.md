@@ -42,8 +42,10 @@ of the characteriser, with signoff's header, reuses its run, and the ramp's
 raw data is kept with it.
 
 Every curve is extracted two ways. A slow ramp of the pad, from 2 % below
--VDD to 2 % above 2 VDD in 1 ms and back in 1 ms, sampled at least every
-2 mV, is run first, one run per state. It places round 0 of the DC points
+-VDD to 2 % above 2 VDD in 1 ms and back in 1 ms, is run first, one run per
+state. It is sampled at least every 2 mV, or every 10 mV in a state where
+`anvil ramp-step` proved the coarser step at every corner and the buffer's
+description names it under `[ramp]` with that run as its reason. It places round 0 of the DC points
 where its curvature needs them, guides later points, and is compared with the
 DC tables. The DC points alone give the table values. Each DC point is an
 independent operating point of one sweep through the chosen voltages, and each
@@ -76,9 +78,13 @@ DC and ramp are compared at every table row by `.measure ... find ... when`,
 and the ramp's upward and downward halves at every sample. Where two differ
 by more than the tolerance, the range is a finding in the run report and the
 `.ibs` file's [Notes], with both values. A finding never stops a model being
-written, because the iv bench proves the DC values on their own. The same
-ramps in the high-impedance state give Vinh and Vinl, where the input path's
-output (IN) crosses half of VCCD on the upward and downward halves. C_comp is
+written, because the iv bench proves the DC values on their own. Vinh and
+Vinl come from a ramp of their own in the high-impedance state, the pad from
+ground to VDD in 1 ms and back in 1 ms with a sample at least every 2 mV:
+they are where the input path's output (IN) crosses half of VCCD on the
+upward and downward halves. The run fails unless both halves cover ground to
+VDD, IN switches once on each, and each threshold lies where IN switches on
+its own half. C_comp is
 measured a second time by the charge that a 1 V/ns ramp of 0.5 V at VDD / 2
 draws; the file keeps the AC value.
 
@@ -252,10 +258,12 @@ CI characterises and proves a fixed sample, `signoff/sample.toml`, because
 the whole set would exceed the budget of 100 CPU-minutes of ngspice time.
 `anvil characterize`, `anvil bench` and `anvil verify` take it with
 `--sample`, and a sample must name described corners once each and hold a
-written I/O model at every locked corner. Until ovtv2 is characterised at
-max the sample holds gpiov2 at typ, min and max; ovtv2's withheld model at
-typ is judged by the release run alone. The whole set is proved by a release
-run:
+written I/O model at every locked corner. The sample holds gpiov2 at typ,
+min and max, and will hold xres4v2 at typ once it is described. ovtv2 is
+proved by the release run alone, because its DC points above VDDIO are
+solved from a transient operating point at 20 to 60 times the cost of a
+Newton point; a test keeps such a buffer out of the sample. The whole set is
+proved by a release run:
 
     .ci/release
 
@@ -275,6 +283,7 @@ The commands of `anvil` are given in the following table.
 | `anvil characterize` | characterises every declared buffer and corner, or those named by `--buffer` and `--corner` (`--jobs`, `--kit`); a name that does not exist is an error |
 | `anvil bench NAME` | the bench `iv`, `agreement`, `ccomp`, `ramp`, `playback` or `loadline`, run by signoff with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` |
 | `anvil guidance` | DC points and rounds per curve with and without the ramp's guidance, on the same netlist in one run (`--buffer`, `--corner`) |
+| `anvil ramp-step` | the table ramps of the states named by `--state` at a coarser step (`--mv`, 10 by default) against the 2 mV ramps, per buffer and corner: the ramp currents at every table voltage, the two halves' findings, the bracketed departures, and the DC points and rounds per curve side by side (`--buffer`, `--corner`, `--jobs`) |
 | `anvil verify` | the benches without signoff, with the kit's header (`--corner`, `--bench`) |
 | `anvil playback` | the playback bench without signoff, with the kit's header, into the loads named by `--load` (`gate`, the diagnosis loads `r30` and `r150`, the scoring loads `r33`, `r100`, `rc` and `line`; `--corner`, `--jobs`, `--sample`) |
 | `anvil loadline FILE...` | solves each file's [Pin] model against 50 ohm segment by segment: driven high and low into 50 ohm to GND and to VDD, and two copies, one high and one low, across 50 ohm; lists every operating point and every near-tangent row |
@@ -283,7 +292,7 @@ The commands of `anvil` are given in the following table.
 | `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
 | `anvil release-report REPORT` | the Markdown report of a release run from signoff's `report.json` and the bench logs beside it (`--commit`, `--date`) |
 
-`anvil characterize`, `anvil bench`, `anvil guidance`, `anvil verify` and
+`anvil characterize`, `anvil bench`, `anvil guidance`, `anvil ramp-step`, `anvil verify` and
 `anvil playback` take `--sample FILE`, which narrows them to the models that
 the file lists.
 
