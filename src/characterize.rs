@@ -194,7 +194,12 @@ pub fn compare_guidance(options: &Options) -> Result<()> {
         let total = |extraction: &Extraction| extraction.state_points.iter().map(|(_, count)| count).sum::<usize>();
         text += &format!("  {:<10} {:>4} ops {:>2} rd {:>5} ops {:>2} rd\n", "all states", total(&guided), guided.run.rounds, total(&unguided), unguided.run.rounds);
     }
-    text += &format!("\nngspice time of the processes started here {:.0} s, {} results from the cache\n", runner.ngspice_seconds(), runner.cached());
+    text += &format!(
+        "\nngspice time of the processes started here {:.0} s wall and {:.0} s CPU, {} results from the cache\n",
+        runner.ngspice_seconds(),
+        runner.ngspice_cpu_seconds(),
+        runner.cached()
+    );
     let folder = root.join("build/report");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(report::summary_name(&options.buffers, &options.corners).replace("summary", "guidance")), &text)?;
@@ -346,6 +351,7 @@ pub fn run(options: &Options) -> Result<()> {
         wall_seconds: started.elapsed().as_secs_f64(),
         processes: runner.processes(),
         ngspice_seconds: runner.ngspice_seconds(),
+        ngspice_cpu_seconds: runner.ngspice_cpu_seconds(),
         cached: runner.cached(),
     };
     report::write_summary(root, &report::summary_name(&options.buffers, &options.corners), &results, &totals)?;

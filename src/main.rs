@@ -97,7 +97,7 @@ enum Command {
         #[arg(long)]
         output: Option<PathBuf>,
     },
-    /// Sum the ngspice time of the run logs below the given folders, per corner
+    /// Sum the ngspice wall and CPU time (user + system) of the run logs below the given folders, per corner; the CI budget is read in CPU time
     Cost {
         #[arg(required = true)]
         folders: Vec<PathBuf>,
@@ -263,9 +263,12 @@ fn run(cli: Cli) -> Result<()> {
             let names: Vec<&str> = corners.iter().map(|corner| corner.name.as_str()).collect();
             for folder in folders {
                 let runs = anvil::spice::run_logs(&folder)?;
-                println!("{}: ngspice time of {} runs", folder.display(), runs.len());
-                for (corner, runs, seconds) in anvil::spice::per_corner(&runs, &names) {
-                    println!("  {corner:<6} {runs:>4} runs {seconds:>9.1} s");
+                let groups = anvil::spice::per_corner(&runs, &names);
+                let cpu_minutes = groups.last().map_or(0.0, |total| total.cpu / 60.0);
+                println!("{}: ngspice time of {} runs, {cpu_minutes:.1} CPU-minutes", folder.display(), runs.len());
+                println!("  {:<6} {:>5} {:>10} {:>10}", "corner", "runs", "wall s", "CPU s");
+                for group in groups {
+                    println!("  {:<6} {:>5} {:>10.1} {:>10.1}", group.corner, group.runs, group.wall, group.cpu);
                 }
             }
         }

@@ -202,6 +202,7 @@ pub struct Totals {
     pub wall_seconds: f64,
     pub processes: usize,
     pub ngspice_seconds: f64,
+    pub ngspice_cpu_seconds: f64,
     pub cached: usize,
 }
 
@@ -229,8 +230,8 @@ pub fn write_summary(root: &Path, name: &str, units: &[Unit], totals: &Totals) -
     }
     let _ = writeln!(
         text,
-        "\nngspice processes started {}, their ngspice time {:.0} s, results taken from the cache {}, wall time {:.0} s",
-        totals.processes, totals.ngspice_seconds, totals.cached, totals.wall_seconds
+        "\nngspice processes started {}, their ngspice time {:.0} s wall and {:.0} s CPU, results taken from the cache {}, wall time {:.0} s",
+        totals.processes, totals.ngspice_seconds, totals.ngspice_cpu_seconds, totals.cached, totals.wall_seconds
     );
     let folder = root.join("build/report");
     std::fs::create_dir_all(&folder)?;

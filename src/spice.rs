@@ -11,8 +11,10 @@ use nom::number::complete::double;
 use nom::sequence::{pair, preceded, terminated, tuple};
 use nom::IResult;
 use std::collections::BTreeMap;
+use std::io::Read;
+use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::OnceLock;
 use std::time::Instant;
@@ -149,6 +151,83 @@ pub fn parse_output(stdout: &str, stderr: &str, expected: &[String], transient_o
 }
 
 // ------------------------------------------------------------------
+// Processes
+// ------------------------------------------------------------------
+
+// Seconds of one process: wall clock, and CPU from its resource usage
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Times {
+    pub wall: f64,
+    pub user: f64,
+    pub system: f64,
+}
+
+impl Times {
+    pub fn cpu(&self) -> f64 {
+        self.user + self.system
+    }
+}
+
+pub struct Finished {
+    pub status: ExitStatus,
+    pub stdout: Vec<u8>,
+    pub stderr: Vec<u8>,
+    pub times: Times,
+}
+
+fn seconds(time: libc::timeval) -> f64 {
+    time.tv_sec as f64 + time.tv_usec as f64 * 1e-6
+}
+
+// The child is reaped by its own pid, so workers running side by side each
+// read the usage of their own process and never that of the others.
+fn reap(pid: u32) -> std::io::Result<(ExitStatus, libc::rusage)> {
+    let mut status: libc::c_int = 0;
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        let reaped = unsafe { libc::wait4(pid as libc::pid_t, &mut status, 0, &mut usage) };
+        if reaped == pid as libc::pid_t {
+            return Ok((ExitStatus::from_raw(status), usage));
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+}
+
+fn read_all(mut pipe: impl Read) -> std::io::Result<Vec<u8>> {
+    let mut bytes = Vec::new();
+    pipe.read_to_end(&mut bytes)?;
+    Ok(bytes)
+}
+
+// Runs a command to its end with stdout and stderr captured, as
+// Command::output does. Both pipes are drained on threads while the child
+// is reaped, because a child that fills one pipe would otherwise stall.
+pub fn run_process(command: &mut Command) -> std::io::Result<Finished> {
+    let started = Instant::now();
+    let mut child = command.stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped()).spawn()?;
+    let stdout = child.stdout.take().expect("stdout is piped");
+    let stderr = child.stderr.take().expect("stderr is piped");
+    std::thread::scope(|scope| {
+        let stdout = scope.spawn(|| read_all(stdout));
+        let stderr = scope.spawn(|| read_all(stderr));
+        let reaped = reap(child.id());
+        let stdout = stdout.join().expect("a pipe reader never panics");
+        let stderr = stderr.join().expect("a pipe reader never panics");
+        let wall = started.elapsed().as_secs_f64();
+        let (status, usage) = reaped?;
+        Ok(Finished {
+            status,
+            stdout: stdout?,
+            stderr: stderr?,
+            times: Times { wall, user: seconds(usage.ru_utime), system: seconds(usage.ru_stime) },
+        })
+    })
+}
+
+// ------------------------------------------------------------------
 // Runner
 // ------------------------------------------------------------------
 
@@ -168,6 +247,7 @@ pub struct Runner {
     pub processes: AtomicUsize,
     pub cached: AtomicUsize,
     milliseconds: AtomicUsize,
+    cpu_milliseconds: AtomicUsize,
 }
 
 pub fn ngspice_version() -> Result<String> {
@@ -198,6 +278,7 @@ impl Runner {
             processes: AtomicUsize::new(0),
             cached: AtomicUsize::new(0),
             milliseconds: AtomicUsize::new(0),
+            cpu_milliseconds: AtomicUsize::new(0),
         })
     }
 
@@ -227,23 +308,24 @@ impl Runner {
         std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
         std::fs::write(folder.join("deck.sp"), &job.deck)?;
         std::fs::write(folder.join(".spiceinit"), &spiceinit)?;
-        let started = Instant::now();
         eprintln!("  ngspice {} started", job.label);
-        let output = Command::new("ngspice")
-            .args(["-b", "deck.sp"])
-            .current_dir(&folder)
-            .env("SPICE_USERINIT_DIR", &folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .with_context(|| format!("{}: ngspice cannot be started", job.label))?;
+        let finished = run_process(
+            Command::new("ngspice")
+                .args(["-b", "deck.sp"])
+                .current_dir(&folder)
+                .env("SPICE_USERINIT_DIR", &folder)
+                .env("OMP_NUM_THREADS", "1"),
+        )
+        .with_context(|| format!("{}: ngspice cannot be started", job.label))?;
         self.processes.fetch_add(1, Ordering::Relaxed);
-        let seconds = started.elapsed().as_secs_f64();
-        let stdout = String::from_utf8_lossy(&output.stdout);
-        let stderr = String::from_utf8_lossy(&output.stderr);
-        std::fs::write(folder.join(RUN_LOG), format!("{stdout}\n{stderr}\n{TIME_TRAILER} {seconds:.3} s\n"))?;
-        self.milliseconds.fetch_add((seconds * 1e3).round() as usize, Ordering::Relaxed);
-        if !output.status.success() {
-            bail!("{}: ngspice exited with {} after {seconds:.1} s; see {}", job.label, output.status, folder.join(RUN_LOG).display());
+        let times = finished.times;
+        let stdout = String::from_utf8_lossy(&finished.stdout);
+        let stderr = String::from_utf8_lossy(&finished.stderr);
+        std::fs::write(folder.join(RUN_LOG), format!("{stdout}\n{stderr}\n{}", trailer(&times)))?;
+        self.milliseconds.fetch_add((times.wall * 1e3).round() as usize, Ordering::Relaxed);
+        self.cpu_milliseconds.fetch_add((times.cpu() * 1e3).round() as usize, Ordering::Relaxed);
+        if !finished.status.success() {
+            bail!("{}: ngspice exited with {} after {:.1} s; see {}", job.label, finished.status, times.wall, folder.join(RUN_LOG).display());
         }
         let measures = parse_output(&stdout, &stderr, &job.expect, asks_transient_op(&job.deck))
             .with_context(|| format!("{}: see {}", job.label, folder.join(RUN_LOG).display()))?;
@@ -255,7 +337,7 @@ impl Runner {
             self.cache.put_product(&written, path)?;
         }
         self.cache.put(&key, &measures)?;
-        eprintln!("  ngspice {} done in {seconds:.1} s", job.label);
+        eprintln!("  ngspice {} done in {:.1} s, {:.1} s CPU", job.label, times.wall, times.cpu());
         Ok((measures, kept, true))
     }
 
@@ -275,32 +357,58 @@ impl Runner {
     pub fn ngspice_seconds(&self) -> f64 {
         self.milliseconds.load(Ordering::Relaxed) as f64 * 1e-3
     }
+
+    // CPU time (user and system) of the same processes, summed
+    pub fn ngspice_cpu_seconds(&self) -> f64 {
+        self.cpu_milliseconds.load(Ordering::Relaxed) as f64 * 1e-3
+    }
 }
 
 // ------------------------------------------------------------------
 // Run logs
 // ------------------------------------------------------------------
 
-// Each ngspice process runs on one thread, so its wall time bounds its
-// CPU time from above and is the figure of the CI budget.
+// The run log is ngspice's stdout and stderr followed by two trailer
+// lines: the CPU time (user and system) read from the process's resource
+// usage when it is reaped, then the wall time. The CI budget is read in CPU
+// time, because the wall time of a process that shares the cores overstates
+// its cost.
 pub const RUN_LOG: &str = "ngspice.log";
-pub const TIME_TRAILER: &str = "* anvil: ngspice wall time";
+pub const CPU_TRAILER: &str = "* anvil: ngspice cpu time";
+pub const WALL_TRAILER: &str = "* anvil: ngspice wall time";
 
-pub fn logged_seconds(log: &str) -> Result<f64> {
-    let last = log.lines().last().unwrap_or("");
-    let value = last
-        .strip_prefix(TIME_TRAILER)
-        .and_then(|rest| rest.trim().strip_suffix(" s"))
-        .ok_or_else(|| anyhow!("the log does not end in '{TIME_TRAILER} N s'"))?;
-    let seconds: f64 = value.trim().parse().map_err(|_| anyhow!("unreadable time '{}'", value.trim()))?;
+pub fn trailer(times: &Times) -> String {
+    format!("{CPU_TRAILER} {:.3} s user, {:.3} s system\n{WALL_TRAILER} {:.3} s\n", times.user, times.system, times.wall)
+}
+
+fn duration(text: &str) -> Result<f64> {
+    let seconds: f64 = text.parse().map_err(|_| anyhow!("unreadable time '{text}'"))?;
     if !(seconds.is_finite() && seconds >= 0.0) {
-        bail!("time {seconds} is not a duration");
+        bail!("time {text} is not a duration");
     }
     Ok(seconds)
 }
 
-// Every run log below a folder, as (run folder name, seconds)
-pub fn run_logs(folder: &Path) -> Result<Vec<(String, f64)>> {
+// The two trailer lines, exactly as trailer writes them, end the log
+pub fn logged_times(log: &str) -> Result<Times> {
+    let mut lines = log.lines().rev();
+    let (wall_line, cpu_line) = (lines.next().unwrap_or(""), lines.next().unwrap_or(""));
+    let wall = wall_line
+        .strip_prefix(WALL_TRAILER)
+        .and_then(|rest| rest.strip_prefix(' '))
+        .and_then(|rest| rest.strip_suffix(" s"))
+        .ok_or_else(|| anyhow!("the log does not end in '{WALL_TRAILER} N s'"))?;
+    let (user, system) = cpu_line
+        .strip_prefix(CPU_TRAILER)
+        .and_then(|rest| rest.strip_prefix(' '))
+        .and_then(|rest| rest.strip_suffix(" s system"))
+        .and_then(|rest| rest.split_once(" s user, "))
+        .ok_or_else(|| anyhow!("the log gives no CPU time ('{CPU_TRAILER} U s user, S s system' before its wall time)"))?;
+    Ok(Times { wall: duration(wall)?, user: duration(user)?, system: duration(system)? })
+}
+
+// Every run log below a folder, as (run folder name, times)
+pub fn run_logs(folder: &Path) -> Result<Vec<(String, Times)>> {
     let mut found = Vec::new();
     let mut pending = vec![folder.to_path_buf()];
     while let Some(current) = pending.pop() {
@@ -311,9 +419,9 @@ pub fn run_logs(folder: &Path) -> Result<Vec<(String, f64)>> {
                 pending.push(path);
             } else if path.file_name().is_some_and(|name| name == RUN_LOG) {
                 let text = std::fs::read_to_string(&path).with_context(|| format!("reading {}", path.display()))?;
-                let seconds = logged_seconds(&text).with_context(|| path.display().to_string())?;
+                let times = logged_times(&text).with_context(|| path.display().to_string())?;
                 let run = path.parent().and_then(|parent| parent.file_name()).and_then(|name| name.to_str()).unwrap_or_default();
-                found.push((run.to_string(), seconds));
+                found.push((run.to_string(), times));
             }
         }
     }
@@ -324,19 +432,31 @@ pub fn run_logs(folder: &Path) -> Result<Vec<(String, f64)>> {
     Ok(found)
 }
 
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerTime {
+    pub corner: String,
+    pub runs: usize,
+    pub wall: f64,
+    pub cpu: f64,
+}
+
 // Runs are named SHORT_CORNER_STEP; one whose name holds no corner is "other".
-pub fn per_corner(runs: &[(String, f64)], corners: &[&str]) -> Vec<(String, usize, f64)> {
-    let mut groups: Vec<(String, usize, f64)> = corners.iter().map(|corner| (corner.to_string(), 0, 0.0)).collect();
-    groups.push(("other".to_string(), 0, 0.0));
-    for (run, seconds) in runs {
+pub fn per_corner(runs: &[(String, Times)], corners: &[&str]) -> Vec<CornerTime> {
+    let group = |corner: &str| CornerTime { corner: corner.to_string(), runs: 0, wall: 0.0, cpu: 0.0 };
+    let mut groups: Vec<CornerTime> = corners.iter().map(|corner| group(corner)).collect();
+    groups.push(group("other"));
+    let mut total = group("total");
+    for (run, times) in runs {
         let words: Vec<&str> = run.split('_').collect();
         let at = corners.iter().position(|corner| words.contains(corner)).unwrap_or(corners.len());
-        groups[at].1 += 1;
-        groups[at].2 += seconds;
+        for sum in [&mut groups[at], &mut total] {
+            sum.runs += 1;
+            sum.wall += times.wall;
+            sum.cpu += times.cpu();
+        }
     }
-    let total = runs.iter().map(|(_, seconds)| seconds).sum();
-    groups.retain(|group| group.1 > 0);
-    groups.push(("total".to_string(), runs.len(), total));
+    groups.retain(|group| group.runs > 0);
+    groups.push(total);
     groups
 }
 
@@ -414,20 +534,78 @@ mod tests {
         }
     }
 
+    fn times(wall: f64, user: f64, system: f64) -> Times {
+        Times { wall, user, system }
+    }
+
+    fn shell(script: &str) -> Finished {
+        run_process(Command::new("sh").args(["-c", script])).unwrap()
+    }
+
+    // Known work: a sleep costs no CPU time, a busy loop costs its wall time
     #[test]
-    fn logged_time_is_read() {
-        let log = format!("x = 1\n\nNote: done\n{TIME_TRAILER} 12.345 s\n");
-        assert_eq!(logged_seconds(&log).unwrap(), 12.345);
+    fn sleeping_process_costs_no_cpu_time() {
+        let times = shell("sleep 1").times;
+        println!("sleep: wall {:.3} s, cpu {:.3} s ({:.3} user, {:.3} system)", times.wall, times.cpu(), times.user, times.system);
+        assert!(times.wall >= 1.0, "{times:?}");
+        assert!(times.cpu() < 0.2, "{times:?}");
     }
 
     #[test]
-    fn log_without_time_fails() {
-        assert!(logged_seconds("x = 1\n").is_err());
-        assert!(logged_seconds("").is_err());
-        assert!(logged_seconds(&format!("{TIME_TRAILER} 12.3 s\nmore\n")).is_err());
-        assert!(logged_seconds(&format!("{TIME_TRAILER} twelve s\n")).is_err());
-        assert!(logged_seconds(&format!("{TIME_TRAILER} -1 s\n")).is_err());
-        assert!(logged_seconds(&format!("{TIME_TRAILER} 12.3\n")).is_err());
+    fn spinning_process_costs_its_wall_time() {
+        let times = shell("i=0; while [ $i -lt 800000 ]; do i=$((i + 1)); done").times;
+        println!("spin: wall {:.3} s, cpu {:.3} s ({:.3} user, {:.3} system)", times.wall, times.cpu(), times.user, times.system);
+        assert!(times.wall >= 0.3, "the loop must run long enough to compare, {times:?}");
+        assert!(times.cpu() >= 0.7 * times.wall, "{times:?}");
+    }
+
+    // More than a pipe's buffer on both streams, and the exit status kept
+    #[test]
+    fn process_output_and_status_are_kept() {
+        let finished = shell("head -c 300000 /dev/zero; head -c 200000 /dev/zero >&2; echo done; exit 3");
+        assert_eq!(finished.stdout.len(), 300005);
+        assert!(finished.stdout.ends_with(b"done\n"));
+        assert_eq!(finished.stderr.len(), 200000);
+        assert_eq!(finished.status.code(), Some(3));
+        assert!(shell("true").status.success());
+    }
+
+    #[test]
+    fn logged_times_are_read() {
+        let log = format!("x = 1\n\nNote: done\n{CPU_TRAILER} 10.125 s user, 0.25 s system\n{WALL_TRAILER} 12.345 s\n");
+        assert_eq!(logged_times(&log).unwrap(), times(12.345, 10.125, 0.25));
+        let written = times(3.4567, 2.5, 0.0626);
+        assert_eq!(logged_times(&format!("x = 1\n{}", trailer(&written))).unwrap(), times(3.457, 2.5, 0.063));
+    }
+
+    #[test]
+    fn log_without_cpu_time_fails() {
+        assert!(logged_times("x = 1\n").is_err());
+        assert!(logged_times("").is_err());
+        assert!(logged_times(&format!("x = 1\n{WALL_TRAILER} 12.3 s\n")).is_err());
+        assert!(logged_times(&format!("{WALL_TRAILER} 12.3 s\n{CPU_TRAILER} 1 s user, 0 s system\n")).is_err());
+        assert!(logged_times(&format!("{}more\n", trailer(&times(1.0, 1.0, 0.0)))).is_err());
+    }
+
+    #[test]
+    fn garbled_time_fails() {
+        let log = |cpu: &str, wall: &str| format!("x = 1\n{CPU_TRAILER} {cpu}\n{WALL_TRAILER} {wall}\n");
+        assert!(logged_times(&log("1 s user, 0.5 s system", "2 s")).is_ok());
+        for (cpu, wall) in [
+            ("twelve s user, 0.5 s system", "2 s"),
+            ("1 s user 0.5 s system", "2 s"),
+            ("1 s user, 0.5 s", "2 s"),
+            ("1.5", "2 s"),
+            ("1 s user, 0.5 s system", "2"),
+            ("1 s user, 0.5 s system", "2  s"),
+            ("1 s user, -0.5 s system", "2 s"),
+            ("1 s user, 0.5 s system", "-2 s"),
+            ("inf s user, 0.5 s system", "2 s"),
+            ("1 s user, NaN s system", "2 s"),
+            ("1 s user, 0.5 s system", "inf s"),
+        ] {
+            assert!(logged_times(&log(cpu, wall)).is_err(), "{cpu} / {wall}");
+        }
     }
 
     #[test]
@@ -435,24 +613,35 @@ mod tests {
         let folder = std::env::temp_dir().join(format!("anvil-run-logs-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
         assert!(run_logs(&folder).is_err());
-        for (run, seconds) in [("a_typ_dc", "1.5"), ("runs/b_max_iv", "2.25")] {
+        for (run, wall, user) in [("a_typ_dc", 1.5, 1.25), ("runs/b_max_iv", 2.25, 2.0)] {
             std::fs::create_dir_all(folder.join(run)).unwrap();
-            std::fs::write(folder.join(run).join(RUN_LOG), format!("{TIME_TRAILER} {seconds} s\n")).unwrap();
+            std::fs::write(folder.join(run).join(RUN_LOG), trailer(&times(wall, user, 0.125))).unwrap();
         }
-        assert_eq!(run_logs(&folder).unwrap(), [("a_typ_dc".to_string(), 1.5), ("b_max_iv".to_string(), 2.25)]);
+        assert_eq!(run_logs(&folder).unwrap(), [("a_typ_dc".to_string(), times(1.5, 1.25, 0.125)), ("b_max_iv".to_string(), times(2.25, 2.0, 0.125))]);
+
+        // A log of the wall time alone names its file
         std::fs::create_dir_all(folder.join("c_min_dc")).unwrap();
-        std::fs::write(folder.join("c_min_dc").join(RUN_LOG), "cut short\n").unwrap();
+        let wall_only = folder.join("c_min_dc").join(RUN_LOG);
+        std::fs::write(&wall_only, format!("{WALL_TRAILER} 1.5 s\n")).unwrap();
+        let error = format!("{:#}", run_logs(&folder).unwrap_err());
+        assert!(error.contains(&wall_only.display().to_string()) && error.contains("CPU time"), "{error}");
+        std::fs::write(&wall_only, "cut short\n").unwrap();
         assert!(run_logs(&folder).is_err());
         std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
     fn time_is_summed_per_corner() {
-        let runs = [("gpiov2_typ_dc_round0".to_string(), 10.0), ("gpiov2_max_iv_fresh".to_string(), 4.5), ("gpiov2_typ_ccomp".to_string(), 1.0), ("bistable_dc".to_string(), 0.5)];
-        let groups = per_corner(&runs, &["typ", "min", "max"]);
+        let runs = [
+            ("gpiov2_typ_dc_round0".to_string(), times(10.0, 6.0, 0.5)),
+            ("gpiov2_max_iv_fresh".to_string(), times(4.5, 3.0, 0.25)),
+            ("gpiov2_typ_ccomp".to_string(), times(1.0, 0.75, 0.0)),
+            ("bistable_dc".to_string(), times(0.5, 0.25, 0.125)),
+        ];
+        let group = |corner: &str, runs: usize, wall: f64, cpu: f64| CornerTime { corner: corner.to_string(), runs, wall, cpu };
         assert_eq!(
-            groups,
-            [("typ".to_string(), 2, 11.0), ("max".to_string(), 1, 4.5), ("other".to_string(), 1, 0.5), ("total".to_string(), 4, 16.0)]
+            per_corner(&runs, &["typ", "min", "max"]),
+            [group("typ", 2, 11.0, 7.25), group("max", 1, 4.5, 3.25), group("other", 1, 0.5, 0.375), group("total", 4, 16.0, 10.875)]
         );
     }
 

@@ -316,7 +316,8 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i
     assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
 }
 
-// The logged ngspice time against ngspice's own count of the same run
+// The logged ngspice time against ngspice's own count of the same run,
+// which is user time of the analysis alone
 #[test]
 fn logged_time_matches_ngspice_rusage() {
     let folder = scratch("rusage");
@@ -333,11 +334,13 @@ fn logged_time_matches_ngspice_rusage() {
         .trim()
         .parse()
         .unwrap();
-    let logged = anvil::spice::logged_seconds(&log).unwrap();
-    println!("logged {logged:.3} s, ngspice's own count {own:.3} s");
+    let logged = anvil::spice::logged_times(&log).unwrap();
+    println!("logged {:.3} s wall and {:.3} s CPU, ngspice's own count {own:.3} s", logged.wall, logged.cpu());
     assert!(own > 0.2, "the run must be long enough to compare, {own} s");
-    assert!(own <= logged && logged <= 2.0 * own, "logged {logged} s, ngspice {own} s");
-    assert!((runner.ngspice_seconds() - logged).abs() < 2e-3);
+    assert!(own <= logged.cpu() + 2e-3 && logged.cpu() <= 2.0 * own, "logged {logged:?}, ngspice {own} s");
+    assert!(logged.cpu() <= logged.wall + 2e-3, "{logged:?}");
+    assert!((runner.ngspice_seconds() - logged.wall).abs() < 2e-3);
+    assert!((runner.ngspice_cpu_seconds() - logged.cpu()).abs() < 2e-3);
 }
 
 // signoff writes the kit's section inlined and its own numbers (3.0 for 3);

@@ -227,7 +227,7 @@ job on the default kit (sky130A) and writes `build/ibis/*.ibs` with reports in
 `.ci/run` runs both, characterises CI's sample (`signoff/sample.toml`, section
 3) afresh with the corners side by side (one process a corner, two workers each, a log each in
 `build/log/`), and then runs the sign-off. It prints each stage's time and the
-ngspice time that the characterisation and the benches used.
+ngspice time, wall and CPU, that the characterisation and the benches used.
 
 ## 3 Sign-off
 
@@ -248,14 +248,19 @@ the worst over the written models, and a corner without a written model
 fails. Every withheld model stands in `signoff/pending` as
 `ibis:CELL/CORNER`, and a test keeps the two lists equal.
 
+CI has a budget of 100 CPU-minutes of ngspice time. It is read in CPU time
+(user and system), because the wall time of a process that shares the cores
+overstates its cost. Each run log (`ngspice.log` in the run folder) ends with
+the CPU time of its ngspice process, read from the process's own resource
+usage when it is reaped, and then its wall time.
+
 CI characterises and proves a fixed sample, `signoff/sample.toml`, because
-the whole set would exceed the budget of 100 CPU-minutes of ngspice time.
-`anvil characterize`, `anvil bench` and `anvil verify` take it with
-`--sample`, and a sample must name described corners once each and hold a
-written I/O model at every locked corner. Until ovtv2 is characterised at
-max the sample holds gpiov2 at typ, min and max; ovtv2's withheld model at
-typ is judged by the release run alone. The whole set is proved by a release
-run:
+the whole set would exceed the budget. `anvil characterize`, `anvil bench`
+and `anvil verify` take it with `--sample`, and a sample must name described
+corners once each and hold a written I/O model at every locked corner. Until
+ovtv2 is characterised at max the sample holds gpiov2 at typ, min and max;
+ovtv2's withheld model at typ is judged by the release run alone. The whole
+set is proved by a release run:
 
     .ci/release
 
@@ -280,7 +285,7 @@ The commands of `anvil` are given in the following table.
 | `anvil loadline FILE...` | solves each file's [Pin] model against 50 ohm segment by segment: driven high and low into 50 ohm to GND and to VDD, and two copies, one high and one low, across 50 ohm; lists every operating point and every near-tangent row |
 | `anvil parse FILE` | reads an `.ibs` file, checks that it writes back to the same bytes, and lists its tables and waveforms |
 | `anvil subckt FILE.ibs` | writes a model of the file as a behavioural SPICE subcircuit with pins pad, in, vdd and vss, to stdout or `--output` (`--model`, by default the one that [Pin] names; `--threshold`, 0.5 V of `in` above `vss`) |
-| `anvil cost FOLDER...` | sums the ngspice time recorded in the run logs below each folder, per corner |
+| `anvil cost FOLDER...` | sums the ngspice wall time and CPU time (user and system) recorded in the run logs below each folder, per corner; a log without its CPU time fails with its path |
 | `anvil release-report REPORT` | the Markdown report of a release run from signoff's `report.json` and the bench logs beside it (`--commit`, `--date`) |
 
 `anvil characterize`, `anvil bench`, `anvil guidance`, `anvil verify` and
@@ -444,10 +449,11 @@ architecture section 12; the budget is missed and stands in
 `signoff/pending`. Probe simulations of other work shared the machine during
 the run: run ci18 of the same models (commit "Load-line notes in the
 samples") took 5159 s of ngspice time to characterise and 1106 s of wall
-time. Each ngspice process runs on one thread, so the wall time that its
-log records bounds its CPU time. The slow ramps cost 3 times 442 to 486 s at
-typ; each characterisation process takes the other corners' waveforms from
-the cache, so the twelve are simulated once. The agreement and C_comp benches
+time. The run logs of these runs recorded the wall time alone, which bounds
+the CPU time of an ngspice process on one thread. The slow ramps cost 3
+times 442 to 486 s at typ; each characterisation process takes the other
+corners' waveforms from the cache, so the twelve are simulated once. The
+agreement and C_comp benches
 render the characteriser's decks with signoff's header and take their runs
 from the cache, so under signoff the iv bench, the ramp bench's edges, the
 playback and load-line benches and the planted faults simulate. All six
