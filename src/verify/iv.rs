@@ -180,6 +180,7 @@ pub fn worst_of(worst: &[Worst]) -> Option<&Worst> {
 
 // Fresh currents per state, and each meter's in the state of its side and in
 // high impedance
+#[derive(Debug)]
 pub struct Fresh {
     pub high: Vec<f64>,
     pub low: Vec<f64>,
@@ -187,7 +188,11 @@ pub struct Fresh {
     pub meters: Vec<(Vec<f64>, Vec<f64>)>,
 }
 
+// Each state is its own ngspice job, which the runner's workers share. The
+// split changes no current, because a DC point solved by Newton under HSPICE
+// compatibility depends on its voltage alone.
 pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool, meters: &[(State, String)]) -> Result<Fresh> {
+    use rayon::prelude::*;
     ensure!(io || meters.is_empty(), "an input buffer has no meters");
     let of = |state: State| meters.iter().filter(|(side, _)| *side == state).map(|(_, meter)| meter.clone()).collect::<Vec<_>>();
     let list = |state: State, meters: Vec<String>| List { state, voltages: voltages.to_vec(), meters };
@@ -196,7 +201,33 @@ pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool, meters
     } else {
         vec![list(State::Z, Vec::new())]
     };
-    let (mut reads, _) = iv::run_lists(context, dut, "iv_fresh", &lists)?;
+
+    // one job per state, side by side
+    let outcomes: Vec<Result<iv::Read>> = context.runner.install(|| {
+        lists
+            .par_iter()
+            .map(|list| {
+                let (mut reads, _) = iv::run_lists(context, dut, &format!("iv_fresh_{}", list.state.name()), std::slice::from_ref(list))?;
+                reads.pop().ok_or_else(|| anyhow::anyhow!("the {} job gave no currents", list.state.name()))
+            })
+            .collect()
+    });
+
+    // every failed state is named, and none is judged
+    let mut reads = Vec::new();
+    let mut failed = Vec::new();
+    for (list, outcome) in lists.iter().zip(outcomes) {
+        match outcome {
+            Ok(read) => reads.push(read),
+            Err(error) => failed.push((list.state.name(), format!("{error:#}"))),
+        }
+    }
+    if !failed.is_empty() {
+        let names: Vec<&str> = failed.iter().map(|(state, _)| *state).collect();
+        let causes: Vec<String> = failed.iter().map(|(state, cause)| format!("state {state}: {cause}")).collect();
+        bail!("{}: the fresh DC points failed in {} {}\n{}", context.label, if names.len() == 1 { "state" } else { "states" }, names.join(", "), causes.join("\n"));
+    }
+
     let z = reads.pop().expect("the high-impedance state is always swept");
     if !io {
         return Ok(Fresh { high: vec![0.0; z.pad.len()], low: vec![0.0; z.pad.len()], z: z.pad, meters: Vec::new() });
