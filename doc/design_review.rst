@@ -33,7 +33,8 @@ R20 to R22 and R24 of section 4 were built with the slow ramp's thresholds,
 the playback bench and the budget rule, and stand at the end of the table
 with what covers them. R28 of section 5, and B10, which the committed
 samples showed, were built with the stages' shares of the driver tables, and B11
-was found by a probe of the meters' paths in that work.
+was found by a probe of the meters' paths in that work. R26 and R27 of section
+5 were built with the CI budget work.
 
 The following table gives each failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. A row marked "comes with"
@@ -709,3 +710,40 @@ part's pending row in ``signoff/pending``.
        holds the rest).
      - ``tests/misses.rs`` ``shares_against_the_stages_node_currents``, a
        listed miss; ``ibis:stages:node_share`` in ``signoff/pending``.
+   * - R26
+     - The budget's savings reached 100 CPU-minutes only in the best case.
+       Pruning the iv bench's states would drop judged points, two workers
+       cannot share the iv bench's one job, B9 found a departure at 10 mV
+       in the high-impedance ramp, and the run logs gave wall time, which
+       overstates CPU time on shared cores. CI within 60 minutes on two
+       cores was never shown.
+     - serious
+     - No state is pruned. The iv bench runs one job per state, and every
+       bench and characterising fault build takes two workers. The table
+       ramps of the high and low states take 10 mV samples, proved at every
+       corner by run "rampstep" (worst 0.043 of the iv tolerance, findings
+       unchanged). The high-impedance ramp keeps 2 mV, because at 10 mV it
+       adds a bracketed departure of the clamps at typ and max. Vinh and
+       Vinl come from a 2 mV ramp of their own, from ground to VDD and
+       back. The length fault names the load-line bench, which catches it
+       by 13.55 to 17.33 of its bound (run "lenprobe"). Each run log records
+       its process's CPU time from its resource usage, and ``anvil cost``
+       reads the budget in it.
+     - ``ramp::tests`` ``table_ramp_just_past_its_step``,
+       ``threshold_ramp_covers_ground_to_vdd_at_two_millivolts``,
+       ``thresholds_read_on_the_wrong_half_fail``; ``tests/ramp.rs``
+       ``schmitt_trigger_thresholds``, ``table_ramp_at_ten_millivolts``;
+       ``tests/iv_fresh.rs`` ``split_states_give_the_currents_of_one_job``,
+       ``failed_states_are_named``; ``spice::tests`` on a sleeping and a
+       spinning process; the two CI runs of the budget work (CI_RUNS).
+   * - R27
+     - The release run could not pass with gpio_ovtv2: its iv bench at typ
+       took 100 minutes in one process against a time-out of 50, and the
+       new rule solves about 250 of its points alone at about 40 s each.
+     - serious
+     - The release configuration's time-out of each bench follows from
+       gpiov2's measured time per corner, with its reason beside it.
+       gpio_ovtv2's measured corner, and its points solved alone as
+       independent jobs (architecture section 5.2), come with its own work.
+     - ``signoff/anvil_release.toml`` from run RELEASE_RUN;
+       ``ibis:release:budget`` in ``signoff/pending``.
