@@ -44,6 +44,21 @@ fn cost_of_a_folder_without_logs_fails() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("no ngspice run log"));
 }
 
+// The budget is read in CPU time: each corner's user and system time is
+// summed, and a log that gives wall time alone fails
+#[test]
+fn cost_sums_cpu_time_and_refuses_a_log_without_it() {
+    let output = anvil(&["cost", "tests/cases/cost/both"]);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let text = String::from_utf8_lossy(&output.stdout);
+    assert!(text.contains("  typ        1       12.5       10.2\n"), "{text}");
+    assert!(text.contains("  min        1        4.5        4.0\n"), "{text}");
+    assert!(text.contains("  total      2       17.0       14.2\n"), "{text}");
+    let output = anvil(&["cost", "tests/cases/cost/wall_only"]);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("wall_only/gpiov2_typ_ramp_high/ngspice.log: the log gives no CPU time"));
+}
+
 #[test]
 fn subckt_of_a_missing_or_garbled_file_fails() {
     refused(&["subckt", "tests/cases/subckt/no_such_file.ibs"], "reading tests/cases/subckt/no_such_file.ibs");
