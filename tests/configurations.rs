@@ -33,11 +33,17 @@ fn without_sample(command: &str) -> String {
     words.join(" ")
 }
 
+// The benches apart from the sample and the time-out, which the release run
+// sets from its own measured times (architecture section 12)
 fn benches(table: &Table) -> Vec<Value> {
     let mut benches = entries(table, "bench");
     for bench in &mut benches {
         if let Some(Value::String(command)) = bench.get_mut("command") {
             *command = without_sample(command);
+        }
+        if let Some(fields) = bench.as_table_mut() {
+            let minutes = fields.remove("minutes").and_then(|value| value.as_integer());
+            assert!(minutes.is_some_and(|minutes| minutes > 0), "every bench states its time-out in minutes");
         }
     }
     benches
@@ -58,7 +64,7 @@ fn release_configuration_follows_ci() {
     assert_eq!(release.get("spice"), ci.get("spice"), "[spice]");
     assert_eq!(entries(&release, "cell"), entries(&ci, "cell"), "[[cell]]");
     assert_eq!(entries(&release, "spec"), entries(&ci, "spec"), "[[spec]]");
-    assert_eq!(benches(&release), benches(&ci), "[[bench]] apart from --sample");
+    assert_eq!(benches(&release), benches(&ci), "[[bench]] apart from --sample and minutes");
 }
 
 #[test]
