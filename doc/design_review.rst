@@ -389,11 +389,12 @@ part's pending row in ``signoff/pending``.
        3, 4). It failed the Schmitt-trigger check of Vinh and Vinl, which
        read Vinh 1.3948 V against 1.4 V, past its 5 mV (run "ci17", tests
        stage), moved Vinl at min by 8.5 mV, and bracketed a departure at Vinh
-       at typ that the 2 mV ramp did not. The ramps stay at 2 mV. The budget
-       is missed; the fixed sample and release run of section 12 come with
-       the second I/O pad.
-     - ``tests/ramp.rs`` ``schmitt_trigger_thresholds``; listed as
-       ``ibis:budget:ci_time`` in ``signoff/pending``.
+       at typ that the 2 mV ramp did not. The ramps stayed at 2 mV then.
+       The budget work took 10 mV state by state (R26): the high and low
+       ramps were proved at every corner, the high-impedance ramp keeps
+       2 mV, and the thresholds run on a 2 mV ramp of their own.
+     - ``tests/ramp.rs`` ``schmitt_trigger_thresholds``, on the threshold
+       ramp; run "rampstep" (``reports/ramp_step_gpiov2.txt``).
    * - R17
      - A near-tangent rule that flags any segment within tolerance of the
        load line flags the row next to an ordinary crossing, and fresh
@@ -441,7 +442,7 @@ part's pending row in ``signoff/pending``.
        ``edit_outside_the_declared_cells_fails``; ``verify::tests``
        ``each_cell_is_simulated_from_the_one_file_that_holds_it``;
        ``tests/ngspice.rs`` ``gpiov2_netlist_is_whole_and_holds_no_other_top_cell``;
-       the budget part stays in ``ibis:budget:ci_time``.
+       the budget part is R26.
    * - R18
      - A buffer and corner that misses is withheld, and a bench that judged
        no model fails, so with gpiov2 alone one miss at min failed every
@@ -648,10 +649,12 @@ part's pending row in ``signoff/pending``.
        reach 108 to 121 CPU-minutes.
      - serious
      - Every issue states its measured effect on the budget, the planted
-       faults included, and CI prints the ngspice time of each stage
-       (``anvil cost``). The budget is not met yet.
-     - ``ibis:budget:ci_time`` in ``signoff/pending``, with the measured
-       figures of its runs; the length fault took 2227 s in run ci19.
+       faults included, and CI prints the ngspice CPU time of each stage
+       (``anvil cost``). The length fault is judged by the load-line bench
+       since the budget work (R26).
+     - Run ci32, held to two cores: 36 minutes and 61.8 CPU-minutes, the
+       planted faults 2.9 of them; the length fault took 2227 s in run
+       ci19.
    * - B10
      - A simulator that reads [Driver Schedule] adds the scheduled models
        and ignores the top-level [Pullup] and [Pulldown]. The committed
@@ -735,7 +738,8 @@ part's pending row in ``signoff/pending``.
        ``schmitt_trigger_thresholds``, ``table_ramp_at_ten_millivolts``;
        ``tests/iv_fresh.rs`` ``split_states_give_the_currents_of_one_job``,
        ``failed_states_are_named``; ``spice::tests`` on a sleeping and a
-       spinning process; the two CI runs of the budget work (CI_RUNS).
+       spinning process; run ci32, held to two cores (36 minutes, 61.8
+       CPU-minutes of ngspice), and run ci33 on all cores.
    * - R27
      - The release run could not pass with gpio_ovtv2: its iv bench at typ
        took 100 minutes in one process against a time-out of 50, and the
@@ -745,5 +749,5 @@ part's pending row in ``signoff/pending``.
        gpiov2's measured time per corner, with its reason beside it.
        gpio_ovtv2's measured corner, and its points solved alone as
        independent jobs (architecture section 5.2), come with its own work.
-     - ``signoff/anvil_release.toml`` from run RELEASE_RUN;
+     - ``signoff/anvil_release.toml`` from run ci32;
        ``ibis:release:budget`` in ``signoff/pending``.

@@ -233,7 +233,22 @@ job on the default kit (sky130A) and writes `build/ibis/*.ibs` with reports in
 `.ci/run` runs both, characterises CI's sample (`signoff/sample.toml`, section
 3) afresh with the corners side by side (one process a corner, two workers each, a log each in
 `build/log/`), and then runs the sign-off. It prints each stage's time and the
-ngspice time, wall and CPU, that the characterisation and the benches used.
+ngspice time, wall and CPU, that the characterisation, the benches and the planted faults used.
+
+`anvil characterize` on two workers takes, per buffer and corner, the
+following ngspice CPU time and wall time. The gpiov2 figures come from run
+"charwall" (2026-12-21, a clean clone, one process a corner side by side, each
+held to two cores of its own with `taskset`, empty cache). Without `--sample`
+the command also characterises the withheld models, so ovtv2 at typ is
+characterised beside gpiov2 and written to `build/withheld/`; its figure comes
+from run "ovtchar" (the same day, held to two cores).
+
+| buffer and corner | ngspice CPU time | wall time on two workers |
+|---|---|---|
+| gpiov2 typ | 588 s | 360 s |
+| gpiov2 min | 541 s | 309 s |
+| gpiov2 max | 653 s | 392 s |
+| ovtv2 typ (withheld) | 1942 s | 1519 s |
 
 ## 3 Sign-off
 
@@ -331,7 +346,79 @@ The repository is laid out as follows.
 | `tests/cases/`, `tests/faults/` | the project's own test inputs and planted faults |
 | `doc/design_review.rst` | the design review table |
 
-## 6 Figures
+## 6 Budget
+
+CI must end within 60 minutes on two cores, so its ngspice time stays under
+100 CPU-minutes (architecture section 12). The ngspice time is read as CPU
+time, user and system, from each process's resource usage, because the wall
+time of a process that shares the cores overstates its cost. The following
+table gives a clean-clone run of `.ci/run` with an empty HOME before the
+budget work (run ci31, main at 5389fd0, 8 cores, whose logs held wall time
+only) and after it, held to two cores (run ci32, `taskset -c 0,1`, commit
+17ee90e).
+
+| stage | ci31, 8 cores: wall | ci31: ngspice wall time | ci32, 2 cores: wall | ci32: ngspice CPU time |
+|---|---|---|---|---|
+| build | 42 s | | 67 s | |
+| tests | 48 s | | 60 s | |
+| characterise | 949 s | 4121 s | 1070 s | 2049 s |
+| benches under signoff | 1113 s | | 758 s | 1484 s |
+| planted faults | 2227 s | | 220 s | 177 s |
+| whole run | 4380 s (73 minutes) | 9844 s (164 minutes) | 2176 s (36 minutes) | 3710 s (61.8 minutes) |
+
+Three changes make the difference. The high and low table ramps take 10 mV
+samples, proved at every corner by run "rampstep" (`anvil ramp-step`, report
+in `reports/ramp_step_gpiov2.txt`): their currents at every table voltage stay
+within 0.043 of the iv tolerance of the 2 mV ramps, with the same findings
+and 166 to 184 DC operating points against 158 to 185. A ramp costs 47 to 59 s
+of CPU time at 10 mV against 171 to 182 s for the high-impedance ramp, which
+keeps 2 mV, because at 10 mV it adds a bracketed departure of the clamps at
+typ and max where the receiver switches. The thresholds' own ramp, from
+ground to VDD at 2 mV, costs 69 to 85 s. The length fault is judged by the
+load-line bench, which catches it by 13.6 to 17.4 of its bound (run ci32),
+instead of the iv bench, whose three corners took 2227 s in the fault's copy
+(run ci19). The iv bench runs one job per state, so two workers share it.
+
+The release run's time-outs in `signoff/anvil_release.toml` are three times
+gpiov2's slowest corner in run ci32, at least 10 minutes, and the iv bench
+adds gpio_ovtv2's 100 minutes at typ (run ovt3v). The agreement bench's
+follows from its three ramps simulated afresh (294 s of CPU time at max),
+because under signoff it takes them from the cache. gpiov2's benches took the
+following wall time per corner in run ci32, on two workers beside the other
+corners. The agreement and C_comp benches take the characteriser's runs from
+the cache.
+
+| bench | typ | min | max |
+|---|---|---|---|
+| iv | 304 s | 315 s | 419 s |
+| agreement, ccomp | 0 s | 0 s | 1 s |
+| ramp | 43 s | 72 s | 41 s |
+| playback | 88 s | 79 s | 57 s |
+| loadline | 17 s | 18 s | 34 s |
+
+The models of run ci32 differ from those of the tables in section 7 by the
+10 mV ramps' guidance and by the thresholds' own ramp. Their figures are
+given in the following table.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| Vinh, Vinl | 1.9125, 1.3129 V | 1.7849, 1.2381 V | 2.0173, 1.3807 V |
+| DC operating points, rounds | 173, 3 | 166, 3 | 184, 3 |
+| iv_unseen | 0.401 | 0.277 | 0.468 |
+| playback_crossing | 0.296 | 0.016 | 0.463 |
+| loadline_match | 0.148 | 0.191 | 0.112 |
+| ramp_edge, ccomp_methods | 0.231 %, 0.68 % | 0.163 %, 2.30 % | 0.039 %, 0.33 % |
+
+The thresholds moved by at most 0.7 mV from those of the high-impedance
+table ramp (run ci31). At min the DC points now bracket a departure of the
+clamps at 1.7848 V, where the receiver switches: one sample of the 2 mV ramp
+reads 0.149 mA against 5 nA at DC. The ramp's time step lost a trailing
+digit (2.1300000000000001e-7 became 2.13e-7), and the integration through
+the switching took other steps. [Notes] lists it. The clamp curve's DC points
+moved with the ramp's guidance, and the clamp split with them, from 1.5000 V
+to 0.8924 V, where the high-impedance current is 4.59 nA and 3.26 nA.
+
+## 7 Figures
 
 The figures below come from run ci19, one run of `.ci/run` on a clean clone
 of commit "The load-line bench under signoff" (2026-12-20, on this project's
