@@ -378,6 +378,11 @@ ground to VDD at 2 mV, costs 69 to 85 s. The length fault is judged by the
 load-line bench, which catches it by 13.6 to 17.4 of its bound (run ci32),
 instead of the iv bench, whose three corners took 2227 s in the fault's copy
 (run ci19). The iv bench runs one job per state, so two workers share it.
+In run ci32 all six planted faults were caught on value: the pull-down sign
+by iv_unseen (40.27 at min), mA written as A by iv_unseen (20338 at max), the
+ramp in nanoseconds by ramp_guard (688 uA at max), one V-t curve shifted by
+playback_crossing (16.78 at max), the swapped edges by playback_crossing
+(19.93 at min), and the doubled length by loadline_match (17.38 at min).
 
 The release run's time-outs in `signoff/anvil_release.toml` are three times
 gpiov2's slowest corner in run ci32, at least 10 minutes, and the iv bench
@@ -541,8 +546,8 @@ three corners side by side and 3335 s for `signoff run` (1099 s for the
 benches, 2234 s for the planted faults), 4900 s in all. Its ngspice time was
 6682 s for the characterisation (typ 2161, min 2080, max 2441 s) and 6177 s
 under signoff, 214 CPU-minutes against the budget of 100 CPU-minutes of
-architecture section 12; the budget is missed and stands in
-`signoff/pending`. Probe simulations of other work shared the machine during
+architecture section 12; the budget was missed then (section 6 gives it
+since the 10 mV ramps). Probe simulations of other work shared the machine during
 the run: run ci18 of the same models (commit "Load-line notes in the
 samples") took 5159 s of ngspice time to characterise and 1106 s of wall
 time. The run logs of these runs recorded the wall time alone, which bounds
