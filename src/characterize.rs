@@ -213,22 +213,43 @@ pub fn compare_guidance(options: &Options) -> Result<()> {
 // worst difference of its table curve at the 2 mV model's table voltages,
 // as a share of the iv tolerance, on both halves
 fn step_ratio(context: &Context, base: &[Ramp], coarse: &[Ramp], state: State, voltages: &[f64]) -> Result<(f64, f64)> {
-    let find = |runs: &[Ramp], state: State| runs.iter().find(|run| run.state == state).ok_or_else(|| anyhow!("there is no {} ramp", state.name())).cloned();
-    let (fine, rough) = (find(base, state)?, find(coarse, state)?);
-    let (fine_up, fine_down) = ramp::read_at(context, &fine, voltages)?;
-    let (rough_up, rough_down) = ramp::read_at(context, &rough, voltages)?;
-    let (z_up, z_down) = if state == State::Z { (vec![0.0; voltages.len()], vec![0.0; voltages.len()]) } else { ramp::read_at(context, &find(base, State::Z)?, voltages)? };
+    let (fine_up, fine_down) = ramp::read_at(context, find(base, state)?, voltages)?;
+    let (rough_up, rough_down) = ramp::read_at(context, find(coarse, state)?, voltages)?;
+    let (z_up, z_down) = if state == State::Z { (vec![0.0; voltages.len()], vec![0.0; voltages.len()]) } else { ramp::read_at(context, find(base, State::Z)?, voltages)? };
+    let up = worst_step_ratio(voltages, &fine_up, &rough_up, &z_up)?;
+    let down = worst_step_ratio(voltages, &fine_down, &rough_down, &z_down)?;
+    Ok(if down.0 > up.0 { down } else { up })
+}
+
+// Worst abs(rough - fine) / tolerance(fine - z) of the table curve (state
+// less high impedance) over the voltages, with its voltage
+pub fn worst_step_ratio(voltages: &[f64], fine: &[f64], rough: &[f64], z: &[f64]) -> Result<(f64, f64)> {
+    let count = voltages.len();
+    if count == 0 || fine.len() != count || rough.len() != count || z.len() != count {
+        return Err(anyhow!("{count} voltages against {}, {} and {} currents", fine.len(), rough.len(), z.len()));
+    }
     let mut worst = (0.0, voltages[0]);
-    for (fine, rough, z) in [(&fine_up, &rough_up, &z_up), (&fine_down, &rough_down, &z_down)] {
-        for (index, &voltage) in voltages.iter().enumerate() {
-            let reference = fine[index] - z[index];
-            let ratio = (rough[index] - z[index] - reference).abs() / crate::surrogate::tolerance(reference);
-            if ratio > worst.0 {
-                worst = (ratio, voltage);
-            }
+    for index in 0..count {
+        let reference = fine[index] - z[index];
+        let ratio = (rough[index] - z[index] - reference).abs() / crate::surrogate::tolerance(reference);
+        if !ratio.is_finite() {
+            return Err(anyhow!("no current to compare at {} V", voltages[index]));
+        }
+        if ratio > worst.0 {
+            worst = (ratio, voltages[index]);
         }
     }
     Ok(worst)
+}
+
+// A state's coarser ramp is proved at a corner when its currents stay within
+// the bound, the halves' findings are kept, and no departure is new
+pub fn step_proved(ratio: f64, findings_kept: bool, new_departures: usize) -> bool {
+    ratio <= STEP_BOUND && findings_kept && new_departures == 0
+}
+
+fn find(runs: &[Ramp], state: State) -> Result<&Ramp> {
+    runs.iter().find(|run| run.state == state).ok_or_else(|| anyhow!("there is no {} ramp", state.name()))
 }
 
 // The table curves that a state's ramp enters
@@ -288,14 +309,7 @@ pub fn compare_ramp_steps(options: &Options, millivolts: f64, states: &[State]) 
         let io = unit.buffer.is_io();
         let context = unit_context(&prepared, unit, &runner, root, String::new());
         let coarse_context = unit_context(&prepared, unit, &runner, root, "_coarse".to_string());
-        let mut steps = ramp::Steps::default();
-        for state in states {
-            match state {
-                State::High => steps.high = sample,
-                State::Low => steps.low = sample,
-                State::Z => steps.z = sample,
-            }
-        }
+        let steps = ramp::Steps::default().with(states, sample);
         let outcome = runner.install(|| -> Result<_> {
             let (base, _) = ramp::run_states(&context, &unit.dut, vdd, io, &ramp::Steps::default())?;
             let (coarse, _) = ramp::run_states(&coarse_context, &unit.dut, vdd, io, &steps)?;
@@ -345,7 +359,7 @@ pub fn compare_ramp_steps(options: &Options, millivolts: f64, states: &[State]) 
                 .filter(|(fine, _)| curves.contains(&surrogate_curve(&fine.name)))
                 .map(|(fine, rough)| rough.findings.len().saturating_sub(fine.findings.len()))
                 .sum();
-            let proved = *ratio <= STEP_BOUND && halves_kept && new_departures == 0;
+            let proved = step_proved(*ratio, halves_kept, new_departures);
             text += &format!(
                 "  state {:<5} worst {:.4} of the iv tolerance at {:.4} V; findings {}; {} new departures: {}\n",
                 state.name(),
@@ -368,7 +382,7 @@ pub fn compare_ramp_steps(options: &Options, millivolts: f64, states: &[State]) 
             if failed.is_empty() { format!("proved at {}", corners.iter().map(|(corner, _, _)| corner.as_str()).collect::<Vec<_>>().join(", ")) } else { format!("not proved at {}", failed.join(", ")) }
         );
     }
-    text += &format!("\nngspice time of the processes started here {:.0} s, {} results from the cache\n", runner.ngspice_seconds(), runner.cached());
+    text += &format!("\nngspice time of the processes started here {:.0} s wall and {:.0} s CPU, {} results from the cache\n", runner.ngspice_seconds(), runner.ngspice_cpu_seconds(), runner.cached());
     let folder = root.join("build/report");
     std::fs::create_dir_all(&folder)?;
     std::fs::write(folder.join(report::summary_name(&options.buffers, &options.corners).replace("summary", "ramp_step")), &text)?;
@@ -976,6 +990,56 @@ pub fn project_root() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // 12 mA less 2 mA of clamp current: the tolerance is 0.5 mA, a quarter 0.125 mA
+    #[test]
+    fn step_ratio_by_hand_and_its_worst_in_both_orders() {
+        let voltages = [-1.0, 0.5, 2.0];
+        let fine = [12e-3, 12e-3, 12e-3];
+        let z = [2e-3; 3];
+        let (ratio, at) = worst_step_ratio(&voltages, &fine, &[12e-3, 12.125e-3, 11.96e-3], &z).unwrap();
+        assert!((ratio - 0.25).abs() < 1e-9 && at == 0.5, "{ratio} at {at}");
+        let (ratio, at) = worst_step_ratio(&voltages, &fine, &[11.96e-3, 12.125e-3, 12e-3], &z).unwrap();
+        assert!((ratio - 0.25).abs() < 1e-9 && at == 0.5, "{ratio} at {at}");
+        let (doubled, _) = worst_step_ratio(&voltages, &fine, &[22e-3, 12e-3, 12e-3], &z).unwrap();
+        assert!((doubled - 20.0).abs() < 1e-9, "the curve doubled: {doubled}");
+        assert!(worst_step_ratio(&voltages, &fine, &[12e-3, 12e-3], &z).is_err());
+        assert!(worst_step_ratio(&[], &[], &[], &[]).is_err());
+        assert!(worst_step_ratio(&voltages, &fine, &[12e-3, f64::NAN, 12e-3], &z).is_err());
+    }
+
+    #[test]
+    fn step_proved_just_past_each_limit() {
+        assert!(step_proved(0.25, true, 0));
+        assert!(!step_proved(0.2501, true, 0));
+        assert!(!step_proved(0.1, false, 0));
+        assert!(!step_proved(0.1, true, 1));
+    }
+
+    fn finding(what: &str, pair: ramp::Pair, low: f64, high: f64) -> ramp::Difference {
+        ramp::Difference { what: what.into(), pair, low, high, first: 0.0, second: 1e-3 }
+    }
+
+    #[test]
+    fn findings_kept_within_the_slack_in_both_orders() {
+        let fine = [finding("clamps", ramp::Pair::UpDown, 2.010, 2.020)];
+        let near = [finding("clamps", ramp::Pair::UpDown, 2.029, 2.001)];
+        let far = [finding("clamps", ramp::Pair::UpDown, 2.0301, 2.020)];
+        assert!(same_findings(&fine, &near, 0.02) && same_findings(&near, &fine, 0.02));
+        assert!(!same_findings(&fine, &far, 0.02) && !same_findings(&far, &fine, 0.02));
+        assert!(!same_findings(&fine, &[finding("[Pullup]", ramp::Pair::UpDown, 2.010, 2.020)], 0.02), "another curve");
+        assert!(!same_findings(&fine, &[finding("clamps", ramp::Pair::DcRamp, 2.010, 2.020)], 0.02), "another pair");
+        assert!(!same_findings(&fine, &[], 0.02) && !same_findings(&[], &fine, 0.02));
+        assert!(same_findings(&[], &[], 0.02));
+    }
+
+    #[test]
+    fn steps_of_the_named_states() {
+        let steps = ramp::Steps::default().with(&[State::High, State::Low], 10e-3);
+        assert_eq!((steps.of(State::High), steps.of(State::Low), steps.of(State::Z)), (10e-3, 10e-3, 2e-3));
+        assert_eq!(fed_by(State::Z).len(), 3);
+        assert_eq!(surrogate_curve("clamp"), "clamps");
+    }
 
     fn buffer(extra: &str) -> Buffer {
         let text = format!("{}{extra}", include_str!("../tests/cases/buffer/small.toml"));

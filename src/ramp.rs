@@ -44,6 +44,22 @@ impl Steps {
             State::Z => self.z,
         }
     }
+
+    fn slot(&mut self, state: State) -> &mut f64 {
+        match state {
+            State::High => &mut self.high,
+            State::Low => &mut self.low,
+            State::Z => &mut self.z,
+        }
+    }
+
+    // The same steps with the named states at `sample`
+    pub fn with(mut self, states: &[State], sample: f64) -> Steps {
+        for &state in states {
+            *self.slot(state) = sample;
+        }
+        self
+    }
 }
 
 // ------------------------------------------------------------------
@@ -208,10 +224,21 @@ fn halves(rows: &[(f64, f64, f64, f64)]) -> Result<(Half, Half)> {
     Ok((gather(&mut rows[..=top].iter()), gather(&mut rows[top..].iter().rev())))
 }
 
-// Crossings of a level in one sense, along the half as it ran in time
-fn crossings(values: &[f64], level: f64, rising_in_voltage: bool) -> usize {
-    let ordered: Vec<f64> = if rising_in_voltage { values.to_vec() } else { values.iter().rev().copied().collect() };
-    ordered.windows(2).filter(|pair| if rising_in_voltage { pair[0] < level && pair[1] >= level } else { pair[0] > level && pair[1] <= level }).count()
+// Pad voltages where the receiver crosses its level in one sense, along a
+// half as it ran in time, each interpolated between its two samples
+fn crossings(half: &Half, level: f64, upward: bool) -> Vec<f64> {
+    let order: Vec<usize> = if upward { (0..half.voltages.len()).collect() } else { (0..half.voltages.len()).rev().collect() };
+    order
+        .windows(2)
+        .filter_map(|pair| {
+            let (before, after) = (half.receiver[pair[0]], half.receiver[pair[1]]);
+            let crosses = if upward { before < level && after >= level } else { before > level && after <= level };
+            crosses.then(|| {
+                let (from, to) = (half.voltages[pair[0]], half.voltages[pair[1]]);
+                from + (to - from) * (level - before) / (after - before)
+            })
+        })
+        .collect()
 }
 
 // ------------------------------------------------------------------
@@ -458,19 +485,6 @@ pub fn run_thresholds(context: &Context, dut: &Dut, vdd: f64, probe: &Probe) -> 
     Ok((ThresholdRamp { vdd, level: probe.1, up, down, largest_step: largest_step(&columns), thresholds }, simulated))
 }
 
-// Pad voltage where the receiver first crosses its level along a half as it ran in time
-fn crossing_voltage(half: &Half, level: f64, upward: bool) -> Option<f64> {
-    let order: Vec<usize> = if upward { (0..half.voltages.len()).collect() } else { (0..half.voltages.len()).rev().collect() };
-    order.windows(2).find_map(|pair| {
-        let (before, after) = (half.receiver[pair[0]], half.receiver[pair[1]]);
-        let crosses = if upward { before < level && after >= level } else { before > level && after <= level };
-        crosses.then(|| {
-            let (from, to) = (half.voltages[pair[0]], half.voltages[pair[1]]);
-            from + (to - from) * (level - before) / (after - before)
-        })
-    })
-}
-
 // Both halves cover ground to VDD at 2 mV or finer, the receiver switches
 // once on each, and Vinh and Vinl lie where it does on their own half
 pub fn check_threshold_ramp(ramp: &ThresholdRamp) -> Result<()> {
@@ -480,10 +494,10 @@ pub fn check_threshold_ramp(ramp: &ThresholdRamp) -> Result<()> {
         ensure!(low <= 1e-6 && high >= ramp.vdd - 1e-6, "the {name} half of the threshold ramp runs from {low:.4} V to {high:.4} V, not from ground to VDD ({} V)", ramp.vdd);
         ensure!(half.receiver.len() == half.voltages.len(), "the {name} half holds no receiver sample for every pad sample");
     }
-    let (rises, falls) = (crossings(&ramp.up.receiver, ramp.level, true), crossings(&ramp.down.receiver, ramp.level, false));
-    ensure!(rises == 1 && falls == 1, "the receiver crosses half its supply {rises} times upward on the rising half and {falls} times downward on the falling half, not once each");
-    let up = crossing_voltage(&ramp.up, ramp.level, true).expect("one upward crossing was counted");
-    let down = crossing_voltage(&ramp.down, ramp.level, false).expect("one downward crossing was counted");
+    let (rises, falls) = (crossings(&ramp.up, ramp.level, true), crossings(&ramp.down, ramp.level, false));
+    let ([up], [down]) = (rises.as_slice(), falls.as_slice()) else {
+        bail!("the receiver crosses half its supply {} times upward on the rising half and {} times downward on the falling half, not once each", rises.len(), falls.len())
+    };
     let Thresholds { vinh, vinl } = ramp.thresholds;
     ensure!((vinh - up).abs() <= THRESHOLD_STEP, "Vinh {vinh:.4} V is not where the receiver switches on the upward half ({up:.4} V)");
     ensure!((vinl - down).abs() <= THRESHOLD_STEP, "Vinl {vinl:.4} V is not where the receiver switches on the downward half ({down:.4} V)");
@@ -566,8 +580,8 @@ mod tests {
         assert_eq!(up.voltages, [-1.0, 0.0, 1.0]);
         assert_eq!(down.voltages, [-1.0, 0.0, 1.0]);
         assert_eq!(down.currents, [-1e-3, -1e-6, 1e-3]);
-        assert_eq!(crossings(&up.receiver, 0.9, true), 1);
-        assert_eq!(crossings(&down.receiver, 0.9, false), 1);
+        assert_eq!(crossings(&up, 0.9, true), [0.5]);
+        assert_eq!(crossings(&down, 0.9, false), [-0.5]);
     }
 
     #[test]
