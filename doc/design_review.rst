@@ -27,7 +27,8 @@ that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
-commit, and G5 to G9 by the probe runs of gpio_ovtv2. R18 and R23 of section
+commit, G5 to G9 by the probe runs of gpio_ovtv2, and G10 to G13 by the
+runs that built G9's fix. R18 and R23 of section
 3 are built with the withheld models and CI's sample. R16 of section 3 and
 R20 to R22 and R24 of section 4 were built with the slow ramp's thresholds,
 the playback bench and the budget rule, and stand at the end of the table
@@ -433,10 +434,10 @@ part's pending row in ``signoff/pending``.
        each ``[[cell]]`` names its own, and each bench deck includes the one
        file that holds its buffer's cell. CI keeps a fixed sample
        (``signoff/sample.toml``) and ``.ci/release`` proves the whole set,
-       but no release run has been made, and the sample holds gpiov2 at max
-       until ovtv2 is characterised at max (G9). ovtv2 at typ is
-       characterised and withheld; both cells are ``[[cell]]`` rows of both
-       configurations, and the release configuration's benches judge it.
+       and the sample holds gpiov2 at every corner, because ovtv2 is
+       characterised at no corner (G11). Both cells are ``[[cell]]`` rows of
+       both configurations, and the release configuration's benches would
+       judge ovtv2's models.
      - ``netlist::tests`` ``cell_netlist_holds_its_subcircuits_in_order``,
        ``each_cell_gets_its_own_file_with_its_own_edits``,
        ``edit_outside_the_declared_cells_fails``; ``verify::tests``
@@ -507,16 +508,20 @@ part's pending row in ``signoff/pending``.
        transient operating point at 3, 1 and 6 points at typ, min and max,
        which failed the run (run "ovtv2c").
      - serious
-     - A description may ask, with its reason, for the transient operating
-       point before any Newton step (``optran 0 0 0 100n 10u 0``); ovtv2
-       does. From 4.64 to 6.6 V it is within 0.1 % of the ramp at typ (run
-       "ovdc"). A deck that does not ask still fails on a transient
-       operating point, and one that asks fails unless every one finished.
+     - A description may ask, with its reason, for every DC point above a
+       bound (``above_vdd``, a multiple of VDD) to be solved alone from
+       rest: ``optran 0 0 0 100n 10u 0`` and ``op`` in a deck of its own
+       (G9). ovtv2 asks above 0.3 VDD (G10). At typ and 4.733 V the point
+       solved alone gives 4.270 mA (run "g9alone"). A Newton deck still
+       fails on a transient operating point, and a deck that asks fails
+       unless every one finished.
      - ``tests/ngspice.rs``
        ``transient_operating_point_settles_on_the_stable_solution`` (a
-       bistable node against its roots by bisection); ``spice::tests``
+       bistable node against its roots by bisection, the points above the
+       bound alone and the sweep without ``optran``); ``spice::tests``
        ``transient_operating_point_only_where_asked``; ``iv::tests``
-       ``transient_operating_point_leads_the_control_lines``.
+       ``sweeps_hold_no_point_solved_alone``; ``buffer::tests``
+       ``solver_methods_and_their_reasons``.
    * - G6
      - With trap and ``trtol = 1``, both falling waveforms of ovtv2 at min
        stop with "timestep too small" at 1.01 ns, on a meter's branch, 10 ps
@@ -584,19 +589,92 @@ part's pending row in ``signoff/pending``.
        4.8397 and 4.8399 V, inside the range where the two ramp halves
        differ (run "ovt3v"), so it is withheld.
      - serious
-     - Proposed, and it changes architecture section 5.2: with the
-       transient operating point every DC point is solved alone from rest
-       by its own ``op``, which repeats to the digit (21.2745 mA three
-       times at min, 16.9847 mA after 10 and 40 us at max, run "g9"), at
-       about 40 s a point against 14 s in a sweep at min. A step bracketed
-       as a finding ends the indicator's quadratic fit and the cubic's
-       slopes on either side. Neither changes a gpiov2 point, because
-       gpiov2 uses Newton and has no finding at any corner. The budgets
-       are not raised.
-     - Listed as ``ibis:gpio_ovtv2/typ``, ``ibis:gpio_ovtv2/min`` and
-       ``ibis:gpio_ovtv2/max`` in ``signoff/pending``; the tests come with the fix (one voltage read
-       twice in a transient operating point list gives one current, and a
-       bracketed step leaves its neighbours' indicators below 0.25).
+     - Built as architecture section 5.2 now gives it. Every DC point above
+       the description's bound is solved alone from rest by its own ``op``
+       after the transient operating point (``decks/iv_op.sp``). Each such
+       point is a job of its own, on threads beside the Newton sweep that
+       the runner's permits hold to its worker count, and it is cached on
+       its own. The characteriser's rounds and the iv and load-line benches'
+       fresh points alike are solved this way. A point solved alone repeats
+       to four digits after 10, 40 and 100 us of transient operating point
+       (run "g9settle"), at 9.1 to 32.4 s of CPU each (691 points, runs
+       "g9run" and "g9b"). A DC step is an interval narrower than the
+       indicator's 2 mV whose currents differ by more than the tolerance.
+       It is cut in four each round until its points are 0.2 mV apart, is
+       then a finding with both currents in [Notes], and ends the cubic's
+       and the quadratic's fits on either side. Neither changes a gpiov2
+       point, because gpiov2 solves every point by Newton and has no such
+       interval (its samples are rebuilt equal, run "g9gpio"). ovtv2 still
+       exceeds the budgets at every corner (G11), and the budgets are not
+       raised.
+     - ``tests/ngspice.rs`` ``one_voltage_alone_gives_one_current`` (one
+       voltage beside other points, in another order and from another
+       cache: one deck, one current) and
+       ``points_alone_keep_to_the_worker_count``; ``surrogate::tests``
+       ``step_just_past_the_tolerance``,
+       ``step_leaves_its_neighbours_unmarked`` (the neighbours above 0.25
+       without the step's break, below it with the break),
+       ``short_stretches_between_steps``, ``step_narrowed_to_its_width``;
+       ``characterize::tests`` ``notes_give_the_description_and_its_methods``.
+   * - G10
+     - With ovtv2's points solved alone above VDDIO and Newton below it, the
+       round 0 sweep at min failed: in the high-impedance state at 1.2403 V
+       Newton, true gmin and source steps all failed and ngspice fell back
+       to a transient operating point (run "g9run"). The receiver's Vinl at
+       min is 1.2867 V, and its hysteresis is a second pair of solutions.
+     - serious
+     - ovtv2 solves every point above 0.3 VDD alone, 1.08 V at most, below
+       Vinl at every corner (1.3629, 1.2867 and 1.4326 V at typ, min and
+       max, runs "g9run" and "vinmax"). Newton's sweeps of 61 points in
+       each state from -VDD to 2 VDD at every corner fell back only above
+       VDDIO (run "g9newton").
+     - The reason of ``[dc]`` in ``buffers/ovtv2.toml``; the Newton deck's
+       failure on a fallback (``spice::tests``
+       ``transient_operating_point_only_where_asked``).
+   * - G11
+     - ovtv2's points solved alone from rest lie on more than one branch
+       above VDDIO, so the surrogate exceeds its budget of 80 points on the
+       pull-up at every corner: at typ after 2 rounds (64 simulated, 29
+       asked for), at min after 2 (71 and 51), at max after 1 (39 and 46)
+       (runs "g9b" and "g9dbg"). At typ, 4.6338, 4.6343 and 4.6348 V in the
+       high state give 5.431, 3.959 and 4.939 mA, each the same to four
+       digits after 10, 40 and 100 us (run "g9settle"), so the scatter is
+       the pad's, not the solver's. At min the points from 5.6 to 6.0 V
+       scatter from 6.3 to 7.3 mA with one at 11.61 mA. At max the points
+       at 6.7386 and 7.2 V give 20.58 and 27.98 mA, where the slow ramp's
+       curve, on which round 0 was placed, runs on from 7.49 mA at
+       6.3708 V.
+     - serious
+     - None built; ovtv2 declares no corner, and its three rows in
+       ``signoff/pending`` give the figures. A solve from rest picks a
+       branch by a race from power-up, while a pad in use reaches a voltage
+       above VDDIO by moving there. The plan needs a choice for such a pad
+       that keeps the rule of section 5.2, such as the tables above VDDIO
+       taken from one half of the slow ramp with the DC points as its
+       check, or a budget for branches.
+     - ``ibis:gpio_ovtv2/typ``, ``/min`` and ``/max`` in
+       ``signoff/pending``.
+   * - G12
+     - The first build of the points solved alone ran them as rayon tasks
+       inside each DC chain. A worker that waited on such a join took up
+       ovtv2's threshold ramp at max, so the three DC chains stood still
+       behind it for more than 20 minutes (run "g9b", seen with gdb).
+     - serious
+     - The points solved alone and the sweep run on threads of their own,
+       and a count of permits in the runner holds the ngspice processes to
+       the worker count. The characteriser prints each task's failure when
+       it happens.
+     - ``tests/ngspice.rs`` ``points_alone_keep_to_the_worker_count``.
+   * - G13
+     - ovtv2's input-threshold ramp at max (ground to VDD and back, 2 mV
+       samples, step limit 555 ns) ran 22 minutes without finishing (run
+       "g9run"). The same deck finishes in 248 s with the table ramps'
+       178 ns step limit (run "vinmax", Vinh 2.1614 V, Vinl 1.4326 V). From
+       -0.5 V with 555 ns it covered 0.3 ms in 17 s (run "vinc").
+     - moderate
+     - None built, because ovtv2 is not characterised (G11); gpiov2's
+       threshold ramps end in 53 to 65 s (run ci34).
+     - Named in ``ibis:gpio_ovtv2/max`` in ``signoff/pending``.
    * - R16
      - Vinl and Vinh from DC sweeps are arbitrary, because under ngspice's
        HSPICE compatibility every DC point is solved afresh, so inside a
@@ -747,7 +825,8 @@ part's pending row in ``signoff/pending``.
      - serious
      - The release configuration's time-out of each bench follows from
        gpiov2's measured time per corner, with its reason beside it.
-       gpio_ovtv2's measured corner, and its points solved alone as
-       independent jobs (architecture section 5.2), come with its own work.
+       The points solved alone are independent jobs, cached on their own
+       (G9); gpio_ovtv2's bench times are not measured, because it is
+       characterised at no corner (G11).
      - ``signoff/anvil_release.toml`` from run ci32;
        ``ibis:release:budget`` in ``signoff/pending``.

@@ -127,11 +127,15 @@ pub struct Transient {
     pub reason: String,
 }
 
-// A DC method other than the default, with its reason
+// A DC method other than the default, with its reason: the points above
+// `above_vdd` times the corner's VDD are each solved alone from rest by the
+// transient operating point, and Newton serves the rest of the range
+// (architecture section 5.2)
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Dc {
     pub operating_point: OperatingPoint,
+    pub above_vdd: f64,
     pub reason: String,
 }
 
@@ -175,6 +179,11 @@ pub struct Stage {
 impl Buffer {
     pub fn operating_point(&self) -> OperatingPoint {
         self.dc.as_ref().map_or(OperatingPoint::Newton, |dc| dc.operating_point)
+    }
+
+    // The pad voltage above which each DC point is solved alone from rest, at a corner's VDD
+    pub fn alone_above(&self, vdd: f64) -> Option<f64> {
+        self.dc.as_ref().map(|dc| dc.above_vdd * vdd)
     }
 
     pub fn integration(&self) -> Integration {
@@ -425,6 +434,12 @@ impl Buffer {
             }
         }
         if let Some(dc) = &self.dc {
+            if dc.operating_point == OperatingPoint::Newton {
+                bail!("[dc] asks for Newton, which every point takes without it");
+            }
+            if !dc.above_vdd.is_finite() || !(-1.0..2.0).contains(&dc.above_vdd) {
+                bail!("[dc] above_vdd = {} leaves no point of -VDD to 2 VDD to solve alone", dc.above_vdd);
+            }
             if dc.reason.split_whitespace().count() < 3 {
                 bail!("the DC method needs its reason");
             }
@@ -607,12 +622,23 @@ mod tests {
     #[test]
     fn solver_methods_and_their_reasons() {
         assert_eq!(parse(DESCRIPTION).unwrap().operating_point(), OperatingPoint::Newton);
-        let asked = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"the pad has several solutions\"\n");
+        assert_eq!(parse(DESCRIPTION).unwrap().alone_above(3.3), None);
+        let asked = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nabove_vdd = 1.0\nreason = \"the pad has several solutions\"\n");
         assert_eq!(parse(&asked).unwrap().operating_point(), OperatingPoint::Transient);
-        let bare = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"several\"\n");
+        assert_eq!(parse(&asked).unwrap().alone_above(3.3), Some(3.3));
+        let bare = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nabove_vdd = 1.0\nreason = \"several\"\n");
         assert!(parse(&bare).unwrap_err().to_string().contains("DC method needs its reason"));
-        let unknown = format!("{DESCRIPTION}\n[dc]\noperating_point = \"nokit\"\nreason = \"the pad has several solutions\"\n");
+        let unknown = format!("{DESCRIPTION}\n[dc]\noperating_point = \"nokit\"\nabove_vdd = 1.0\nreason = \"the pad has several solutions\"\n");
         assert!(parse(&unknown).is_err());
+        let unbounded = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nreason = \"the pad has several solutions\"\n");
+        assert!(parse(&unbounded).is_err());
+        let newton = format!("{DESCRIPTION}\n[dc]\noperating_point = \"newton\"\nabove_vdd = 1.0\nreason = \"the pad has several solutions\"\n");
+        assert!(parse(&newton).unwrap_err().to_string().contains("asks for Newton"));
+        // just past each end of -VDD to 2 VDD, and the ends themselves
+        for (above, fails) in [("-1.001", true), ("-1.0", false), ("1.999", false), ("2.0", true), ("nan", true)] {
+            let text = format!("{DESCRIPTION}\n[dc]\noperating_point = \"transient\"\nabove_vdd = {above}\nreason = \"the pad has several solutions\"\n");
+            assert_eq!(parse(&text).is_err(), fails, "{above}");
+        }
         let gear = format!("{DESCRIPTION}\n[transient]\nintegration = \"gear\"\nreason = \"trap stops at the edge\"\n");
         assert_eq!(parse(&gear).unwrap().integration(), Integration::Gear);
         assert_eq!(parse(DESCRIPTION).unwrap().integration(), Integration::Trap);

@@ -12,6 +12,7 @@ use crate::deck::{include_line, number, Context};
 use crate::dut::Dut;
 use crate::ibis::{self, FileSpec, ModelSpec, ModelType, ScheduleRow};
 use crate::iv::{self, Extraction};
+use crate::surrogate::Departure;
 use crate::ramp::{self, Ramp, Ramps};
 use crate::kit::{self, Corner, Kit};
 use crate::netlist;
@@ -419,7 +420,14 @@ pub fn run(options: &Options) -> Result<()> {
             .iter()
             .enumerate()
             .par_bridge()
-            .map(|(position, (index, task))| (position, perform(&units[*index], &contexts[*index], task)))
+            .map(|(position, (index, task))| {
+                // a failure is printed when it happens, so that a long run shows it at once
+                let outcome = perform(&units[*index], &contexts[*index], task);
+                if let Err(error) = &outcome {
+                    eprintln!("[{}] failed: {error:#}", contexts[*index].label);
+                }
+                (position, outcome)
+            })
             .collect()
     });
     outcomes.sort_by_key(|(position, _)| *position);
@@ -738,7 +746,7 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit, edits: &[String]) ->
     for difference in &ramps.differences {
         notes.push(format!("Finding: {}", ramp::describe(difference)));
     }
-    let departures: Vec<crate::surrogate::Finding> = extraction.run.curves.iter().flat_map(|curve| merged(&curve.findings)).collect();
+    let departures: Vec<crate::surrogate::Finding> = extraction.run.curves.iter().flat_map(|curve| merged(&curve.findings)).filter(|finding| finding.kind != Departure::Step).collect();
     if !departures.is_empty() {
         notes.push("Where the ramp departs from the DC curve by more than a quarter of the tolerance between DC points that bracket it, the departure is recorded and no longer refined:".to_string());
     }
@@ -748,6 +756,7 @@ fn file_spec(unit: &Unit, result: &report::Unit, kit: &Kit, edits: &[String]) ->
             departure.curve, departure.lo, departure.hi, departure.dc, departure.ramp, departure.voltage
         ));
     }
+    notes.extend(step_notes(&extraction.run.curves)?);
     if let Some(waves) = &result.vt {
         notes.extend(vt_notes(unit, waves));
     }
@@ -873,10 +882,13 @@ fn dc_note(buffer: &Buffer) -> String {
     let guide = "The upward and downward halves of a slow ramp (1 ms each way) look for two stable states, and guide the DC points.";
     match &buffer.dc {
         None => format!("Each DC point is an independent operating point, simulated once. {guide}"),
-        Some(dc) => format!(
-            "Each DC point is solved by ngspice's transient operating point, simulated once, in one sweep per state: the first point from rest, each later one from the state that the point before left. The description asks for it because {}. {guide}",
-            dc.reason
-        ),
+        Some(dc) => {
+            let bound = if dc.above_vdd == 1.0 { "VDD".to_string() } else { format!("{} VDD", number(dc.above_vdd)) };
+            format!(
+                "Each DC point up to {bound} is an independent operating point, simulated once. Each point above {bound} is solved alone from rest by ngspice's transient operating point, in an ngspice process of its own, so that its current depends on its voltage alone. The description asks for it because {}. {guide}",
+                dc.reason
+            )
+        }
     }
 }
 
@@ -959,6 +971,34 @@ fn vt_notes(unit: &Unit, waves: &vt::Waves) -> Vec<String> {
         }
     }
     notes
+}
+
+// Each DC step with both of its currents. An I-V table holds no hysteresis,
+// so the table follows the lower point's branch up to it and the upper
+// point's branch from it, and the iv bench judges the interval between them
+// like any other.
+pub fn step_notes(curves: &[crate::surrogate::GuidedCurve]) -> Result<Vec<String>> {
+    let mut notes = Vec::new();
+    for curve in curves {
+        for step in curve.findings.iter().filter(|finding| finding.kind == Departure::Step) {
+            let at = |voltage: f64| -> Result<f64> {
+                let index = curve.voltages.iter().position(|&point| (point - voltage).abs() < 1e-9).ok_or_else(|| anyhow!("{}: the step at {voltage} V is no DC point of the curve", curve.name))?;
+                Ok(curve.values[index])
+            };
+            notes.push(format!(
+                "Step: {} between two DC points solved {:.1} mV apart, {:.4e} A at {:.4} V and {:.4e} A at {:.4} V (ramp {:.4e} A at {:.4} V); the table follows each point's branch to its side of the step.",
+                curve.name,
+                (step.hi - step.lo) * 1e3,
+                at(step.lo)?,
+                step.lo,
+                at(step.hi)?,
+                step.hi,
+                step.ramp,
+                step.voltage
+            ));
+        }
+    }
+    Ok(notes)
 }
 
 // Neighbouring departures of one kind are one range, with the largest of them
@@ -1060,8 +1100,11 @@ mod tests {
         assert!(edges[0].starts_with("The highest stated frequency is the project's own, because the kit states none: "), "{}", edges[0]);
         assert!(edges[0].ends_with(&format!("{}.", plain.frequency.as_ref().unwrap().reason)));
 
-        let asked = buffer("\n[dc]\noperating_point = \"transient\"\nreason = \"the pad has two states\"\n[transient]\ntrtol = 7\nreason = \"trtol = 1 stops at the edge\"\n");
-        assert!(dc_note(&asked).contains("the first point from rest, each later one from the state that the point before left. The description asks for it because the pad has two states."));
+        let asked = buffer("\n[dc]\noperating_point = \"transient\"\nabove_vdd = 1.0\nreason = \"the pad has two states\"\n[transient]\ntrtol = 7\nreason = \"trtol = 1 stops at the edge\"\n");
+        assert!(dc_note(&asked).starts_with("Each DC point up to VDD is an independent operating point, simulated once. Each point above VDD is solved alone from rest"), "{}", dc_note(&asked));
+        assert!(dc_note(&asked).contains("depends on its voltage alone. The description asks for it because the pad has two states. The upward"));
+        let lower = buffer("\n[dc]\noperating_point = \"transient\"\nabove_vdd = 0.5\nreason = \"the pad has two states\"\n");
+        assert!(dc_note(&lower).contains("Each point above 0.5 VDD is solved alone"), "{}", dc_note(&lower));
         assert_eq!(edge_notes(&asked).last().unwrap(), "The edges are integrated by trap with trtol = 7 and a 100 ps step limit, because trtol = 1 stops at the edge.");
         let gear = buffer("\n[transient]\nintegration = \"gear\"\nreason = \"trap stops at the edge\"\n");
         assert_eq!(edge_notes(&gear).last().unwrap(), "The edges are integrated by gear with trtol = 1 and a 100 ps step limit, because trap stops at the edge.");

@@ -5,7 +5,7 @@
 use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::{node_name, Buffer, Integration, Node, OperatingPoint, State, STATES};
+use crate::buffer::{node_name, Buffer, Integration, Node, State, STATES};
 use crate::kit::Corner;
 
 #[derive(Debug, Clone, PartialEq)]
@@ -36,7 +36,8 @@ pub struct Dut {
     pub sources: Vec<Source>,
     pub instance: String,
     pub data_source: Option<String>,
-    pub operating_point: OperatingPoint,
+    // DC points above this pad voltage are solved alone from rest (section 5.2)
+    pub alone_above: Option<f64>,
     pub integration: Integration,
     pub trtol: f64,
 }
@@ -95,7 +96,12 @@ impl Dut {
             width += node.len() + 1;
         }
         let data_source = buffer.is_io().then(|| format!("v_{}", node_name(&buffer.data)));
-        Ok(Dut { sources, instance, data_source, operating_point: buffer.operating_point(), integration: buffer.integration(), trtol: buffer.trtol() })
+        Ok(Dut { sources, instance, data_source, alone_above: buffer.alone_above(corner.vdd), integration: buffer.integration(), trtol: buffer.trtol() })
+    }
+
+    // Whether a DC point at this pad voltage is solved alone from rest
+    pub fn alone(&self, voltage: f64) -> bool {
+        self.alone_above.is_some_and(|bound| voltage > bound)
     }
 
     pub fn source_lines(&self, state: State) -> String {

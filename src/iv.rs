@@ -5,7 +5,8 @@
 use anyhow::{bail, Context as _, Result};
 use std::collections::BTreeMap;
 
-use crate::buffer::{Stage, State};
+use crate::buffer::{OperatingPoint, Stage, State};
+use crate::cache::Measures;
 use crate::deck::{pwl_pairs, Context};
 use crate::dut::Dut;
 use crate::ibis::IvRow;
@@ -58,7 +59,7 @@ pub fn sweep_lines(dut: &Dut, count: usize, states: &[State], directions: &[Dire
         bail!("a DC sweep needs points, states and directions");
     }
     let last = count.max(2) - 1;
-    let mut sweeps = String::from(dut.operating_point.control_line());
+    let mut sweeps = String::new();
     let mut expect = Vec::new();
     for &state in states {
         sweeps += &format!("* state {}\n", state.name());
@@ -80,6 +81,9 @@ pub fn sweep_lines(dut: &Dut, count: usize, states: &[State], directions: &[Dire
 
 // One ngspice process: every state, each swept through exactly these points.
 pub fn dc_deck(context: &Context, dut: &Dut, title: &str, voltages: &[f64], states: &[State], directions: &[Direction]) -> Result<(String, Vec<String>)> {
+    if let Some(voltage) = voltages.iter().find(|&&voltage| dut.alone(voltage)) {
+        bail!("a sweep is solved by Newton, and {voltage} V lies where each point is solved alone");
+    }
     let (sweeps, expect) = sweep_lines(dut, voltages.len(), states, directions)?;
     let mut values = BTreeMap::new();
     values.insert("sources", dut.source_lines(states[0]));
@@ -129,8 +133,11 @@ pub fn list_lines(dut: &Dut, lists: &[List]) -> Result<(String, Vec<f64>, Vec<Ve
     if voltages.is_empty() {
         bail!("a DC sweep needs points");
     }
+    if let Some(voltage) = voltages.iter().find(|&&voltage| dut.alone(voltage)) {
+        bail!("a sweep is solved by Newton, and {voltage} V lies where each point is solved alone");
+    }
     let last = voltages.len().max(2) - 1;
-    let mut sweeps = String::from(dut.operating_point.control_line());
+    let mut sweeps = String::new();
     let mut names = Vec::new();
     let mut offset = 0;
     for list in lists {
@@ -158,8 +165,8 @@ pub fn list_lines(dut: &Dut, lists: &[List]) -> Result<(String, Vec<f64>, Vec<Ve
     Ok((sweeps, voltages, names))
 }
 
-// One ngspice process; the currents of each state at its own points
-pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[List]) -> Result<(Vec<Read>, bool)> {
+// One ngspice process: the Newton sweep of each state through its own points
+fn run_sweeps(context: &Context, dut: &Dut, step: &str, lists: &[List]) -> Result<(Vec<Read>, bool)> {
     let (sweeps, voltages, names) = list_lines(dut, lists)?;
     let first = lists.iter().find(|list| !list.voltages.is_empty()).map(|list| list.state).expect("a list has points");
     let mut values = BTreeMap::new();
@@ -186,6 +193,121 @@ pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[List]) -> Re
         })
         .collect();
     Ok((reads, simulated))
+}
+
+// The deck of one DC point solved alone from rest: the state's sources as
+// they are, the pad at its voltage, and nothing of any other point
+pub fn alone_deck(context: &Context, dut: &Dut, title: &str, state: State, voltage: f64, meters: &[String]) -> Result<(String, Vec<String>)> {
+    if !dut.alone(voltage) {
+        bail!("{voltage} V is solved by Newton in a sweep, not alone");
+    }
+    let mut reads = String::from("let pad = i(vmeas)\nprint pad\n");
+    let mut expect = vec!["pad".to_string()];
+    for (meter, current) in meters.iter().enumerate() {
+        let name = meter_name("pad", meter);
+        reads += &format!("let {name} = {current}\nprint {name}\n");
+        expect.push(name);
+    }
+    let mut values = BTreeMap::new();
+    values.insert("sources", dut.source_lines(state));
+    values.insert("voltage", crate::deck::number(voltage));
+    values.insert("dut", dut.instance.clone());
+    values.insert("operating_point", OperatingPoint::Transient.control_line().trim_end().to_string());
+    values.insert("reads", reads);
+    Ok((context.render("iv_op.sp", title, values)?, expect))
+}
+
+// A point of some list that is solved alone
+struct AlonePoint {
+    list: usize,
+    index: usize,
+}
+
+// The currents of each state at its own points: below the buffer's bound in
+// one Newton sweep, above it each point alone as a job of its own, side by
+// side on the runner's workers and cached on its own (architecture section
+// 5.2). Also the number of ngspice processes started.
+pub fn run_lists(context: &Context, dut: &Dut, step: &str, lists: &[List]) -> Result<(Vec<Read>, usize)> {
+    if lists.iter().all(|list| list.voltages.is_empty()) {
+        bail!("a DC sweep needs points");
+    }
+    let swept: Vec<List> = lists.iter().map(|list| List { voltages: list.voltages.iter().copied().filter(|&voltage| !dut.alone(voltage)).collect(), ..list.clone() }).collect();
+    let alone: Vec<AlonePoint> = lists
+        .iter()
+        .enumerate()
+        .flat_map(|(list, points)| points.voltages.iter().enumerate().filter(|(_, &voltage)| dut.alone(voltage)).map(move |(index, _)| AlonePoint { list, index }))
+        .collect();
+    let mut processes = 0;
+    let mut reads: Vec<Read> = lists.iter().map(|list| Read { pad: vec![f64::NAN; list.voltages.len()], meters: vec![vec![f64::NAN; list.voltages.len()]; list.meters.len()] }).collect();
+
+    // The sweep beside the points solved alone, on threads of their own that
+    // the runner's permits hold to its worker count. They are not rayon
+    // tasks, because a rayon thread that waits on a join may take up an
+    // unrelated long run and keep the join's caller waiting behind it.
+    let sweep = || -> Result<Option<(Vec<Read>, bool)>> {
+        if swept.iter().all(|list| list.voltages.is_empty()) {
+            return Ok(None);
+        }
+        run_sweeps(context, dut, step, &swept).map(Some)
+    };
+    let point = |number: usize| -> Result<(Measures, bool)> {
+        let list = &lists[alone[number].list];
+        let voltage = list.voltages[alone[number].index];
+        let title = format!("DC point {step}, state {}, {} V alone", list.state.name(), crate::deck::number(voltage));
+        let (deck, expect) = alone_deck(context, dut, &title, list.state, voltage, &list.meters)?;
+        let job = crate::spice::Job { label: context.job_label(&format!("{step}_alone{number}")), deck, expect };
+        context.runner.run_counted(&job)
+    };
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let slots: Vec<std::sync::Mutex<Option<Result<(Measures, bool)>>>> = alone.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let swept_outcome = std::thread::scope(|scope| {
+        let threads = context.runner.workers.min(alone.len());
+        for _ in 0..threads {
+            scope.spawn(|| loop {
+                let number = next.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+                if number >= alone.len() {
+                    break;
+                }
+                let outcome = point(number);
+                *slots[number].lock().unwrap_or_else(|poisoned| poisoned.into_inner()) = Some(outcome);
+            });
+        }
+        sweep()
+    });
+    let outcomes: Vec<Result<(Measures, bool)>> = slots
+        .into_iter()
+        .map(|slot| slot.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).unwrap_or_else(|| Err(anyhow::anyhow!("the point was never run"))))
+        .collect();
+    if let Some((swept_reads, simulated)) = swept_outcome? {
+        processes += usize::from(simulated);
+        for ((list, read), into) in lists.iter().zip(swept_reads).zip(reads.iter_mut()) {
+            let positions = list.voltages.iter().enumerate().filter(|(_, &voltage)| !dut.alone(voltage)).map(|(index, _)| index);
+            for (from, to) in positions.enumerate() {
+                into.pad[to] = read.pad[from];
+                for (meter, values) in read.meters.iter().enumerate() {
+                    into.meters[meter][to] = values[from];
+                }
+            }
+        }
+    }
+    let mut failed = Vec::new();
+    for (point, outcome) in alone.iter().zip(outcomes) {
+        let list = &lists[point.list];
+        match outcome {
+            Ok((measures, simulated)) => {
+                processes += usize::from(simulated);
+                reads[point.list].pad[point.index] = measures["pad"];
+                for meter in 0..list.meters.len() {
+                    reads[point.list].meters[meter][point.index] = measures[&meter_name("pad", meter)];
+                }
+            }
+            Err(error) => failed.push(format!("state {} at {} V: {error:#}", list.state.name(), crate::deck::number(list.voltages[point.index]))),
+        }
+    }
+    if !failed.is_empty() {
+        bail!("{} of {} DC points solved alone failed:\n{}", failed.len(), alone.len(), failed.join("\n"));
+    }
+    Ok((reads, processes))
 }
 
 // ------------------------------------------------------------------
@@ -339,8 +461,8 @@ pub fn extract(context: &Context, dut: &Dut, vdd: f64, io: bool, guides: Option<
         for (total, count) in state_points.iter_mut().zip(&counts) {
             total.1 += count;
         }
-        let (reads, simulated) = run_lists(context, dut, &step, &lists)?;
-        processes += usize::from(simulated);
+        let (reads, started) = run_lists(context, dut, &step, &lists)?;
+        processes += started;
         let z = reads.last().expect("the high-impedance state is always swept");
         let at = |list: &List, values: &[f64], voltage: f64| lookup(&list.voltages, values, voltage);
         let z_list = lists.last().expect("the high-impedance state is always swept");
@@ -478,7 +600,6 @@ pub fn grid(extraction: &Extraction) -> Vec<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::buffer::OperatingPoint;
 
     #[test]
     fn initial_points_cover_the_range() {
@@ -498,7 +619,7 @@ mod tests {
 
     fn three_state_dut() -> Dut {
         let source = |name: &str, high: f64, low: f64, z: f64| crate::dut::Source { name: name.into(), node: format!("n_{name}"), high, low, z };
-        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()), operating_point: OperatingPoint::Newton, integration: Default::default(), trtol: crate::buffer::TRTOL }
+        Dut { sources: vec![source("v_out", 1.8, 0.0, 0.0), source("v_oe_n", 0.0, 0.0, 1.8)], instance: "Xdut pad n_out n_oe_n top".into(), data_source: Some("v_out".into()), alone_above: None, integration: Default::default(), trtol: crate::buffer::TRTOL }
     }
 
     // Finding D1: one sweep per state, each reading every point once
@@ -546,20 +667,20 @@ mod tests {
         assert_eq!(names[0], ["low_up_0", "low_up_1"]);
     }
 
-    // A buffer on the transient operating point asks for it before its first
-    // sweep; one on Newton's gets the deck it always had
+    // Sweeps are Newton's: no transient operating point leads them, and a
+    // voltage that the buffer solves alone is refused in a sweep
     #[test]
-    fn transient_operating_point_leads_the_control_lines() {
+    fn sweeps_hold_no_point_solved_alone() {
         let lists = [list(State::High, &[0.0, 1.0], &[]), list(State::Z, &[2.0], &[])];
         let newton = list_lines(&three_state_dut(), &lists).unwrap().0;
         assert!(newton.starts_with("* state high\n"), "{newton}");
         assert!(!newton.contains("optran"));
-        let transient = Dut { operating_point: OperatingPoint::Transient, ..three_state_dut() };
-        let lines = list_lines(&transient, &lists).unwrap().0;
-        assert_eq!(lines, format!("optran 0 0 0 100n 10u 0\n{newton}"));
-        let swept = sweep_lines(&transient, 3, &[State::Low, State::Z], &DC_SWEEP).unwrap().0;
-        assert_eq!(swept.matches("optran").count(), 1);
-        assert!(swept.starts_with("optran 0 0 0 100n 10u 0\n* state low\n"), "{swept}");
+        let split = Dut { alone_above: Some(1.5), ..three_state_dut() };
+        let error = list_lines(&split, &lists).unwrap_err().to_string();
+        assert!(error.contains("2 V lies where each point is solved alone"), "{error}");
+        let below = [list(State::High, &[0.0, 1.0], &[]), list(State::Z, &[1.5], &[])];
+        assert_eq!(list_lines(&split, &below).unwrap().0, list_lines(&three_state_dut(), &below).unwrap().0);
+        assert!(!sweep_lines(&split, 3, &[State::Low, State::Z], &DC_SWEEP).unwrap().0.contains("optran"));
     }
 
     #[test]

@@ -16,7 +16,7 @@ use std::os::unix::process::ExitStatusExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, ExitStatus, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
-use std::sync::OnceLock;
+use std::sync::{Condvar, Mutex, OnceLock};
 use std::time::Instant;
 
 use crate::cache::{self, Cache, Measures};
@@ -244,6 +244,11 @@ pub struct Runner {
     pub kit_root: PathBuf,
     pub workers: usize,
     pool: rayon::ThreadPool,
+    // ngspice processes running now, at most `workers`: the points solved
+    // alone run on threads of their own beside the pool's (iv::run_lists)
+    running: Mutex<usize>,
+    freed: Condvar,
+    peak: AtomicUsize,
     pub processes: AtomicUsize,
     pub cached: AtomicUsize,
     milliseconds: AtomicUsize,
@@ -275,6 +280,9 @@ impl Runner {
             kit_root,
             workers: workers.max(1),
             pool,
+            running: Mutex::new(0),
+            freed: Condvar::new(),
+            peak: AtomicUsize::new(0),
             processes: AtomicUsize::new(0),
             cached: AtomicUsize::new(0),
             milliseconds: AtomicUsize::new(0),
@@ -308,6 +316,7 @@ impl Runner {
         std::fs::create_dir_all(&folder).with_context(|| format!("creating {}", folder.display()))?;
         std::fs::write(folder.join("deck.sp"), &job.deck)?;
         std::fs::write(folder.join(".spiceinit"), &spiceinit)?;
+        let permit = self.permit();
         eprintln!("  ngspice {} started", job.label);
         let finished = run_process(
             Command::new("ngspice")
@@ -317,6 +326,7 @@ impl Runner {
                 .env("OMP_NUM_THREADS", "1"),
         )
         .with_context(|| format!("{}: ngspice cannot be started", job.label))?;
+        drop(permit);
         self.processes.fetch_add(1, Ordering::Relaxed);
         let times = finished.times;
         let stdout = String::from_utf8_lossy(&finished.stdout);
@@ -341,8 +351,25 @@ impl Runner {
         Ok((measures, kept, true))
     }
 
+    // Waits until fewer than `workers` ngspice processes run, and holds a
+    // place until the permit is dropped
+    fn permit(&self) -> Permit<'_> {
+        let mut running = self.running.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        while *running >= self.workers {
+            running = self.freed.wait(running).unwrap_or_else(|poisoned| poisoned.into_inner());
+        }
+        *running += 1;
+        self.peak.fetch_max(*running, Ordering::Relaxed);
+        Permit { runner: self }
+    }
+
     pub fn install<R: Send>(&self, work: impl FnOnce() -> R + Send) -> R {
         self.pool.install(work)
+    }
+
+    // The most ngspice processes that ran at once
+    pub fn peak_running(&self) -> usize {
+        self.peak.load(Ordering::Relaxed)
     }
 
     pub fn processes(&self) -> usize {
@@ -361,6 +388,18 @@ impl Runner {
     // CPU time (user and system) of the same processes, summed
     pub fn ngspice_cpu_seconds(&self) -> f64 {
         self.cpu_milliseconds.load(Ordering::Relaxed) as f64 * 1e-3
+    }
+}
+
+struct Permit<'a> {
+    runner: &'a Runner,
+}
+
+impl Drop for Permit<'_> {
+    fn drop(&mut self) {
+        let mut running = self.runner.running.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+        *running -= 1;
+        self.runner.freed.notify_one();
     }
 }
 

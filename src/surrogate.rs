@@ -14,6 +14,8 @@ pub const MAX_PARTS: usize = 8;
 pub const ROW_FRACTION: f64 = 0.25;
 pub const RESOLUTION: f64 = 1e-4;
 pub const BRACKET: f64 = 10e-3;
+// A DC step is narrowed until its two points are this close (section 5.2)
+pub const STEP_WIDTH: f64 = 0.2e-3;
 
 const RELATIVE_TOLERANCE: f64 = 0.05;
 pub const ABSOLUTE_TOLERANCE: f64 = 2e-4;
@@ -49,11 +51,54 @@ pub fn indicators(x: &[f64], y: &[f64]) -> Result<Vec<f64>> {
         .collect()
 }
 
+// The indicators of a curve whose fits end at the given step intervals:
+// each stretch between steps is fitted on its own points, so that a step
+// raises no neighbour's indicator. A step interval's own indicator is zero,
+// because a step is narrowed by its own rule, and a stretch of two points
+// asks for its midpoint while it is wider than `min_width`.
+pub fn indicators_between_steps(x: &[f64], y: &[f64], steps: &[usize], min_width: f64) -> Result<Vec<f64>> {
+    ensure!(x.len() == y.len(), "{} voltages for {} currents", x.len(), y.len());
+    if let Some(&step) = steps.iter().find(|&&step| step + 1 >= x.len()) {
+        bail!("step interval {} lies past the last of {} points", step, x.len());
+    }
+    if steps.is_empty() {
+        return indicators(x, y);
+    }
+    let mut result = vec![0.0; x.len().saturating_sub(1)];
+    let mut start = 0;
+    let mut ends: Vec<usize> = steps.to_vec();
+    ends.sort_unstable();
+    ends.dedup();
+    ends.push(x.len() - 1);
+    for end in ends {
+        // the stretch holds points start..=end
+        let count = end + 1 - start;
+        if count >= 3 {
+            let own = indicators(&x[start..=end], &y[start..=end])?;
+            result[start..end].copy_from_slice(&own);
+        } else if count == 2 && x[end] - x[start] > min_width {
+            result[start] = 1.0;
+        }
+        start = end + 1;
+    }
+    Ok(result)
+}
+
 pub fn new_points(
     x: &[f64],
     y: &[f64],
     threshold: f64,
     min_width: f64,
+) -> Result<(Vec<f64>, Vec<Unresolved>)> {
+    new_points_between_steps(x, y, threshold, min_width, &[])
+}
+
+pub fn new_points_between_steps(
+    x: &[f64],
+    y: &[f64],
+    threshold: f64,
+    min_width: f64,
+    steps: &[usize],
 ) -> Result<(Vec<f64>, Vec<Unresolved>)> {
     ensure!(
         threshold.is_finite() && threshold > 0.0,
@@ -68,7 +113,7 @@ pub fn new_points(
 
     let mut points = Vec::new();
     let mut unresolved = Vec::new();
-    for (pair, indicator) in x.windows(2).zip(indicators(x, y)?) {
+    for (pair, indicator) in x.windows(2).zip(indicators_between_steps(x, y, steps, min_width)?) {
         if indicator <= threshold {
             continue;
         }
@@ -501,6 +546,9 @@ pub struct CurveSpec {
 pub enum Departure {
     Bracketed,
     Wide,
+    // two DC points closer than BRACKET whose currents differ by more than
+    // the tolerance: two solutions of the pad (architecture section 5.2)
+    Step,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -539,6 +587,21 @@ struct Assessment {
     interpolant: Pchip,
 }
 
+// Two neighbouring DC currents that differ by more than the tolerance of
+// the larger are a step
+pub fn is_step(first: f64, second: f64) -> bool {
+    (first - second).abs() > tolerance(first.abs().max(second.abs()))
+}
+
+// The intervals narrower than the indicator's minimum width whose currents
+// are a step
+pub fn step_intervals(x: &[f64], y: &[f64], min_width: f64) -> Vec<usize> {
+    (0..x.len().min(y.len()).saturating_sub(1)).filter(|&k| x[k + 1] - x[k] < min_width && is_step(y[k], y[k + 1])).collect()
+}
+
+// A step interval wider than STEP_WIDTH is cut into this many parts a round
+const STEP_PARTS: usize = 4;
+
 fn assess(
     name: &str,
     x: &[f64],
@@ -546,9 +609,32 @@ fn assess(
     guide: Option<&Guide>,
     budget: &Budget,
 ) -> Result<Assessment> {
-    let (mut points, unresolved) = new_points(x, y, THRESHOLD, budget.min_width)?;
     let interpolant = Pchip::new(x, y)?;
     let mut findings = Vec::new();
+    let mut points = Vec::new();
+
+    // DC steps: an interval that the indicator cannot narrow further and
+    // whose currents differ by more than the tolerance is cut in parts until
+    // its points are STEP_WIDTH apart, and is then a finding with both
+    // currents (architecture section 5.2)
+    let steps = step_intervals(x, y, budget.min_width);
+    for &k in &steps {
+        let (lo, hi) = (x[k], x[k + 1]);
+        if hi - lo > STEP_WIDTH + 0.5 * budget.resolution {
+            points.extend((1..STEP_PARTS).map(|part| lo + (hi - lo) * part as f64 / STEP_PARTS as f64));
+            continue;
+        }
+        let middle = 0.5 * (lo + hi);
+        findings.push(Finding {
+            curve: name.to_string(),
+            lo,
+            hi,
+            voltage: middle,
+            dc: interpolant.eval(middle)?,
+            ramp: guide.map_or(Ok(f64::NAN), |guide| guide.at(middle))?,
+            kind: Departure::Step,
+        });
+    }
 
     // ramp departures
     if let Some(guide) = guide {
@@ -556,6 +642,9 @@ fn assess(
             Ok((guide.at(x[k])? - y[k]).abs() <= THRESHOLD * tolerance(y[k]))
         };
         for k in 0..x.len() - 1 {
+            if steps.contains(&k) {
+                continue;
+            }
             let (lo, hi) = (x[k], x[k + 1]);
             let Some(worst) = worst_sample(guide, lo, hi, |v| interpolant.eval(v))? else {
                 continue;
@@ -608,6 +697,9 @@ fn assess(
         }
     }
 
+    // the indicator's fits end at each step
+    let (marked, unresolved) = new_points_between_steps(x, y, THRESHOLD, budget.min_width, &steps)?;
+    points.extend(marked);
     let points = unique_sorted(
         points
             .into_iter()
@@ -1542,6 +1634,79 @@ mod tests {
             );
             assert!(worst <= 1.0, "{} start", label);
         }
+    }
+
+    // Steps: two DC currents more than the tolerance of the larger apart, in
+    // either order, at the relative tolerance and at the floor
+    #[test]
+    fn step_just_past_the_tolerance() {
+        for (a, b, step) in [(10e-3, 10.5e-3, false), (10e-3, 10.6e-3, true), (0.0, 0.19e-3, false), (0.0, 0.21e-3, true), (-10e-3, -10.6e-3, true)] {
+            assert_eq!(is_step(a, b), step, "{a} and {b}");
+            assert_eq!(is_step(b, a), step, "{b} and {a}");
+        }
+    }
+
+    // A pull-down falling by 35 mA between two points 0.2 mV apart
+    // (design review G9), with points 50 mV apart on either side
+    fn stepped(voltage: f64) -> f64 {
+        let smooth = 40e-3 + 8e-3 * (voltage - 4.0);
+        if voltage < 4.30012 { smooth + 35e-3 } else { smooth }
+    }
+
+    fn stepped_points() -> (Vec<f64>, Vec<f64>, usize) {
+        let mut x: Vec<f64> = (0..=12).map(|k| 4.0 + 0.05 * k as f64).collect();
+        x.extend([4.3001, 4.3003]);
+        x.sort_by(f64::total_cmp);
+        let y: Vec<f64> = x.iter().map(|&v| stepped(v)).collect();
+        let step = x.iter().position(|&v| v == 4.3001).unwrap();
+        (x, y, step)
+    }
+
+    // A step ends the indicator's fits on either side: without it the step
+    // raises its neighbours' indicators past 0.25, with it they stay below
+    #[test]
+    fn step_leaves_its_neighbours_unmarked() {
+        let (x, y, step) = stepped_points();
+        let across = indicators(&x, &y).unwrap();
+        assert!(across[step - 1] > THRESHOLD && across[step + 1] > THRESHOLD, "{:?}", across);
+        let apart = indicators_between_steps(&x, &y, &[step], MIN_WIDTH).unwrap();
+        for (k, indicator) in apart.iter().enumerate() {
+            assert!(*indicator < THRESHOLD, "interval {k}: {indicator}");
+        }
+        let (points, _) = new_points_between_steps(&x, &y, THRESHOLD, MIN_WIDTH, &[step]).unwrap();
+        assert!(points.is_empty(), "{:?}", points);
+    }
+
+    // A stretch of two points between steps asks for its midpoint while it
+    // is wider than the minimum width; a step past the last point fails
+    #[test]
+    fn short_stretches_between_steps() {
+        let x = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5];
+        let y = [0.0, 0.0, 0.1, 0.1, 0.2, 0.2];
+        let indicators = indicators_between_steps(&x, &y, &[1, 3], MIN_WIDTH).unwrap();
+        assert_eq!(indicators, [1.0, 0.0, 1.0, 0.0, 1.0]);
+        let narrow = [0.0, 0.1, 0.2, 0.2015, 0.4, 0.5];
+        assert_eq!(indicators_between_steps(&narrow, &y, &[1, 3], MIN_WIDTH).unwrap(), [1.0, 0.0, 0.0, 0.0, 1.0]);
+        assert!(indicators_between_steps(&x, &y, &[5], MIN_WIDTH).is_err());
+        assert!(indicators_between_steps(&x, &y[..5], &[1], MIN_WIDTH).is_err());
+    }
+
+    // Guided by a ramp that holds the upper branch to 4.35 V, the surrogate
+    // narrows the step to two points 0.2 mV apart around 4.30012 V, finds it
+    // as a step, and stays within its budgets
+    #[test]
+    fn step_narrowed_to_its_width() {
+        let hysteresis = |voltage: f64| if voltage < 4.35 { stepped(voltage.min(4.3)) + 8e-3 * (voltage - 4.3).max(0.0) } else { stepped(voltage) };
+        let guide = guide_of(&hysteresis, 3.9, 4.7, 2e-3);
+        let initial: Vec<f64> = (0..=8).map(|k| 3.9 + 0.1 * k as f64).collect();
+        let result = guided(vec![spec("pulldown", initial, Some(guide))], &[&stepped], &Budget::default()).unwrap();
+        let curve = &result.curves[0];
+        let steps: Vec<&Finding> = curve.findings.iter().filter(|finding| finding.kind == Departure::Step).collect();
+        assert_eq!(steps.len(), 1, "{:?}", curve.findings);
+        assert!(steps[0].lo < 4.30012 && steps[0].hi > 4.30012, "{:?}", steps[0]);
+        assert!(steps[0].hi - steps[0].lo <= STEP_WIDTH + 1e-9, "{:?}", steps[0]);
+        println!("step: {} points in {} rounds", curve.voltages.len(), result.rounds);
+        assert!(curve.voltages.len() <= 40, "{} points", curve.voltages.len());
     }
 
     // hand-built departures

@@ -2,7 +2,7 @@
 // iv_fresh.rs: the iv bench's fresh points, one job per state
 // ------------------------------------------------------------------
 
-use anvil::buffer::{OperatingPoint, State};
+use anvil::buffer::State;
 use anvil::dut::{Dut, Source};
 use anvil::ibis;
 use anvil::iv::{self, List};
@@ -37,7 +37,7 @@ fn source(name: &str, (high, low, z): (f64, f64, f64)) -> Source {
 }
 
 fn dut(sources: Vec<Source>, netlist: &str) -> Dut {
-    Dut { sources, instance: case(netlist), data_source: None, operating_point: OperatingPoint::Newton, integration: Default::default(), trtol: anvil::buffer::TRTOL }
+    Dut { sources, instance: case(netlist), data_source: None, alone_above: None, integration: Default::default(), trtol: anvil::buffer::TRTOL }
 }
 
 fn three_state() -> Dut {

@@ -2,7 +2,7 @@
 // loadline.rs: load lines on hand-written tables
 // ------------------------------------------------------------------
 
-use anvil::buffer::{OperatingPoint, State};
+use anvil::buffer::State;
 use anvil::ibis;
 use anvil::loadline::{self, Curve, Load};
 
@@ -90,7 +90,7 @@ fn driver_context<'a>(runner: &'a anvil::spice::Runner, label: &str) -> Context<
 }
 
 fn driver() -> Dut {
-    Dut { sources: vec![Source { name: "v_out".into(), node: "n_out".into(), high: 3.3, low: 0.0, z: 0.0 }], instance: "Xdut pad n_out drv".into(), data_source: Some("v_out".into()), operating_point: OperatingPoint::Newton, integration: Default::default(), trtol: anvil::buffer::TRTOL }
+    Dut { sources: vec![Source { name: "v_out".into(), node: "n_out".into(), high: 3.3, low: 0.0, z: 0.0 }], instance: "Xdut pad n_out drv".into(), data_source: Some("v_out".into()), alone_above: None, integration: Default::default(), trtol: anvil::buffer::TRTOL }
 }
 
 // High into 50 ohm to ground: 3.3 V x 50 / 75 = 2.2 V. The pair across

@@ -4,7 +4,7 @@
 
 use std::path::{Path, PathBuf};
 
-use anvil::buffer::{Integration, OperatingPoint, State};
+use anvil::buffer::{Integration, State};
 use anvil::dut::Dut;
 use anvil::iv::{self, Direction};
 use anvil::kit::Kit;
@@ -58,14 +58,79 @@ fn transient_operating_point_settles_on_the_stable_solution() {
         0.5 * (low + high)
     };
 
-    let transient = Dut { operating_point: OperatingPoint::Transient, ..plain_dut(instance, None) };
-    let (reads, _) = iv::run_lists(&context, &transient, "transient", &lists).unwrap();
+    // every point above -1 V alone: two processes, one a point
+    let transient = Dut { alone_above: Some(-1.0), ..plain_dut(instance, None) };
+    let (reads, started) = iv::run_lists(&context, &transient, "transient", &lists).unwrap();
+    assert_eq!(started, 2);
     for (pad, current) in [0.0, 1.0].iter().zip(&reads[0].pad) {
         let expected = (pad - stable(*pad)) / 1e6;
         assert!((current - expected).abs() < 0.01 * expected.abs(), "{pad} V: {current} A against {expected} A");
     }
     let (reads, _) = iv::run_lists(&context, &plain_dut(instance, None), "newton", &lists).unwrap();
     assert!(reads[0].pad[0].abs() < 1e-9, "Newton gave {} A at 0 V", reads[0].pad[0]);
+
+    // above 0.5 V alone: 0 V by Newton's sweep, 1 V alone, and the sweep's
+    // deck holds no transient operating point
+    let split = Dut { alone_above: Some(0.5), ..plain_dut(instance, None) };
+    let (reads, started) = iv::run_lists(&context, &split, "split", &lists).unwrap();
+    assert_eq!(started, 1, "the sweep is new, and 1 V alone comes from the first run's cache");
+    assert!(reads[0].pad[0].abs() < 1e-9, "Newton gave {} A at 0 V", reads[0].pad[0]);
+    let expected = (1.0 - stable(1.0)) / 1e6;
+    assert!((reads[0].pad[1] - expected).abs() < 0.01 * expected.abs(), "1 V: {} A against {expected} A", reads[0].pad[1]);
+    let sweep = std::fs::read_to_string(folder.join("runs/bistable_split/deck.sp")).unwrap();
+    assert!(!sweep.contains("optran") && sweep.contains("dc vidx"), "{sweep}");
+    let alone = std::fs::read_to_string(folder.join("runs/bistable_transient_alone1/deck.sp")).unwrap();
+    assert!(alone.contains("optran 0 0 0 100n 10u 0\nop\n") && alone.contains("Vpad padsrc 0 dc 1\n"), "{alone}");
+}
+
+// Points solved alone run on threads of their own beside the sweep, and the
+// runner's permits hold them to its worker count: twelve points on two
+// workers never run more than two ngspice processes at once
+#[test]
+fn points_alone_keep_to_the_worker_count() {
+    let folder = scratch("alone_workers");
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).expect("the default kit is installed");
+    let runner = anvil::spice::Runner::new(folder.join("runs"), folder.join("cache"), kit.root, 2).unwrap();
+    let context = context(&runner, "workers");
+    let dut = Dut { alone_above: Some(0.05), ..plain_dut("Rpad pad x 1k\nDx x 0 dpad\n.model dpad d is=1e-14", None) };
+    let voltages: Vec<f64> = (0..14).map(|k| 0.1 * k as f64 - 0.1).collect();
+    let lists = [iv::List { state: State::Z, voltages: voltages.clone(), meters: Vec::new() }];
+    let (reads, started) = iv::run_lists(&context, &dut, "points", &lists).unwrap();
+    assert_eq!(started, 13, "one sweep of 0 and -0.1 V, and twelve points alone");
+    assert!(runner.peak_running() <= 2 && runner.peak_running() >= 1, "{} at once", runner.peak_running());
+    for (voltage, current) in voltages.iter().zip(&reads[0].pad) {
+        assert!(current.is_finite() && (*voltage <= 0.0 || *current > 0.0), "{voltage} V: {current} A");
+    }
+}
+
+// A point solved alone is a function of its voltage alone (architecture
+// section 5.2): 1 V read beside other points, in another order and from
+// another cache, gives one current to the digit, from one deck
+#[test]
+fn one_voltage_alone_gives_one_current() {
+    let instance = "Rpad pad x 1meg\nRx x 0 1k\nCx x 0 1n\nBx 0 x I = 2m*tanh(v(x)/0.5)\nIbias 0 x 1u";
+    let dut = Dut { alone_above: Some(-1.0), ..plain_dut(instance, None) };
+    let mut currents = Vec::new();
+    let mut decks = Vec::new();
+    for (name, voltages, at) in [("first", vec![0.0, 1.0], 1), ("second", vec![1.0, 2.0, -0.5], 0)] {
+        let folder = scratch(&format!("alone_{name}"));
+        let runner = runner(&folder);
+        let context = context(&runner, "alone");
+        let lists = [iv::List { state: State::Z, voltages, meters: Vec::new() }];
+        let (reads, started) = iv::run_lists(&context, &dut, "points", &lists).unwrap();
+        assert_eq!(started, lists[0].voltages.len());
+        currents.push(reads[0].pad[at]);
+        let deck = std::fs::read_to_string(folder.join(format!("runs/alone_points_alone{at}/deck.sp"))).unwrap();
+        decks.push(deck.lines().skip(1).collect::<Vec<_>>().join("\n"));
+    }
+    assert_eq!(currents[0], currents[1]);
+    assert_eq!(decks[0], decks[1]);
+    // a voltage that Newton serves has no deck of its own
+    let newton = Dut { alone_above: Some(1.5), ..dut };
+    let folder = scratch("alone_newton");
+    let runner = runner(&folder);
+    let error = iv::alone_deck(&context(&runner, "alone"), &newton, "point", State::Z, 1.0, &[]).unwrap_err();
+    assert!(error.to_string().contains("solved by Newton"), "{error}");
 }
 
 // The waveform, ramp-bench and playback edges carry a buffer's integration

@@ -100,8 +100,8 @@ fn project_sample_validates_and_its_written_models_are_committed() {
 }
 
 // CI's sample: gpiov2 at every corner; a buffer whose DC points are solved
-// from a transient operating point, as gpio_ovtv2's are, costs too much for
-// CI and is proved by the release run alone (architecture section 12)
+// alone from rest, as gpio_ovtv2's above 0.3 VDD are, costs too much for CI
+// and is proved by the release run alone (architecture section 12)
 #[test]
 fn ci_sample_is_gpiov2_at_every_corner_without_costly_points() {
     let sample = Sample::load(&root(), Path::new("signoff/sample.toml")).unwrap();
@@ -113,6 +113,7 @@ fn ci_sample_is_gpiov2_at_every_corner_without_costly_points() {
     for (short, corner) in &sample.models {
         let buffer = buffers.iter().find(|buffer| &buffer.short == short).unwrap();
         assert_eq!(buffer.operating_point(), anvil::buffer::OperatingPoint::Newton, "{short} at {corner} solves its DC points from a transient operating point");
+        assert_eq!(buffer.alone_above(1.0), None, "{short} at {corner} solves DC points alone");
         assert!(buffer.is_io() || corner == "typ", "the input model is sampled at typ only, not {short} at {corner}");
     }
 }

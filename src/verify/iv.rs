@@ -189,8 +189,9 @@ pub struct Fresh {
 }
 
 // Each state is its own ngspice job, which the runner's workers share. The
-// split changes no current, because a DC point solved by Newton under HSPICE
-// compatibility depends on its voltage alone.
+// split changes no current, because every DC point depends on its voltage
+// alone: Newton's under HSPICE compatibility, and one solved alone from rest
+// above the buffer's bound (iv::run_lists).
 pub fn simulate(context: &Context, dut: &Dut, voltages: &[f64], io: bool, meters: &[(State, String)]) -> Result<Fresh> {
     use rayon::prelude::*;
     ensure!(io || meters.is_empty(), "an input buffer has no meters");

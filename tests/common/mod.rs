@@ -6,7 +6,6 @@
 
 use std::path::{Path, PathBuf};
 
-use anvil::buffer::OperatingPoint;
 use anvil::deck::Context;
 use anvil::dut::{Dut, Source};
 use anvil::kit::Kit;
@@ -37,5 +36,5 @@ pub fn context<'a>(runner: &'a Runner, label: &str) -> Context<'a> {
 // A netlist on the pad, with a data pin between the given levels if any
 pub fn plain_dut(instance: &str, data: Option<(f64, f64)>) -> Dut {
     let sources = data.map(|(low, high)| vec![Source { name: "v_out".into(), node: "n_out".into(), high, low, z: low }]).unwrap_or_default();
-    Dut { sources, instance: instance.into(), data_source: data.map(|_| "v_out".into()), operating_point: OperatingPoint::Newton, integration: Default::default(), trtol: anvil::buffer::TRTOL }
+    Dut { sources, instance: instance.into(), data_source: data.map(|_| "v_out".into()), alone_above: None, integration: Default::default(), trtol: anvil::buffer::TRTOL }
 }

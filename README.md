@@ -19,12 +19,12 @@ The buffers are described in `buffers/`, one file each. `gpiov2.toml`
 (sky130_fd_io__top_gpiov2, DM = 110, SLOW = 0) is characterised at typ, min
 and max. `ovtv2.toml` (sky130_fd_io__top_gpio_ovtv2, DM = 110, SLOW = 0,
 SLEW_CTL = 00) gives every pin from the kit's Verilog model, and its netlist
-is prepared with its own edits. It asks for the transient operating point and
-for trap with ngspice's own `trtol = 7` (below). It declares no corner: at
-typ it is characterised but withheld, because its table misses iv_unseen at a
-step of the pull-down above VDDIO, and at min and max its I-V surrogate runs
-out of points (design review G9). All three stand in `signoff/pending`, with
-xres4v2, which is not described yet.
+is prepared with its own edits. It asks for its DC points above 0.3 VDD to
+be solved alone from rest, and for trap with ngspice's own `trtol = 7`
+(below). It declares no corner: solved that way, its points above VDDIO lie
+on more than one branch, and its I-V surrogate runs out of points on the
+pull-up at typ, min and max (design review G11). All three stand in
+`signoff/pending`, with xres4v2, which is not described yet.
 
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`) and writes one netlist per declared cell,
@@ -48,18 +48,23 @@ state. It is sampled at least every 2 mV, or every 10 mV in a state where
 description names it under `[ramp]` with that run as its reason. It places round 0 of the DC points
 where its curvature needs them, guides later points, and is compared with the
 DC tables. The DC points alone give the table values. Each DC point is an
-independent operating point of one sweep through the chosen voltages, and each
-curve keeps its own points. Where the pad has more than one DC solution,
-Newton can converge on one that no transient reaches, so a description may
-ask, with its reason, for ngspice's transient operating point
-(`optran 0 0 0 100n 10u 0`), which starts the sweep's first point from rest
-and settles on a stable solution. ovtv2 asks for it: driven high above VDDIO,
-Newton gave 24.16 mA at 4.733 V at typ, where the slow ramp and the transient
-operating point both give 4.296 mA. Each later point of the sweep starts from
-the state that the point before left, so where the pad holds a slow state the
-points are not independent; at min and max this is what keeps ovtv2's
-surrogate asking for points (design review G9). In any other deck a transient operating point is
-ngspice's last fallback, and it fails the run. The high-impedance state is simulated at every
+independent operating point, a function of its voltage alone, and each curve
+keeps its own points. Newton serves them in one sweep through the chosen
+voltages. Where the pad has more than one DC solution, Newton can converge on
+one that no transient reaches, so a description may ask, with its reason, for
+every point above a bound (`above_vdd`, a multiple of VDD) to be solved alone
+from rest: ngspice's transient operating point (`optran 0 0 0 100n 10u 0`)
+and then `op`, in a deck of its own (`decks/iv_op.sp`) that holds no other
+point. Such points are independent jobs on the workers, side by side with the
+Newton sweep, and each is cached on its own; the iv and load-line benches
+solve their fresh points the same way. ovtv2 asks for it above 0.3 VDD:
+driven high above VDDIO, Newton gave 24.16 mA at 4.733 V at typ, where the
+slow ramp gives 4.296 mA and the point solved alone 4.270 mA, and below
+VDDIO Newton failed at 1.2403 V at min in the high-impedance state, near the
+receiver's Vinl (design review G5, G9). A transient operating point inside a
+sweep would start each point from the state that the point before left, so
+it is never used there; in a Newton deck it is ngspice's last fallback, and
+it fails the run. The high-impedance state is simulated at every
 curve's points, because the driver curves are differences with it.
 
 The surrogate interpolates the DC points with a monotone cubic
@@ -69,8 +74,14 @@ quarter of the tolerance max(5 %, 0.2 mA), or across which the ramp departs
 from the cubic by more than a quarter of it, gets new points in the next
 round: the midpoint, or the ramp's knee. A departure bracketed by DC points
 closer than 10 mV, or one where both bounding DC points already disagree with
-the ramp, is recorded as a finding and no longer marked. The budget is 80
-points per curve and 8 rounds. The table is then chosen on one voltage grid so
+the ramp, is recorded as a finding and no longer marked. A step, an interval
+narrower than the indicator's 2 mV whose two currents differ by more than the
+tolerance, is cut in four each round until its points are 0.2 mV apart, and
+is then a finding with both currents in [Notes]; the cubic and the quadratic
+fits end on either side of it, so that it marks no neighbouring interval. An
+I-V table holds no hysteresis, so the table follows each point's branch to
+its side of the step, and the iv bench judges the step's interval like any
+other. The budget is 80 points per curve and 8 rounds. The table is then chosen on one voltage grid so
 that linear interpolation, as an IBIS simulator reads it, stays within a
 quarter of the tolerance, with at most 100 rows.
 
@@ -280,9 +291,10 @@ the whole set would exceed the budget. `anvil characterize`, `anvil bench`
 and `anvil verify` take it with `--sample`, and a sample must name described
 corners once each and hold a written I/O model at every locked corner. The
 sample holds gpiov2 at typ, min and max, and will hold xres4v2 at typ once it
-is described. ovtv2 is proved by the release run alone, because its DC points
-above VDDIO are solved from a transient operating point at 20 to 60 times the
-cost of a Newton point; a test keeps such a buffer out of the sample. The
+is described. ovtv2 would be proved by the release run alone, because its DC
+points above 0.3 VDD are each solved alone from rest, at 9.1 to 32.4 s of CPU
+a point against 1 to 3 s for a Newton point in a sweep (runs "g9run", "g9b"
+and "g9newton"); a test keeps such a buffer out of the sample. The
 whole set is proved by a release run:
 
     .ci/release
@@ -386,7 +398,9 @@ playback_crossing (16.78 at max), the swapped edges by playback_crossing
 
 The release run's time-outs in `signoff/anvil_release.toml` are three times
 gpiov2's slowest corner in run ci32, at least 10 minutes, and the iv bench
-adds gpio_ovtv2's 100 minutes at typ (run ovt3v). The agreement bench's
+keeps gpio_ovtv2's 100 minutes at typ by the earlier DC method (run ovt3v),
+because its time under the rule of architecture section 5.2 is not measured:
+it is characterised at no corner (design review G11). The agreement bench's
 follows from its three ramps simulated afresh (294 s of CPU time at max),
 because under signoff it takes them from the cache. gpiov2's benches took the
 following wall time per corner in run ci32, on two workers beside the other
@@ -566,16 +580,37 @@ exchanged by playback_crossing (19.93 at min), and the pull-down unit's
 channel length doubled by iv_unseen (20.16 at min; this fault re-runs the iv
 bench at every corner and took 2227 s).
 
-ovtv2 is characterised at typ, and its model is withheld. Its figures come
-from run "ovt3", `anvil characterize --buffer ovtv2` at typ, min and max side
-by side (2026-12-21, one process a corner with `--jobs 2`, beside CI run
-ci27), then at typ alone from the cache, and from run "ovt3v", `anvil verify
---corner typ` on that model. The model misses iv_unseen, so it is withheld
-(`[withheld]` in `buffers/ovtv2.toml`). At min and max the surrogate ran out
-of points (design review G9), so no model was written there; their waveforms
-were simulated, and the whole set's settling gives the stated 1.8 MHz.
+ovtv2 is characterised at no corner. With every DC point above 0.3 VDD
+solved alone from rest (architecture section 5.2), `anvil characterize
+--buffer ovtv2 --jobs 6` at typ, min and max side by side (runs "g9b" and
+"g9dbg", 2026-12-22, the second from the first's cache) stopped on the
+point budget of the pull-up at every corner, because the points solved alone
+lie on more than one branch above VDDIO (design review G11). The points
+solved alone repeat to four digits after 10, 40 and 100 us of transient
+operating point (run "g9settle").
 
-| ovtv2 figure | typ |
+| ovtv2, points above 0.3 VDD solved alone | typ | min | max |
+|---|---|---|---|
+| DC points of round 0, high + low + high impedance | 36 + 33 + 86 | 35 + 31 + 82 | 39 + 38 + 95 |
+| pull-up points when the budget of 80 stopped it (asked for more), rounds | 64 (29), 2 | 71 (51), 2 | 39 (46), 1 |
+| where the points solved alone leave one smooth branch | 4.6338, 4.6343, 4.6348 V: 5.431, 3.959, 4.939 mA | 5.6 to 6.0 V: 6.3 to 7.3 mA, 11.61 mA at 5.6557 V | 5.0836 to 5.1215 V not monotone; 20.58 mA at 6.7386 V |
+| CPU time of a point solved alone, mean (points) | 12.4 s (248) | 15.4 s (256) | 19.5 s (187) |
+| Vinh, Vinl | 2.0086, 1.3629 V | 1.8399, 1.2867 V | 2.1614, 1.4326 V (run "vinmax") |
+
+Vinh and Vinl at typ and min are from run "g9run"; the threshold ramp
+at max did not finish there in 22 minutes (design review G13), and the
+figures at max come from the same deck with the table ramps' step limit.
+
+Before that rule, run "ovt3" (`anvil characterize --buffer ovtv2` at typ, min
+and max side by side, 2026-12-21, one process a corner with `--jobs 2`, beside
+CI run ci27) solved the DC points by a transient operating point inside each
+sweep, and run "ovt3v" (`anvil verify --corner typ`) judged the model at typ.
+That model missed iv_unseen and was withheld, and at min and max the
+surrogate ran out of points (design review G9). Its figures at typ follow;
+its waveforms, which do not depend on the DC method, give the stated
+1.8 MHz.
+
+| ovtv2 figure, run ovt3 (earlier DC method) | typ |
 |---|---|
 | ramp slope, largest step between samples | 10.296 V/ms, 1.997 mV |
 | C_comp times the ramp's slope (ramp_guard, bound 2 uA) | 0.0096 uA |
@@ -608,12 +643,12 @@ and 18.888 ns; the other six edges settle within 1.4 ns. The window at
 1.8 MHz is 277.331 ns. The falling edge into 50 ohm to VDD is slow at every
 corner, because the late stage's PD_H[3] creeps up for 200 ns ([Notes]).
 
-The iv miss lies at a step of the pull-down: the DC points give 74.9 mA at
-4.8397 V and 40.2 mA at 4.8399 V, so the table's row pair gives 57.49 mA at
-4.8398 V, where the fresh point gives 74.75 mA. The two ramp halves differ
-there from 4.748 to 4.842 V (87.5 against 43.8 mA), so the pad holds two
-states, and which one a DC point reaches depends on where its solve starts
-(design review G9).
+In that run the iv miss lay at a step of the pull-down: the DC points gave
+74.9 mA at 4.8397 V and 40.2 mA at 4.8399 V, so the table's row pair gave
+57.49 mA at 4.8398 V, where the fresh point gave 74.75 mA. The two ramp
+halves differ there from 4.748 to 4.842 V (87.5 against 43.8 mA), so the pad
+holds two states, and which one a DC point reaches depends on where its
+solve starts (design review G9).
 
 The ramp's guidance is compared with the even 25-point start of the DC
 points by `anvil guidance`, which runs both surrogates on the same netlist in
