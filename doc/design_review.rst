@@ -27,8 +27,9 @@ that bear on the load-line check; they were built with it. R15 of the same
 section is built in part with the second I/O pad: the per-cell netlists are
 built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
-commit, G5 to G9 by the probe runs of gpio_ovtv2, and G10 to G13 by the
-runs that built G9's fix. R18 and R23 of section
+commit, G5 to G9 by the probe runs of gpio_ovtv2, G10 to G13 by the runs
+that built G9's fix, and G14 by the CI run after it. X1 to X3 were found
+while building the input-only pad xres4v2. R18 and R23 of section
 3 are built with the withheld models and CI's sample. R16 of section 3 and
 R20 to R22 and R24 of section 4 were built with the slow ramp's thresholds,
 the playback bench and the budget rule, and stand at the end of the table
@@ -675,6 +676,58 @@ part's pending row in ``signoff/pending``.
      - None built, because ovtv2 is not characterised (G11); gpiov2's
        threshold ramps end in 53 to 65 s (run ci34).
      - Named in ``ibis:gpio_ovtv2/max`` in ``signoff/pending``.
+   * - G14
+     - The test of the logged ngspice time took ngspice's "Total analysis
+       time" for user time and bounded it by the logged CPU time. It is
+       elapsed time: beside a release run it read 0.447 s against 0.401 s of
+       CPU time, and CI failed (run ci35).
+     - moderate
+     - The analysis time bounds the logged wall time, and the logged CPU
+       time lies between 0.6 of it and the wall time, so half or twice the
+       CPU time still fails.
+     - ``tests/ngspice.rs`` ``logged_time_matches_ngspice_rusage``
+       (runs ci36 and later).
+   * - X1
+     - xres4v2's weak pull-up, tied to the pad, lies within the rails in
+       the one high-impedance current (0.695 mA out of the pad at -0.1007 V
+       and 0.449 mA at 1.1 V at typ, run "x24typ"). Split where that
+       current is smallest inside the rails (2.2 V), most of the pull-up
+       stands in [GND Clamp]. Split at the ground rail, each clamp table
+       steps by the pull-up's current at the split, and the tables need 239
+       rows against 100 (run "x24char").
+     - serious
+     - None built. The pull-up is not modelled (TIE_WEAK_HI_H and
+       PAD_A_ESD_H open), so the clamp tables hold the pad's own clamps,
+       and ``ibis:xres4v2:pullup`` in ``signoff/pending`` gives the
+       measurements. A meter on the pull-up's path would let [POWER Clamp]
+       hold it over the whole range.
+     - ``tests/ngspice.rs`` ``xres4v2_pullup_against_its_resistors``
+       (tied, 0.674 mA at 0 V against 0.673 mA by hand; untied, no
+       current).
+   * - X2
+     - The ramp bench passed by any model without [Ramp] with a line on
+       stderr, so an I/O model whose [Ramp] was lost would have been judged
+       by nothing.
+     - moderate
+     - A model that drives the pad and has no [Ramp] fails the bench with
+       its name; an input model is named and passed by, and a corner where
+       the ramp, playback or load-line bench judges no written driver model
+       fails, naming the input models passed by.
+     - ``tests/withheld.rs``
+       ``driver_benches_fail_at_a_corner_with_only_an_input_model``.
+   * - X3
+     - xres4v2's C_comp by charge lies far from its C_comp by AC
+       admittance at min and max: 0.3071 against 0.2485 pF (23.61 %) and
+       0.3412 against 0.2494 pF (36.85 %), against 0.2575 and 0.2481 pF
+       (3.77 %) at typ (run "x24char"). The charge ramp, 0.5 V at 1 V/ns
+       from VDD/2, crosses the receiver's Vinh at every corner (1.8468,
+       1.7089 and 1.9627 V); what the extra charge is was not isolated.
+     - serious
+     - None built. min and max are withheld with their figures
+       (``[withheld]`` in ``buffers/xres4v2.toml``, ``ibis:xres4v2/min``
+       and ``/max`` in ``signoff/pending``); the bound of 10 % stays.
+     - The ccomp bench, which judges the withheld models and prints their
+       figures.
    * - R16
      - Vinl and Vinh from DC sweeps are arbitrary, because under ngspice's
        HSPICE compatibility every DC point is solved afresh, so inside a

@@ -771,6 +771,37 @@ mod tests {
         assert!(parse(&(input + STAGES)).unwrap_err().to_string().contains("only a driver"));
     }
 
+    // xres4v2 against the kit's subcircuit line, before any ngspice run: a
+    // pin missing, named twice or foreign fails, and PAD_A_ESD_H driven is
+    // refused (design review R5: driven, it put 250 ohm on the pad)
+    #[test]
+    fn xres4v2_pins_against_its_kit_cell() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
+        let ports = crate::netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
+        assert_eq!(ports.len(), 25);
+        let text = std::fs::read_to_string(root.join("buffers/xres4v2.toml")).unwrap();
+        let parse = |text: &str| -> Result<Buffer> {
+            let buffer: Buffer = toml::from_str(text)?;
+            buffer.check_rules()?;
+            buffer.check_ports(&ports)?;
+            Ok(buffer)
+        };
+        let buffer = parse(&text).unwrap();
+        assert!(!buffer.is_io());
+        let line = "FILT_IN_H = \"0\"\n";
+        assert!(text.contains(line));
+        let missing = text.replace(line, "");
+        assert!(parse(&missing).unwrap_err().to_string().contains("port FILT_IN_H of sky130_fd_io__top_xres4v2 has no connection"));
+        let twice = text.replace(line, &format!("{line}FILT_IN_H = \"vdd\"\n"));
+        assert!(parse(&twice).is_err());
+        let foreign = text.replace(line, &format!("{line}NOKIT_PIN = \"0\"\n"));
+        assert!(parse(&foreign).unwrap_err().to_string().contains("NOKIT_PIN is no port"));
+        let driven = text.replace("PAD_A_ESD_H   = \"open\"", "PAD_A_ESD_H   = \"vdd\"");
+        assert_ne!(driven, text);
+        assert!(parse(&driven).unwrap_err().to_string().contains("analog inout PAD_A_ESD_H is driven"));
+    }
+
     // ovtv2 against the kit's subcircuit line, before any ngspice run
     #[test]
     fn ovtv2_pins_against_its_kit_cell() {

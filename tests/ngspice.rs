@@ -381,6 +381,91 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i
     assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
 }
 
+// xres4v2's weak pull-up against a hand calculation of its resistors
+// (architecture section 11): with PAD_A_ESD_H tied to TIE_WEAK_HI_H, the pad
+// at 0 V in high impedance at typ sources VDDIO through com_res_weak (68 um
+// of poly at 0.8 - 0.056 um, 48.2 ohm a square) and two res250only_small
+// (10.07 um at 1.944 um each). The transistors, the ESD devices and the
+// temperature coefficient are left out of the hand value, so the two agree
+// within 10 %, which catches a factor of 2. Untied, as buffers/xres4v2.toml
+// leaves it, the pad draws no pull-up current.
+#[test]
+fn xres4v2_pullup_against_its_resistors() {
+    let folder = scratch("xres_pullup");
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
+    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
+    let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
+    let path = folder.join("sky130_fd_io__top_xres4v2.spice");
+    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_xres4v2").unwrap()).unwrap();
+    let ports = netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
+    let corners = anvil::kit::load_corners(&root()).unwrap();
+    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
+    let description = std::fs::read_to_string(root().join("buffers/xres4v2.toml")).unwrap();
+    let tied = description.replace("PAD_A_ESD_H   = \"open\"", "PAD_A_ESD_H   = { tie = \"TIE_WEAK_HI_H\", reason = \"the weak pull-up on the pad for this test\" }");
+    assert_ne!(tied, description);
+    let runner = runner(&folder);
+    let context = anvil::deck::Context { runner: &runner, root: root(), header: kit.header(typ), netlist: anvil::deck::include_line(&path), label: "xres".into() };
+    let current = |text: &str, name: &str| -> f64 {
+        let file = folder.join(format!("{name}.toml"));
+        std::fs::write(&file, text).unwrap();
+        let buffer = anvil::buffer::Buffer::load(&file).unwrap();
+        let dut = Dut::from_buffer(&buffer, &ports, typ).unwrap();
+        let lists = [iv::List { state: State::Z, voltages: vec![0.0, 0.1], meters: Vec::new() }];
+        iv::run_lists(&context, &dut, name, &lists).unwrap().0[0].pad[0]
+    };
+    let square = 48.2;
+    let hand_ohm = square * 68.0 / (0.8 - 0.056) + 2.0 * square * 10.07 / 1.944;
+    let hand = -typ.vdd / hand_ohm;
+    let pulled = current(&tied, "tied");
+    let open = current(&description, "open");
+    println!("pull-up at 0 V: {pulled:.4e} A simulated, {hand:.4e} A by hand ({hand_ohm:.0} ohm); untied {open:.3e} A");
+    assert!((pulled - hand).abs() < 0.1 * hand.abs(), "{pulled} A against {hand} A by hand");
+    assert!(open.abs() < 0.01 * hand.abs(), "untied, the pad carries {open} A");
+}
+
+// xres4v2's Vinh and Vinl in its committed model at typ against a second
+// simulation: the pad ramped from ground to VDD and back in 50 us each way,
+// twenty times faster than the characteriser's threshold ramp, with XRES_H_N
+// read where it crosses half of VDDIO. The faster ramp leads the thresholds
+// outward by its lag (6.7 and 4.9 mV at ten times, 28.5 and 26.2 mV at fifty
+// times), so the two agree within 20 mV, against a hysteresis of more than
+// 0.4 V: swapped edges or a halved level fail.
+#[test]
+fn xres4v2_thresholds_against_a_faster_ramp() {
+    let folder = scratch("xres_thresholds");
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
+    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
+    let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
+    let path = folder.join("sky130_fd_io__top_xres4v2.spice");
+    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_xres4v2").unwrap()).unwrap();
+    let ports = netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
+    let corners = anvil::kit::load_corners(&root()).unwrap();
+    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
+    let buffer = anvil::buffer::Buffer::load(&root().join("buffers/xres4v2.toml")).unwrap();
+    let dut = Dut::from_buffer(&buffer, &ports, typ).unwrap();
+    let (node, level) = buffer.receiver_probe(typ).unwrap().expect("xres4v2 names its receiver");
+    let deck = format!(
+        "* xres4v2 thresholds, fast ramp\n{}\n.include \"{}\"\n{}Vpad pad 0 pwl(0 0 50u {vdd} 100u 0)\n{}\n.tran 20n 100u 0 20n\n.control\nrun\n\
+         meas tran vinh find v(pad) when v({node})={level} rise=1\nmeas tran vinl find v(pad) when v({node})={level} fall=1\n.endc\n.end\n",
+        kit.header(typ),
+        path.display(),
+        dut.source_lines(State::Z),
+        dut.instance,
+        vdd = typ.vdd
+    );
+    let measures = run_hand_deck(&folder, "thresholds", &deck, &["vinh", "vinl"]);
+    let text = std::fs::read_to_string(root().join("samples/xres4v2_typ.ibs")).expect("samples/xres4v2_typ.ibs is committed");
+    let file = ibis::parse(&text).unwrap();
+    let model = &file.models()[0];
+    let (vinh, vinl) = (model.vinh.expect("Vinh is written"), model.vinl.expect("Vinl is written"));
+    println!("fast ramp: Vinh {:.4} V, Vinl {:.4} V; model {vinh:.4} V, {vinl:.4} V", measures["vinh"], measures["vinl"]);
+    assert!(vinh - vinl > 0.4, "hysteresis {} V", vinh - vinl);
+    assert!((measures["vinh"] - vinh).abs() < 0.02, "Vinh {} V against {vinh} V", measures["vinh"]);
+    assert!((measures["vinl"] - vinl).abs() < 0.02, "Vinl {} V against {vinl} V", measures["vinl"]);
+}
+
 // The logged ngspice time against ngspice's own count of the same run.
 // Its "Total analysis time" is elapsed time: beside a release run it read
 // 0.447 s against 0.401 s of CPU time (run ci35), and a second run of the

@@ -135,6 +135,10 @@ fn corner_with_only_a_withheld_model_fails() {
 // A scratch root with some descriptions of tests/cases/sample, and a setting
 // at max whose netlist holds their cells
 fn scratch_setting(name: &str, descriptions: &[&str]) -> (PathBuf, Setting) {
+    scratch_setting_at(name, "max", descriptions)
+}
+
+fn scratch_setting_at(name: &str, corner: &str, descriptions: &[&str]) -> (PathBuf, Setting) {
     let folder = std::env::temp_dir().join(format!("anvil-withheld-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(folder.join("buffers")).unwrap();
@@ -148,7 +152,7 @@ fn scratch_setting(name: &str, descriptions: &[&str]) -> (PathBuf, Setting) {
     let netlist = folder.join("cells.spice");
     let cells: String = ["drive", "spare", "input"].iter().map(|cell| format!(".subckt sky130_fd_io__top_{cell} PAD\n.ends\n")).collect();
     std::fs::write(&netlist, cells).unwrap();
-    let setting = Setting::new(&folder, "max", header, netlist, folder.join("bench"), 1, None).unwrap();
+    let setting = Setting::new(&folder, corner, header, netlist, folder.join("bench"), 1, None).unwrap();
     (folder, setting)
 }
 
@@ -180,6 +184,28 @@ fn every_bench_fails_at_a_corner_with_only_a_withheld_model() {
     for (name, bench) in BENCHES {
         let error = failure(name, bench, &setting);
         assert!(error.contains("no written model at corner max (withheld: drive), so nothing is gated"), "{name}: {error}");
+    }
+    assert!(!setting.folder.join("runs").exists(), "a bench simulated");
+    std::fs::remove_dir_all(folder).unwrap();
+}
+
+// At typ the case holds only the input model: the benches of driver tables
+// judge nothing there, so each fails and names the input model it passed by.
+// The model file is xres4v2's at typ from run x24char, renamed.
+#[test]
+fn driver_benches_fail_at_a_corner_with_only_an_input_model() {
+    let (folder, setting) = scratch_setting_at("input_only", "typ", &["input.toml"]);
+    std::fs::create_dir_all(folder.join("build/ibis")).unwrap();
+    std::fs::copy(root().join("tests/cases/withheld/input_typ.ibs"), folder.join("build/ibis/input_typ.ibs")).unwrap();
+    let expected = [
+        ("ramp", "no written model at corner typ has a [Ramp], so nothing is gated (input models, which it does not judge: input)"),
+        ("playback", "no written I/O model at corner typ was played back, so nothing is gated (input models, which it does not judge: input)"),
+        ("loadline", "no written driver model at corner typ was judged, so nothing is gated (input models, which it does not judge: input)"),
+    ];
+    for (name, message) in expected {
+        let bench = BENCHES.iter().find(|(bench, _)| *bench == name).unwrap().1;
+        let error = failure(name, bench, &setting);
+        assert!(error.contains(message), "{name}: {error}");
     }
     assert!(!setting.folder.join("runs").exists(), "a bench simulated");
     std::fs::remove_dir_all(folder).unwrap();

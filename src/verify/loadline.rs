@@ -233,10 +233,12 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
     let mut multiple = 0;
+    let mut inputs = Vec::new();
     let mut report = String::from("buffer,case,table_points,fresh_points,tangents,pad_v_tables,pad_v_fresh,ratio\n");
     for Model { buffer, parsed: model, written, .. } in &models {
         if !model.model_type.drives() {
-            eprintln!("[loadline] {} at {} is an input model; it has no driver pair", buffer.short, setting.corner.name);
+            eprintln!("[loadline] {} at {} is an input model; it has no driver tables to judge", buffer.short, setting.corner.name);
+            inputs.push(buffer.short.clone());
             continue;
         }
         let context = setting.context(buffer)?;
@@ -282,7 +284,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
         }
     }
     std::fs::write(setting.folder.join("loadline.csv"), report)?;
-    let Some(worst) = worst_written(&ratios) else { bail!("no written driver model at corner {} was judged, so nothing is gated", setting.corner.name) };
+    let Some(worst) = worst_written(&ratios) else { bail!("no written driver model at corner {} was judged, so nothing is gated{}", setting.corner.name, crate::verify::passed_by(&inputs)) };
     figures.push(Figure { name: "multiple_cases".into(), value: multiple as f64 });
     figures.push(Figure { name: "worst_ratio".into(), value: worst });
     Ok(figures)

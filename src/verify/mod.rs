@@ -163,6 +163,11 @@ pub fn judged_models(setting: &Setting) -> Result<Vec<Model>> {
 
 // The gated figure: the worst over the written models. A withheld model's
 // value is printed beside it and never moves it.
+// The input models that a bench of driver tables passed by, for its error
+pub fn passed_by(inputs: &[String]) -> String {
+    if inputs.is_empty() { String::new() } else { format!(" (input models, which it does not judge: {})", inputs.join(", ")) }
+}
+
 pub fn worst_written(values: &[(bool, f64)]) -> Option<f64> {
     let written: Vec<f64> = values.iter().filter(|(written, _)| *written).map(|(_, value)| *value).collect();
     ccomp::worst_of(&written)

@@ -431,9 +431,11 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
+    let mut inputs = Vec::new();
     for Model { buffer, file, parsed: model, written, .. } in &models {
         if !model.model_type.drives() {
             eprintln!("[playback] {} at {} is an input model; its playback is not built", buffer.short, setting.corner.name);
+            inputs.push(buffer.short.clone());
             continue;
         }
         let files: Vec<(String, PathBuf)> = chosen_corners(buffer, setting.sample.as_ref())
@@ -470,7 +472,7 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
         }
     }
     if loads.iter().any(|load| load.name == "gate") {
-        let Some(worst) = worst_written(&ratios) else { bail!("no written I/O model at corner {} was played back, so nothing is gated", setting.corner.name) };
+        let Some(worst) = worst_written(&ratios) else { bail!("no written I/O model at corner {} was played back, so nothing is gated{}", setting.corner.name, crate::verify::passed_by(&inputs)) };
         figures.push(Figure { name: "worst_ratio".into(), value: worst });
     }
     Ok(figures)

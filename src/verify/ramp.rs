@@ -215,10 +215,15 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut departures_pct = Vec::new();
+    let mut inputs = Vec::new();
     for Model { buffer, parsed: model, written, .. } in &models {
-        let Some(ramp) = &model.ramp else {
-            eprintln!("[ramp] {} at {} has no [Ramp]", buffer.short, setting.corner.name);
+        if !model.model_type.drives() {
+            eprintln!("[ramp] {} at {} is an input model; it has no [Ramp] and no V-t table to judge", buffer.short, setting.corner.name);
+            inputs.push(buffer.short.clone());
             continue;
+        }
+        let Some(ramp) = &model.ramp else {
+            bail!("{} at {} drives the pad but has no [Ramp]", buffer.short, setting.corner.name);
         };
         let frequency = buffer.frequency.as_ref().ok_or_else(|| anyhow!("{} states no highest frequency, so its edge has no stop time", buffer.short))?;
         let stop = T_IN + frequency.half_period();
@@ -240,7 +245,7 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             figures.push(Figure { name: format!("{}_{figure}", buffer.short), value });
         }
     }
-    let Some(worst) = worst_written(&departures_pct) else { bail!("no written model at corner {} has a [Ramp], so nothing is gated", setting.corner.name) };
+    let Some(worst) = worst_written(&departures_pct) else { bail!("no written model at corner {} has a [Ramp], so nothing is gated{}", setting.corner.name, crate::verify::passed_by(&inputs)) };
     figures.push(Figure { name: "worst_pct".into(), value: worst });
     Ok(figures)
 }

@@ -24,7 +24,17 @@ be solved alone from rest, and for trap with ngspice's own `trtol = 7`
 (below). It declares no corner: solved that way, its points above VDDIO lie
 on more than one branch, and its I-V surrogate runs out of points on the
 pull-up at typ, min and max (design review G11). All three stand in
-`signoff/pending`, with xres4v2, which is not described yet.
+`signoff/pending`. `xres4v2.toml` (sky130_fd_io__top_xres4v2, the input-only
+reset pad, IBIS Model_type Input) passes the pad to XRES_H_N with the input
+stage on VDDIO, and its model holds the two clamp tables, C_comp, and Vinh
+and Vinl where XRES_H_N crosses half of VDDIO. It is characterised at typ,
+min and max and written at typ; at min and max its C_comp by charge lies 24
+and 37 % from C_comp by AC admittance, so those two models are withheld
+(design review X3). Its weak pull-up reaches the pad only when TIE_WEAK_HI_H is
+tied to PAD_A_ESD_H outside the cell. It is not modelled yet, because within
+the rails it lies in the one high-impedance current, which a split by
+voltage cannot put into [POWER Clamp] (`signoff/pending`); PAD_A_ESD_H is
+never driven (design review R5).
 
 The tool prepares the kit netlist with a short edit list
 (`kit/sky130_fd_io.edits.toml`) and writes one netlist per declared cell,
@@ -290,8 +300,8 @@ CI characterises and proves a fixed sample, `signoff/sample.toml`, because
 the whole set would exceed the budget. `anvil characterize`, `anvil bench`
 and `anvil verify` take it with `--sample`, and a sample must name described
 corners once each and hold a written I/O model at every locked corner. The
-sample holds gpiov2 at typ, min and max, and will hold xres4v2 at typ once it
-is described. ovtv2 would be proved by the release run alone, because its DC
+sample holds gpiov2 at typ, min and max, and xres4v2 at typ, the input
+model. ovtv2 would be proved by the release run alone, because its DC
 points above 0.3 VDD are each solved alone from rest, at 9.1 to 32.4 s of CPU
 a point against 1 to 3 s for a Newton point in a sweep (runs "g9run", "g9b"
 and "g9newton"); a test keeps such a buffer out of the sample. The
