@@ -116,8 +116,17 @@ part's pending row in ``signoff/pending``.
    * - R9
      - The input-only model was never played back.
      - moderate
-     - Playback of xres4v2 through 50 ohm. Comes with that buffer.
-     - Not built yet (pending ``ibis:xres4v2/*``).
+     - The playback bench drives xres4v2's transistor pad and its model's
+       clamps and C_comp through 50 ohm from -0.2 VDD to 1.2 VDD and back,
+       0.5 ns edges, and gates the 50 % crossings with the I/O models'
+       bound; the peak, trough and settled levels are printed. At typ the
+       ratios are 0.883 rising and 0.616 falling, at the 2 ps floor (run
+       "x24play").
+     - ``verify::input_playback::tests`` (the bound just past on each
+       edge in both orders, a missing measure, the source's lines, levels
+       by hand); ``tests/ngspice.rs``
+       ``input_playback_levels_against_a_hand_solution`` (within 1 mV of
+       the hand solution; swapped clamps do not run).
    * - R10
      - A sign slip in the shared conversion flips tables and fresh points
        alike, and every bench passes.
@@ -711,8 +720,8 @@ part's pending row in ``signoff/pending``.
      - moderate
      - A model that drives the pad and has no [Ramp] fails the bench with
        its name; an input model is named and passed by, and a corner where
-       the ramp, playback or load-line bench judges no written driver model
-       fails, naming the input models passed by.
+       the ramp or load-line bench judges no written driver model fails,
+       naming the input models passed by.
      - ``tests/withheld.rs``
        ``driver_benches_fail_at_a_corner_with_only_an_input_model``.
    * - X3

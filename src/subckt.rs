@@ -316,6 +316,32 @@ pub fn subcircuit(model: &ParsedModel, drivers: &[Driver], name: &str, threshold
     Ok(text)
 }
 
+// The behavioural pad of an input model: its two clamp tables and C_comp
+// between the pad and the rails. Its pins are pad, VDD rail and ground rail.
+pub fn input_subcircuit(model: &ParsedModel, name: &str) -> Result<String> {
+    check_name(name)?;
+    ensure!(!model.model_type.drives(), "model {} drives the pad; its behavioural buffer takes a data input", model.name);
+    for table in [Table::GndClamp, Table::PowerClamp] {
+        let rows = table.rows(model).len();
+        ensure!(rows >= 2, "{} of model {} has {rows} rows, at least 2 are needed", table.keyword(), model.name);
+    }
+    ensure!(model.c_comp.is_finite() && model.c_comp >= 0.0, "C_comp {} F of model {} is not a capacitance", model.c_comp, model.name);
+    let mut text = format!(
+        "* {name}: behavioural pad of IBIS input model {}\n\
+         * pins: pad, VDD rail, ground rail\n\
+         * VDD {} V, C_comp {:e} F\n\
+         .subckt {name} pad vdd vss\n",
+        model.name,
+        number(model.voltage_range),
+        model.c_comp
+    );
+    text += "* clamps and C_comp of the model\n";
+    text += &current_line("gnd_clamp", "pad", "vss", "", "v(pad,vss)", &model.gnd_clamp);
+    text += &current_line("power_clamp", "pad", "vdd", "", "v(vdd,pad)", &model.power_clamp);
+    text += &format!("Ccomp pad vss {:e}\n.ends {name}\n", model.c_comp);
+    Ok(text)
+}
+
 // The drivers of a model: each stage of its [Driver Schedule] with its own
 // tables and coefficients, or the model alone
 pub fn drivers(file: &IbisFile, model: &ParsedModel) -> Result<Vec<Driver>> {
@@ -341,8 +367,12 @@ pub fn drivers(file: &IbisFile, model: &ParsedModel) -> Result<Vec<Driver>> {
 }
 
 // The behavioural buffer of a file's model, with its stages
+// An input model's has no data input (input_subcircuit).
 pub fn for_file(file: &IbisFile, model_name: Option<&str>, name: &str, threshold: f64) -> Result<String> {
     let model = choose_model(file, model_name)?;
+    if !model.model_type.drives() {
+        return input_subcircuit(&model, name);
+    }
     subcircuit(&model, &drivers(file, &model)?, name, threshold)
 }
 

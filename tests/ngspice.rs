@@ -466,6 +466,47 @@ fn xres4v2_thresholds_against_a_faster_ramp() {
     assert!((measures["vinl"] - vinl).abs() < 0.02, "Vinl {} V against {vinl} V", measures["vinl"]);
 }
 
+// The input playback's settled levels against a hand solution of 50 ohm and
+// the clamp tables of xres4v2's committed model at typ, with the source held
+// at 1.2 VDD and at -0.2 VDD: within 1 mV. A copy whose clamp tables are
+// swapped either settles elsewhere, by more than 0.1 V, or does not run: at
+// typ ngspice stops it with "timestep too small" at 1.58 ns, as the edge
+// crosses the rail, and a failed run fails the bench.
+#[test]
+fn input_playback_levels_against_a_hand_solution() {
+    use anvil::verify::input_playback::{self, Reading, Source};
+    let folder = scratch("input_levels");
+    let runner = runner(&folder);
+    let context = context(&runner, "input");
+    let text = std::fs::read_to_string(root().join("samples/xres4v2_typ.ibs")).expect("samples/xres4v2_typ.ibs is committed");
+    let file = ibis::parse(&text).unwrap();
+    let model = file.models()[0].clone();
+    let vdd = model.voltage_range;
+    let source = Source::new(vdd);
+    let hand = |gnd: &[ibis::IvRow], power: &[ibis::IvRow]| {
+        (input_playback::settled_by_hand(gnd, power, vdd, source.high).unwrap(), input_playback::settled_by_hand(gnd, power, vdd, source.low).unwrap())
+    };
+    let (high, low) = hand(&model.gnd_clamp, &model.power_clamp);
+    let simulate = |model: &ibis::ParsedModel, name: &str| -> anyhow::Result<Reading> {
+        let subckt = anvil::subckt::input_subcircuit(model, name)?;
+        let job = input_playback::model_job(&context, &subckt, name, vdd)?;
+        Reading::from(&runner.run(&anvil::spice::Job { label: format!("input_{name}"), ..job })?)
+    };
+    let played = simulate(&model, "written").unwrap();
+    println!("levels: played {:.5} and {:.5} V, by hand {high:.5} and {low:.5} V", played.level_high, played.level_low);
+    assert!((played.level_high - high).abs() < 1e-3, "{} V against {high} V", played.level_high);
+    assert!((played.level_low - low).abs() < 1e-3, "{} V against {low} V", played.level_low);
+    let mut swapped = model.clone();
+    std::mem::swap(&mut swapped.gnd_clamp, &mut swapped.power_clamp);
+    match simulate(&swapped, "swapped") {
+        Ok(wrong) => assert!((wrong.level_high - high).abs() > 0.1 || (wrong.level_low - low).abs() > 0.1, "swapped clamps settle at {} and {} V", wrong.level_high, wrong.level_low),
+        Err(error) => {
+            println!("swapped clamps: {error:#}");
+            assert!(format!("{error:#}").contains("ngspice exited"), "{error:#}");
+        }
+    }
+}
+
 // The logged ngspice time against ngspice's own count of the same run.
 // Its "Total analysis time" is elapsed time: beside a release run it read
 // 0.447 s against 0.401 s of CPU time (run ci35), and a second run of the

@@ -189,9 +189,10 @@ fn every_bench_fails_at_a_corner_with_only_a_withheld_model() {
     std::fs::remove_dir_all(folder).unwrap();
 }
 
-// At typ the case holds only the input model: the benches of driver tables
-// judge nothing there, so each fails and names the input model it passed by.
-// The model file is xres4v2's at typ from run x24char, renamed.
+// At typ the case holds only the input model: the ramp and load-line benches
+// judge no driver table there, so each fails and names the input model it
+// passed by (the playback bench drives an input model through 50 ohm). The
+// model file is xres4v2's at typ from run x24char, renamed.
 #[test]
 fn driver_benches_fail_at_a_corner_with_only_an_input_model() {
     let (folder, setting) = scratch_setting_at("input_only", "typ", &["input.toml"]);
@@ -199,7 +200,6 @@ fn driver_benches_fail_at_a_corner_with_only_an_input_model() {
     std::fs::copy(root().join("tests/cases/withheld/input_typ.ibs"), folder.join("build/ibis/input_typ.ibs")).unwrap();
     let expected = [
         ("ramp", "no written model at corner typ has a [Ramp], so nothing is gated (input models, which it does not judge: input)"),
-        ("playback", "no written I/O model at corner typ was played back, so nothing is gated (input models, which it does not judge: input)"),
         ("loadline", "no written driver model at corner typ was judged, so nothing is gated (input models, which it does not judge: input)"),
     ];
     for (name, message) in expected {

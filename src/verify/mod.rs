@@ -4,6 +4,7 @@
 
 pub mod agreement;
 pub mod ccomp;
+pub mod input_playback;
 pub mod iv;
 pub mod loadline;
 pub mod playback;

@@ -431,11 +431,28 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
     let vdd = setting.corner.vdd;
     let mut figures = Vec::new();
     let mut ratios = Vec::new();
-    let mut inputs = Vec::new();
     for Model { buffer, file, parsed: model, written, .. } in &models {
         if !model.model_type.drives() {
-            eprintln!("[playback] {} at {} is an input model; its playback is not built", buffer.short, setting.corner.name);
-            inputs.push(buffer.short.clone());
+            // an input model is driven through 50 ohm, with the gate load's bound
+            if !loads.iter().any(|load| load.name == "gate") {
+                continue;
+            }
+            let context = setting.context(buffer)?;
+            let dut = setting.dut(buffer)?;
+            eprintln!("[playback] {} at {} is an input model, driven through 50 ohm from -0.2 VDD to 1.2 VDD and back", buffer.short, setting.corner.name);
+            let played = setting.runner.install(|| crate::verify::input_playback::play(&context, &dut, file, model, vdd))?;
+            for (crossing, ratio) in played.crossings.iter().zip(played.ratios) {
+                eprintln!(
+                    "[playback] {} {}: t50 pad {:.4} ns, model {:.4} ns after the source's, ratio {ratio:.3}",
+                    context.label,
+                    edge_name(crossing.rising),
+                    (crossing.pad - crossing.trigger) * 1e9,
+                    (crossing.model - crossing.trigger) * 1e9
+                );
+            }
+            eprintln!("[playback] {}: peak pad {:.4} V, model {:.4} V; trough pad {:.4} V, model {:.4} V", context.label, played.pad.peak, played.model.peak, played.pad.trough, played.model.trough);
+            figures.extend(crate::verify::input_playback::figures(&buffer.short, &played));
+            ratios.extend(played.ratios.iter().map(|ratio| (*written, *ratio)));
             continue;
         }
         let files: Vec<(String, PathBuf)> = chosen_corners(buffer, setting.sample.as_ref())
@@ -472,7 +489,7 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
         }
     }
     if loads.iter().any(|load| load.name == "gate") {
-        let Some(worst) = worst_written(&ratios) else { bail!("no written I/O model at corner {} was played back, so nothing is gated{}", setting.corner.name, crate::verify::passed_by(&inputs)) };
+        let Some(worst) = worst_written(&ratios) else { bail!("no written model at corner {} was played back, so nothing is gated", setting.corner.name) };
         figures.push(Figure { name: "worst_ratio".into(), value: worst });
     }
     Ok(figures)

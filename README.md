@@ -205,6 +205,16 @@ C_comp and clamps. The playback bench drives that subcircuit and the
 transistor pad into the same load, with the data edge of the model placed at
 the trigger (the pad's data edge plus the common shift D read from [Notes]),
 and compares their 50 % crossings by `.measure` in the expected direction.
+For an input model `anvil subckt` writes the clamp tables and C_comp
+between the pad and the rails (pins pad, VDD, ground). The playback bench
+drives that subcircuit and the transistor pad in high impedance through
+50 ohm from a source that runs from -0.2 VDD to 1.2 VDD and back, edges of
+0.5 ns, each level held 5 ns, with a 1 ps step limit
+(`decks/playback_input_*.sp`). It compares their 50 % crossings of VDD / 2,
+each edge counted from the source's own 50 % time in the pad's run, against
+the same bound as the I/O models', and their worst ratio enters
+playback_crossing; the peak, the trough and both settled levels of pad and
+model are printed beside it (design review R9).
 
 Every written table, the stages' included, is proved against fresh ngspice
 points by the iv bench, which `signoff` runs at each corner. It judges each
