@@ -6,6 +6,9 @@
 {{header}}
 {{netlist}}
 
+* the buffer's integration method and trtol, as its edges take them
+.option trtol={{trtol}}{{integration}}
+
 * supplies and control pins, high impedance
 {{sources}}
 

@@ -119,9 +119,10 @@ part's pending row in ``signoff/pending``.
      - The playback bench drives xres4v2's transistor pad and its model's
        clamps and C_comp through 50 ohm from -0.2 VDD to 1.2 VDD and back,
        0.5 ns edges, and gates the 50 % crossings with the I/O models'
-       bound; the peak, trough and settled levels are printed. At typ the
-       ratios are 0.883 rising and 0.616 falling, at the 2 ps floor (run
-       "x24play").
+       bound; the peak, trough and settled levels are printed. The ratios
+       are 0.883 and 0.603 at typ, 1.095 and 0.733 at min (withheld, and
+       listed) and 0.715 and 0.550 at max, rising and falling, all at the
+       2 ps floor (runs "x24play").
      - ``verify::input_playback::tests`` (the bound just past on each
        edge in both orders, a missing measure, the source's lines, levels
        by hand); ``tests/ngspice.rs``

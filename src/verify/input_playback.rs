@@ -56,9 +56,9 @@ pub fn measure_lines(source: &Source, v50: f64) -> String {
         "meas tran t50_rise when v(pad)={v} rise=1\nmeas tran t50_fall when v(pad)={v} fall=1\n\
          meas tran src_rise when v(src)={v} rise=1\nmeas tran src_fall when v(src)={v} fall=1\n\
          meas tran peak max v(pad)\nmeas tran trough min v(pad)\n\
-         meas tran level_high find v(pad) at={:e}\nmeas tran level_low find v(pad) at={:e}\nwrdata wave.txt v(pad)\n",
-        source.fall_start - BEFORE,
-        source.stop - BEFORE,
+         meas tran level_high find v(pad) at={}p\nmeas tran level_low find v(pad) at={}p\nwrdata wave.txt v(pad)\n",
+        number((source.fall_start - BEFORE) * 1e12),
+        number((source.stop - BEFORE) * 1e12),
         v = number(v50)
     )
 }
@@ -95,7 +95,7 @@ fn values(source: &Source, v50: f64) -> BTreeMap<&'static str, String> {
     let mut values = BTreeMap::new();
     values.insert("source", source.lines());
     values.insert("step", format!("{STEP:e}"));
-    values.insert("stop", format!("{:e}", source.stop));
+    values.insert("stop", format!("{}p", number(source.stop * 1e12)));
     values.insert("measures", measure_lines(source, v50));
     values
 }
@@ -105,6 +105,8 @@ pub fn pad_job(context: &Context, dut: &Dut, vdd: f64) -> Result<Job> {
     let mut values = values(&source, 0.5 * vdd);
     values.insert("sources", dut.source_lines(State::Z));
     values.insert("dut", dut.instance.clone());
+    values.insert("integration", dut.integration.option().to_string());
+    values.insert("trtol", number(dut.trtol));
     let deck = context.render("playback_input_pad.sp", "input pad driven through 50 ohm", values)?;
     Ok(Job { label: context.job_label("playback_input_pad"), deck, expect: MEASURES.iter().map(|name| name.to_string()).collect() })
 }

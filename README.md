@@ -424,6 +424,14 @@ ramp in nanoseconds by ramp_guard (688 uA at max), one V-t curve shifted by
 playback_crossing (16.78 at max), the swapped edges by playback_crossing
 (19.93 at min), and the doubled length by loadline_match (17.38 at min).
 
+With xres4v2 at typ in the sample, run ci37 (a clean clone of commit
+c08478e, 8 cores, empty HOME, beside the xres4v2 verify runs) took 927 s:
+characterisation 459 s and 33.5 CPU-minutes of ngspice, against 29.0 in run
+ci34, and the benches and planted faults 24.0 CPU-minutes, against 25.6, so
+57.5 CPU-minutes in all. That commit did not yet play the input model back;
+the input playback's transistor run at typ took 16 s of CPU time by gear
+(run "iptyp").
+
 The release run's time-outs in `signoff/anvil_release.toml` are three times
 gpiov2's slowest corner in run ci32, at least 10 minutes, and the iv bench
 keeps gpio_ovtv2's 100 minutes at typ by the earlier DC method (run ovt3v),
@@ -677,6 +685,35 @@ In that run the iv miss lay at a step of the pull-down: the DC points gave
 halves differ there from 4.748 to 4.842 V (87.5 against 43.8 mA), so the pad
 holds two states, and which one a DC point reaches depends on where its
 solve starts (design review G9).
+
+xres4v2 is characterised at typ, min and max by run "x24char" (`anvil
+characterize --buffer xres4v2 --jobs 5`, 2026-12-22, 8 cores, beside CI run
+ci36; 517 s of ngspice CPU time for the three corners), and judged by run
+"x24verify" (`anvil verify` at the three corners, every bench) and by runs
+"x24play" (`anvil verify --bench playback` at each corner, the input
+playback). Its model is written at typ, and withheld at min and max on
+ccomp_methods (design review X3).
+
+| xres4v2 figure | typ | min | max |
+|---|---|---|---|
+| DC points of the clamp curve (of them round 0), rounds | 53 (38), 3 | 53 (40), 2 | 56 (38), 3 |
+| table rows ([GND Clamp] sim, pred); clamp split | 48 (43, 5); 1.6500 V | 51 (44, 7); 1.5000 V | 46 (43, 3); 1.9626 V |
+| findings at the table rows; bracketed departures | 0; none | 0; none | 0; the clamp from 1.9626 to 1.9636 V, DC 22 pA, ramp 64 uA |
+| Vinh, Vinl (hysteresis) | 1.8468, 1.3908 V (0.4560 V) | 1.7089, 1.3103 V (0.3986 V) | 1.9627, 1.4644 V (0.4983 V) |
+| C_comp by AC admittance (written); by charge (ccomp_methods, bound 10 %) | 0.2481 pF; 0.2575 pF (3.77 %) | 0.2485 pF; 0.3071 pF (23.61 %) | 0.2494 pF; 0.3412 pF (36.85 %) |
+| C_comp times the ramp's slope (ramp_guard, bound 2 uA) | 0.0026 uA | 0.0023 uA | 0.0028 uA |
+| iv_unseen, [GND Clamp] and [POWER Clamp] (bound 1.0) | 0.2456, 0.2510 | 0.2401, 0.2489 | 0.2457, 0.2479 |
+| input playback ratio, rising and falling (playback_crossing, bound 1.0) | 0.883, 0.603 | 1.095, 0.733 (missed) | 0.715, 0.550 |
+| t50 after the source's, pad and model, rising; falling | 10.64, 12.41 ps; 11.20, 12.41 ps | 10.23, 12.42 ps; 10.96, 12.42 ps | 11.04, 12.47 ps; 11.37, 12.47 ps |
+| peak and trough, pad; model | 3.9540, -0.5949 V; 3.9533, -0.5936 V | 3.5975, -0.5919 V; 3.5967, -0.5855 V | 4.2084, -0.4966 V; 4.2083, -0.4964 V |
+
+The max corner's bracketed departure lies at Vinh, where the receiver
+switches on the ramp, as gpiov2's at min does. At every corner the model's
+pad crosses 50 % later than the transistor pad, by 1.1 to 2.2 ps, against
+the bound's floor of 2 ps: at min the rising edge misses it (1.095), and
+that model is withheld on ccomp_methods already. The playback runs of the
+transistor pad take gear integration, which xres4v2's description asks for
+with its reason.
 
 The ramp's guidance is compared with the even 25-point start of the DC
 points by `anvil guidance`, which runs both surrogates on the same netlist in
