@@ -771,6 +771,14 @@ mod tests {
         assert!(parse(&(input + STAGES)).unwrap_err().to_string().contains("only a driver"));
     }
 
+    // A description read and checked against a cell's ports
+    fn against_ports(text: &str, ports: &[String]) -> Result<Buffer> {
+        let buffer: Buffer = toml::from_str(text)?;
+        buffer.check_rules()?;
+        buffer.check_ports(ports)?;
+        Ok(buffer)
+    }
+
     // xres4v2 against the kit's subcircuit line, before any ngspice run: a
     // pin missing, named twice or foreign fails, and PAD_A_ESD_H driven is
     // refused (design review R5: driven, it put 250 ohm on the pad)
@@ -781,12 +789,7 @@ mod tests {
         let ports = crate::netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
         assert_eq!(ports.len(), 25);
         let text = std::fs::read_to_string(root.join("buffers/xres4v2.toml")).unwrap();
-        let parse = |text: &str| -> Result<Buffer> {
-            let buffer: Buffer = toml::from_str(text)?;
-            buffer.check_rules()?;
-            buffer.check_ports(&ports)?;
-            Ok(buffer)
-        };
+        let parse = |text: &str| against_ports(text, &ports);
         let buffer = parse(&text).unwrap();
         assert!(!buffer.is_io());
         let line = "FILT_IN_H = \"0\"\n";
@@ -809,12 +812,7 @@ mod tests {
         let Ok(kit) = crate::kit::Kit::open(crate::kit::DEFAULT_KIT) else { panic!("the default kit is not installed") };
         let ports = crate::netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_gpio_ovtv2").unwrap();
         let text = std::fs::read_to_string(root.join("buffers/ovtv2.toml")).unwrap();
-        let parse = |text: &str| -> Result<Buffer> {
-            let buffer: Buffer = toml::from_str(text)?;
-            buffer.check_rules()?;
-            buffer.check_ports(&ports)?;
-            Ok(buffer)
-        };
+        let parse = |text: &str| against_ports(text, &ports);
         parse(&text).unwrap();
         let missing = text.replace("VINREF   = \"0\"\n", "");
         assert_ne!(missing, text);

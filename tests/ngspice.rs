@@ -257,12 +257,17 @@ fn ramp_of_rc_step_matches_hand_calculation() {
 const GPIOV2_PORTS: &str = "open_amux_a open_amux_b 0 0 0 vccd vccd 0 vddio tie_lo vddio vccd 0 vddio 0 0 open_in open_in_h 0 oe_n out pad open_esd_0 open_esd_1 open_noesd 0 open_tie_hi tie_lo vccd vccd vddio vddio vddio 0 0 0 0 vddio 0";
 
 fn prepared_netlist(folder: &Path) -> PathBuf {
+    cell_netlist(folder, "sky130_fd_io__top_gpiov2")
+}
+
+// One cell's netlist with the project's edits and meters, in the folder
+fn cell_netlist(folder: &Path, cell: &str) -> PathBuf {
     let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
     let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
     let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
     let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
-    let path = folder.join("sky130_fd_io__top_gpiov2.spice");
-    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_gpiov2").unwrap()).unwrap();
+    let path = folder.join(format!("{cell}.spice"));
+    std::fs::write(&path, netlist::extract(&text, cell).unwrap()).unwrap();
     path
 }
 
@@ -381,6 +386,16 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i
     assert!((coarse - fine).abs() < allowed, "1e-4 gives {coarse} A, 1e-6 gives {fine} A, allowed {allowed} A");
 }
 
+// xres4v2's own netlist with the project's edits, its ports and the typ corner
+fn xres4v2_at_typ(folder: &Path) -> (Kit, PathBuf, Vec<String>, anvil::kit::Corner) {
+    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
+    let path = cell_netlist(folder, "sky130_fd_io__top_xres4v2");
+    let ports = netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
+    let corners = anvil::kit::load_corners(&root()).unwrap();
+    let typ = anvil::kit::find_corner(&corners, "typ").unwrap().clone();
+    (kit, path, ports, typ)
+}
+
 // xres4v2's weak pull-up against a hand calculation of its resistors
 // (architecture section 11): with PAD_A_ESD_H tied to TIE_WEAK_HI_H, the pad
 // at 0 V in high impedance at typ sources VDDIO through com_res_weak (68 um
@@ -392,15 +407,8 @@ alter voe dc = 1.8\nalter vout dc = 0\ndc vpad 6.2 6.4 0.1\nmeas dc z_6v3 find i
 #[test]
 fn xres4v2_pullup_against_its_resistors() {
     let folder = scratch("xres_pullup");
-    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
-    let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
-    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
-    let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
-    let path = folder.join("sky130_fd_io__top_xres4v2.spice");
-    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_xres4v2").unwrap()).unwrap();
-    let ports = netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
-    let corners = anvil::kit::load_corners(&root()).unwrap();
-    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
+    let (kit, path, ports, typ) = xres4v2_at_typ(&folder);
+    let typ = &typ;
     let description = std::fs::read_to_string(root().join("buffers/xres4v2.toml")).unwrap();
     let tied = description.replace("PAD_A_ESD_H   = \"open\"", "PAD_A_ESD_H   = { tie = \"TIE_WEAK_HI_H\", reason = \"the weak pull-up on the pad for this test\" }");
     assert_ne!(tied, description);
@@ -434,15 +442,8 @@ fn xres4v2_pullup_against_its_resistors() {
 #[test]
 fn xres4v2_thresholds_against_a_faster_ramp() {
     let folder = scratch("xres_thresholds");
-    let kit = Kit::open(anvil::kit::DEFAULT_KIT).unwrap();
-    let edits = netlist::parse_edits(&std::fs::read_to_string(root().join(netlist::EDITS_FILE)).unwrap()).unwrap();
-    let (text, _) = netlist::apply(&std::fs::read_to_string(kit.io_netlist()).unwrap(), &edits.edits).unwrap();
-    let (text, _) = netlist::place_meters(&text, &edits.meters).unwrap();
-    let path = folder.join("sky130_fd_io__top_xres4v2.spice");
-    std::fs::write(&path, netlist::extract(&text, "sky130_fd_io__top_xres4v2").unwrap()).unwrap();
-    let ports = netlist::ports(&std::fs::read_to_string(kit.io_netlist()).unwrap(), "sky130_fd_io__top_xres4v2").unwrap();
-    let corners = anvil::kit::load_corners(&root()).unwrap();
-    let typ = anvil::kit::find_corner(&corners, "typ").unwrap();
+    let (kit, path, ports, typ) = xres4v2_at_typ(&folder);
+    let typ = &typ;
     let buffer = anvil::buffer::Buffer::load(&root().join("buffers/xres4v2.toml")).unwrap();
     let dut = Dut::from_buffer(&buffer, &ports, typ).unwrap();
     let (node, level) = buffer.receiver_probe(typ).unwrap().expect("xres4v2 names its receiver");
