@@ -590,12 +590,23 @@ mod tests {
         assert!(times.cpu() < 0.2, "{times:?}");
     }
 
+    // A spinning shell's CPU time against the shell's own count of it
+    // (`times`, whose first line is the shell's user and system time), which
+    // the load of other processes does not change as it changes the wall time
     #[test]
-    fn spinning_process_costs_its_wall_time() {
-        let times = shell("i=0; while [ $i -lt 800000 ]; do i=$((i + 1)); done").times;
-        println!("spin: wall {:.3} s, cpu {:.3} s ({:.3} user, {:.3} system)", times.wall, times.cpu(), times.user, times.system);
-        assert!(times.wall >= 0.3, "the loop must run long enough to compare, {times:?}");
-        assert!(times.cpu() >= 0.7 * times.wall, "{times:?}");
+    fn spinning_process_costs_its_cpu_time() {
+        let finished = shell("i=0; while [ $i -lt 800000 ]; do i=$((i + 1)); done; times");
+        let times = finished.times;
+        let printed = String::from_utf8_lossy(&finished.stdout).to_string();
+        let seconds = |word: &str| -> f64 {
+            let (minutes, rest) = word.split_once('m').unwrap_or_else(|| panic!("'{word}' in the output of times"));
+            minutes.parse::<f64>().unwrap() * 60.0 + rest.trim_end_matches('s').parse::<f64>().unwrap()
+        };
+        let own: f64 = printed.lines().next().unwrap_or_else(|| panic!("times printed '{printed}'")).split_whitespace().map(seconds).sum();
+        println!("spin: wall {:.3} s, cpu {:.3} s ({:.3} user, {:.3} system), the shell's own count {own:.3} s", times.wall, times.cpu(), times.user, times.system);
+        assert!(own >= 0.3, "the loop must run long enough to compare, {own} s");
+        assert!((times.cpu() - own).abs() <= 0.05 + 0.1 * own, "{times:?} against {own} s");
+        assert!(times.cpu() <= times.wall + 2e-3, "{times:?}");
     }
 
     // More than a pipe's buffer on both streams, and the exit status kept
