@@ -11,6 +11,7 @@ pub mod dut;
 pub mod ibis;
 pub mod iv;
 pub mod kit;
+pub mod liberty;
 pub mod loadline;
 pub mod ramp;
 pub mod netlist;
