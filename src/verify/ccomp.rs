@@ -2,7 +2,7 @@
 // ccomp.rs: C_comp of the file against both fresh methods
 // ------------------------------------------------------------------
 
-use anyhow::{bail, Context as _, Result};
+use anyhow::{bail, ensure, Context as _, Result};
 
 use crate::ccomp;
 use crate::verify::iv::Figure;
@@ -51,15 +51,44 @@ pub fn bench(setting: &Setting) -> Result<Vec<Figure>> {
             figures.push(Figure { name: format!("{}_{name}", buffer.short), value });
         }
         differences.push((*written, difference));
+
+        // C_comp against the kit's Liberty PAD pin capacitance, reported
+        let kit = crate::kit::Kit::open_in(&setting.runner.kit_root, crate::kit::DEFAULT_KIT)?;
+        match crate::liberty::find_view(&kit, &buffer.cell, &setting.corner)? {
+            crate::liberty::View::Found(path) => {
+                let library = crate::liberty::Library::read(&path)?;
+                let pad = library.pin_capacitance(&buffer.cell, &buffer.pad)?;
+                let share = kit_share(model.c_comp, pad)?;
+                eprintln!("[ccomp] {}: C_comp {:.4} pF against {:.4} pF of pin {} in {} ({share:.1} %)", context.label, model.c_comp * 1e12, pad * 1e12, buffer.pad, path.display());
+                figures.push(Figure { name: format!("{}_kit_pad_pf", buffer.short), value: pad * 1e12 });
+                figures.push(Figure { name: format!("{}_kit_pad_share_pct", buffer.short), value: share });
+            }
+            missing => eprintln!("[ccomp] {}: {missing}, so C_comp is not compared with the kit", context.label),
+        }
     }
     let Some(worst) = worst_written(&differences) else { bail!("no written model at corner {} was judged, so nothing is gated", setting.corner.name) };
     figures.push(Figure { name: "worst_pct".into(), value: worst });
     Ok(figures)
 }
 
+// C_comp as a share of the kit's Liberty pin capacitance, in %
+pub fn kit_share(c_comp: f64, pin: f64) -> Result<f64> {
+    ensure!(c_comp.is_finite() && c_comp >= 0.0, "C_comp {c_comp:e} F is not a capacitance");
+    ensure!(pin.is_finite() && pin > 0.0, "the kit's pin capacitance {pin:e} F is not a capacitance");
+    Ok(c_comp / pin * 100.0)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // gpiov2 at typ by hand: 0.606399 pF of 1.117215 pF is 54.28 %
+    #[test]
+    fn kit_share_by_hand() {
+        assert!((kit_share(0.606399e-12, 1.117215e-12).unwrap() - 54.278).abs() < 0.001);
+        assert!(kit_share(0.6e-12, 0.0).is_err());
+        assert!(kit_share(f64::NAN, 1e-12).is_err());
+    }
 
     #[test]
     fn worst_is_taken_in_both_orders() {

@@ -216,6 +216,17 @@ the same bound as the I/O models', and their worst ratio enters
 playback_crossing; the peak, the trough and both settled levels of pad and
 model are printed beside it (design review R9).
 
+The C_comp bench also reads the kit's own Liberty view of the cell, where
+the kit ships one for the corner (`src/liberty.rs`, by the file's group and
+attribute names and its units), and prints C_comp against the `capacitance`
+of pin PAD as a reported figure with no bound. gpiov2's C_comp is 54.3 and
+51.8 % of the kit's 1.1172 and 1.1630 pF at typ and min, and xres4v2's 26.6
+and 25.1 % of 0.9324 and 0.9910 pF (run "x25ccomp", `anvil verify --bench
+ccomp` on the models of runs g9gpio and x24char). The kit has no view at
+max, and the bench names the file it looked for. The delay part of the kit
+bench, against the views' OUT to PAD tables, is not built yet
+(`signoff/pending`).
+
 Every written table, the stages' included, is proved against fresh ngspice
 points by the iv bench, which `signoff` runs at each corner. It judges each
 stage against its share of the fresh driver current, taken in proportion to
