@@ -29,7 +29,8 @@ built, the budget rule is not. Findings G1 to G4 were found while preparing
 the second I/O pad and by the CI runs of that work and of the load-line
 commit, G5 to G9 by the probe runs of gpio_ovtv2, G10 to G13 by the runs
 that built G9's fix, and G14 by the CI run after it. X1 to X3 were found
-while building the input-only pad xres4v2. R18 and R23 of section
+while building the input-only pad xres4v2. R29 of section 5 is built in part
+with the Liberty reader of the kit bench. R18 and R23 of section
 3 are built with the withheld models and CI's sample. R16 of section 3 and
 R20 to R22 and R24 of section 4 were built with the slow ramp's thresholds,
 the playback bench and the budget rule, and stand at the end of the table
@@ -738,6 +739,20 @@ part's pending row in ``signoff/pending``.
        and ``/max`` in ``signoff/pending``); the bound of 10 % stays.
      - The ccomp bench, which judges the withheld models and prints their
        figures.
+   * - R29
+     - The kit bench loaded the model with the Liberty index, which is the
+       total output net capacitance and holds the pin's own 1.117 pF, while
+       the model carries C_comp; and ``anvil subckt`` triggers at 0.5 V,
+       not at the file's input threshold.
+     - moderate
+     - The load half is built in the Liberty reader: the model's load is
+       the index less the PAD pin's capacitance from the same file, and an
+       index below it fails. The trigger half comes with the kit bench's
+       delay part (``ibis:bench:kit``).
+     - ``liberty::tests`` ``model_load_is_index_less_pin_capacitance``
+       (a case whose timing index is its power index plus the pin
+       capacitance) and ``load_below_pin_capacitance_fails``; the
+       trigger case comes with the delay part.
    * - R16
      - Vinl and Vinh from DC sweeps are arbitrary, because under ngspice's
        HSPICE compatibility every DC point is solved afresh, so inside a
