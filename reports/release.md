@@ -9,7 +9,7 @@ The release run of signoff gave the following verdict.
 | verdict | SIGNOFF PASS |
 | signoff | 1.6c |
 | configuration | anvil-release |
-| commit | f8a403dc9e01896cc1b4792c6515d7aea5881a71 |
+| commit | bf5a07c3a6f14d98c48243a7bd07ee418173c4d8 |
 | date | 2026-12-22 |
 
 ## Specification figures
@@ -18,12 +18,12 @@ Each figure is the worst value of its row over every corner.
 
 | figure | value |
 |---|---|
-| spec.ccomp_methods | 2.298085 |
+| spec.ccomp_methods | 3.772236 |
 | spec.dc_vs_ramp_findings | 0.0 |
 | spec.iv_unseen | 0.468428 |
 | spec.loadline_match | 0.190842 |
 | spec.loadline_points | 0.0 |
-| spec.playback_crossing | 0.462654 |
+| spec.playback_crossing | 0.883 |
 | spec.ramp_edge | 0.231104 |
 | spec.ramp_guard | 0.006883 |
 
@@ -107,3 +107,35 @@ The benches printed the following figures for gpiov2.
 | ramp.vt_start_pct | 0.456504 | 0.304749 | 0.452646 |
 | ramp.vt_end_pct | 0.357751 | 1.667595 | 0.057719 |
 | ramp.vt_window_ns | 124.549100 | 124.549100 | 124.549100 |
+
+### xres4v2
+
+The benches printed the following figures for xres4v2.
+
+| figure | typ | min | max |
+|---|---|---|---|
+| agreement.slope_v_per_ms | 10.296005 | 9.360004 | 11.232005 |
+| agreement.largest_step_mv | 1.997424 | 1.993680 | 1.999296 |
+| agreement.capacitive_ua | 0.002555 | 0.002326 | 0.002801 |
+| agreement.findings | 0.000000 | 0.000000 | 0.000000 |
+| ccomp.ac_pf | 0.248116 | 0.248470 | 0.249353 |
+| ccomp.charge_pf | 0.257475 | 0.307131 | 0.341238 |
+| ccomp.file_pf | 0.248116 | 0.248470 | 0.249353 |
+| ccomp.pct | 3.772236 | 23.608699 | 36.849508 |
+| iv.gnd_clamp_ratio | 0.245590 | 0.240070 | 0.245672 |
+| iv.power_clamp_ratio | 0.250997 | 0.248882 | 0.247923 |
+| iv.worst_ratio | 0.250997 | 0.248882 | 0.247923 |
+| playback.input_rising_t50_pad_ns | 0.010640 | 0.010234 | 0.011038 |
+| playback.input_rising_t50_model_ns | 0.012406 | 0.012424 | 0.012468 |
+| playback.input_rising_ratio | 0.883000 | 1.095000 | 0.715000 |
+| playback.input_falling_t50_pad_ns | 0.011200 | 0.010958 | 0.011369 |
+| playback.input_falling_t50_model_ns | 0.012406 | 0.012423 | 0.012468 |
+| playback.input_falling_ratio | 0.603000 | 0.732500 | 0.549500 |
+| playback.input_peak_pad_v | 3.953988 | 3.597532 | 4.208366 |
+| playback.input_peak_model_v | 3.953287 | 3.596676 | 4.208321 |
+| playback.input_trough_pad_v | -0.594918 | -0.591872 | -0.496605 |
+| playback.input_trough_model_v | -0.593631 | -0.585510 | -0.496361 |
+| playback.input_level_high_pad_v | 3.953956 | 3.597521 | 4.208366 |
+| playback.input_level_high_model_v | 3.953287 | 3.596676 | 4.208321 |
+| playback.input_level_low_pad_v | -0.593793 | -0.585753 | -0.496605 |
+| playback.input_level_low_model_v | -0.593631 | -0.585510 | -0.496361 |
