@@ -731,12 +731,17 @@ part's pending row in ``signoff/pending``.
        admittance at min and max: 0.3071 against 0.2485 pF (23.61 %) and
        0.3412 against 0.2494 pF (36.85 %), against 0.2575 and 0.2481 pF
        (3.77 %) at typ (run "x24char"). The charge ramp, 0.5 V at 1 V/ns
-       from VDD/2, crosses the receiver's Vinh at every corner (1.8468,
-       1.7089 and 1.9627 V); what the extra charge is was not isolated.
+       from VDD/2 - 0.25 V, crosses the receiver's Vinh at every corner
+       (1.8468, 1.7089 and 1.9627 V). At min the same deck with a 0.3 V ramp
+       from 1.35 to 1.65 V, inside the hysteresis band, gives 0.252 pF
+       (+1.4 % of the AC value, run "x3probe"), so the excess comes with the
+       receiver's switching inside the charge window.
      - serious
      - None built. min and max are withheld with their figures
        (``[withheld]`` in ``buffers/xres4v2.toml``, ``ibis:xres4v2/min``
-       and ``/max`` in ``signoff/pending``); the bound of 10 % stays.
+       and ``/max`` in ``signoff/pending``); the bound of 10 % stays. The
+       charge method's window is the plan's (architecture section 6); a
+       window clear of the receiver's thresholds is a choice for the plan.
      - The ccomp bench, which judges the withheld models and prints their
        figures.
    * - R29

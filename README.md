@@ -444,7 +444,11 @@ characterisation 459 s and 33.5 CPU-minutes of ngspice, against 29.0 in run
 ci34, and the benches and planted faults 24.0 CPU-minutes, against 25.6, so
 57.5 CPU-minutes in all. That commit did not yet play the input model back;
 the input playback's transistor run at typ took 16 s of CPU time by gear
-(run "iptyp").
+(run "iptyp"). Run ci39 (a clean clone of commit 23d6881, 8 cores, empty
+HOME, nothing else running) took 848 s: build 27 s, tests 39 s,
+characterisation 420 s and 34.9 CPU-minutes, sign-off 362 s (benches 277 s,
+planted faults 84 s) and 24.6 CPU-minutes, so 59.5 CPU-minutes in all,
+against 54.6 in run ci34 before xres4v2.
 
 The release run's time-outs in `signoff/anvil_release.toml` are three times
 gpiov2's slowest corner in run ci32, at least 10 minutes, and the iv bench
