@@ -435,6 +435,7 @@ pub fn bench(setting: &Setting, loads: &[Load], plain: bool, currents: bool) -> 
         if !model.model_type.drives() {
             // an input model is driven through 50 ohm, with the gate load's bound
             if !loads.iter().any(|load| load.name == "gate") {
+                eprintln!("[playback] {} at {} is an input model; it is played back only with the gate load, which these loads leave out", buffer.short, setting.corner.name);
                 continue;
             }
             let context = setting.context(buffer)?;
