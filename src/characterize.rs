@@ -859,7 +859,7 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
             list.join("; ")
         ),
         "Each stage's I-V tables are its share of this model's [Pulldown] and [Pullup], row by row, in proportion to its meter's current (driven less high impedance) from the same DC points, so that the stages add up to this model's tables. Where the meters together carry less than 0.2 mA, each stage keeps its own meter's current. Its switching coefficients are its meter's current in the four waveform runs, less what the capacitance behind the meter draws, against its table at the pad's voltage, fitted over both fixtures of each edge. Its V-t tables are the waveforms that the stage alone, without C_comp or clamps, gives into each fixture with those coefficients, so that solving the two fixtures gives them back.".to_string(),
-        "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule].".to_string(),
+        "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule], but played back alone they miss the playback bound on a load between the rails, by up to 6.47 times the bound at max on the falling edge (playback study, run pb0).".to_string(),
     ];
     let tables: Vec<iv::StageTables> = result.stages.iter().map(|stage| stage.tables.clone()).collect();
     for sum in report::stage_sums(&extraction.pulldown, &extraction.pullup, &extraction.meters, &tables)? {

@@ -163,10 +163,13 @@ waveforms that the stage alone, without C_comp or clamps, gives into each
 fixture with those coefficients, so that the two-fixture solve of any
 simulator gives them back. C_comp and the clamps stay with the top-level
 model, whose own tables and waveforms serve a simulator that does not read
-[Driver Schedule]. The V-t tables of every model run between the levels that
-its I-V tables give with the fixture: the simulated waveform's DC levels are
-moved onto them, by a few millivolts, and every sample with them along the
-swing, so that the coefficients start and end at 0 and 1.
+[Driver Schedule], but played back alone they miss the playback bound on a
+load between the rails, by up to 6.47 times the bound at max on the falling
+edge (Playback study, section 2, run "pb0"). The V-t tables of every model
+run between the levels that its I-V tables give with the fixture: the
+simulated waveform's DC levels are moved onto them, by a few millivolts, and
+every sample with them along the swing, so that the coefficients start and end
+at 0 and 1.
 
 Beyond the rails the meters together read more than the pad's driver
 current: at typ with the pad at -VDD the pull-up meters add up to
