@@ -65,6 +65,10 @@ pub struct Buffer {
     pub receiver: Option<Receiver>,
     #[serde(default)]
     pub stage: Vec<Stage>,
+    // A staged driver's top-level model played back alone, without its
+    // [Driver Schedule]: the measured figure and the run that measured it
+    #[serde(default)]
+    pub top_level_alone: Option<String>,
     #[serde(default)]
     pub dc: Option<Dc>,
     #[serde(default)]
@@ -433,6 +437,14 @@ impl Buffer {
                 bail!("stage {} needs a written reason", stage.name);
             }
         }
+        if let Some(alone) = &self.top_level_alone {
+            if self.stage.is_empty() {
+                bail!("top_level_alone describes the top-level model of a staged driver, but no [[stage]] is declared");
+            }
+            if alone.split_whitespace().count() < 3 {
+                bail!("top_level_alone needs the measured playback figure and its run");
+            }
+        }
         if let Some(dc) = &self.dc {
             if dc.operating_point == OperatingPoint::Newton {
                 bail!("[dc] asks for Newton, which every point takes without it");
@@ -756,6 +768,18 @@ mod tests {
         assert_eq!(buffer.stage[0].meters().len(), 2);
         assert_eq!(buffer.meters(), ["i(v.xdut.xdrv.vmeter_pd)", "i(v.xdut.xdrv.xstrong.vmeter_pd)", "i(v.xdut.xdrv.vmeter_pu)"]);
         assert!(parse(DESCRIPTION).unwrap().stage.is_empty());
+    }
+
+    // The top-level model alone is described only for a staged driver, and with its figure
+    #[test]
+    fn top_level_alone_needs_stages_and_a_figure() {
+        let alone = "top_level_alone = \"played back alone they miss the bound (run x)\"\n";
+        let staged = DESCRIPTION.replacen("pad ", &format!("{alone}pad "), 1) + STAGES;
+        assert!(parse(&staged).unwrap().top_level_alone.unwrap().contains("run x"));
+        let error = parse(&DESCRIPTION.replacen("pad ", &format!("{alone}pad "), 1)).unwrap_err().to_string();
+        assert!(error.contains("no [[stage]]"), "{error}");
+        assert!(parse(&(DESCRIPTION.replacen("pad ", "top_level_alone = \"missed\"\npad ", 1) + STAGES)).is_err());
+        assert_eq!(parse(&(DESCRIPTION.to_string() + STAGES)).unwrap().top_level_alone, None);
     }
 
     #[test]

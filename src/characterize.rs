@@ -849,6 +849,14 @@ fn loadline_notes(tables: &vt::Tables) -> Result<Vec<String>> {
     Ok(notes)
 }
 
+// What the top-level model serves, and what it gives played back alone
+fn top_level_note(buffer: &Buffer) -> String {
+    let alone = buffer.top_level_alone.as_deref().unwrap_or("played back alone they are not judged against the playback bound");
+    format!(
+        "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule], but {alone}."
+    )
+}
+
 // The staged driver, for [Notes]
 fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) -> Result<Vec<String>> {
     let list: Vec<String> = unit.buffer.stage.iter().map(|stage| format!("{} ({})", stage.name, stage.reason)).collect();
@@ -859,7 +867,7 @@ fn stage_notes(unit: &Unit, result: &report::Unit, extraction: &iv::Extraction) 
             list.join("; ")
         ),
         "Each stage's I-V tables are its share of this model's [Pulldown] and [Pullup], row by row, in proportion to its meter's current (driven less high impedance) from the same DC points, so that the stages add up to this model's tables. Where the meters together carry less than 0.2 mA, each stage keeps its own meter's current. Its switching coefficients are its meter's current in the four waveform runs, less what the capacitance behind the meter draws, against its table at the pad's voltage, fitted over both fixtures of each edge. Its V-t tables are the waveforms that the stage alone, without C_comp or clamps, gives into each fixture with those coefficients, so that solving the two fixtures gives them back.".to_string(),
-        "Every delay of the schedule is 0, because each stage's waveforms run on the common time axis. C_comp and the clamps belong to this model alone; its own [Pullup], [Pulldown] and waveforms serve a simulator that does not read [Driver Schedule], but played back alone they miss the playback bound on a load between the rails, by up to 6.47 times the bound at max on the falling edge (playback study, run pb0).".to_string(),
+        top_level_note(&unit.buffer),
     ];
     let tables: Vec<iv::StageTables> = result.stages.iter().map(|stage| stage.tables.clone()).collect();
     for sum in report::stage_sums(&extraction.pulldown, &extraction.pullup, &extraction.meters, &tables)? {
@@ -1030,6 +1038,22 @@ pub fn project_root() -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // gpiov2's sentence is the one its committed sample carries; ovtv2, never
+    // played back alone, is given no figure
+    #[test]
+    fn top_level_note_follows_each_description() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let flat = |text: &str| text.split_whitespace().collect::<Vec<_>>().join(" ");
+        let gpiov2 = Buffer::load(&root.join("buffers/gpiov2.toml")).unwrap();
+        let sample = std::fs::read_to_string(root.join("samples/gpiov2_typ.ibs")).unwrap();
+        assert!(flat(&sample).contains(&flat(&top_level_note(&gpiov2))));
+        assert!(top_level_note(&gpiov2).contains("6.47 times the bound at max"));
+        let ovtv2 = Buffer::load(&root.join("buffers/ovtv2.toml")).unwrap();
+        assert!(!ovtv2.stage.is_empty());
+        let note = top_level_note(&ovtv2);
+        assert!(note.ends_with("but played back alone they are not judged against the playback bound.") && !note.contains("6.47"), "{note}");
+    }
 
     // 12 mA less 2 mA of clamp current: the tolerance is 0.5 mA, a quarter 0.125 mA
     #[test]
